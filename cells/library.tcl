@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------
+# library.tcl   library-wide values shared by every description
+# ----------------------------------------------------------------------
+
+dict create \
+    kit              ihp-sg13g2 \
+    site             sutrak_cml \
+    rows             7 \
+    i_pk_ua          2500 \
+    v_re_mv          500 \
+    nx_max           10 \
+    topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
+    built            {latch} \
+    itail_ua         {250 25000} \
+    swing_mv         {150 350} \
+    pt_swing_min_mv  100 \
+    ef_nx            {1 10} \
+    ef_sink          {source resistor} \
+    followers        {efpair 2 driver 0 mux 0 mux4 0 latch 0 muxlatch 0 div2 0 bias 0 fill 0}

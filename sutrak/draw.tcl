@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------
+# draw.tcl   painting, mirrored drawing and vias in Magic
+# ----------------------------------------------------------------------
+
+namespace eval sutrak::draw {
+    variable axis 0.0
+    variable sections {}
+    variable crossings {}
+    variable port 0
+}
+
+# Magic type for each layer name the synthesiser uses
+proc sutrak::draw::type {layer} {
+    set types {
+        metal1 metal1  metal2 metal2  metal3 metal3  via1 via1  via2 via2
+        activ psubdiff  contact psubdiffcont
+    }
+    if {![dict exists $types $layer]} {
+        error "draw: unknown layer $layer"
+    }
+    return [dict get $types $layer]
+}
+
+proc sutrak::draw::um {value} {
+    return [sutrak::rules::snap $value]
+}
+
+# ----------------------------------------------------------------------
+# Plain and mirrored rectangles
+# ----------------------------------------------------------------------
+
+proc sutrak::draw::rect {layer x1 y1 x2 y2} {
+    set left   [um [expr {min($x1, $x2)}]]
+    set right  [um [expr {max($x1, $x2)}]]
+    set bottom [um [expr {min($y1, $y2)}]]
+    set top    [um [expr {max($y1, $y2)}]]
+    if {$right <= $left || $top <= $bottom} {
+        error "draw: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    magic::box values ${left}um ${bottom}um ${right}um ${top}um
+    magic::paint [type $layer]
+}
+
+# Shape at axis-relative x, with its image about the section's axis
+proc sutrak::draw::mirror {layer x1 y1 x2 y2} {
+    variable axis
+    rect $layer [expr {$axis + $x1}] $y1 [expr {$axis + $x2}] $y2
+    rect $layer [expr {$axis - $x1}] $y1 [expr {$axis - $x2}] $y2
+}
+
+# Shape centred on the axis
+proc sutrak::draw::centred {layer half y1 y2} {
+    variable axis
+    rect $layer [expr {$axis - $half}] $y1 [expr {$axis + $half}] $y2
+}
+
+# ----------------------------------------------------------------------
+# Vias with their landing pads
+# ----------------------------------------------------------------------
+
+# Pad half sizes around a cut: the end enclosure on x, the side one on y.
+# Magic's contact box is one grid step wider than the cut on each side,
+# because its writer places cuts inside that border.
+proc sutrak::draw::pad {cut side end} {
+    set half [expr {$cut / 2.0}]
+    return [list [expr {$half + $end}] [expr {$half + $side}]]
+}
+
+proc sutrak::draw::via1 {x y} {
+    set cut [sutrak::rules::get V1_a]
+    lassign [pad $cut [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] wide high
+    set half [expr {$cut / 2.0 + [sutrak::rules::grid]}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal1 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
+    lassign [pad $cut [sutrak::rules::get Vn_c] [sutrak::rules::get Vn_c1]] wide high
+    rect metal2 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
+}
+
+proc sutrak::draw::via2 {x y} {
+    set cut [sutrak::rules::get Vn_a]
+    lassign [pad $cut [sutrak::rules::get Vn_c] [sutrak::rules::get Vn_c1]] wide high
+    set half [expr {$cut / 2.0 + [sutrak::rules::grid]}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal2 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
+    rect metal3 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
+}
+
+proc sutrak::draw::mirror_via1 {x y} {
+    variable axis
+    via1 [expr {$axis + $x}] $y
+    via1 [expr {$axis - $x}] $y
+}
+
+# ----------------------------------------------------------------------
+# Labels and ports
+# ----------------------------------------------------------------------
+
+proc sutrak::draw::port {name layer x1 y1 x2 y2 class use} {
+    variable port
+    incr port
+    set left   [um [expr {min($x1, $x2)}]]
+    set right  [um [expr {max($x1, $x2)}]]
+    set bottom [um [expr {min($y1, $y2)}]]
+    set top    [um [expr {max($y1, $y2)}]]
+    magic::box values ${left}um ${bottom}um ${right}um ${top}um
+    magic::label $name c [type $layer]
+    magic::port make $port
+    magic::port class $class
+    magic::port use $use
+}
+
+# ----------------------------------------------------------------------
+# Sections, maps and crossing boxes as cell properties
+# ----------------------------------------------------------------------
+
+proc sutrak::draw::section {name left width map} {
+    variable axis
+    variable sections
+    set axis [um [expr {$left + $width / 2.0}]]
+    lappend sections [list $name $left $width $axis $map]
+}
+
+proc sutrak::draw::crossing {x1 y1 x2 y2 nets} {
+    variable crossings
+    lappend crossings [list [um $x1] [um $y1] [um $x2] [um $y2] $nets]
+}
+
+proc sutrak::draw::write_properties {} {
+    variable sections
+    variable crossings
+    set index 0
+    foreach section $sections {
+        lassign $section name left width axis map
+        magic::property sutrak_section_$index [list name $name left $left width $width axis $axis map $map]
+        incr index
+    }
+    set index 0
+    foreach crossing $crossings {
+        magic::property sutrak_crossing_$index $crossing
+        incr index
+    }
+}

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------
+# latch.tcl   CML latch with optional pretracking loads
+# ----------------------------------------------------------------------
+
+namespace eval sutrak::latch {}
+
+# Devices the description asks for, sized from its current and swing
+proc sutrak::latch::devices {description library} {
+    set current [dict get $description itail_ua]
+    set swing [dict get $description swing_mv]
+    set pt [dict get $description pt]
+    set nx [sutrak::devices::emitters $current $library]
+
+    # Loads and the tail resistor, in ohms
+    set load [expr {double($swing) / $current * 1e3}]
+    set emitter [expr {double([dict get $library v_re_mv]) / $current * 1e3}]
+    set result [dict create npn [sutrak::devices::npn $nx] \
+        emitter_half [sutrak::devices::rppd [expr {2.0 * $emitter}]]]
+    if {$pt < 1} {
+        dict set result upper [sutrak::devices::rppd [expr {$pt * $load}]]
+        dict set result lower [sutrak::devices::rppd [expr {(1 - $pt) * $load}]]
+    } else {
+        dict set result upper [sutrak::devices::rppd $load]
+    }
+    return $result
+}
+
+proc sutrak::latch::draw {name description library figures} {
+    set parts [devices $description $library]
+    set npn [dict get $parts npn]
+    set pitch [sutrak::rules::get site_width]
+    set grid [sutrak::rules::grid]
+    set m1_space [sutrak::rules::get M1_b]
+    set m1_wide_space [sutrak::rules::get M1_e]
+    set m2_space [sutrak::rules::get Mn_b]
+    set m2_width [sutrak::rules::get Mn_a]
+    set wire [expr {$m2_width / 2.0}]
+
+    # Device geometry
+    lassign [sutrak::devices::get $npn ring_outer] outer_left outer_bottom outer_right outer_top
+    lassign [sutrak::devices::get $npn ring_inner] inner_left inner_bottom inner_right inner_top
+    lassign [sutrak::devices::get $npn psd] psd_left psd_bottom psd_right psd_top
+    lassign [sutrak::devices::get $npn trans] - trans_bottom - trans_top
+    lassign [sutrak::devices::get $npn pin_C] c_left c_bottom c_right c_top
+    lassign [sutrak::devices::get $npn pin_B] b_left b_bottom b_right b_top
+    lassign [sutrak::devices::get $npn pin_E] e_left e_bottom e_right e_top
+    lassign [sutrak::devices::centre $npn] centre_x
+    set c_half [expr {($c_right - $c_left) / 2.0}]
+    set b_half [expr {($b_right - $b_left) / 2.0}]
+    set e_half [expr {($e_right - $e_left) / 2.0}]
+    set c_y [expr {($c_bottom + $c_top) / 2.0}]
+    set b_y [expr {($b_bottom + $b_top) / 2.0}]
+
+    # Neighbouring rings share their substrate-tie strip
+    set side [expr {$inner_right - $outer_left}]
+    set row [expr {$inner_top - $outer_bottom}]
+    set tail_y [dict get $figures first_row]
+    set hold_y [expr {$tail_y + $row}]
+    set track_y [expr {$tail_y + 2 * $row}]
+
+    # Outer trunks and cell width
+    set trunk [expr {$side + $b_half + $m1_wide_space + $pitch}]
+    set tap_trunk [expr {$trunk + $m2_space + $m2_width + $pitch / 2.0}]
+    set half_width [expr {$side + ($psd_right - $centre_x) + [sutrak::rules::get pSD_b] / 2.0}]
+    set sites [sutrak::template::sites [expr {max($half_width, $tap_trunk + $m2_width)}]]
+    set width [expr {$sites * $pitch}]
+    sutrak::draw::section latch 0 $width {D D_N D_N D Q Q_N Q_N Q P P_N P_N P}
+    set axis $sutrak::draw::axis
+
+    sutrak::template::frame $figures $width
+
+    # ------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------
+
+    sutrak::devices::place_centred $npn $tail_y
+    sutrak::devices::place_centred $npn $hold_y
+    sutrak::devices::place_centred $npn $track_y
+    sutrak::devices::place_pair $npn $npn $side $hold_y
+    sutrak::devices::place_pair $npn $npn $side $track_y
+
+    # ------------------------------------------------------------------
+    # Tail: emitter resistor halves beside it, base on VBIAS
+    # ------------------------------------------------------------------
+
+    set half [dict get $parts emitter_half]
+    lassign [sutrak::devices::get $half bbox] - - r_right r_top
+    lassign [sutrak::devices::get $half gatpoly] poly_left poly_bottom - -
+    lassign [sutrak::devices::get $half psd] r_psd_left r_psd_bottom - -
+    lassign [sutrak::devices::get $half pin_top] - top_bottom - top_top
+    lassign [sutrak::devices::get $half pin_bottom] - low_bottom - low_top
+    set r_bottom [sutrak::rules::snap [expr {[dict get $figures tap] + [sutrak::rules::get pSD_c] \
+        + [sutrak::rules::get EXTB_c] - $r_psd_bottom}] up]
+    set r_left [sutrak::rules::snap [expr {-$side - ($poly_left + $r_right) / 2.0}]]
+    sutrak::devices::place $half [expr {$axis + $r_left}] $r_bottom 0
+    sutrak::devices::place $half [expr {$axis - $r_left}] $r_bottom 1
+    set r_centre [expr {-$side}]
+
+    # Emitter to the top heads on Metal2, bottom heads down to VEE
+    set emit_y [expr {$tail_y + $e_bottom + $wire}]
+    sutrak::draw::mirror metal2 $e_half [expr {$emit_y - $wire}] [expr {$side + $wire}] [expr {$emit_y + $wire}]
+    sutrak::draw::mirror_via1 $side $emit_y
+    sutrak::draw::mirror metal1 [expr {$side - $wire}] [expr {$r_bottom + $top_bottom}] [expr {$side + $wire}] $emit_y
+    sutrak::draw::mirror metal1 [expr {$side - $wire}] 0 [expr {$side + $wire}] [expr {$r_bottom + $low_top}]
+
+    # VBIAS through a Metal2 bar wide enough for its minimum area
+    set bias [dict get $figures bias]
+    sutrak::draw::via1 $axis $bias
+    sutrak::draw::via2 $axis $bias
+    set bar [expr {[sutrak::rules::get Mn_d] / $m2_width / 2.0}]
+    sutrak::draw::centred metal2 [sutrak::rules::snap $bar up] [expr {$bias - $wire}] [expr {$bias + $wire}]
+
+    # ------------------------------------------------------------------
+    # Tail collector to the clock-pair emitters
+    # ------------------------------------------------------------------
+
+    set tail_trunk [expr {$e_half + $m2_space + $pitch * 2}]
+    set collector_y [expr {$tail_y + $c_y}]
+    sutrak::draw::mirror metal1 $c_half [expr {$tail_y + $c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $c_top}]
+    sutrak::draw::mirror_via1 $tail_trunk $collector_y
+    sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $e_top}]
+    foreach y [list $hold_y $track_y] {
+        sutrak::draw::mirror metal2 $e_half [expr {$y + $e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $e_top}]
+    }
+
+    # ------------------------------------------------------------------
+    # Clock-pair collectors to the pair emitters (HOLD, TRACK)
+    # ------------------------------------------------------------------
+
+    # Ends one Metal1 space short of the side device's collector strip
+    set reach [expr {$side - $c_half - $m1_space}]
+    lassign [sutrak::draw::pad [sutrak::rules::get V1_a] [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] pad_x
+    set drop [expr {$reach - $pad_x}]
+    foreach y [list $hold_y $track_y] {
+        sutrak::draw::mirror metal1 $c_half [expr {$y + $c_bottom}] $reach [expr {$y + $c_top}]
+        sutrak::draw::mirror_via1 $drop [expr {$y + $c_y}]
+        sutrak::draw::mirror metal2 [expr {$drop - $pad_x}] [expr {$y + $e_top - $m2_width}] \
+            [expr {$side - $e_half + $m2_width}] [expr {$y + $c_y + $wire}]
+    }
+
+    # ------------------------------------------------------------------
+    # Outputs: collectors to the outer trunks
+    # ------------------------------------------------------------------
+
+    set track_collector [expr {$track_y + $c_y}]
+    set hold_collector [expr {$hold_y + $c_y}]
+    set pt [dict get $description pt]
+    set hold_trunk [expr {$pt < 1 ? $tap_trunk : $trunk}]
+    sutrak::draw::mirror metal1 [expr {$side + $c_half}] [expr {$track_y + $c_bottom}] [expr {$trunk + $pad_x}] [expr {$track_y + $c_top}]
+    sutrak::draw::mirror_via1 $trunk $track_collector
+    sutrak::draw::mirror metal1 [expr {$side + $c_half}] [expr {$hold_y + $c_bottom}] [expr {$hold_trunk + $pad_x}] [expr {$hold_y + $c_top}]
+    sutrak::draw::mirror_via1 $hold_trunk $hold_collector
+
+    # ------------------------------------------------------------------
+    # Cross-coupling through the crossing box in the lower gap
+    # ------------------------------------------------------------------
+
+    set lower [expr {$collector_y + $pitch * 2}]
+    set upper [expr {$lower + $pitch * 2}]
+    set box [expr {$pitch * 3 + $wire}]
+    set in_via [expr {$box - $pad_x}]
+    set bridge_in [expr {$pitch + $pad_x}]
+    set bridge_out [expr {$in_via - $pad_x - $m1_wide_space}]
+
+    # Outside the box: trunk to the box at the lower level, box to the
+    # latching base at the upper level
+    sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$lower - $wire}] -$box [expr {$lower + $wire}]
+    sutrak::draw::mirror_via1 -$trunk $lower
+    sutrak::draw::mirror metal1 -$box [expr {$upper - $wire}] [expr {$wire - $side}] [expr {$upper + $wire}]
+    sutrak::draw::mirror metal1 [expr {-$side - $wire}] [expr {$upper - $wire}] [expr {$wire - $side}] [expr {$hold_y + $b_top}]
+
+    # Inside the box, Q_N on Metal1 and Q on Metal2, with a Metal2 bridge
+    # on Q_N so both carry two cuts
+    sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$lower + $wire}]
+    sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+    sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$upper - $wire}] [expr {$axis + $bridge_in}] [expr {$upper + $wire}]
+    sutrak::draw::via1 [expr {$axis + $bridge_in}] $upper
+    sutrak::draw::rect metal2 [expr {$axis + $bridge_in}] [expr {$upper - $wire}] [expr {$axis + $bridge_out}] [expr {$upper + $wire}]
+    sutrak::draw::via1 [expr {$axis + $bridge_out}] $upper
+    sutrak::draw::rect metal1 [expr {$axis + $bridge_out}] [expr {$upper - $wire}] [expr {$axis + $box}] [expr {$upper + $wire}]
+
+    sutrak::draw::rect metal1 [expr {$axis + $in_via}] [expr {$lower - $wire}] [expr {$axis + $box}] [expr {$lower + $wire}]
+    sutrak::draw::via1 [expr {$axis + $in_via}] $lower
+    sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $in_via}] [expr {$lower + $wire}]
+    sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+    sutrak::draw::rect metal2 [expr {$axis - $in_via}] [expr {$upper - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+    sutrak::draw::via1 [expr {$axis - $in_via}] $upper
+    sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$upper - $wire}] [expr {$axis - $in_via}] [expr {$upper + $wire}]
+    set box_bottom [expr {$lower - $pitch}]
+    set box_top [expr {$upper + $pitch}]
+    sutrak::draw::crossing [expr {$axis - $box}] $box_bottom [expr {$axis + $box}] $box_top {Q Q_N}
+
+    # ------------------------------------------------------------------
+    # Clock inputs, stacked on the axis track
+    # ------------------------------------------------------------------
+
+    set clock_n_via [expr {$hold_y + $b_y}]
+    sutrak::draw::via1 $axis $clock_n_via
+    set clock_n_bottom [expr {$box_top + $m2_space}]
+    sutrak::draw::centred metal2 $wire $clock_n_bottom $clock_n_via
+    sutrak::draw::port CLK_N metal2 [expr {$axis - $wire}] $clock_n_bottom [expr {$axis + $wire}] $clock_n_via input signal
+
+    set clock_via [expr {$track_y + $b_y}]
+    sutrak::draw::via1 $axis $clock_via
+    set clock_bottom [expr {$hold_y + $e_top + $m2_space}]
+    sutrak::draw::centred metal2 $wire $clock_bottom $clock_via
+    sutrak::draw::port CLK metal2 [expr {$axis - $wire}] $clock_bottom [expr {$axis + $wire}] $clock_via input signal
+
+    # ------------------------------------------------------------------
+    # Data inputs beside the axis, under the tracking bases
+    # ------------------------------------------------------------------
+
+    set data_y [expr {$track_y + $b_bottom - $m1_wide_space - $pitch}]
+    set data_x [expr {-$pitch}]
+    sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$data_y - $wire}] [expr {-$side - $wire}] [expr {$data_y + $wire}]
+    sutrak::draw::mirror metal1 [expr {-$side - $wire}] [expr {$data_y - $wire}] [expr {-$side + $wire}] [expr {$track_y + $b_top}]
+    sutrak::draw::mirror_via1 $data_x $data_y
+    set data_bottom [expr {$hold_y + $c_top + $m2_space + $pitch}]
+    sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $data_bottom [expr {$data_x + $wire}] $data_y
+    sutrak::draw::port D metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input signal
+    sutrak::draw::port D_N metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input signal
+
+    # ------------------------------------------------------------------
+    # Loads above the top row
+    # ------------------------------------------------------------------
+
+    set upper_load [dict get $parts upper]
+    lassign [sutrak::devices::get $upper_load bbox] - - load_right load_top
+    lassign [sutrak::devices::get $upper_load psd] - load_psd_bottom - load_psd_top
+    set load_y [sutrak::rules::snap [expr {$track_y + $psd_top + [sutrak::rules::get EXTB_c] - $load_psd_bottom}] up]
+    set stack [list $upper_load]
+    if {[dict exists $parts lower]} {
+        set stack [list [dict get $parts lower] $upper_load]
+    }
+
+    set y $load_y
+    set previous ""
+    foreach load $stack {
+        lassign [sutrak::devices::get $load bbox] - - right top
+        lassign [sutrak::devices::get $load pin_bottom] - low_bottom - low_top
+        lassign [sutrak::devices::get $load pin_top] - high_bottom - high_top
+        set left [sutrak::rules::snap [expr {-$side - $right / 2.0}]]
+        sutrak::devices::place $load [expr {$axis + $left}] $y 0
+        sutrak::devices::place $load [expr {$axis - $left}] $y 1
+        set low_y [expr {$y + ($low_bottom + $low_top) / 2.0}]
+        if {$previous eq ""} {
+            # Bottom head to the output trunk
+            sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$y + $low_bottom}] -$side [expr {$y + $low_top}]
+            sutrak::draw::mirror_via1 -$trunk $low_y
+        } else {
+            # Joined heads to the tap trunk
+            sutrak::draw::mirror metal1 [expr {-$side - $wire}] $previous [expr {-$side + $wire}] [expr {$y + $low_top}]
+            sutrak::draw::mirror metal1 [expr {-$tap_trunk - $pad_x}] [expr {$y + $low_bottom}] -$side [expr {$y + $low_top}]
+            sutrak::draw::mirror_via1 -$tap_trunk $low_y
+        }
+        set previous [expr {$y + $high_bottom}]
+        set next [expr {$y + $top + [sutrak::rules::get Gat_b] + $m1_wide_space}]
+        set top_head [expr {$y + $high_top}]
+        set y [sutrak::rules::snap $next up]
+    }
+
+    # Top head to VCC
+    set height [dict get $figures height]
+    set half_rail [expr {[dict get $figures rail] / 2.0}]
+    sutrak::draw::mirror metal1 [expr {-$side - $wire}] $previous [expr {-$side + $wire}] [expr {$height - $half_rail}]
+
+    # Trunks
+    sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $low_top}]
+    if {$pt < 1} {
+        sutrak::draw::mirror metal2 [expr {-$tap_trunk - $wire}] [expr {$hold_collector - $wire}] [expr {-$tap_trunk + $wire}] [expr {$low_y + $wire}]
+    }
+
+    # ------------------------------------------------------------------
+    # Output pins beside the axis, above the top row
+    # ------------------------------------------------------------------
+
+    set out_y [expr {$track_y + $c_top + $m1_wide_space + $pitch}]
+    sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$out_y - $wire}] [expr {-$trunk - $pad_x}] [expr {$out_y + $wire}]
+    sutrak::draw::mirror_via1 $data_x $out_y
+    sutrak::draw::mirror_via1 -$trunk $out_y
+    set out_bottom [expr {$track_y + $e_top + $m2_space}]
+    set out_top [expr {$out_y + $pitch * 2}]
+    sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $out_bottom [expr {$data_x + $wire}] $out_top
+    sutrak::draw::port Q_N metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output signal
+    sutrak::draw::port Q metal2 [expr {$axis - $data_x - $wire}] $out_bottom [expr {$axis - $data_x + $wire}] $out_top output signal
+
+    return $width
+}
