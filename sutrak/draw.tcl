@@ -7,6 +7,12 @@ namespace eval sutrak::draw {
     variable sections {}
     variable crossings {}
     variable port 0
+    variable port_names {}
+}
+
+proc sutrak::draw::port_names {} {
+    variable port_names
+    return [lsort -unique $port_names]
 }
 
 # Magic type for each layer name the synthesiser uses
@@ -97,7 +103,9 @@ proc sutrak::draw::mirror_via1 {x y} {
 
 proc sutrak::draw::port {name layer x1 y1 x2 y2 class use} {
     variable port
+    variable port_names
     incr port
+    lappend port_names $name
     set left   [um [expr {min($x1, $x2)}]]
     set right  [um [expr {max($x1, $x2)}]]
     set bottom [um [expr {min($y1, $y2)}]]

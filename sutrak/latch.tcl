@@ -157,10 +157,10 @@ proc sutrak::latch::draw {name description library figures} {
 
     set lower [expr {$collector_y + $pitch * 2}]
     set upper [expr {$lower + $pitch * 2}]
-    set box [expr {$pitch * 3 + $wire}]
-    set in_via [expr {$box - $pad_x}]
     set bridge_in [expr {$pitch + $pad_x}]
-    set bridge_out [expr {$in_via - $pad_x - $m1_wide_space}]
+    set bridge_out [sutrak::rules::snap [expr {$bridge_in + 2 * $pad_x + $m1_space}] up]
+    set box [expr {$bridge_out + $pad_x}]
+    set in_via $bridge_out
 
     # Outside the box: trunk to the box at the lower level, box to the
     # latching base at the upper level
@@ -224,18 +224,17 @@ proc sutrak::latch::draw {name description library figures} {
     # Loads above the top row
     # ------------------------------------------------------------------
 
-    set upper_load [dict get $parts upper]
-    lassign [sutrak::devices::get $upper_load bbox] - - load_right load_top
-    lassign [sutrak::devices::get $upper_load psd] - load_psd_bottom - load_psd_top
-    set load_y [sutrak::rules::snap [expr {$track_y + $psd_top + [sutrak::rules::get EXTB_c] - $load_psd_bottom}] up]
-    set stack [list $upper_load]
+    set stack [list [dict get $parts upper]]
     if {[dict exists $parts lower]} {
-        set stack [list [dict get $parts lower] $upper_load]
+        set stack [linsert $stack 0 [dict get $parts lower]]
     }
+    lassign [sutrak::devices::get [lindex $stack 0] extblock] - block_bottom - -
+    set load_y [sutrak::rules::snap [expr {$track_y + $psd_top + [sutrak::rules::get EXTB_c] - $block_bottom}] up]
 
     set y $load_y
     set previous ""
-    foreach load $stack {
+    lassign [sutrak::devices::get [lindex $stack 0] pin_bottom] - - - output_head_top
+    foreach load $stack stacked [lrange $stack 1 end] {
         lassign [sutrak::devices::get $load bbox] - - right top
         lassign [sutrak::devices::get $load pin_bottom] - low_bottom - low_top
         lassign [sutrak::devices::get $load pin_top] - high_bottom - high_top
@@ -254,9 +253,12 @@ proc sutrak::latch::draw {name description library figures} {
             sutrak::draw::mirror_via1 -$tap_trunk $low_y
         }
         set previous [expr {$y + $high_bottom}]
-        set next [expr {$y + $top + [sutrak::rules::get Gat_b] + $m1_wide_space}]
-        set top_head [expr {$y + $high_top}]
-        set y [sutrak::rules::snap $next up]
+        lassign [sutrak::devices::get $load extblock] - - - block_top
+        set y [expr {$y + $block_top + [sutrak::rules::get EXTB_b]}]
+        if {$stacked ne ""} {
+            lassign [sutrak::devices::get $stacked extblock] - block_bottom - -
+            set y [sutrak::rules::snap [expr {$y - $block_bottom}] up]
+        }
     }
 
     # Top head to VCC
@@ -265,7 +267,7 @@ proc sutrak::latch::draw {name description library figures} {
     sutrak::draw::mirror metal1 [expr {-$side - $wire}] $previous [expr {-$side + $wire}] [expr {$height - $half_rail}]
 
     # Trunks
-    sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $low_top}]
+    sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
     if {$pt < 1} {
         sutrak::draw::mirror metal2 [expr {-$tap_trunk - $wire}] [expr {$hold_collector - $wire}] [expr {-$tap_trunk + $wire}] [expr {$low_y + $wire}]
     }

@@ -108,7 +108,7 @@ proc sutrak::rules::snap {value {direction round}} {
         down    { set steps [expr {floor($steps + $grid)}] }
         default { set steps [expr {round($steps)}] }
     }
-    return [expr {double(round($steps)) * $grid}]
+    return [format %.4f [expr {round($steps) * $grid}]]
 }
 
 # ----------------------------------------------------------------------

@@ -93,6 +93,9 @@ proc sutrak::step_cell {path} {
     cd [file join $build mag]
     magic::save $name
     cd $here
+    # Bases and rppd bodies are no gate oxide, so no pin carries antenna
+    # areas. Magic would otherwise give every pin the same false gate area.
+    magic::lef nocheck {*}[sutrak::draw::port_names]
     magic::lef write [file join $build lef $name.lef]
     sutrak::template::write_site [file join $build lef [dict get $library site].lef] $figures
 }
