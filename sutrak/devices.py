@@ -48,6 +48,7 @@ missing = [name for name in needed if name not in kit]
 if missing:
     fail("the kit's layer table lacks " + ", ".join(missing))
 layer_names = {kit[name]: key for name, key in summaries.items()}
+terminals = ("C", "B", "E")
 
 
 def microns(layout, box):
@@ -104,7 +105,7 @@ def make_npn(nx):
             pins.setdefault(key, []).append(shape.bbox())
     text_index = layout.find_layer(*kit["TEXT.drawing"])
     for shape in top.shapes(text_index).each():
-        if not shape.is_text() or shape.text.string not in ("C", "B", "E"):
+        if not shape.is_text() or shape.text.string not in terminals:
             continue
         point = shape.text.trans.disp
         for key, boxes in pins.items():
@@ -114,8 +115,8 @@ def make_npn(nx):
                 break
         else:
             fail("%s: terminal %s has no pin shape" % (name, shape.text.string))
-    if sum(1 for key, _ in entries if key.startswith("pin_")) != 3:
-        fail("%s: expected the terminals C, B and E" % name)
+    if sum(1 for key, _ in entries if key.startswith("pin_")) != len(terminals):
+        fail("%s: expected the terminals %s" % (name, ", ".join(terminals)))
 
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
@@ -169,9 +170,10 @@ if not os.path.exists(wanted):
 with open(wanted) as handle:
     lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
 for words in lines:
-    if words[0] == "npn" and len(words) == 2:
-        make_npn(int(words[1]))
-    elif words[0] == "rppd" and len(words) == 3:
-        finish_rppd(words[1], words[2])
+    kind, arguments = words[0], words[1:]
+    if kind == "npn" and len(arguments) == 1:
+        make_npn(int(arguments[0]))
+    elif kind == "rppd" and len(arguments) == 2:
+        finish_rppd(*arguments)
     else:
         fail("unreadable line in %s: %s" % (wanted, " ".join(words)))

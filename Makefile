@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------
+# Makefile   sutrak cells, views, tests and sign-off
+# ----------------------------------------------------------------------
+
+PDK_ROOT    ?= /opt/pdk
+KIT         := $(PDK_ROOT)/ihp-sg13g2
+MAGIC       ?= magic
+KLAYOUT     ?= klayout
+SIGNOFF     ?= signoff
+MAGIC_RC    := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+export PDK_ROOT
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+CELLS       := sutrak_latch_1 sutrak_ptlatch_1
+SITE        := sutrak_cml
+DESCRIPTIONS := $(CELLS:%=cells/%.tcl)
+SYNTHESISER := $(wildcard sutrak/*.tcl) cells/library.tcl
+RUN_MAGIC   := $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) sutrak/sutrak.tcl
+
+MAGS        := $(CELLS:%=build/mag/%.mag)
+LEFS        := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
+SCHEMATICS  := $(CELLS:%=build/schematic/%.spice)
+
+.PHONY: all cells schematics lef check test signoff clean
+.DELETE_ON_ERROR:
+
+all: cells schematics lef
+
+# ----------------------------------------------------------------------
+# Devices: list, KLayout PCells and rppd finishing, read-only .mag
+# ----------------------------------------------------------------------
+
+build/devices/wanted.txt: $(DESCRIPTIONS) $(SYNTHESISER)
+	@mkdir -p build/devices
+	SUTRAK_STEP=devices SUTRAK_CELLS="$(DESCRIPTIONS)" $(RUN_MAGIC) > build/devices/devices.log 2>&1 \
+	  || { tail -20 build/devices/devices.log; exit 1; }
+
+build/devices/done: build/devices/wanted.txt sutrak/devices.py
+	$(KLAYOUT) -zz -r sutrak/devices.py -rd folder=build/devices
+	@touch $@
+
+build/mag/devices: build/devices/done
+	@mkdir -p build/mag
+	SUTRAK_STEP=mags SUTRAK_CELLS="$(DESCRIPTIONS)" $(RUN_MAGIC) > build/mag/devices.log 2>&1 \
+	  || { tail -20 build/mag/devices.log; exit 1; }
+	@touch $@
+
+# ----------------------------------------------------------------------
+# Cells and their LEF
+# ----------------------------------------------------------------------
+
+build/mag/%.mag build/lef/%.lef: cells/%.tcl build/mag/devices
+	@mkdir -p build/lef
+	SUTRAK_STEP=cell SUTRAK_CELLS=$< $(RUN_MAGIC) > build/mag/$*.log 2>&1 \
+	  || { tail -20 build/mag/$*.log; exit 1; }
+
+build/lef/$(SITE).lef: build/mag/$(firstword $(CELLS)).mag
+
+cells: $(MAGS)
+
+lef: $(LEFS)
+
+# ----------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------
+
+include xschem/schematic.mk
+
+schematics: $(SCHEMATICS)
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	$(SIGNOFF) run signoff/sutrak.toml
+
+check: all
+	$(MAKE) --no-print-directory test
+	$(SIGNOFF) run signoff/sutrak.toml
+
+clean:
+	rm -rf build
