@@ -116,8 +116,28 @@ proc sutrak::rules::snap {value {direction round}} {
 # ----------------------------------------------------------------------
 
 proc sutrak::rules::magic {kind args} {
-    if {[info commands magic::tech] eq ""} {
+    if {[info commands ::magic::tech] eq ""} {
         error "rules: Magic's tech queries need Magic"
     }
-    return [magic::tech drc $kind {*}$args]
+    return [::magic::tech drc $kind {*}$args]
+}
+
+# Magic's tech file must be no stricter than the kit's deck on the wiring
+# layers, or cells that pass the deck would fail in Magic's own DRC
+proc sutrak::rules::check_magic {} {
+    variable values
+    set grid [dict get $values grid]
+    foreach {layer width space} {m1 M1_a M1_b m2 Mn_a Mn_b m3 Mn_a Mn_b} {
+        set pairs [list width [magic width $layer] $width \
+            spacing [magic spacing $layer $layer] $space]
+        foreach {kind own kit} $pairs {
+            if {![string is double -strict $own]} {
+                error "rules: Magic gives no $kind for $layer"
+            }
+            if {$own > [dict get $values $kit] + $grid / 2} {
+                error "rules: Magic's $layer $kind $own exceeds the kit's $kit [dict get $values $kit]"
+            }
+            dict set values magic_${layer}_$kind $own
+        }
+    }
 }

@@ -115,6 +115,7 @@ proc sutrak::main {} {
     variable library
     read_library
     sutrak::rules::load [dict get $library kit]
+    sutrak::rules::check_magic
     set step [expr {[info exists ::env(SUTRAK_STEP)] ? $::env(SUTRAK_STEP) : ""}]
     set paths [expr {[info exists ::env(SUTRAK_CELLS)] ? $::env(SUTRAK_CELLS) : ""}]
     switch -- $step {
