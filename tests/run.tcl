@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------
+# run.tcl   sutrak test runner
+# ----------------------------------------------------------------------
+
+namespace eval tests {
+    variable home     [file dirname [file normalize [info script]]]
+    variable root     [file dirname $home]
+    variable order    {}
+    variable results  [dict create]
+    variable queue    {}
+    variable running  0
+    variable slots    8
+    variable output
+    variable tick     0
+}
+
+cd $tests::root
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+set env(KLAYOUT_PATH) [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+
+namespace eval tests {
+    variable kit      [file join $::env(PDK_ROOT) ihp-sg13g2]
+    variable magicrc  [file join $kit libs.tech magic ihp-sg13g2.magicrc]
+}
+
+# ----------------------------------------------------------------------
+# Cases and results
+# ----------------------------------------------------------------------
+
+proc tests::declare {name} {
+    variable order
+    if {$name in $order} {
+        error "case $name is declared twice"
+    }
+    lappend order $name
+}
+
+# An empty reason is a pass
+proc tests::record {name reason} {
+    variable results
+    dict set results $name [string map {"\n" " | "} [string trim $reason]]
+}
+
+# A case run in this process; its body returns the reason it failed
+proc tests::check {name body} {
+    declare $name
+    if {[catch {uplevel #0 $body} reason]} {
+        set reason "error: $reason"
+    }
+    record $name $reason
+}
+
+proc tests::scratch {name} {
+    variable root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc tests::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc tests::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Last lines of a log, for a failure message
+proc tests::tail {path {count 3}} {
+    if {![file readable $path]} {
+        return "(no $path)"
+    }
+    set lines [split [string trim [read_file $path]] "\n"]
+    return [join [lrange $lines end-[expr {$count - 1}] end] " | "]
+}
+
+# ----------------------------------------------------------------------
+# External jobs, at most eight at once
+# ----------------------------------------------------------------------
+
+# Run a command in a folder, with stdout and stderr in LOG.out and LOG.err.
+# Stdin is closed so that a Magic run stopped by an error ends instead of
+# waiting at its prompt.
+proc tests::job {name folder log command callback {first 0}} {
+    variable queue
+    set entry [list $name $folder $log $command $callback]
+    if {$first} {
+        set queue [linsert $queue 0 $entry]
+    } else {
+        lappend queue $entry
+    }
+    start
+}
+
+proc tests::start {} {
+    variable queue
+    variable running
+    variable slots
+    variable output
+    set script {cd "$1" || exit 1; log=$2; shift 2; "$@" < /dev/null > "$log.out" 2> "$log.err"; echo "status $?"}
+    while {$running < $slots && [llength $queue] > 0} {
+        set queue [lassign $queue entry]
+        lassign $entry name folder log command
+        if {[catch {open |[list sh -c $script sh $folder $log {*}$command] r} channel]} {
+            record $name "could not start $log: $channel"
+            continue
+        }
+        fconfigure $channel -blocking 0
+        set output($channel) ""
+        incr running
+        fileevent $channel readable [list tests::finish $channel $entry]
+    }
+}
+
+proc tests::finish {channel entry} {
+    variable running
+    variable output
+    variable tick
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    catch {close $channel}
+    set text $output($channel)
+    unset output($channel)
+    incr running -1
+
+    lassign $entry name folder log command callback
+    if {![regexp {status (\d+)} $text -> status]} {
+        record $name "$log gave no exit status (could not enter $folder)"
+    } elseif {[catch {{*}$callback $status} reason]} {
+        record $name "error: $reason"
+    }
+    start
+    incr tick
+}
+
+proc tests::wait {} {
+    variable running
+    variable queue
+    while {$running > 0 || [llength $queue] > 0} {
+        vwait tests::tick
+    }
+}
+
+# Exit status of a wrapped run, in words, or "" when it ran to its end
+proc tests::status_problem {status tool} {
+    switch -- $status {
+        124     { return "$tool timed out" }
+        126     { return "$tool could not be started" }
+        127     { return "$tool was not found" }
+        default { return "" }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Listed misses and the summary
+# ----------------------------------------------------------------------
+
+proc tests::misses {} {
+    variable home
+    set listed [dict create]
+    set path [file join $home misses.txt]
+    if {![file exists $path]} {
+        return $listed
+    }
+    foreach line [split [read_file $path] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        regexp {^(\S+)\s*(.*)$} $line -> name reason
+        dict set listed $name $reason
+    }
+    return $listed
+}
+
+proc tests::report {} {
+    variable order
+    variable results
+    set listed [misses]
+    set passed 0
+    set failed 0
+    set missed 0
+    foreach name $order {
+        if {[dict exists $results $name]} {
+            set reason [dict get $results $name]
+        } else {
+            set reason "did not finish"
+        }
+        if {$reason eq "" && [dict exists $listed $name]} {
+            puts "pass $name (listed as a miss; take it off the list)"
+            incr passed
+        } elseif {$reason eq ""} {
+            puts "pass $name"
+            incr passed
+        } elseif {[dict exists $listed $name]} {
+            puts "miss $name: $reason"
+            incr missed
+        } else {
+            puts "FAIL $name: $reason"
+            incr failed
+        }
+    }
+    foreach name [dict keys $listed] {
+        if {$name ni $order} {
+            puts "FAIL $name: listed in tests/misses.txt but no case has that name"
+            incr failed
+        }
+    }
+    puts "listed misses: $missed"
+    puts "$passed passed, $failed failed"
+    return $failed
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+foreach part {validator rules literals magic_npn} {
+    source [file join $tests::home $part.tcl]
+}
+
+# The npn case queues ahead of the waiting descriptions, because its
+# DRC run is the longest
+tests::validator::cases
+tests::magic_npn::cases
+tests::rules::cases
+tests::literals::cases
+tests::wait
+
+exit [expr {[tests::report] > 0}]

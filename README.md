@@ -1,38 +1,79 @@
 # sutrak
 
-sutrak is a Tcl layout synthesiser that runs in Magic 8.3 with the IHP SG13G2
-tech file. It turns a short cell description (cells/NAME.tcl) into an npn13G2
-current-mode (CML) cell.
+sutrak is a Tcl layout synthesiser that runs in Magic 8.3 with the IHP
+SG13G2 tech file. It turns a short cell description (cells/NAME.tcl) into a
+DRC- and LVS-clean npn13G2 current-mode (CML) cell on a fixed-pitch
+differential template, with its LEF abstract. The circuits are the CML latch
+and its pretracking variant from the 67-GHz static frequency divider paper
+(Section III), re-sized for SG13G2.
 
-## 1 State
+## 1 Use
 
-The synthesiser core is in place: the rule reader, the description
-validator, the template, the device step and the latch topology. It builds
-build/mag/sutrak_latch_1.mag and its LEF. The kit's DRC, LVS, the signoff
-configuration, the Makefile, the tests and .ci/run are not written yet, so
-nothing here is signed off.
+Two commands are run from the project root.
 
-## 2 Build, by hand
-
-The steps below are run from the project root with
-RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc and
-KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
-
-| Step | Command |
+| Command | What it does |
 |---|---|
-| 1 | SUTRAK_STEP=devices SUTRAK_CELLS="cells/sutrak_latch_1.tcl cells/sutrak_ptlatch_1.tcl" magic -dnull -noconsole -rcfile $RC sutrak/sutrak.tcl |
-| 2 | klayout -zz -r sutrak/devices.py -rd folder=build/devices |
-| 3 | SUTRAK_STEP=mags SUTRAK_CELLS="(as step 1)" magic -dnull -noconsole -rcfile $RC sutrak/sutrak.tcl |
-| 4 | SUTRAK_STEP=cell SUTRAK_CELLS=cells/sutrak_latch_1.tcl magic -dnull -noconsole -rcfile $RC sutrak/sutrak.tcl |
+| `make` | builds every device, cell, schematic netlist and LEF into build/ |
+| `make check` | builds, runs the project's tests (`tclsh tests/run.tcl`) and then `signoff run signoff/sutrak.toml` |
 
-Sign-off will be the machine's `signoff` command, and only a last line of
-SIGNOFF PASS is signed off.
+sign-off needs the machine's `signoff` command, with Magic 8.3, KLayout,
+xschem 3.4, netgen, ngspice 45, tcllib and the ihp-sg13g2 kit under
+$PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending, the list of open items, which CI prints. .ci/run installs the
+Debian packages it needs and runs `make check`.
 
-## 3 Deviations
+## 2 State
+
+Two cells are built: sutrak_latch_1 (PT ratio 1) and sutrak_ptlatch_1 (PT
+ratio 0.5 until the PT study chooses). Both pass signoff's drc, abutment,
+lvs, pex, lef, original and rebuilt checks, and the planted fault of a rule
+value read one grid step below the rule is caught by drc. Logic, Liberty,
+arcs, the specification rows, the routed block, the other eight cells and
+the fill cells are open, each with its reason in signoff/pending.
+
+## 3 Flow
+
+make runs the synthesiser in four steps.
+
+| Step | Tool | Output |
+|---|---|---|
+| Device list | Magic, `SUTRAK_STEP=devices` | build/devices/wanted.txt and Magic's raw rppd GDS |
+| Devices | KLayout, sutrak/devices.py, with the kit's PCells | build/devices/*.gds and their .info |
+| Device views | Magic, `SUTRAK_STEP=mags` | read-only build/mag/*.mag of every device |
+| Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
+
+Schematics are netlisted by xschem into build/schematic/. They are drawn
+apart from the layout and never derived from it.
+
+## 4 Folders
+
+The repository is laid out as below.
+
+| Folder | Contents |
+|---|---|
+| sutrak/ | synthesiser: rule reader, validator, template, device step, mirrored drawing, latch topology |
+| cells/ | one description per cell, and library.tcl with the library-wide values |
+| xschem/ | schematics and symbols, with the kit's xschemrc |
+| lef/ | committed LEF, held to the rebuilt ones by signoff |
+| signoff/ | sutrak.toml, the copy of the locked limits, pending |
+| tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
+| studies/ | the I_pk study and its result |
+| doc/ | template datasheet and design review |
+
+## 5 Deviations
 
 npn13G2 devices come from the kit's KLayout PCell, written to GDS without
 PCell context and read into Magic read-only, because Magic's own npn13g2
-generator gives GDS that the kit's DRC deck rejects. rppd resistors come from
-Magic's generator. Magic's GDS writer leaves out their EXTBlock (111/0), so
-sutrak/devices.py adds it over the generator's pSD outline and the resistor
-is read back read-only.
+generator gives GDS that the kit's DRC deck rejects (NBL.a, NBL.b, NBL.e,
+NBL.f, nSDB.c, nSDB.e and CntB.h1 on a two-emitter device). A test keeps
+building Magic's device and running the deck on it, and stays a listed miss
+while the deck rejects it. rppd resistors come from Magic's generator.
+Magic's GDS writer leaves out their EXTBlock (111/0), so sutrak/devices.py
+adds it over the generator's pSD outline and the resistor is read back
+read-only.
+
+Magic's LEF writer gives every pin of these cells the same antenna gate
+area, although a base or an rppd body is no gate oxide, so the synthesiser
+writes the LEF with `lef nocheck` on every port and no pin carries antenna
+areas.
