@@ -99,13 +99,17 @@ proc sutrak::rules::grid {} {
     return [get grid]
 }
 
-# Snap to the manufacturing grid, away from zero when asked
+# Snap to the manufacturing grid. A value within float error of a grid
+# point stays on it, so up and down never move it a whole step.
 proc sutrak::rules::snap {value {direction round}} {
     set grid [get grid]
     set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) < 1e-6} {
+        set steps [expr {round($steps)}]
+    }
     switch -- $direction {
-        up      { set steps [expr {ceil($steps - $grid)}] }
-        down    { set steps [expr {floor($steps + $grid)}] }
+        up      { set steps [expr {ceil($steps)}] }
+        down    { set steps [expr {floor($steps)}] }
         default { set steps [expr {round($steps)}] }
     }
     return [format %.4f [expr {round($steps) * $grid}]]

@@ -83,7 +83,7 @@ proc sutrak::template::write_site {path figures} {
     puts $handle "SITE [dict get $sutrak::library site]"
     puts $handle "  CLASS CORE ;"
     puts $handle "  SYMMETRY Y ;"
-    puts $handle "  SIZE [dict get $figures site] BY [dict get $figures height] ;"
+    puts $handle [format "  SIZE %.3f BY %.3f ;" [dict get $figures site] [dict get $figures height]]
     puts $handle "END [dict get $sutrak::library site]"
     puts $handle "END LIBRARY"
     close $handle

@@ -9,8 +9,8 @@ namespace eval tests::literals {
     variable format  {%[-+ #0]*\d*(?:\.\d+)?[a-zA-Z]}
 }
 
-# Code part of a line: comment lines give nothing, trailing comments,
-# format specifiers and the digit range of a regular expression are cut
+# Code part of a line. Comment lines give nothing, and trailing comments,
+# format specifiers and the 0-9 range of a regular expression are cut.
 proc tests::literals::code {line language} {
     variable format
     if {[regexp {^\s*#} $line]} {
@@ -41,7 +41,7 @@ proc tests::literals::code {line language} {
     return $line
 }
 
-# Hits as file:line:literal; an unreadable file is an error
+# Hits as file:line:literal, where an unreadable file is an error
 proc tests::literals::scan {paths} {
     variable allowed
     variable number

@@ -9,7 +9,10 @@ namespace eval tests::magic_npn {
 proc tests::magic_npn::cases {} {
     variable cell
     tests::declare magic_npn
-    set folder [tests::scratch magic_npn]
+    if {[catch {tests::scratch magic_npn} folder]} {
+        tests::record magic_npn "setup: $folder" 1
+        return
+    }
     set command [list timeout 300 magic -dnull -noconsole -rcfile $tests::magicrc \
         [file join $tests::root tests cases $cell.tcl]]
     tests::job magic_npn $folder magic $command [list tests::magic_npn::drc $folder] 1
@@ -19,8 +22,6 @@ proc tests::magic_npn::cases {} {
 # Kit deck on the generated GDS
 # ----------------------------------------------------------------------
 
-# Density rules are left out because they judge a whole chip's fill, and
-# every lone cell fails them.
 proc tests::magic_npn::drc {folder status} {
     variable cell
     set problem [tests::status_problem $status Magic]
@@ -29,45 +30,58 @@ proc tests::magic_npn::drc {folder status} {
         set problem "Magic wrote no $cell.gds (exit $status): [tests::tail [file join $folder magic.err]]"
     }
     if {$problem ne ""} {
-        tests::record magic_npn $problem
+        tests::record magic_npn $problem 1
         return
     }
 
+    # Density rules are left out because they judge a whole chip's fill,
+    # which every lone cell fails.
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set deck [file join $tests::kit libs.tech klayout tech drc run_drc.py]
     set command [list timeout 900 $python $deck --path=$gds --topcell=$cell \
         --run_dir=[file join $folder drc] --no_density]
-    tests::job magic_npn $folder drc $command [list tests::magic_npn::judge $folder] 1
+    tests::job magic_npn $folder drc $command [list tests::magic_npn::judge $folder $python] 1
 }
 
-proc tests::magic_npn::judge {folder status} {
-    tests::record magic_npn [count $folder $status]
-}
-
-# Violations in the merged report, by rule
-proc tests::magic_npn::count {folder status} {
-    set problem [tests::status_problem $status "the DRC run"]
-    if {$problem ne ""} {
-        return $problem
+proc tests::magic_npn::judge {folder python status} {
+    set problem [tests::status_problem $status $python]
+    if {$problem eq ""} {
+        set problem [report $folder $status]
     }
-    set reports [glob -nocomplain -directory [file join $folder drc] *_full.lyrdb]
+    if {$problem ne ""} {
+        tests::record magic_npn $problem 1
+        return
+    }
+    tests::record magic_npn [violations [tests::read_file [lindex [reports $folder] 0]]]
+}
+
+proc tests::magic_npn::reports {folder} {
+    return [glob -nocomplain -directory [file join $folder drc] *_full.lyrdb]
+}
+
+# Why the merged report cannot be read, or ""
+proc tests::magic_npn::report {folder status} {
+    set reports [reports $folder]
     if {[llength $reports] != 1} {
         return "the deck wrote [llength $reports] merged reports (exit $status): [tests::tail [file join $folder drc.out]]"
     }
     set text [tests::read_file [lindex $reports 0]]
-    if {![regexp {<report-database>} $text]
-            || !([regexp {<items>(.*)</items>} $text -> items] || [regexp {<items\s*/>} $text])} {
+    if {![regexp {<report-database>} $text] || ![regexp {<items>.*</items>|<items\s*/>} $text]} {
         return "unparsed report [file tail [lindex $reports 0]]"
     }
-    if {![info exists items]} {
-        set items ""
-    }
-
-    set rules [dict create]
-    foreach item [regexp -all -inline {<item>.*?</item>} $items] {
-        if {![regexp {<category>'?([^<']+)'?</category>} $item -> rule]} {
-            return "an item of the report names no rule"
+    foreach item [regexp -all -inline {<item>.*?</item>} $text] {
+        if {![regexp {<category>[^<]+</category>} $item]} {
+            return "an item of [file tail [lindex $reports 0]] names no rule"
         }
+    }
+    return ""
+}
+
+# Violations by rule, or "" when there are none
+proc tests::magic_npn::violations {text} {
+    set rules [dict create]
+    foreach item [regexp -all -inline {<item>.*?</item>} $text] {
+        regexp {<category>'?([^<']+)'?</category>} $item -> rule
         dict incr rules $rule
     }
     if {[dict size $rules] == 0} {

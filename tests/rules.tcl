@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 namespace eval tests::rules {
-    variable deck  {libs.tech klayout tech drc rule_decks sg13g2_tech_default.json}
+    variable deck      {libs.tech klayout tech drc rule_decks sg13g2_tech_default.json}
     variable kit_rules {M1_b Mn_a V1_b grid Cnt_a Act_b}
 }
 

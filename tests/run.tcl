@@ -38,19 +38,21 @@ proc tests::declare {name} {
     lappend order $name
 }
 
-# An empty reason is a pass
-proc tests::record {name reason} {
+# An empty reason is a pass. A case that could not run is broken, and
+# fails even when it is listed as a miss.
+proc tests::record {name reason {broken 0}} {
     variable results
-    dict set results $name [string map {"\n" " | "} [string trim $reason]]
+    dict set results $name [list [string map {"\n" " | "} [string trim $reason]] $broken]
 }
 
-# A case run in this process; its body returns the reason it failed
+# A case run in this process, whose body returns why it failed or ""
 proc tests::check {name body} {
     declare $name
     if {[catch {uplevel #0 $body} reason]} {
-        set reason "error: $reason"
+        record $name "error: $reason" 1
+    } else {
+        record $name $reason
     }
-    record $name $reason
 }
 
 proc tests::scratch {name} {
@@ -111,7 +113,7 @@ proc tests::start {} {
         set queue [lassign $queue entry]
         lassign $entry name folder log command
         if {[catch {open |[list sh -c $script sh $folder $log {*}$command] r} channel]} {
-            record $name "could not start $log: $channel"
+            record $name "could not start $log: $channel" 1
             continue
         }
         fconfigure $channel -blocking 0
@@ -136,9 +138,9 @@ proc tests::finish {channel entry} {
 
     lassign $entry name folder log command callback
     if {![regexp {status (\d+)} $text -> status]} {
-        record $name "$log gave no exit status (could not enter $folder)"
+        record $name "$log gave no exit status (could not enter $folder)" 1
     } elseif {[catch {{*}$callback $status} reason]} {
-        record $name "error: $reason"
+        record $name "error: $reason" 1
     }
     start
     incr tick
@@ -193,11 +195,14 @@ proc tests::report {} {
     set missed 0
     foreach name $order {
         if {[dict exists $results $name]} {
-            set reason [dict get $results $name]
+            lassign [dict get $results $name] reason broken
         } else {
-            set reason "did not finish"
+            lassign {"did not finish" 1} reason broken
         }
-        if {$reason eq "" && [dict exists $listed $name]} {
+        if {$broken && [dict exists $listed $name]} {
+            puts "FAIL $name: $reason (listed as a miss, but it could not run)"
+            incr failed
+        } elseif {$reason eq "" && [dict exists $listed $name]} {
             puts "pass $name (listed as a miss; take it off the list)"
             incr passed
         } elseif {$reason eq ""} {

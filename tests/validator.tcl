@@ -41,7 +41,7 @@ proc tests::validator::cases {} {
     dict for {name expected} $cases {
         tests::declare $name
         if {[catch {queue $name $expected} reason]} {
-            tests::record $name "setup: $reason"
+            tests::record $name "setup: $reason" 1
         }
     }
 }
@@ -91,7 +91,12 @@ proc tests::validator::queue {name expected} {
 # ----------------------------------------------------------------------
 
 proc tests::validator::judge {name folder expected status} {
-    tests::record $name [[lindex $expected 0] $name $folder $status {*}[lrange $expected 1 end]]
+    set problem [tests::status_problem $status Magic]
+    if {$problem ne ""} {
+        tests::record $name $problem 1
+    } else {
+        tests::record $name [[lindex $expected 0] $name $folder $status {*}[lrange $expected 1 end]]
+    }
 }
 
 # The first line the synthesiser's own error handler printed
@@ -109,28 +114,24 @@ proc tests::validator::message {folder} {
 }
 
 proc tests::validator::reject {name folder status key rule} {
-    set problem [tests::status_problem $status Magic]
-    if {$problem ne ""} {
-        return $problem
-    }
     if {$status == 0} {
         return "exit status 0, a rejection was expected"
     }
     set line [message $folder]
-    set head "sutrak: description $name: key '$key': "
     if {$line eq ""} {
         return "exit $status without a sutrak message: [tests::tail [file join $folder magic.err]]"
     }
     if {![string match "sutrak: description *" $line]} {
         return "no validator message (exit $status): $line"
     }
-    if {[string first $head $line] != 0} {
+    if {[string first "sutrak: description $name: key '$key': " $line] != 0} {
         return "message names another key: $line"
     }
     if {[string first $rule $line] < 0} {
         return "message lacks '$rule': $line"
     }
 
+    # Nothing left in build/mag
     set mags [glob -nocomplain -directory [file join $folder build mag] *.mag]
     if {[llength $mags] > 0} {
         return "left [join [lmap path $mags {file tail $path}] {, }] in build/mag"
@@ -142,10 +143,6 @@ proc tests::validator::reject {name folder status key rule} {
 }
 
 proc tests::validator::accept {name folder status} {
-    set problem [tests::status_problem $status Magic]
-    if {$problem ne ""} {
-        return $problem
-    }
     if {$status == 0} {
         return [fresh $name $folder]
     }
@@ -160,10 +157,6 @@ proc tests::validator::accept {name folder status} {
 }
 
 proc tests::validator::built {name folder status text} {
-    set problem [tests::status_problem $status Magic]
-    if {$problem ne ""} {
-        return $problem
-    }
     set line [message $folder]
     if {$status == 0 || [string first $text $line] < 0} {
         return "expected '$text' (exit $status): $line"
@@ -172,10 +165,6 @@ proc tests::validator::built {name folder status text} {
 }
 
 proc tests::validator::drawn {name folder status} {
-    set problem [tests::status_problem $status Magic]
-    if {$problem ne ""} {
-        return $problem
-    }
     if {$status != 0} {
         return "exit $status: [message $folder]"
     }

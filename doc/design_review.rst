@@ -1,0 +1,352 @@
+====================
+sutrak design review
+====================
+
+The plan of the sutrak library was reviewed against the customer's
+requirements in two rounds. The first worked concrete cases through the plan
+by hand calculation and short ngspice checks. The second took two cases sent
+in after the first round, with short ngspice runs on schematic latches and on
+the drawn sutrak_latch_1 as extracted by signoff. Each finding was fixed in
+the plan, and section numbers in the tables refer to the sutrak architecture.
+
+The figures in the failing cases are the review's own. Rows 16 to 18 and 26
+to 30 come from short runs outside the project's code, with ideal load
+resistors where a schematic was used, and the hold and toggle window study
+(the sutrak architecture, Section 8.2) is to repeat them on the project's
+cells.
+
+Every specification row named under "Covered by" is written into the locked
+limits. "Pending" means that the row, check or fault is on the pending list
+of the signoff configuration, with its reason, and is not judged yet. At the
+commit that adds this document, ``signoff run signoff/sutrak.toml`` passes
+its drc, abutment, lvs, pex, lef, original and rebuilt checks on
+sutrak_latch_1 and sutrak_ptlatch_1, and its drc catches the planted fault of
+a rule value read one step below the rule
+(tests/faults/rule_one_step_below.patch).
+
+
+1 First round
+=============
+
+The first round's findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The driver's dump transistor (collector on VCC, base at B level) sits
+       at Vce = 2 Vbe in both states, 1.84 V at -40 °C, so vce_ocdrv fails at
+       every corner.
+     - blocker
+     - No dump transistor. The tail is switched at its foot by an
+       sg13_lv_nmos on EN at the 1.2 V CMOS level (Sections 2.3 and 2.5).
+     - vce_ocdrv, pending (sutrak_ocdrv_1 not built)
+   * - 2
+     - With a B-level enable the disabled output pair still carries
+       I_tail·exp(-Vsw/Vt), 1.35 µA at tt and 8.7 µA at slow against the
+       100 nA bound.
+     - blocker
+     - The foot switch of row 1, which leaves only junction leakage in the
+       off state.
+     - ocdrv_off_leak and the stretch row ocdrv_off_icc, pending
+   * - 3
+     - A PT latch holds only pt·Vsw, so a swing row measured in hold fails,
+       and at pt 0.3 and 150 mV nothing is stored.
+     - serious
+     - Swing rows are measured while transparent, hold rows bound the hold
+       swing against pt·Vsw, PT output levels allow pt·Vsw, and the validator
+       requires pt·swing_mv ≥ 100 (Sections 2.1, 3 and 6.3).
+     - validator cases latch_ptswing_99 (rejected) and latch_ptswing_100
+       (accepted) in tests/run.tcl. swing_ptlatch and hold_ptlatch, pending
+       (no bench). hold_ptdiv2, pending (cell not built)
+   * - 4
+     - Every tail's base current loads one unbuffered reference. At β = 165
+       (wcs, 85 °C) a row of 16 unit tails sits about 10 % low, and 25 fall
+       below the 0.85 bound.
+     - serious
+     - sutrak_bias_1 buffers its reference with a β-helper follower and
+       states the most tail units it may feed, its bench is loaded with
+       exactly that many, and the block keeps each row within it
+       (Sections 2.4 and 7).
+     - bias_current, pending (sutrak_bias_1 not built)
+   * - 5
+     - fmax_ghz came from the 2 to 50 GHz sweep and could never read above
+       50 GHz, although a schematic divider already divides at 100 GHz.
+     - serious
+     - Divider benches sweep 2 to 150 GHz with a time step of one hundredth
+       of the period. failures counts up to 50 GHz, and fmax is the highest
+       frequency up to which every point divides (Section 6.3).
+     - latch_divides, ptlatch_divides, div2_divides, ptdiv2_divides and the
+       fmax stretch rows, pending. The half-step check near fmax comes with
+       the characteriser
+   * - 6
+     - VBIAS joined only by abutment opens at every placement gap, so the
+       block's LVS fails.
+     - blocker
+     - sutrak_fill cells carry the rails, the tap row and the VBIAS track,
+       and every gap is filled (Sections 2.5, 4 and 7).
+     - signoff routed check, pending (no fill cells or block yet)
+   * - 7
+     - The efpair's followers, drawn as one mirrored pair from one Nx, make
+       the ef_nx fault either invisible or a validator crash.
+     - serious
+     - Each device is drawn from its own entry, and the validator accepts
+       unequal ef_nx (Section 3).
+     - validator case efpair_nx_1_10 (unequal ef_nx past the validator) in
+       tests/run.tcl. The ef_nx fault (caught by lvs), pending
+       (sutrak_efpair_1 not built)
+   * - 8
+     - CI could not end within 60 minutes on two cores. The plan spent
+       55 minutes on eight and left out the Liberty grid, repeated sweeps and
+       full rebuilds per fault.
+     - blocker
+     - Budgets are kept as counts (3 × 3 tables, at most 3,000 ngspice runs,
+       100 steps per period), faults rebuild only the cells they touch, and
+       fmax is read from the report (Section 10).
+     - the CI time and core count stated in each closing note, open until
+       the characteriser and benches exist
+   * - 9
+     - Self-mapped devices stacked on the axis need about 23 µm for the latch
+       and 32 µm for the mux-latch, more than one fixed height can hold.
+     - serious
+     - Composite cells are rows of side-by-side sections, each with its own
+       axis and map, and the height comes from the latch section, k = 7
+       (Sections 4 and 5).
+     - signoff drc, abutment and lef, passing on both latches at 26.46 µm.
+       sutrak_mux4_1 and sutrak_muxlatch_1, pending (not built)
+   * - 10
+     - CLK and CLK_N each map to themselves, so both belong on the axis
+       track, against the rule that a pair sits on neighbouring tracks.
+     - minor
+     - Such a pair is stacked on the axis track (Section 4), as both latches
+       draw it (the sutrak template, Section 4).
+     - symcheck rule 1, pending (symcheck not written)
+   * - 11
+     - A reference fed from a resistor moves the unit tail about 10 % for a
+       5 % supply step, reading 0.853 against the 0.85 floor at slow and
+       3.135 V.
+     - minor
+     - The bias cell's reference holds ± 15 % over supply and temperature,
+       and benches use an ideal reference current until the cell exists
+       (Section 2.4).
+     - bias_current, pending (sutrak_bias_1 not built)
+   * - 12
+     - The plan assumed about 1 mA per emitter, but the kit's typical model
+       peaks in fT near 2.5 mA at Vce = 0.9 V.
+     - minor
+     - Nx = ceil(I/I_pk) with I_pk measured and recorded (Section 2.4).
+     - ``sh studies/ipk/run.sh``, 2.512 mA (the sutrak template, Section 7).
+       The library uses 2500 µA
+   * - 13
+     - The driver has one pair over its tail, so the tail takes the missing
+       Vbe, 2.03 V when on (wcs, 3.465 V, 85 °C) and 2.05 V when disabled.
+     - serious
+     - Every source under a stack shorter than three devices carries a series
+       rppd (V_S ≥ 0.65 V since row 27), the vce rows count devices carrying
+       over 1 µA, and a disabled tail carries only the switch's leakage,
+       bounded by row 30 (Section 2.3).
+     - vce_ocdrv and ocdrv_off_leak, pending (sutrak_ocdrv_1 not built)
+
+
+2 Second round
+==============
+
+The second round's findings are listed below. The drawn sutrak_latch_1 and
+sutrak_ptlatch_1 still have one emitter in every device, as in rows 16 and
+17, because the description has no nx key yet. Their rows stay pending until
+the latch sizing work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The mux was mirrored A onto B, so Y and Y_N each mapped to themselves
+       and their wiring could differ while symcheck, comparing only their
+       totals, passed.
+     - serious
+     - A maps to A_N, B to B_N and Y to Y_N, with the select pair and the
+       tail on the axis (Section 5).
+     - symcheck rule 1 on sutrak_mux2_1 and mux2_mismatch, pending (mux and
+       symcheck not built)
+   * - 15
+     - A PT latch that passes its hold rows at 85 °C can lose its state at
+       125 °C with the tail 15 % low, where no hold or divide row ran.
+     - serious
+     - New rows hold_hot_latch, hold_hot_ptlatch and divides_hot_* at
+       125 °C, 3.135 V and itail_scale 0.85 (Section 6.3).
+     - those rows, pending until the latch sizing work (div2 and ptdiv2
+       rows until their cells). At that point ``sh studies/hot_probe/run.sh``
+       reads a held steer of 0.796 on the extracted sutrak_latch_1 and
+       -0.221 on sutrak_ptlatch_1
+   * - 16
+     - A one-emitter pair on a 2.1 mA tail at 125 °C (wcs) has a
+       differential gain of 0.72 into 50 Ω against 1.55 ideal. The PT latch
+       at pt 0.5 and 250 mV with one emitter everywhere lost its state at
+       27 °C, and its extracted divider divided at no point from 2 to
+       100 GHz.
+     - blocker
+     - Each device role has its own emitter count in the nx key, and the
+       latching and clock pairs are sized by the hold and toggle study
+       (Sections 2.1, 3 and 8.2).
+     - hold_ptlatch, hold_hot_* and \*_divides, pending.
+       ``sh studies/hot_probe/run.sh`` sees the extracted sutrak_ptlatch_1
+       lose its state at tt (steer -0.074)
+   * - 17
+     - The drawn conventional latch, as a two-latch divider on a 200 mV sine,
+       toggled two to three times per input cycle at 2 and 4 GHz (tt and
+       slow). Schematic dividers divided cleanly at 2 GHz only with four or
+       more latching emitters, and six failed at 50 GHz at slow.
+     - blocker
+     - The latching pair is sized for hysteresis inside the window of the
+       hold and toggle study (Section 2.1).
+     - latch_divides, ptlatch_divides, div2_divides and ptdiv2_divides,
+       pending
+   * - 18
+     - A one-emitter clock pair leaves 4.8 % of the tail in the tracking
+       pair while holding with a 200 mV clock. At pt 1 and 190 mV the steer
+       read 0.816 even with ten latching emitters.
+     - serious
+     - The clock pair has its own Nx, and the study covers clock Nx and
+       clock swing.
+     - hold_hot_latch and hold_hot_ptlatch, pending
+   * - 19
+     - itail_scale lowered the tails but not the clock, although a clock in
+       use comes from a stage on the same bias. A PT point that passed with
+       a 350 mV clock read 0.789 with 212 mV.
+     - serious
+     - The hot benches scale the clock swing and the sine amplitude by
+       itail_scale (Section 6.3).
+     - hold_hot_* and divides_hot_*, pending
+   * - 20
+     - A hold floor keyed on the latching Nx let a 10 mA latch with two
+       latching emitters pass the validator and lose its state (steer
+       -0.097).
+     - serious
+     - No static floor. The study is keyed on current per emitter and the
+       rows decide, and the validator keeps pt·Vsw ≥ 100 mV as a necessary
+       bound only.
+     - hold_hot_* at every drive, pending
+   * - 21
+     - A zero-crossing count at 2 GHz gave 60 crossings where 20 were
+       expected, from 15 ps runts, while a count through half the swing
+       passed.
+     - serious
+     - A point divides only with exactly one zero crossing per input cycle
+       and every excursion at least half the stated swing, and the smallest
+       excursion is reported (Section 6.3).
+     - \*_divides, pending
+   * - 22
+     - More latching emitters cost speed. Four gave 15 of 20 crossings at
+       56 GHz at slow.
+     - minor
+     - The study's window includes the 50 GHz point at slow.
+     - the hold and toggle study (not run yet) and \*_divides, pending
+   * - 23
+     - The interim floor table quoted held swing over 0.85·I·R_L1 instead of
+       the row's figure, and had no run for four or more emitters.
+     - minor
+     - The table is removed, and the study records the row's own figure.
+     - the hold and toggle study, not run yet
+   * - 24
+     - A 4:1 tree adds two sections' A-to-B skews, so sections at the 0.3 ps
+       mux2 bound give about 0.6 ps against the 0.5 ps mux4 bound.
+     - minor
+     - Each 2:1 section is balanced to 0.25 ps (Section 6.3).
+     - mux4_mismatch, pending (sutrak_mux4_1 not built)
+   * - 25
+     - An on-axis device's Metal2 emitter pad blocks the axis track and both
+       neighbours at its height.
+     - minor
+     - Pins stacked on the axis run between devices (Section 4).
+     - signoff drc and lef, passing on both latches
+   * - 26
+     - Self-heating leaves 0.5 ps between rising and falling D to Q for
+       nanoseconds after an operating point taken in one state (3.5 against
+       3.0 ps, extracted, tt), above the 0.3 ps mux2 bound.
+     - serious
+     - Delay, mismatch and skew benches take their operating point with
+       every differential input balanced (3.27 ps both ways) and measure
+       within a few hundred picoseconds (Section 8.1).
+     - mux2_mismatch, mux4_mismatch and the characteriser's delay tables,
+       pending
+   * - 27
+     - A follower sink with V_S = 0.5 V reached Vce = 1.61 V at 125 °C and
+       3.465 V in the typical model (1.63 V in bcs).
+     - serious
+     - V_S ≥ 0.65 V, which gives 1.46 V there and 1.02 V at 3.135 V and
+       -40 °C (Section 2.3).
+     - vce_efpair, vce_ocdrv and vce_bias, pending
+   * - 28
+     - The bias cell's β helper, collector on VCC and emitter on VBIAS, sits
+       at 1.88 to 2.00 V at 3.465 V (typical), so vce_bias fails at both
+       corners.
+     - blocker
+     - A diode-connected npn13G2 in the helper's collector, giving 0.60 to
+       1.28 V at every corner point with the tail ratio unchanged
+       (Section 2.4).
+     - vce_bias and bias_current, pending (sutrak_bias_1 not built)
+   * - 29
+     - An EN edge moved the shared VBIAS by -83 and +94 mV and every other
+       tail on it by -12 % and +13 % for about 100 ps (16 unit tails,
+       schematic), and the turning-on tail passed 2.2 V at 0.4 mA.
+     - serious
+     - The driver keeps the disturbance inside itself, bounded by the new
+       row ocdrv_en_disturb (≤ 5 %), and the stretch row ocdrv_en_vce
+       reports the Vce (Sections 2.5 and 6.3).
+     - ocdrv_en_disturb and ocdrv_en_vce, pending (sutrak_ocdrv_1 not
+       built)
+   * - 30
+     - The foot switch's on-resistance adds to the tail's emitter resistor,
+       so a 20 µm switch gave a swing ratio of 0.79 (tt). Its leakage
+       (0.55 nA/µm at 85 °C) caps the width, and a disabled tail is not open
+       at its emitter.
+     - serious
+     - R_E is V_Re/I less the switch's typical on-resistance, the
+       on-resistance is at most 5 % of R_E, and ocdrv_off_leak bounds the
+       width (Sections 2.3 and 2.5).
+     - swing_ocdrv, ocdrv_off_leak and vce_ocdrv, pending
+
+
+3 Cases sent in after the first round
+=====================================
+
+The table below follows the two cases that opened the second round. Both
+stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Case
+     - Severity
+     - Status
+     - Covered by
+   * - The mux mirrored A onto B, so its true and complement halves were not
+       images of each other (row 14).
+     - serious
+     - The plan now maps A to A_N, B to B_N and Y to Y_N, with the select
+       pair and the tail on the axis. The mux is not built yet.
+     - symcheck rule 1 on sutrak_mux2_1 and mux2_mismatch, pending
+   * - A pretracking latch that passes its hold rows can nearly lose its
+       state hot, with a held swing of about 60 mV at 125 °C and the tail
+       15 % low (row 15).
+     - serious
+     - hold_hot_latch, hold_hot_ptlatch and divides_hot_* are set in the
+       locked limits at 125 °C, 3.135 V and itail_scale 0.85. The case
+       holds on the drawn cells: ``sh studies/hot_probe/run.sh`` reads a
+       held steer of 0.796 on the extracted sutrak_latch_1 at that point,
+       and the extracted sutrak_ptlatch_1 loses its state already at tt
+       (steer -0.074).
+     - those rows, pending until the latch sizing work

@@ -1,0 +1,343 @@
+===============
+sutrak template
+===============
+
+Every sutrak cell is drawn on one fixed-pitch differential template, whose
+rules are set out in the sutrak architecture, Section 4. This datasheet gives
+the template's numbers as the current build draws them. They are fixed with
+the first release and do not change after it.
+
+Coordinates are in µm from the lower-left corner of the cell's abutment box.
+The layout figures come from ``make`` at the commit that adds this document,
+which writes the cell views (build/mag/NAME.mag and build/lef/NAME.lef) and
+the site LEF. Where a figure is measured on GDS or reported by sign-off, it
+comes from ``signoff run signoff/sutrak.toml`` on that build.
+
+
+1 Site
+======
+
+The site below is written by ``make`` into build/lef/sutrak_cml.lef, which
+is committed as lef/sutrak_cml.lef. The rule reader takes its width and row height from the kit's LEF files, and
+the row count is the library value ``rows`` in cells/library.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Item
+     - Value
+     - Origin
+   * - Site name
+     - sutrak_cml
+     - library value ``site``
+   * - Width
+     - 0.48 µm
+     - Metal2 pitch in the kit's technology LEF
+   * - Row height
+     - 3.78 µm
+     - CoreSite height in the kit's standard-cell LEF
+   * - Rows, k
+     - 7
+     - library value ``rows``
+   * - Height, H = k × 3.78 µm
+     - 26.46 µm
+     - site LEF, and the SIZE of every cell LEF
+   * - Class and symmetry
+     - CORE, Y
+     - site LEF (cells are CORE with symmetry X Y)
+
+The height is set by the latch. Its tail, hold and track rows of npn13G2 are
+stacked on the axis, and the load resistors sit above the track row
+(Section 3). In the GDS written by sign-off, the load resistors reach 21.72 µm
+in sutrak_latch_1 and 23.75 µm in sutrak_ptlatch_1, whose R_L1 and R_L2 are
+stacked, below the VCC rail's lower edge at 26.24 µm. One row less would put
+the VCC rail across the pretracking latch's upper load, so k = 7.
+
+
+2 Rails, tap row and bias track
+===============================
+
+The horizontal items below are read from the cell .mag that ``make`` writes,
+and both latches draw them identically. All but the tap contact area run the
+full cell width (0 to 18.72 µm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 40
+
+   * - Item
+     - Layer
+     - Bottom
+     - Top
+     - Set by
+   * - VEE rail
+     - Metal1
+     - -0.22
+     - 0.22
+     - width of the kit's VSS rail (0.44 µm), centred on the lower edge
+   * - VCC rail
+     - Metal1
+     - 26.24
+     - 26.68
+     - same width, centred on the upper edge
+   * - Tap row
+     - Activ (ptap)
+     - -0.15
+     - 0.15
+     - half height Cnt_a/2 + Cnt_c (0.15 µm)
+   * - Tap contact area
+     - Cont
+     - -0.085
+     - 0.085
+     - x = 0.16 to 18.56 µm, half a cut space plus the enclosure in from
+       each side
+   * - VBIAS track
+     - Metal3
+     - 2.25
+     - 2.45
+     - width Mn_a (0.20 µm), centred at 2.35 µm
+
+The tap row sits under VEE and ties the substrate in every cell, so no tap
+cell is needed. In the GDS written by sign-off, its contact area becomes 54
+cuts of 0.16 µm, the first at x = 0.27 µm and the last ending at 18.45 µm.
+
+The VBIAS track is centred at the height of the tail device's base contact,
+which reaches it through a Via1 and Via2 stack on the axis. Its LEF pin is a
+power pin, and the track joins its neighbour by abutment.
+
+
+3 Device rows and axis
+======================
+
+Each latch is one section, 39 sites (18.72 µm) wide. An odd number of sites
+puts the axis in the middle of the centre site, at x = 9.36 µm, as the
+section property of the .mag records. The placements below are read from the
+.mag that ``make`` writes and are the same in both latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 34 34
+
+   * - Row
+     - Device origin y
+     - On the axis (x = 9.36)
+     - Beside the axis
+   * - Tail
+     - 3.49
+     - tail source, base on VBIAS
+     - none (its emitter resistor halves sit below it at y = 0.82)
+   * - Hold
+     - 9.70
+     - clock device on CLK_N
+     - latching pair at x = 3.56 and 15.16
+   * - Track
+     - 15.91
+     - clock device on CLK
+     - tracking pair at x = 3.56 and 15.16
+   * - Loads
+     - 20.18 (and 22.21 for R_L1 of sutrak_ptlatch_1)
+     - none
+     - load resistors above each output
+
+The first device row is the tail row. Its substrate ring starts at
+y = 0.36 µm, one Activ space above the tap row, and the rings of all seven
+npn13G2 merge into one Activ region up to 19.49 µm (measured on the GDS
+written by sign-off).
+
+Template tracks run through the centre of every site, so the axis is a track
+and the others are counted from it. Note that the kit's technology LEF gives
+Metal2 an offset of 0.0. In a row whose origin lies on that track grid, the
+axis and every pin therefore fall half a pitch between the router's Metal2
+tracks, so the routed block needs its Metal2 tracks offset by half a pitch
+from the row origin.
+
+
+4 Pins
+======
+
+The port rectangles below are the pin labels of the .mag that ``make``
+writes. They are the same in both latches, and every Metal2 pin is 0.20 µm
+wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 18 10 10 22
+
+   * - Pin
+     - Layer
+     - Track
+     - x
+     - Bottom
+     - Top
+     - Direction
+   * - VEE
+     - Metal1
+     - rail
+     - 0 to 18.72
+     - -0.22
+     - 0.22
+     - inout, ground
+   * - VCC
+     - Metal1
+     - rail
+     - 0 to 18.72
+     - 26.24
+     - 26.68
+     - inout, power
+   * - VBIAS
+     - Metal3
+     - bias track
+     - 0 to 18.72
+     - 2.25
+     - 2.45
+     - inout, power
+   * - CLK_N
+     - Metal2
+     - axis
+     - 9.26 to 9.46
+     - 7.23
+     - 8.56
+     - input
+   * - CLK
+     - Metal2
+     - axis
+     - 9.26 to 9.46
+     - 10.68
+     - 14.77
+     - input
+   * - D
+     - Metal2
+     - axis - 1
+     - 8.78 to 8.98
+     - 11.64
+     - 13.95
+     - input
+   * - D_N
+     - Metal2
+     - axis + 1
+     - 9.74 to 9.94
+     - 11.64
+     - 13.95
+     - input
+   * - Q_N
+     - Metal2
+     - axis - 1
+     - 8.78 to 8.98
+     - 16.89
+     - 18.82
+     - output
+   * - Q
+     - Metal2
+     - axis + 1
+     - 9.74 to 9.94
+     - 16.89
+     - 18.82
+     - output
+
+D and D_N map to each other under the latch's mirror map, as do Q and Q_N,
+and each pair sits on the two tracks beside the axis. CLK and CLK_N each map
+to themselves and are stacked on the axis track. They run between the
+on-axis devices, because an on-axis device's Metal2 emitter pad blocks the
+axis track and both neighbours at its height. CLK_N runs from just above the
+crossing box to the hold row's clock device, and CLK from above that device
+to the track row's clock device.
+
+
+5 Edges and crossing box
+========================
+
+No wire ends on a cell side except the VEE and VCC rails and the VBIAS track.
+In the LEF written by ``make``, the nearest other Metal1 or Metal2 shape lies
+1.74 µm from a side in sutrak_latch_1 and 1.09 µm in sutrak_ptlatch_1 (the
+trunk of the tap between R_L1 and R_L2). On the GDS written by sign-off, the
+nearest device layers are the side devices' pSD at 0.21 µm and their Activ
+ring at 0.41 µm. signoff's abutment check reports no violation on 10
+side-by-side junctions in 7 rows of 26.46 µm, where above and below each cell
+meets itself and a sample of the others.
+
+Note that the tap row's pSD, which Magic adds around the tap Activ on GDS
+output, reaches 0.03 µm past each side and merges with the neighbour's.
+
+The latch's cross-coupled outputs must cross the axis, and they do so inside
+one crossing box, written into the .mag as a property by ``make``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Box
+     - Left
+     - Right
+     - Bottom
+     - Top
+     - Nets
+   * - sutrak_crossing_0
+     - 8.12
+     - 10.60
+     - 5.10
+     - 7.02
+     - Q, Q_N
+
+Inside the box Q_N crosses the axis on Metal1 and Q on Metal2. Q_N takes a
+short Metal2 bridge, so each net has two Via1 cuts in the box.
+
+
+6 Cells
+=======
+
+The two cells of the first group are one latch section each. Widths are read
+from the LEF that ``make`` writes, and areas are the area_um2 figure that the
+lvs check of ``signoff run signoff/sutrak.toml`` reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 16 16 18
+
+   * - Cell
+     - PT ratio
+     - Sites
+     - Width
+     - Height
+     - Area
+   * - sutrak_latch_1
+     - 1
+     - 39
+     - 18.72 µm
+     - 26.46 µm
+     - 495.33 µm²
+   * - sutrak_ptlatch_1
+     - 0.5
+     - 39
+     - 18.72 µm
+     - 26.46 µm
+     - 495.33 µm²
+
+
+7 Peak-fT current
+=================
+
+A device that carries a current I has Nx = ceil(I/I_pk) emitters. I_pk is
+measured by ``sh studies/ipk/run.sh``, which runs ngspice 45 on a one-emitter
+npn13G2 (Nx = 1) in the kit's typical HBT model at Vce = 0.9 V and 27 °C and
+writes studies/ipk/ipk.csv. Its results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Figure
+     - Value
+     - Method
+   * - I_pk
+     - 2.512 mA
+     - peak of \|h21\| × f at 10 GHz on a 41-point log grid from 0.1 to 10 mA
+   * - I_pk, fitted
+     - 2.46 mA
+     - vertex of a parabola in ln(Ic) through the grid peak and its neighbours
+   * - fT at I_pk
+     - 341.1 GHz
+     - \|h21\| × f at 10 GHz
+
+The library uses I_pk = 2500 µA (``i_pk_ua`` in cells/library.tcl), so a
+2.5 mA tail is a one-emitter device.
