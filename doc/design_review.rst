@@ -2,7 +2,7 @@
 sutrak design review
 ====================
 
-The plan of the sutrak library was reviewed against the customer's
+The design review of the plan took the sutrak plan against the customer's
 requirements in two rounds. The first worked concrete cases through the plan
 by hand calculation and short ngspice checks. The second took two cases sent
 in after the first round, with short ngspice runs on schematic latches and on
