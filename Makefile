@@ -20,6 +20,7 @@ SYNTHESISER := $(wildcard sutrak/*.tcl) cells/library.tcl
 RUN_MAGIC   := $(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) sutrak/sutrak.tcl
 
 MAGS        := $(CELLS:%=build/mag/%.mag)
+GDS         := $(CELLS:%=build/gds/%.gds)
 LEFS        := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 SCHEMATICS  := $(CELLS:%=build/schematic/%.spice)
 
@@ -51,8 +52,8 @@ build/mag/devices: build/devices/done
 # Cells and their LEF
 # ----------------------------------------------------------------------
 
-build/mag/%.mag build/lef/%.lef: cells/%.tcl build/mag/devices
-	@mkdir -p build/lef
+build/mag/%.mag build/lef/%.lef build/gds/%.gds: cells/%.tcl build/mag/devices
+	@mkdir -p build/lef build/gds
 	SUTRAK_STEP=cell SUTRAK_CELLS=$< $(RUN_MAGIC) > build/mag/$*.log 2>&1 \
 	  || { tail -20 build/mag/$*.log; exit 1; }
 

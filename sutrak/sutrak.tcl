@@ -87,12 +87,13 @@ proc sutrak::step_cell {path} {
     sutrak::draw::write_properties
     magic::property sutrak_description $description
 
-    file mkdir [file join $build mag] [file join $build lef]
+    file mkdir [file join $build mag] [file join $build lef] [file join $build gds]
     magic::select top cell
     set here [pwd]
     cd [file join $build mag]
     magic::save $name
     cd $here
+    magic::gds write [file join $build gds $name.gds]
     # Bases and rppd bodies are no gate oxide, so no pin carries antenna
     # areas. Magic would otherwise give every pin the same false gate area.
     magic::lef nocheck {*}[sutrak::draw::port_names]
