@@ -10,7 +10,7 @@ dict create \
     v_re_mv          500 \
     nx_max           10 \
     topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
-    built            {latch} \
+    built            {latch fill} \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \

@@ -57,15 +57,28 @@ proc sutrak::template::frame {figures width} {
     sutrak::draw::rect metal1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}]
     sutrak::draw::port VCC metal1 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}] inout power
 
-    # Tap row under VEE, its contacts kept half a space from each side
-    sutrak::draw::rect activ 0 -$tap $width $tap
-    set inset [sutrak::rules::snap [expr {[sutrak::rules::get Cnt_b] / 2.0 + [sutrak::rules::get Cnt_c]}] up]
-    set half_cut [expr {[sutrak::rules::get Cnt_a] / 2.0 + [sutrak::rules::grid]}]
-    sutrak::draw::rect contact $inset -$half_cut [expr {$width - $inset}] $half_cut
+    # Tap row under VEE, one cut centred in every site so that cuts of
+    # cells that share a rail coincide. A cell too narrow to meet the pSD
+    # area rule on its own has no tap row.
+    set site [sutrak::rules::get site_width]
+    set implant [sutrak::rules::get pSD_c1]
+    set implant_area [expr {($width + 2 * $implant) * 2 * ($tap + $implant)}]
+    if {$implant_area >= [sutrak::rules::get pSD_k]} {
+        sutrak::draw::rect activ 0 -$tap $width $tap
+        set half_cut [expr {[sutrak::rules::get Cnt_a] / 2.0}]
+        set sites [expr {round($width / $site)}]
+        for {set index 0} {$index < $sites} {incr index} {
+            set middle [expr {$index * $site + $site / 2.0}]
+            sutrak::draw::rect contact [expr {$middle - $half_cut}] [expr {-$half_cut - [sutrak::rules::grid]}] \
+                [expr {$middle + $half_cut}] [expr {$half_cut + [sutrak::rules::grid]}]
+        }
+    }
 
     # VBIAS track on Metal3
     set bias [dict get $figures bias]
     set half_bias [expr {[dict get $figures bias_width] / 2.0}]
+    set least [expr {[sutrak::rules::get Mn_d] / $width / 2}]
+    set half_bias [sutrak::rules::snap [expr {max($half_bias, $least)}] up]
     sutrak::draw::rect metal3 0 [expr {$bias - $half_bias}] $width [expr {$bias + $half_bias}]
     sutrak::draw::port VBIAS metal3 0 [expr {$bias - $half_bias}] $width [expr {$bias + $half_bias}] inout power
 
