@@ -86,12 +86,11 @@ full cell width (0 to 18.72 µm).
      - -0.15
      - 0.15
      - half height Cnt_a/2 + Cnt_c (0.15 µm)
-   * - Tap contact area
+   * - Tap contacts
      - Cont
-     - -0.085
-     - 0.085
-     - x = 0.16 to 18.56 µm, half a cut space plus the enclosure in from
-       each side
+     - -0.08
+     - 0.08
+     - one 0.16 µm cut (Cnt_a) centred in every site
    * - VBIAS track
      - Metal3
      - 2.25
@@ -99,8 +98,12 @@ full cell width (0 to 18.72 µm).
      - width Mn_a (0.20 µm), centred at 2.35 µm
 
 The tap row sits under VEE and ties the substrate in every cell, so no tap
-cell is needed. In the GDS written by sign-off, its contact area becomes 54
-cuts of 0.16 µm, the first at x = 0.27 µm and the last ending at 18.45 µm.
+cell is needed. Its cuts sit at the site centres, so the cuts of two cells
+that share a VEE rail in flipped rows coincide whatever their widths. A cell
+whose tap pSD alone would miss the pSD area rule (pSD.k) has no tap row,
+which today is sutrak_fill_1 only. Where a cell is too narrow for the Metal3
+area rule (Mn_d), its piece of the VBIAS track is made taller, which gives
+sutrak_fill_1 a track from 2.20 to 2.50 µm.
 
 The VBIAS track is centred at the height of the tail device's base contact,
 which reaches it through a Via1 and Via2 stack on the axis. Its LEF pin is a
@@ -286,7 +289,7 @@ short Metal2 bridge, so each net has two Via1 cuts in the box.
 6 Cells
 =======
 
-The two cells of the first group are one latch section each. Widths are read
+The two latches of the first group are one latch section each. Widths are read
 from the LEF that ``make`` writes, and areas are the area_um2 figure that the
 lvs check of ``signoff run signoff/sutrak.toml`` reports.
 
@@ -312,6 +315,10 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - 18.72 µm
      - 26.46 µm
      - 495.33 µm²
+
+The fill cells carry only the rails, the tap row and the VBIAS track, so a
+filled row is continuous. They are 1, 2, 4 and 8 sites wide (0.48, 0.96,
+1.92 and 3.84 µm) and are LEF class CORE SPACER.
 
 
 7 Peak-fT current
