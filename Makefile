@@ -69,6 +69,7 @@ lef: $(LEFS)
 # ----------------------------------------------------------------------
 
 include xschem/schematic.mk
+include block/block.mk
 
 schematics: $(SCHEMATICS)
 
@@ -79,10 +80,10 @@ schematics: $(SCHEMATICS)
 test:
 	tclsh tests/run.tcl
 
-signoff: all
+signoff: all block
 	$(SIGNOFF) run signoff/sutrak.toml
 
-check: all
+check: all block
 	$(MAKE) --no-print-directory test
 	$(SIGNOFF) run signoff/sutrak.toml
 

@@ -7,12 +7,13 @@ namespace eval sutrak::draw {
     variable sections {}
     variable crossings {}
     variable port 0
-    variable port_names {}
+    variable port_layers {}
 }
 
-proc sutrak::draw::port_names {} {
-    variable port_names
-    return [lsort -unique $port_names]
+# LEF layer of every port, by name
+proc sutrak::draw::port_layers {} {
+    variable port_layers
+    return $port_layers
 }
 
 # Magic type for each layer name the synthesiser uses
@@ -103,9 +104,9 @@ proc sutrak::draw::mirror_via1 {x y} {
 
 proc sutrak::draw::port {name layer x1 y1 x2 y2 class use} {
     variable port
-    variable port_names
+    variable port_layers
     incr port
-    lappend port_names $name
+    dict set port_layers $name [string totitle $layer]
     set left   [um [expr {min($x1, $x2)}]]
     set right  [um [expr {max($x1, $x2)}]]
     set bottom [um [expr {min($y1, $y2)}]]

@@ -7,7 +7,7 @@
 # descriptions it works on.
 
 set sutrak_home [file dirname [file normalize [info script]]]
-foreach part {rules validate draw devices template latch fill} {
+foreach part {rules validate draw devices template lef latch fill} {
     source [file join $sutrak_home $part.tcl]
 }
 
@@ -96,9 +96,10 @@ proc sutrak::step_cell {path} {
     magic::gds write [file join $build gds $name.gds]
     # Bases and rppd bodies are no gate oxide, so no pin carries antenna
     # areas. Magic would otherwise give every pin the same false gate area.
-    magic::lef nocheck {*}[sutrak::draw::port_names]
+    magic::lef nocheck {*}[dict keys [sutrak::draw::port_layers]]
     set lef [file join $build lef $name.lef]
     magic::lef write $lef
+    sutrak::lef::finish $lef [sutrak::draw::port_layers]
     set handle [open $lef]
     set text [read $handle]
     close $handle

@@ -234,6 +234,7 @@ proc tests::report {} {
 foreach part {validator rules literals magic_npn} {
     source [file join $tests::home $part.tcl]
 }
+source [file join $tests::root block test_lengths.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
@@ -241,6 +242,7 @@ tests::validator::cases
 tests::magic_npn::cases
 tests::rules::cases
 tests::literals::cases
+tests::block_lengths::cases
 tests::wait
 
 exit [expr {[tests::report] > 0}]

@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------
+# flow.tcl   sutrak demo block, place and route
+# ----------------------------------------------------------------------
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set pdk_root  [setting PDK_ROOT /opt/pdk]
+set tech_lef  [setting BLOCK_TECH_LEF \
+    $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
+set cell_lefs [setting BLOCK_LEFS {}]
+set netlist   [setting BLOCK_NETLIST block/demo.v]
+set fills     [setting BLOCK_FILLS {}]
+set out       [setting BLOCK_OUT build/block]
+set threads   [setting BLOCK_THREADS 4]
+set seed      [setting BLOCK_SEED 1]
+
+# ----------------------------------------------------------------------
+# Floorplan values
+# ----------------------------------------------------------------------
+
+# Two latches take 78 of a row's 120 sites. In a narrower row, detailed
+# placement cannot fit a second latch beside one that global placement
+# leaves in the middle.
+set site          sutrak_cml
+set site_width    0.48
+set row_height    26.46
+set rows          2
+set row_sites     120
+set margin_x      4.80
+set margin_y      4.20
+set bias_track    2.35
+
+set core_width  [expr {$row_sites * $site_width}]
+set core_height [expr {$rows * $row_height}]
+
+# ----------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------
+
+if {[llength $cell_lefs] == 0} {
+    error "BLOCK_LEFS names no cell LEF"
+}
+foreach path [list $tech_lef {*}$cell_lefs $netlist] {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+}
+set_thread_count $threads
+
+read_lef $tech_lef
+foreach path $cell_lefs {
+    read_lef $path
+}
+read_verilog $netlist
+link_design demo
+
+# ----------------------------------------------------------------------
+# Floorplan and tracks
+# ----------------------------------------------------------------------
+
+# initialize_floorplan snaps the core's corner to whole sites from the
+# origin and takes no negative die corner. The core is therefore placed at
+# the origin, and the die is grown by the margins afterwards.
+initialize_floorplan -site $site \
+    -die_area  [list 0 0 $core_width $core_height] \
+    -core_area [list 0 0 $core_width $core_height]
+set block [ord::get_db_block]
+set dbu   [$block getDbUnitsPerMicron]
+$block setDieArea [odb::new_Rect \
+    [expr {round(-$margin_x * $dbu)}] [expr {round(-$margin_y * $dbu)}] \
+    [expr {round(($core_width + $margin_x) * $dbu)}] \
+    [expr {round(($core_height + $margin_y) * $dbu)}]]
+
+# Cell pins sit at site centres, so vertical tracks are offset by half a
+# pitch.
+set half_pitch [expr {$site_width / 2}]
+make_tracks Metal1 -x_offset $half_pitch -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal2 -x_offset $half_pitch -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal3 -x_offset $half_pitch -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal4 -x_offset $half_pitch -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal5 -x_offset $half_pitch -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+
+# ----------------------------------------------------------------------
+# Supplies and bias
+# ----------------------------------------------------------------------
+
+add_global_connection -net VCC   -pin_pattern {^VCC$}   -power
+add_global_connection -net VEE   -pin_pattern {^VEE$}   -ground
+add_global_connection -net VBIAS -pin_pattern {^VBIAS$} -power
+global_connect
+
+set_voltage_domain -name Core -power VCC -ground VEE -secondary_power VBIAS
+define_pdn_grid -name grid -voltage_domains Core -pins Metal4
+
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+
+# The bias track is centred 2.35 um from the VEE edge of a row, which is
+# the lower edge in an R0 row and the upper edge in an MX row. A stripe's
+# offset is that of its centre line.
+set bias_pitch [expr {2 * $row_height}]
+add_pdn_stripe -grid grid -layer Metal3 -width 0.20 -nets VBIAS \
+    -pitch $bias_pitch -offset $bias_track
+add_pdn_stripe -grid grid -layer Metal3 -width 0.20 -nets VBIAS \
+    -pitch $bias_pitch -offset [expr {2 * $row_height - $bias_track}]
+
+add_pdn_stripe -grid grid -layer Metal4 -width 1.20 -nets {VCC VEE} \
+    -pitch 28.80 -spacing 1.20 -offset 2.88 -extend_to_boundary
+add_pdn_stripe -grid grid -layer Metal4 -width 0.80 -nets VBIAS \
+    -pitch 28.80 -offset 8.64 -extend_to_boundary
+
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+add_pdn_connect -grid grid -layers {Metal3 Metal4}
+pdngen
+
+# ----------------------------------------------------------------------
+# Pins and placement
+# ----------------------------------------------------------------------
+
+global_placement -skip_io -density 0.70
+
+set_io_pin_constraint -pin_names {CLK CLK_N} -region left:*
+set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N} -region right:*
+place_pins -hor_layers Metal3 -ver_layers Metal2 \
+    -group_pins {CLK CLK_N} -group_pins {OUT OUT_N} -group_pins {PTOUT PTOUT_N}
+
+global_placement -density 0.70
+detailed_placement
+if {[llength $fills] > 0} {
+    filler_placement $fills
+}
+check_placement
+
+# ----------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------
+
+proc elapsed {start} {
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+set_routing_layers -signal Metal2-Metal5
+set start [clock milliseconds]
+global_route -congestion_iterations 30
+puts [format "global routing took %.1f s" [elapsed $start]]
+
+file delete -force $out/route_drc.rpt
+set start [clock milliseconds]
+detailed_route -or_seed $seed -droute_end_iter 64 \
+    -output_drc $out/route_drc.rpt -verbose 1
+puts [format "detailed routing took %.1f s" [elapsed $start]]
+
+# ----------------------------------------------------------------------
+# Routing result
+# ----------------------------------------------------------------------
+
+if {![file exists $out/route_drc.rpt]} {
+    error "detailed routing wrote no violation report"
+}
+set handle [open $out/route_drc.rpt]
+set violations [regexp -all -line {^\s*violation type} [read $handle]]
+close $handle
+if {$violations > 0} {
+    error "detailed routing ended with $violations violations, see $out/route_drc.rpt"
+}
+if {![design_is_routed]} {
+    error "detailed routing left nets unrouted"
+}
+
+write_db  $out/demo.odb
+write_def $out/demo.def

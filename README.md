@@ -25,12 +25,14 @@ Debian packages it needs and runs `make check`.
 
 ## 2 State
 
-Two cells are built: sutrak_latch_1 (PT ratio 1) and sutrak_ptlatch_1 (PT
-ratio 0.5 until the PT study chooses). Both pass signoff's drc, abutment,
-lvs, pex, lef, original and rebuilt checks, and the planted fault of a rule
-value read one grid step below the rule is caught by drc. Logic, Liberty,
-arcs, the specification rows, the routed block, the other eight cells and
-the fill cells are open, each with its reason in signoff/pending.
+Six cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT ratio
+0.5 until the PT study chooses) and the fill cells sutrak_fill_1, _2, _4 and
+_8. All pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt
+checks, and the demo block (block/demo.v, two divide-by-2 stages) passes the
+routed check. The planted fault of a rule value read one grid step below the
+rule is caught by drc. Logic, Liberty, arcs, the specification rows of the
+latches and the other seven logic and bias cells are open, each with its
+reason in signoff/pending.
 
 ## 3 Flow
 
@@ -44,7 +46,10 @@ make runs the synthesiser in four steps.
 | Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
 
 Schematics are netlisted by xschem into build/schematic/. They are drawn
-apart from the layout and never derived from it.
+apart from the layout and never derived from it. `make block` places and
+routes block/demo.v with OpenROAD (block/flow.tcl) and writes its GDS with
+KLayout (block/def2gds.py) into build/block/, and `make check` builds it
+before signoff run.
 
 ## 4 Folders
 
@@ -56,10 +61,12 @@ The repository is laid out as below.
 | cells/ | one description per cell, and library.tcl with the library-wide values |
 | xschem/ | schematics and symbols, with the kit's xschemrc |
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
+| benches/ | signoff benches of the project's own rows |
+| block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
 | studies/ | the I_pk study and its result |
-| doc/ | template datasheet and design review |
+| doc/ | template, demo block and design review datasheets |
 
 ## 5 Deviations
 
@@ -76,4 +83,7 @@ read-only.
 Magic's LEF writer gives every pin of these cells the same antenna gate
 area, although a base or an rppd body is no gate oxide, so the synthesiser
 writes the LEF with `lef nocheck` on every port and no pin carries antenna
-areas.
+areas. Magic also writes every shape of a pin's net as the pin. The
+synthesiser keeps only the labelled layer (Metal2 for signals, Metal1 for
+the rails, Metal3 for VBIAS) in each pin and moves the rest into the
+obstructions.
