@@ -70,6 +70,7 @@ lef: $(LEFS)
 
 include xschem/schematic.mk
 include block/block.mk
+include char/char.mk
 
 schematics: $(SCHEMATICS)
 
@@ -80,10 +81,10 @@ schematics: $(SCHEMATICS)
 test:
 	tclsh tests/run.tcl
 
-signoff: all block
+signoff: all block char
 	$(SIGNOFF) run signoff/sutrak.toml
 
-check: all block
+check: all block char
 	$(MAKE) --no-print-directory test
 	$(SIGNOFF) run signoff/sutrak.toml
 

@@ -231,10 +231,11 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {validator rules literals magic_npn} {
+foreach part {validator rules literals magic_npn divide} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
+source [file join $tests::home char.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
@@ -243,6 +244,8 @@ tests::magic_npn::cases
 tests::rules::cases
 tests::literals::cases
 tests::block_lengths::cases
+tests::char::cases
+tests::divide::cases
 tests::wait
 
 exit [expr {[tests::report] > 0}]

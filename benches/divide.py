@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# divide.py   divide-by-2 verdicts of the toggle benches
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+POINTS_GHZ    = range(2, 151, 2)
+SETTLE        = 10
+COUNTED       = 30
+STATED_SWING  = 0.25
+LAST_GATED    = 50
+PATTERN       = re.compile(r"toggle_(\d+)ghz\.txt")
+
+
+class WaveformError(Exception):
+    pass
+
+
+@dataclass
+class Verdict:
+    ghz: int
+    divides: bool
+    crossings: int
+    smallest: float | None
+    reason: str
+
+
+# ----------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"missing {path}")
+    lines = path.read_text().split("\n")
+    if not lines[0].strip():
+        raise WaveformError(f"{path} is empty")
+    if lines[0].split() != ["time", "out", "clock"]:
+        raise WaveformError(f"{path}: the header is not 'time out clock'")
+
+    times, outs, clocks = [], [], []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise WaveformError(f"{path} line {number}: cannot read '{line.strip()}'")
+        if times and row[0] <= times[-1]:
+            raise WaveformError(f"{path} line {number}: time does not increase")
+        times.append(row[0])
+        outs.append(row[1])
+        clocks.append(row[2])
+    if len(times) < 2:
+        raise WaveformError(f"{path} holds no waveform")
+    return times, outs, clocks
+
+
+# ----------------------------------------------------------------------
+# Zero crossings and the divide rule
+# ----------------------------------------------------------------------
+
+# Each crossing is (index of the first sample past it, interpolated time)
+def crossings(times, values, rising_only=False):
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] > 0, values[index] > 0
+        if before == after or (rising_only and before):
+            continue
+        share = values[index - 1] / (values[index - 1] - values[index])
+        found.append((index, times[index - 1] + share * (times[index] - times[index - 1])))
+    return found
+
+
+def judge(times, outs, clocks, ghz, swing=STATED_SWING):
+    period = 1e-9 / ghz
+    end_of_run = (SETTLE + COUNTED) * period
+    if times[0] > period / 100 or times[-1] < end_of_run - period / 100:
+        raise WaveformError(f"the {ghz} GHz waveform spans {times[0]:.4g} to {times[-1]:.4g} s, "
+                            f"not the {SETTLE + COUNTED} input periods of the run")
+
+    # Move the counted window back by half a period when a crossing sits
+    # near its start, so that numerical jitter cannot move a crossing in
+    # or out of the count.
+    found = crossings(times, outs)
+    start = SETTLE * period
+    if any(abs(time - start) < period / 4 for _, time in found):
+        start -= period / 2
+    stop = start + COUNTED * period
+    counted = [(index, time) for index, time in found if start <= time < stop]
+
+    # The clock must show the point's own frequency
+    cycles = len([time for _, time in crossings(times, clocks, rising_only=True) if start <= time < stop])
+    if abs(cycles - COUNTED) > 1:
+        raise WaveformError(f"the clock of the {ghz} GHz waveform has {cycles} cycles in "
+                            f"{COUNTED} input periods")
+
+    # Peak of every excursion between two neighbouring crossings
+    smallest, where = None, None
+    for (first, time), (last, _) in zip(counted, counted[1:]):
+        peak = max(abs(value) for value in outs[first:last])
+        if smallest is None or peak < smallest:
+            smallest, where = peak, time
+
+    reason = ""
+    gaps = [later - earlier for (_, earlier), (_, later) in zip(counted, counted[1:])]
+    if len(counted) != COUNTED:
+        reason = f"{len(counted)} zero crossings in {COUNTED} input cycles"
+    elif any(gap < period / 2 or gap > 1.5 * period for gap in gaps):
+        odd = next(gap for gap in gaps if gap < period / 2 or gap > 1.5 * period)
+        reason = f"a gap of {odd / period:.2f} input periods between zero crossings"
+    elif smallest < swing / 2:
+        reason = (f"an excursion of {smallest * 1e3:.1f} mV after {where * 1e12:.1f} ps, "
+                  f"under half the stated swing")
+    return Verdict(ghz, not reason, len(counted), smallest, reason)
+
+
+# ----------------------------------------------------------------------
+# Sweep figures
+# ----------------------------------------------------------------------
+
+def failures(verdicts):
+    return sum(1 for verdict in verdicts if verdict.ghz <= LAST_GATED and not verdict.divides)
+
+
+def fmax_ghz(verdicts):
+    highest = 0
+    for verdict in sorted(verdicts, key=lambda verdict: verdict.ghz):
+        if not verdict.divides:
+            break
+        highest = verdict.ghz
+    return highest
+
+
+def judge_folder(folder, swing=STATED_SWING):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise WaveformError(f"no run folder {folder}")
+    present = {int(match[1]) for path in folder.iterdir() if (match := PATTERN.fullmatch(path.name))}
+    unexpected = sorted(present - set(POINTS_GHZ))
+    if unexpected:
+        raise WaveformError(f"waveforms at {unexpected} GHz, outside the sweep")
+    verdicts = []
+    for ghz in POINTS_GHZ:
+        times, outs, clocks = read_waveform(folder / f"toggle_{ghz}ghz.txt")
+        verdicts.append(judge(times, outs, clocks, ghz, swing))
+    return verdicts
+
+
+def write_table(folder, verdicts):
+    lines = ["ghz,divides,crossings,smallest_excursion_mv,reason"]
+    for verdict in verdicts:
+        smallest = "" if verdict.smallest is None else f"{verdict.smallest * 1e3:.2f}"
+        lines.append(f"{verdict.ghz},{int(verdict.divides)},{verdict.crossings},{smallest},\"{verdict.reason}\"")
+    (Path(folder) / "divide.csv").write_text("\n".join(lines) + "\n")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Judge the toggle waveforms of one run folder.")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--swing", type=float, default=STATED_SWING, help="stated swing in V")
+    options = parser.parse_args(arguments)
+    if not options.folder:
+        print("divide.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        verdicts = judge_folder(options.folder, options.swing)
+    except WaveformError as problem:
+        print(f"divide.py: {problem}", file=sys.stderr)
+        return 1
+    write_table(options.folder, verdicts)
+
+    for verdict in verdicts:
+        said = "divides" if verdict.divides else f"does not divide: {verdict.reason}"
+        print(f"{verdict.ghz:3d} GHz {said}")
+    print(f"failures = {failures(verdicts)}")
+    print(f"fmax_ghz = {fmax_ghz(verdicts)}")
+
+    # An excursion needs two crossings, so a stuck output has none to print
+    at_last = next(verdict for verdict in verdicts if verdict.ghz == LAST_GATED)
+    if at_last.smallest is None:
+        print(f"{LAST_GATED} GHz has fewer than two zero crossings, so no smallest excursion")
+    else:
+        print(f"excursion_{LAST_GATED}ghz_mv = {at_last.smallest * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------
+# char.mk   extraction, characterisation runs and timing views
+# ----------------------------------------------------------------------
+
+CHARACTERISER := $(wildcard char/*.tcl)
+LATCHES       := sutrak_latch_1 sutrak_ptlatch_1
+EXTRACTED     := $(LATCHES:%=build/extracted/%.spice)
+CHAR_CORNERS  := tt slow
+LIBS          := $(CHAR_CORNERS:%=build/lib/sutrak_%.lib)
+MODELS        := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: char
+
+char: $(LIBS) $(MODELS)
+
+build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice
+	$(SIGNOFF) extract signoff/sutrak.toml $*
+
+build/char/runs.mk: $(EXTRACTED) $(CHARACTERISER) signoff/sutrak.toml signoff/sutrak.limits.toml
+	tclsh char/char.tcl decks
+
+build/char/done: build/char/runs.mk
+	$(MAKE) --no-print-directory -f build/char/runs.mk
+	@touch $@
+
+$(LIBS) $(MODELS) &: build/char/done $(LEFS)
+	tclsh char/char.tcl views

@@ -1,0 +1,366 @@
+# ----------------------------------------------------------------------
+# decks.tcl   ngspice decks for the latch characterisation
+# ----------------------------------------------------------------------
+
+namespace eval char::decks {
+    # Table grid and run counts
+    variable slews_ps       {3 6 12}
+    variable loads_ff       {2 6 15}
+    variable bisections     6
+    variable window_ps      {-25 35}
+    variable step_ps        0.25
+    variable edge_ps        200
+    variable settle_ps      200
+}
+
+proc char::decks::ps {value} {
+    return [format %.6gp $value]
+}
+
+# ----------------------------------------------------------------------
+# Deck frame: models, netlist, supplies, fixture and loads
+# ----------------------------------------------------------------------
+
+proc char::decks::frame {cell corner title sources} {
+    set settings [char::config::corner $corner]
+    set vdd [dict get $settings vdd]
+    set lines [list "* $cell $title at $corner" ""]
+    lappend lines {*}[char::config::model_lines $corner]
+    lappend lines ".temp [dict get $settings temp]" ".param vdd=$vdd"
+    dict for {name value} [dict get $settings params] {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".param cl=1f" ""
+    set netlist [file join $char::config::root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        error "decks: no extracted netlist $netlist; run signoff extract first"
+    }
+    lappend lines ".include $netlist"
+    # VBIAS reaches the cell through a probe, stepped only for its capacitance
+    set ports [string map {VBIAS vbias_pin} [char::config::cell $cell ports]]
+    lappend lines "Xdut $ports $cell" "Vbias_probe vbias_pin VBIAS PWL(0 0)"
+    lappend lines "Vvcc VCC 0 {vdd}" "Vvee VEE 0 0"
+    lappend lines {*}[split [string trim [char::config::library fixture]] "\n"]
+    lappend lines {*}$sources
+    lappend lines "Cq Q 0 {cl}" "Cqn Q_N 0 {cl}" ""
+    return $lines
+}
+
+# PWL values of a pair of sources, the complement mirrored about the
+# pair's middle level; points are times in ps and shares of the swing
+proc char::decks::pair_values {low high points} {
+    set true {}
+    set complement {}
+    foreach {time share} $points {
+        lappend true [format %.6ge-12 $time] [expr {$low + $share * ($high - $low)}]
+        lappend complement [format %.6ge-12 $time] [expr {$high - $share * ($high - $low)}]
+    }
+    return [list $true $complement]
+}
+
+# Source lines of a pair at its first values
+proc char::decks::pair {pin low high points} {
+    lassign [pair_values $low $high $points] true complement
+    set name V[string tolower $pin]
+    return [list "$name $pin 0 PWL($true)" "${name}_n ${pin}_N 0 PWL($complement)"]
+}
+
+# Control lines that give a pair new points
+proc char::decks::alter_pair {pin low high points} {
+    lassign [pair_values $low $high $points] true complement
+    set name v[string tolower $pin]
+    return [list "alter @$name\[pwl\] = \[ $true \]" "alter @${name}_n\[pwl\] = \[ $complement \]"]
+}
+
+# Full ramp time of a 20 to 80 % slew
+proc char::decks::ramp {slew_ps} {
+    return [expr {$slew_ps / 0.6}]
+}
+
+# ----------------------------------------------------------------------
+# Output measurements, written into the control block
+# ----------------------------------------------------------------------
+
+# Delay from the input's middle level to the output's middle between its
+# settled values, and the output's 20 to 80 % slew
+proc char::decks::measure_edge {tag input middle input_edge output output_edge from to} {
+    set lines {}
+    lappend lines "meas tran ${tag}_0 find v($output) at=[ps [expr {$from - 5}]]"
+    lappend lines "meas tran ${tag}_1 find v($output) at=[ps [expr {$to - 5}]]"
+    lappend lines "let ${tag}_m = (${tag}_0 + ${tag}_1) / 2"
+    lappend lines "let ${tag}_l = ${tag}_0 + 0.2 * (${tag}_1 - ${tag}_0)"
+    lappend lines "let ${tag}_h = ${tag}_0 + 0.8 * (${tag}_1 - ${tag}_0)"
+    set trig "trig v($input) val=$middle $input_edge=1 td=[ps [expr {$from - 20}]]"
+    lappend lines "meas tran ${tag}_d $trig targ v($output) val=\$&${tag}_m $output_edge=1 td=[ps [expr {$from - 20}]]"
+    lappend lines "meas tran ${tag}_s trig v($output) val=\$&${tag}_l $output_edge=1 td=[ps [expr {$from - 20}]] targ v($output) val=\$&${tag}_h $output_edge=1 td=[ps [expr {$from - 20}]]"
+    lappend lines "let ${tag}_w = abs(${tag}_1 - ${tag}_0)"
+    lappend lines "print ${tag}_d ${tag}_s ${tag}_w"
+    return $lines
+}
+
+proc char::decks::transient {stop} {
+    variable step_ps
+    return "tran [ps [expr {$step_ps / 5}]] [ps $stop] 0 [ps $step_ps]"
+}
+
+# ----------------------------------------------------------------------
+# D to Q, latch transparent
+# ----------------------------------------------------------------------
+
+# The operating point is taken with D = D_N, so the devices' self-heating
+# stands for a toggling cell rather than one state
+proc char::decks::data {cell corner edge} {
+    variable slews_ps
+    variable loads_ff
+    variable edge_ps
+    variable settle_ps
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [char::config::levels $cell D $vdd] d_low d_high
+    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set held [list 0 0.5 20 0.5 30 $start]
+    set lines [frame $cell $corner "D $edge to Q and Q_N" [concat \
+        [pair D $d_low $d_high $held] [pair CLK $c_low $c_high {0 1}]]]
+    lappend lines ".control"
+    set middle [expr {($d_low + $d_high) / 2}]
+    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set index 0
+    foreach slew $slews_ps {
+        foreach load $loads_ff {
+            set points [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
+            lappend lines {*}[alter_pair D $d_low $d_high $points]
+            lappend lines "alter cq = ${load}e-15" "alter cqn = ${load}e-15"
+            lappend lines [transient $stop]
+            lappend lines {*}[measure_edge q$index d $middle $edge q $edge $edge_ps $stop]
+            lappend lines {*}[measure_edge n$index d $middle $edge q_n $other $edge_ps $stop]
+            incr index
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $index]
+}
+
+# ----------------------------------------------------------------------
+# CLK to Q, latch opening on a new D
+# ----------------------------------------------------------------------
+
+# Q holds the old D while D flips, then the rising clock lets the new D
+# through. Q rises in the rise deck.
+proc char::decks::clock {cell corner edge} {
+    variable slews_ps
+    variable loads_ff
+    variable edge_ps
+    variable settle_ps
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [char::config::levels $cell D $vdd] d_low d_high
+    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    set new [expr {$edge eq "rise" ? 1 : 0}]
+    set old [expr {1 - $new}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set data [list 0 0.5 20 0.5 30 $old 110 $old 120 $new]
+    set held [list 0 0.5 20 0.5 30 1 90 1 100 0]
+    set lines [frame $cell $corner "CLK rise to Q $edge and Q_N" [concat \
+        [pair D $d_low $d_high $data] [pair CLK $c_low $c_high $held]]]
+    lappend lines ".control"
+    set middle [expr {($c_low + $c_high) / 2}]
+    set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set index 0
+    foreach slew $slews_ps {
+        foreach load $loads_ff {
+            set points [concat $held [list $edge_ps 0 [expr {$edge_ps + [ramp $slew]}] 1]]
+            lappend lines {*}[alter_pair CLK $c_low $c_high $points]
+            lappend lines "alter cq = ${load}e-15" "alter cqn = ${load}e-15"
+            lappend lines [transient $stop]
+            lappend lines {*}[measure_edge q$index clk $middle rise q $edge $edge_ps $stop]
+            lappend lines {*}[measure_edge n$index clk $middle rise q_n $other $edge_ps $stop]
+            incr index
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $index]
+}
+
+# ----------------------------------------------------------------------
+# Setup and hold of D against the falling clock
+# ----------------------------------------------------------------------
+
+# One deck per clock slew and data slew. The clock's middle crossing is
+# fixed, and D crosses its middle at an offset before it (setup) or after
+# it (hold). The offset is bisected a fixed number of times inside
+# ngspice, from a window whose ends must fail and pass.
+proc char::decks::constraint {cell corner kind edge clock_slew data_slew} {
+    variable bisections
+    variable window_ps
+    variable edge_ps
+    variable settle_ps
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [char::config::levels $cell D $vdd] d_low d_high
+    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    set new [expr {$edge eq "rise" ? 1 : 0}]
+    set old [expr {1 - $new}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set clock_ramp [ramp $clock_slew]
+    set data_ramp [ramp $data_slew]
+    set crossing [expr {$edge_ps + $clock_ramp / 2}]
+    set clock_points [list 0 0.5 20 0.5 30 1 $edge_ps 1 [expr {$edge_ps + $clock_ramp}] 0]
+
+    # A setup passes when the new D is stored, a hold when the old D stays
+    set kept [expr {$kind eq "setup" ? $new : $old}]
+    set sense [expr {$kept ? 1 : -1}]
+    lassign [char::config::levels $cell Q $vdd] q_zero q_one
+    set half [expr {($q_one - $q_zero) / 2}]
+
+    set lines [frame $cell $corner "$kind of D $edge against CLK fall" [concat \
+        [pair D $d_low $d_high [list 0 0.5 20 0.5 30 $old]] [pair CLK $c_low $c_high $clock_points]]]
+    lappend lines ".control"
+    lappend lines "alter cq = 2e-15" "alter cqn = 2e-15"
+    lassign $window_ps low high
+    lappend lines "let failing = ${low}e-12" "let passing = ${high}e-12"
+    # Vectors made before the first transient live in the constant plot and
+    # survive the later ones
+    lappend lines "let trial = passing" "let step = 0" "let passing_end = 0" "let failing_end = 0"
+    lappend lines "while step < [expr {$bisections + 2}]"
+    lappend lines "  if step eq 1"
+    lappend lines "    let trial = failing"
+    lappend lines "  end"
+    lappend lines "  if step ge 2"
+    lappend lines "    let trial = (failing + passing) / 2"
+    lappend lines "  end"
+
+    # D's middle crossing: crossing - trial for setup, crossing + trial for hold
+    set sign [expr {$kind eq "setup" ? -1 : 1}]
+    lappend lines "  let start = [format %.6ge-12 [expr {$crossing - $data_ramp / 2}]] + $sign * trial"
+    lappend lines "  let finish = start + [format %.6ge-12 $data_ramp]"
+    set true_old [expr {$d_low + $old * ($d_high - $d_low)}]
+    set true_new [expr {$d_low + $new * ($d_high - $d_low)}]
+    set complement_old [expr {$d_high - $old * ($d_high - $d_low)}]
+    set complement_new [expr {$d_high - $new * ($d_high - $d_low)}]
+    lappend lines "  alter @vd\[pwl\] = \[ 0 [expr {($d_low + $d_high) / 2}] 20e-12 [expr {($d_low + $d_high) / 2}] 30e-12 $true_old \$&start $true_old \$&finish $true_new \]"
+    lappend lines "  alter @vd_n\[pwl\] = \[ 0 [expr {($d_low + $d_high) / 2}] 20e-12 [expr {($d_low + $d_high) / 2}] 30e-12 $complement_old \$&start $complement_old \$&finish $complement_new \]"
+    lappend lines "  [transient $stop]"
+    lappend lines "  meas tran held find v(q) at=[ps [expr {$stop - 5}]]"
+    lappend lines "  meas tran held_n find v(q_n) at=[ps [expr {$stop - 5}]]"
+    lappend lines "  let good = $sense * (held - held_n) gt $half"
+    lappend lines "  if step eq 0"
+    lappend lines "    let passing_end = good"
+    lappend lines "  end"
+    lappend lines "  if step eq 1"
+    lappend lines "    let failing_end = good eq 0"
+    lappend lines "  end"
+    lappend lines "  if step ge 2"
+    lappend lines "    if good"
+    lappend lines "      let passing = trial"
+    lappend lines "    else"
+    lappend lines "      let failing = trial"
+    lappend lines "    end"
+    lappend lines "  end"
+    lappend lines "  let step = step + 1"
+    lappend lines "end"
+    lappend lines "let window = passing_end * failing_end"
+    lappend lines "let constraint = passing"
+    lappend lines "print window constraint"
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs [expr {$bisections + 2}]]
+}
+
+# ----------------------------------------------------------------------
+# Input capacitance, as charge over swing
+# ----------------------------------------------------------------------
+
+# Each pair is switched both ways with the clock high and low. The charge
+# into the true pin is taken before and after the edge's middle, each
+# part less the steady base current of its own state.
+proc char::decks::capacitance {cell corner} {
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [char::config::levels $cell D $vdd] d_low d_high
+    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    set edge 200
+    set ramp [ramp 6]
+    set half_window 100
+    set stop [expr {$edge + $ramp + $half_window + 20}]
+    set from [expr {$edge + $ramp / 2 - $half_window}]
+    set to [expr {$edge + $ramp / 2 + $half_window}]
+    set lines [frame $cell $corner "input capacitance" [concat \
+        [pair D $d_low $d_high {0 0}] [pair CLK $c_low $c_high {0 1}]]]
+    lappend lines ".control" "alter cq = 2e-15" "alter cqn = 2e-15"
+    set runs 0
+    foreach pin {D D_N CLK CLK_N} {
+        set pair [string map {_N {}} $pin]
+        set other [expr {$pair eq "D" ? "CLK" : "D"}]
+        lassign [char::config::levels $cell $pair $vdd] low high
+        lassign [char::config::levels $cell $other $vdd] other_low other_high
+        set source v[string tolower $pin]
+        foreach state {0 1} {
+            foreach edge_name {rise fall} {
+                set start [expr {$edge_name eq "rise" ? 0 : 1}]
+                lappend lines {*}[alter_pair $pair $low $high [list 0 $start $edge $start [expr {$edge + $ramp}] [expr {1 - $start}]]]
+                lappend lines {*}[alter_pair $other $other_low $other_high [list 0 $state]]
+                lappend lines [transient $stop]
+                set tag c_[string tolower $pin]_${state}_$edge_name
+                set middle [expr {$edge + $ramp / 2}]
+                lappend lines "meas tran ${tag}_p integ i($source) from=[ps $from] to=[ps $middle]"
+                lappend lines "meas tran ${tag}_q integ i($source) from=[ps $middle] to=[ps $to]"
+                lappend lines "meas tran ${tag}_a find i($source) at=[ps $from]"
+                lappend lines "meas tran ${tag}_b find i($source) at=[ps $to]"
+                set before [format %.6ge-12 [expr {$middle - $from}]]
+                set after [format %.6ge-12 [expr {$to - $middle}]]
+                lappend lines "let $tag = abs(${tag}_p - ${tag}_a * $before + ${tag}_q - ${tag}_b * $after) / [expr {$high - $low}]"
+                lappend lines "print $tag"
+                incr runs
+            }
+        }
+    }
+    # VBIAS, stepped by a small fraction of its level
+    lappend lines {*}[alter_pair D $d_low $d_high {0 0.5}] {*}[alter_pair CLK $c_low $c_high {0 0.5}]
+    set step 0.01
+    lappend lines "alter @vbias_probe\[pwl\] = \[ 0 0 [format %.6ge-12 $edge] 0 [format %.6ge-12 [expr {$edge + $ramp}]] $step \]"
+    lappend lines [transient $stop]
+    set middle [expr {$edge + $ramp / 2}]
+    lappend lines "meas tran c_vbias_p integ i(vbias_probe) from=[ps $from] to=[ps $middle]"
+    lappend lines "meas tran c_vbias_q integ i(vbias_probe) from=[ps $middle] to=[ps $to]"
+    lappend lines "meas tran c_vbias_a find i(vbias_probe) at=[ps $from]"
+    lappend lines "meas tran c_vbias_b find i(vbias_probe) at=[ps $to]"
+    set before [format %.6ge-12 [expr {$middle - $from}]]
+    set after [format %.6ge-12 [expr {$to - $middle}]]
+    lappend lines "let c_vbias = abs(c_vbias_p - c_vbias_a * $before + c_vbias_q - c_vbias_b * $after) / $step"
+    lappend lines "print c_vbias"
+    incr runs
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $runs]
+}
+
+# ----------------------------------------------------------------------
+# Static power in each input state
+# ----------------------------------------------------------------------
+
+# Power delivered by every voltage source, the supplies and the input
+# drivers alike. The fixture's ideal current is fed from ground and is
+# not counted.
+proc char::decks::leakage {cell corner} {
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [char::config::levels $cell D $vdd] d_low d_high
+    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    set lines [frame $cell $corner "static power" [concat \
+        [pair D $d_low $d_high {0 0}] [pair CLK $c_low $c_high {0 1}]]]
+    lappend lines ".control"
+    set sources {vvcc vd vd_n vclk vclk_n}
+    set runs 0
+    foreach data {0 1} {
+        foreach clock {0 1} {
+            lappend lines {*}[alter_pair D $d_low $d_high [list 0 $data]]
+            lappend lines {*}[alter_pair CLK $c_low $c_high [list 0 $clock]]
+            lappend lines "op"
+            set terms {}
+            foreach source $sources {
+                lappend terms "v([string range $source 1 end]) * i($source)"
+            }
+            set terms [string map {v(vcc) v(vcc) v(d_n) v(d_n) v(clk_n) v(clk_n)} $terms]
+            lappend lines "let p_${data}_$clock = -([join $terms { + }])"
+            lappend lines "print p_${data}_$clock"
+            incr runs
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $runs]
+}

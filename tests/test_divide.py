@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# test_divide.py   divide rule and latch bench cross-checks
+# ----------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divide  # noqa: E402
+
+SCRATCH   = ROOT / "build" / "tests"
+CASES     = ROOT / "tests" / "cases"
+CONFIG    = "signoff/sutrak.toml"
+PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+RZ_SPEC   = 35e-6
+W_OFFSET  = 0.012e-6
+
+
+class CannotRun(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------
+
+# A divided output crosses zero midway between clock peaks, and lobe k is
+# the half period of the output centred on input period k. amplitudes
+# maps a lobe to its own amplitude, and shape(t, out) bends the result.
+def synthetic(ghz, amplitudes=None, shape=None, steps=100, cycles=40, clock_ghz=None):
+    period = 1e-9 / ghz
+    clock_period = 1e-9 / (clock_ghz or ghz)
+    rows = []
+    for step in range(steps * cycles + 1):
+        moment = step * period / steps
+        lobe = round(moment / period)
+        amplitude = (amplitudes or {}).get(lobe, divide.STATED_SWING)
+        out = -amplitude * math.cos(math.pi * moment / period)
+        if shape:
+            out = shape(moment, out)
+        clock = 0.4 * math.cos(2 * math.pi * moment / clock_period)
+        rows.append((moment, out, clock))
+    return rows
+
+
+def write_waveform(path, rows):
+    lines = [" time              out               clock"]
+    lines += [f" {moment:.10e} {out:.10e} {clock:.10e}" for moment, out, clock in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def verdict_of(rows, ghz):
+    times, outs, clocks = zip(*rows)
+    return divide.judge(list(times), list(outs), list(clocks), ghz)
+
+
+# A dip of depth V towards and through zero
+def runt(centre, width, depth):
+    return lambda moment, out: out - math.copysign(depth, out) * math.exp(-((moment - centre) / width) ** 2)
+
+
+def flip_after(moment_of_flip, width):
+    return lambda moment, out: out * -math.tanh((moment - moment_of_flip) / width)
+
+
+def scratch(name):
+    folder = SCRATCH / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def run_divide(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder)],
+                          capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return done.returncode, figures, done.stderr.strip()
+
+
+# ----------------------------------------------------------------------
+# Divide rule
+# ----------------------------------------------------------------------
+
+def clean_divides():
+    verdict = verdict_of(synthetic(10), 10)
+    if not verdict.divides:
+        return f"a clean divided waveform was refused: {verdict.reason}"
+    if verdict.crossings != divide.COUNTED or abs(verdict.smallest - 0.25) > 1e-6:
+        return f"counted {verdict.crossings} crossings and {verdict.smallest} V"
+    return ""
+
+
+def runt_fails():
+    period = 1e-9 / 10
+    verdict = verdict_of(synthetic(10, shape=runt(20 * period, 3e-12, 0.3)), 10)
+    if verdict.divides:
+        return "a runt through zero was taken as a division"
+    return "" if verdict.crossings == divide.COUNTED + 2 else f"counted {verdict.crossings} crossings"
+
+
+def extra_crossing_fails():
+    period = 1e-9 / 10
+    verdict = verdict_of(synthetic(10, shape=flip_after(20 * period, 2e-12)), 10)
+    if verdict.divides:
+        return "an extra zero crossing was taken as a division"
+    return "" if verdict.crossings == divide.COUNTED + 1 else f"counted {verdict.crossings} crossings"
+
+
+def excursion_just_under_fails():
+    verdict = verdict_of(synthetic(10, amplitudes={20: 0.1245}), 10)
+    if verdict.divides:
+        return "an excursion of 124.5 mV passed"
+    return "" if abs(verdict.smallest - 0.1245) < 1e-6 else f"smallest excursion {verdict.smallest} V"
+
+
+def excursion_just_over_passes():
+    verdict = verdict_of(synthetic(10, amplitudes={20: 0.1255}), 10)
+    return "" if verdict.divides else f"an excursion of 125.5 mV failed: {verdict.reason}"
+
+
+def stuck_output_fails():
+    verdict = verdict_of(synthetic(10, shape=lambda moment, out: 0.2), 10)
+    if verdict.divides:
+        return "a stuck output was taken as a division"
+    return "" if verdict.smallest is None else f"a stuck output has an excursion of {verdict.smallest} V"
+
+
+def undivided_output_fails():
+    verdict = verdict_of(synthetic(20, clock_ghz=10, cycles=80), 10)
+    return "a clock-rate output was taken as a division" if verdict.divides else ""
+
+
+def wrong_clock_fails():
+    try:
+        verdict_of(synthetic(10, clock_ghz=20), 10)
+    except divide.WaveformError:
+        return ""
+    return "a 20 GHz clock in a 10 GHz file was judged"
+
+
+def expect_refusal(folder, words):
+    code, figures, message = run_divide(folder)
+    if code == 0:
+        return "divide.py exited 0"
+    if figures:
+        return f"divide.py printed {sorted(figures)} although it failed"
+    return "" if words in message else f"the message '{message}' does not say '{words}'"
+
+
+def missing_file_fails():
+    folder = scratch("divide_missing")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2))
+    return expect_refusal(folder, "missing")
+
+
+def empty_file_fails():
+    folder = scratch("divide_empty")
+    (folder / "toggle_2ghz.txt").write_text("")
+    return expect_refusal(folder, "empty")
+
+
+def garbled_file_fails():
+    folder = scratch("divide_garbled")
+    shutil.copy(CASES / "divide_garbled.txt", folder / "toggle_2ghz.txt")
+    return expect_refusal(folder, "cannot read")
+
+
+def truncated_file_fails():
+    folder = scratch("divide_truncated")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2, cycles=25))
+    return expect_refusal(folder, "spans")
+
+
+def no_folder_fails():
+    return expect_refusal(SCRATCH / "divide_no_such_folder", "no run folder")
+
+
+def fmax_picks_first_failure():
+    def sweep(failing):
+        return [divide.Verdict(ghz, ghz not in failing, 0, None, "") for ghz in divide.POINTS_GHZ]
+
+    expected = {
+        ():          (0, 150),
+        (2,):        (1, 0),
+        (120,):      (0, 118),
+        (20, 120):   (1, 18),
+        (120, 20):   (1, 18),
+        (52, 24, 50): (2, 22),
+        (150,):      (0, 148),
+    }
+    wrong = []
+    for failing, (failures, fmax) in expected.items():
+        verdicts = sweep(failing)
+        if failing == (120, 20):
+            verdicts.reverse()
+        got = (divide.failures(verdicts), divide.fmax_ghz(verdicts))
+        if got != (failures, fmax):
+            wrong.append(f"failing {failing} gave {got}, not {(failures, fmax)}")
+    return "; ".join(wrong)
+
+
+def sweep_figures():
+    folder = scratch("divide_sweep")
+    for ghz in divide.POINTS_GHZ:
+        period = 1e-9 / ghz
+        shape = None
+        if ghz == 6:
+            shape = runt(22 * period, 0.02 * period, 0.3)
+        elif ghz == 120:
+            shape = flip_after(30 * period, 0.02 * period)
+        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz, shape=shape))
+    code, figures, message = run_divide(folder)
+    if code != 0:
+        return f"divide.py exited {code}: {message}"
+    want = {"failures": "1", "fmax_ghz": "4", "excursion_50ghz_mv": "250.00"}
+    return "" if figures == want else f"printed {figures}, not {want}"
+
+
+def stuck_at_last_gated_prints_no_excursion():
+    folder = scratch("divide_stuck_50")
+    for ghz in divide.POINTS_GHZ:
+        shape = (lambda moment, out: 0.2) if ghz == divide.LAST_GATED else None
+        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz, shape=shape))
+    code, figures, message = run_divide(folder)
+    if code != 0:
+        return f"divide.py exited {code}: {message}"
+    want = {"failures": "1", "fmax_ghz": "48"}
+    return "" if figures == want else f"printed {figures}, not {want}"
+
+
+# ----------------------------------------------------------------------
+# Cross-checks against the kit and a second run
+# ----------------------------------------------------------------------
+
+def simulate(bench):
+    started = time.time()
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    folder = ROOT / "build" / "signoff" / f"sutrak.sim.{bench}" / "spec" / bench / "tt"
+    log = folder / "run.log"
+    if not log.is_file() or log.stat().st_mtime < started:
+        raise CannotRun(f"signoff sim {bench} wrote no run.log: {done.stdout.strip()} {done.stderr.strip()}")
+    return folder, done
+
+
+def figures_of(log):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text()):
+        found[name] = float(value)
+    return found
+
+
+def rsh_rppd():
+    library = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    section = re.search(r"(?ims)^\.lib res_typ\s*$(.*?)^\.endl", library.read_text())
+    value = section and re.search(r"rsh_rppd\s*=\s*([\d.eE+-]+)", section[1])
+    if not value:
+        raise CannotRun(f"no rsh_rppd in the res_typ section of {library}")
+    return float(value[1])
+
+
+def metres(word):
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}.get(word[-1].lower(), 1)
+    return float(word[:-1] if scale != 1 else word) * scale
+
+
+# rppd with b = 0: sheet resistance over the effective width, plus both
+# heads, for each resistor of the netlist that signoff simulated. The kit's
+# subcircuit widens w by 6 nm and its r3_cmc model (xw) by 6 nm more.
+def resistors(netlist):
+    if not netlist.is_file():
+        raise CannotRun(f"missing {netlist}")
+    sheet = rsh_rppd()
+    found = []
+    for first, second, length, width in re.findall(
+            r"(?im)^x\S+\s+(\S+)\s+(\S+)\s+\S+\s+rppd\s+l=(\S+)\s+w=(\S+)", netlist.read_text()):
+        length, width = metres(length), metres(width)
+        ohms = sheet * length / (width + W_OFFSET) + 2 * RZ_SPEC / width
+        found.append((first.lower(), second.lower(), ohms))
+    if not found:
+        raise CannotRun(f"no rppd in {netlist}")
+    return found
+
+
+def load_ohms(netlist, output):
+    found = resistors(netlist)
+    chain, node, used = 0.0, output.lower(), set()
+    while node != "vcc":
+        step = [(index, entry) for index, entry in enumerate(found)
+                if index not in used and node in entry[:2]]
+        if len(step) != 1:
+            raise CannotRun(f"{netlist}: {len(step)} resistors continue the load from {node}")
+        index, (first, second, ohms) = step[0]
+        used.add(index)
+        chain += ohms
+        node = second if first == node else first
+    return chain
+
+
+def emitter_ohms(netlist):
+    legs = [ohms for first, second, ohms in resistors(netlist) if {first, second} == {"emit", "vee"}]
+    if not legs:
+        raise CannotRun(f"{netlist}: no emitter resistor")
+    return 1 / sum(1 / ohms for ohms in legs)
+
+
+def within(name, measured, expected, low, high):
+    ratio = measured / expected
+    if low <= ratio <= high:
+        return ""
+    return f"{name} {measured:.4g} against {expected:.4g} by hand (ratio {ratio:.3f}, allowed {low} to {high})"
+
+
+def swing_by_hand(bench):
+    folder, _ = simulate(bench)
+    figures = figures_of(folder / "run.log")
+    for name in ("swing_ratio", "itail_ma"):
+        if name not in figures:
+            raise CannotRun(f"{bench} printed no {name}")
+    loads = [load_ohms(folder / "cells.spice", output) for output in ("q", "q_n")]
+    if abs(loads[0] - loads[1]) > 1e-6 * loads[0]:
+        return f"the loads differ: {loads[0]:.3f} and {loads[1]:.3f} ohm"
+
+    # A one-emitter pair leaves a few percent on its off side
+    swing = figures["swing_ratio"] * 0.25
+    return within("swing", swing, figures["itail_ma"] * 1e-3 * loads[0], 0.90, 1.03)
+
+
+def tail_by_hand(bench):
+    folder, _ = simulate(bench)
+    figures = figures_of(folder / "run.log")
+    for name in ("itail_ma", "vbias_v", "vbe_tail_v"):
+        if name not in figures:
+            raise CannotRun(f"{bench} printed no {name}")
+
+    # The emitter resistor carries the base current too
+    emitter_current = (figures["vbias_v"] - figures["vbe_tail_v"]) / emitter_ohms(folder / "cells.spice")
+    return within("tail current", figures["itail_ma"] * 1e-3, emitter_current, 0.95, 1.01)
+
+
+# Rerun the top of the lowest dividing band at half the step, from
+# signoff's own deck. The excursion there moved by 3 to 5 % between 1/100,
+# 1/200 and 1/400 of a period (latch, tt), so 10 % is allowed.
+def toggle_at_half_step(bench):
+    folder, _ = simulate(bench)
+    table = folder / "divide.csv"
+    if not table.is_file():
+        raise CannotRun(f"{bench} wrote no divide.csv")
+    verdicts = {}
+    for line in table.read_text().split("\n")[1:]:
+        if line:
+            ghz, divides = line.split(",")[:2]
+            verdicts[int(ghz)] = divides == "1"
+    dividing = [ghz for ghz in sorted(verdicts) if verdicts[ghz]]
+    if not dividing:
+        return f"{bench} divides at no point, so there is no edge to check"
+    edge = dividing[0]
+    while verdicts.get(edge + 2):
+        edge += 2
+
+    rerun = scratch(f"divide_half_step_{bench}")
+    deck = (folder / "run.sp").read_text()
+    changes = [(r"(?m)^let ghz = 2$", f"let ghz = {edge}"),
+               (r"(?m)^while ghz le 150$", f"while ghz le {edge}"),
+               (r"(?m)^let step   = period / 100$", "let step   = period / 200")]
+    for pattern, replacement in changes:
+        deck, count = re.subn(pattern, replacement, deck)
+        if count != 1:
+            raise CannotRun(f"the deck of {bench} has {count} lines like '{pattern}'")
+    (rerun / "run.sp").write_text(deck)
+    shutil.copy(folder / "cells.spice", rerun / "cells.spice")
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2",
+                                "SPICE_USERINIT_DIR": str(folder.parents[2] / "spice")}
+    with open(rerun / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rerun, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment, timeout=1800)
+    text = (rerun / "run.log").read_text()
+    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|Timestep too small|aborted", text):
+        raise CannotRun(f"ngspice failed in {rerun}")
+
+    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge)
+    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge)
+    if not fine.divides:
+        return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine.reason}"
+    if abs(fine.smallest / coarse.smallest - 1) > 0.10:
+        return (f"{edge} GHz smallest excursion {coarse.smallest * 1e3:.1f} mV at 1/100 and "
+                f"{fine.smallest * 1e3:.1f} mV at 1/200 of a period")
+    shift = phase_shift(folder, rerun, edge)
+    if shift > 0.02:
+        return f"{edge} GHz output edges moved by {shift:.3f} of an input period"
+    return ""
+
+
+# Largest difference of the output's crossing times between two runs
+def phase_shift(first, second, ghz):
+    period = 1e-9 / ghz
+    found = []
+    for folder in (first, second):
+        times, outs, _ = divide.read_waveform(folder / f"toggle_{ghz}ghz.txt")
+        start = divide.SETTLE * period
+        found.append([time for _, time in divide.crossings(times, outs) if time >= start])
+    pairs = list(zip(*found))
+    if not pairs or len(found[0]) != len(found[1]):
+        return math.inf
+    return max(abs(one - other) for one, other in pairs) / period
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+RULE = [
+    ("divide_clean", clean_divides),
+    ("divide_runt", runt_fails),
+    ("divide_extra_crossing", extra_crossing_fails),
+    ("divide_excursion_under", excursion_just_under_fails),
+    ("divide_excursion_over", excursion_just_over_passes),
+    ("divide_stuck", stuck_output_fails),
+    ("divide_undivided", undivided_output_fails),
+    ("divide_wrong_clock", wrong_clock_fails),
+    ("divide_missing_file", missing_file_fails),
+    ("divide_empty_file", empty_file_fails),
+    ("divide_garbled_file", garbled_file_fails),
+    ("divide_truncated_file", truncated_file_fails),
+    ("divide_no_folder", no_folder_fails),
+    ("divide_fmax", fmax_picks_first_failure),
+    ("divide_sweep", sweep_figures),
+    ("divide_stuck_at_50", stuck_at_last_gated_prints_no_excursion),
+]
+
+CROSS = [
+    ("latch_swing_by_hand", lambda: swing_by_hand("latch_dc")),
+    ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc")),
+    ("latch_tail_by_hand", lambda: tail_by_hand("latch_dc")),
+    ("ptlatch_tail_by_hand", lambda: tail_by_hand("ptlatch_dc")),
+    ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle")),
+]
+
+
+def main(arguments):
+    groups = {"rule": RULE, "cross": CROSS}
+    listing = arguments[:1] == ["--list"]
+    chosen = arguments[listing:] or ["rule", "cross"]
+    unknown = [name for name in chosen if name not in groups]
+    if unknown:
+        print(f"test_divide.py: no group {unknown[0]}; the groups are rule and cross", file=sys.stderr)
+        return 2
+    if listing:
+        print("\n".join(name for group in chosen for name, _ in groups[group]))
+        return 0
+
+    passed = failed = 0
+    for group in chosen:
+        for name, case in groups[group]:
+            try:
+                reason = case()
+            except Exception as problem:
+                reason = f"could not run: {problem}"
+            if reason:
+                print(f"FAIL {name}: {reason}", flush=True)
+                failed += 1
+            else:
+                print(f"pass {name}", flush=True)
+                passed += 1
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
