@@ -68,6 +68,18 @@ proc char::latches {} {
 # Steps
 # ----------------------------------------------------------------------
 
+# The kit's .spiceinit with ngspice held to one thread. Its default of
+# two OpenMP threads makes these small netlists about five times slower.
+proc char::spiceinit {init folder} {
+    set handle [open $init]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [string trimright $text]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
 proc char::write_decks {} {
     variable build
     set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -85,7 +97,7 @@ proc char::write_decks {} {
                 set handle [open [file join $folder deck.sp] w]
                 puts $handle [join [dict get $deck lines] "\n"]
                 close $handle
-                file copy $init $folder
+                spiceinit $init $folder
                 lappend logs [file join $folder deck.log]
                 incr runs [dict get $deck runs]
             }

@@ -7,10 +7,10 @@ namespace eval char::decks {
     variable slews_ps       {3 6 12}
     variable loads_ff       {2 6 15}
     variable bisections     6
-    variable window_ps      {-25 35}
-    variable step_ps        0.25
-    variable edge_ps        200
-    variable settle_ps      200
+    variable window_ps      {-15 17}
+    variable step_ps        0.5
+    variable edge_ps        150
+    variable settle_ps      100
 }
 
 proc char::decks::ps {value} {

@@ -4,8 +4,13 @@
 
 namespace eval char::liberty {}
 
+# A value that rounds to zero is written as 0.0000, never -0.0000
 proc char::liberty::number {value} {
-    return [format %.4f $value]
+    set text [format %.4f $value]
+    if {$text == 0} {
+        set text [format %.4f 0]
+    }
+    return $text
 }
 
 proc char::liberty::index {values} {

@@ -128,6 +128,9 @@ proc char::verilog::latch {body} {
     set data [lindex [group $body "pin\\s*\\(\\s*D\\s*\\)"] 0]
     foreach timing [groups $data "timing\\s*\\(\\s*\\)"] {
         set limit [expr {max([middle $timing rise_constraint], [middle $timing fall_constraint])}]
+        if {$limit < 0} {
+            error "verilog: a negative limit ($limit ps) needs \$setuphold, which this writer does not write"
+        }
         switch -- [attribute $timing timing_type] {
             setup_falling { lappend lines "    \$setup(D, negedge CLK, $limit);" }
             hold_falling  { lappend lines "    \$hold(negedge CLK, D, $limit);" }

@@ -63,8 +63,9 @@ The first round's findings are listed below.
        swing against pt·Vsw, PT output levels allow pt·Vsw, and the validator
        requires pt·swing_mv ≥ 100 (Sections 2.1, 3 and 6.3).
      - validator cases latch_ptswing_99 (rejected) and latch_ptswing_100
-       (accepted) in tests/run.tcl. swing_ptlatch and hold_ptlatch, pending
-       (no bench). hold_ptdiv2, pending (cell not built)
+       (accepted) in tests/run.tcl. swing_ptlatch met (ptlatch_dc), and
+       hold_ptlatch missed and pending (-0.075 at tt). hold_ptdiv2, pending
+       (cell not built)
    * - 4
      - Every tail's base current loads one unbuffered reference. At β = 165
        (wcs, 85 °C) a row of 16 unit tails sits about 10 % low, and 25 fall
@@ -82,16 +83,18 @@ The first round's findings are listed below.
      - Divider benches sweep 2 to 150 GHz with a time step of one hundredth
        of the period. failures counts up to 50 GHz, and fmax is the highest
        frequency up to which every point divides (Section 6.3).
-     - latch_divides, ptlatch_divides, div2_divides, ptdiv2_divides and the
-       fmax stretch rows, pending. The half-step check near fmax comes with
-       the characteriser
+     - latch_toggle and ptlatch_toggle sweep 2 to 150 GHz, and the
+       half-step case of tests/test_divide.py runs one point again.
+       latch_divides and ptlatch_divides are missed and pending, and
+       div2_divides and ptdiv2_divides wait for their cells
    * - 6
      - VBIAS joined only by abutment opens at every placement gap, so the
        block's LVS fails.
      - blocker
      - sutrak_fill cells carry the rails, the tap row and the VBIAS track,
        and every gap is filled (Sections 2.5, 4 and 7).
-     - signoff routed check, pending (no fill cells or block yet)
+     - signoff routed check on the demo block, whose rows are closed with
+       sutrak_fill cells
    * - 7
      - The efpair's followers, drawn as one mirrored pair from one Nx, make
        the ef_nx fault either invisible or a validator crash.
@@ -211,8 +214,9 @@ the latch sizing work.
      - blocker
      - The latching pair is sized for hysteresis inside the window of the
        hold and toggle study (Section 2.1).
-     - latch_divides, ptlatch_divides, div2_divides and ptdiv2_divides,
-       pending
+     - latch_divides (2 failures, at 2 and 4 GHz, latch_toggle) and
+       ptlatch_divides, missed and pending. div2_divides and ptdiv2_divides
+       wait for their cells
    * - 18
      - A one-emitter clock pair leaves 4.8 % of the tail in the tracking
        pair while holding with a 200 mV clock. At pt 1 and 190 mV the steer
@@ -246,7 +250,9 @@ the latch sizing work.
      - A point divides only with exactly one zero crossing per input cycle
        and every excursion at least half the stated swing, and the smallest
        excursion is reported (Section 6.3).
-     - \*_divides, pending
+     - the divide rule in benches/divide.py, with runt, extra-crossing and
+       half-swing cases in tests/test_divide.py. \*_divides, missed and
+       pending
    * - 22
      - More latching emitters cost speed. Four gave 15 of 20 crossings at
        56 GHz at slow.

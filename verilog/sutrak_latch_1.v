@@ -16,11 +16,11 @@ module sutrak_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (3.1351, 3.0693);
-    (posedge CLK => (Q +: D)) = (3.6240, 4.4646);
-    (D => Q_N) = (3.1401, 3.0746);
-    (posedge CLK => (Q_N -: D)) = (3.6292, 4.4687);
-    $setup(D, negedge CLK, 0.3125);
-    $hold(negedge CLK, D, 0.3125);
+    (D => Q) = (3.1364, 3.0704);
+    (posedge CLK => (Q +: D)) = (3.6149, 4.4456);
+    (D => Q_N) = (3.1414, 3.0758);
+    (posedge CLK => (Q_N -: D)) = (3.6201, 4.4497);
+    $setup(D, negedge CLK, 0.5);
+    $hold(negedge CLK, D, 0.0);
   endspecify
 endmodule

@@ -1,0 +1,235 @@
+# ----------------------------------------------------------------------
+# datasheet.tcl   measured tables of the latches for doc/
+# ----------------------------------------------------------------------
+#
+# tclsh char/datasheet.tcl   after make check, writes doc/cells_tables.rst
+
+set char_home [file dirname [file normalize [info script]]]
+foreach part {config decks results liberty verilog} {
+    source [file join $char_home $part.tcl]
+}
+
+namespace eval char::datasheet {
+    variable root $char::config::root
+    variable run [file join $root build signoff sutrak]
+    variable kit_cell sg13g2_dlhq_1
+    variable kit_library sg13g2_stdcell_typ_1p20V_25C.lib
+}
+
+proc char::datasheet::read_file {path} {
+    if {![file readable $path]} {
+        error "datasheet: no $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+# Row figures of the signoff run, by row and corner
+proc char::datasheet::rows {} {
+    variable run
+    set rows [dict create]
+    foreach line [lrange [split [string trim [read_file [file join $run spec values.csv]]] "\n"] 1 end] {
+        lassign [split $line ","] row where value
+        if {![string is double -strict $value]} {
+            error "datasheet: row $row at $where has no value"
+        }
+        dict set rows $row $where $value
+    }
+    return $rows
+}
+
+# A figure a bench printed at one corner
+proc char::datasheet::printed {bench corner name} {
+    variable run
+    foreach log [list run.log post.log] {
+        set path [file join $run spec $bench $corner $log]
+        if {[file readable $path] && [regexp -line "^$name = (\\S+)$" [read_file $path] -> value]} {
+            return $value
+        }
+    }
+    error "datasheet: $bench printed no $name at $corner"
+}
+
+# A cell's body in a Liberty file, or "" where the cell is absent
+proc char::datasheet::cell {path name} {
+    set found [char::verilog::group [read_file $path] "cell\\s*\\(\\s*\"?$name\"?\\s*\\)"]
+    return [lindex $found 0]
+}
+
+# Entry (row, column) of a table of an arc
+proc char::datasheet::entry {body pin related table row column} {
+    set pin_body [lindex [char::verilog::group $body "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"] 0]
+    foreach timing [char::verilog::groups $pin_body "timing\\s*\\(\\s*\\)"] {
+        if {[char::verilog::attribute $timing related_pin] ne $related} {
+            continue
+        }
+        set group [char::verilog::group $timing "(?:^|\\s)$table\\s*\\("]
+        if {![regexp {values\s*\((.*)\)\s*;} [lindex $group 0] -> text]} {
+            error "datasheet: no $table from $related to $pin"
+        }
+        set rows [regexp -all -inline {"([^"]*)"} $text]
+        set values [split [string map {" " ""} [lindex $rows [expr {2 * $row + 1}]]] ","]
+        return [lindex $values $column]
+    }
+    error "datasheet: no arc from $related to $pin"
+}
+
+proc char::datasheet::attribute {body name} {
+    set value [char::verilog::attribute $body $name]
+    if {![string is double -strict $value]} {
+        error "datasheet: $name is '$value'"
+    }
+    return $value
+}
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+proc char::datasheet::table {caption rows} {
+    set lines [list $caption "" ".. list-table::" "   :header-rows: 1" ""]
+    foreach row $rows {
+        set first 1
+        foreach field $row {
+            lappend lines [expr {$first ? "   * - $field" : "     - $field"}]
+            set first 0
+        }
+    }
+    return [concat $lines [list ""]]
+}
+
+proc char::datasheet::latch {cell prefix} {
+    variable root
+    set corners [char::config::corners]
+    set values [rows]
+    set rows [list [concat Figure $corners]]
+
+    # Rows that signoff simulates
+    set swing {"Swing, transparent (mV)"}
+    set current {"Tail current (mA)"}
+    set toggle {"Highest divided clock (GHz)"}
+    foreach corner $corners {
+        lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * 250}]]
+        lappend current [format %.2f [printed ${prefix}_dc $corner itail_ma]]
+        lappend toggle [format %.0f [dict get $values ${prefix}_fmax $corner]]
+    }
+    lappend rows $swing $current $toggle
+    if {[dict exists $values hold_$prefix]} {
+        set hold {"Held swing over pt x Vsw"}
+        foreach corner $corners {
+            lappend hold [format %.3f [dict get $values hold_$prefix $corner]]
+        }
+        lappend rows $hold
+    }
+
+    # Rows from the Liberty, at the middle slew and load
+    set liberty [dict create]
+    foreach corner $corners {
+        set body [cell [file join $root lib sutrak_$corner.lib] $cell]
+        if {$body ne ""} {
+            dict set liberty $corner $body
+        }
+    }
+    if {[dict size $liberty] > 0} {
+        foreach {label pin related rise fall} {
+            "D to Q, rise and fall (ps)" Q D cell_rise cell_fall
+            "CLK to Q, rise and fall (ps)" Q CLK cell_rise cell_fall
+            "Setup and hold, D rising (ps)" D CLK rise_constraint rise_constraint
+        } {
+            set row [list $label]
+            foreach corner $corners {
+                set body [dict get $liberty $corner]
+                if {$label eq "Setup and hold, D rising (ps)"} {
+                    lappend row "[constraint $body setup_falling] and [constraint $body hold_falling]"
+                } else {
+                    lappend row "[format %.2f [entry $body $pin $related $rise 1 1]] and [format %.2f [entry $body $pin $related $fall 1 1]]"
+                }
+            }
+            lappend rows $row
+        }
+        set row {"D against D_N edge (ps)"}
+        foreach corner $corners {
+            set body [dict get $liberty $corner]
+            lappend row [format %.2f [expr {abs([entry $body Q D cell_rise 1 1] - [entry $body Q D cell_fall 1 1])}]]
+        }
+        lappend rows $row
+        set row {"Static power (mW)"}
+        foreach corner $corners {
+            lappend row [format %.2f [expr {[attribute [dict get $liberty $corner] cell_leakage_power] / 1e3}]]
+        }
+        lappend rows $row
+    }
+    lappend rows [list "Area (µm²)" {*}[lrepeat [llength $corners] [format %.2f [char::liberty::area $cell]]]]
+    return $rows
+}
+
+proc char::datasheet::constraint {body kind} {
+    set data [lindex [char::verilog::group $body "pin\\s*\\(\\s*D\\s*\\)"] 0]
+    foreach timing [char::verilog::groups $data "timing\\s*\\(\\s*\\)"] {
+        if {[char::verilog::attribute $timing timing_type] eq $kind} {
+            set group [char::verilog::group $timing "(?:^|\\s)rise_constraint\\s*\\("]
+            regexp {values\s*\((.*)\)\s*;} [lindex $group 0] -> text
+            set rows [regexp -all -inline {"([^"]*)"} $text]
+            return [format %.2f [lindex [split [string map {" " ""} [lindex $rows 3]] ","] 1]]
+        }
+    }
+    error "datasheet: no $kind on D"
+}
+
+# The kit's CMOS latch against the sutrak latch, each at its first grid point
+proc char::datasheet::kit {} {
+    variable root
+    variable kit_cell
+    variable kit_library
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit_library]
+    set kit [cell $path $kit_cell]
+    if {$kit eq ""} {
+        error "datasheet: $path has no $kit_cell"
+    }
+    set own [cell [file join $root lib sutrak_tt.lib] sutrak_latch_1]
+    set rows [list [list Figure "sutrak_latch_1 (tt, 3.3 V, 27 °C)" "$kit_cell (typical, 1.20 V, 25 °C)"]]
+    lappend rows [list "Grid point" "slew 3 ps, load 2 fF" "slew 18.6 ps, load 1 fF"]
+    foreach {label related kit_related} {"D to Q, rise and fall (ps)" D D "Enable to Q, rise and fall (ps)" CLK GATE} {
+        set mine "[format %.2f [entry $own Q $related cell_rise 0 0]] and [format %.2f [entry $own Q $related cell_fall 0 0]]"
+        set theirs "[format %.1f [expr {1e3 * [entry $kit Q $kit_related cell_rise 0 0]}]] and [format %.1f [expr {1e3 * [entry $kit Q $kit_related cell_fall 0 0]}]]"
+        lappend rows [list $label $mine $theirs]
+    }
+    lappend rows [list "Static power" "[format %.2f [expr {[attribute $own cell_leakage_power] / 1e3}]] mW" \
+        "[format %.1f [attribute $kit cell_leakage_power]] pW"]
+    lappend rows [list "Area (µm²)" [format %.2f [attribute $own area]] [format %.2f [attribute $kit area]]]
+    return $rows
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+proc char::datasheet::write {} {
+    variable root
+    variable run
+    set commit [string trim [exec git -C $root rev-parse --short HEAD]]
+    set lines [list ".. generated by char/datasheet.tcl from lib/*.lib and the run of" \
+        "   'make check' at commit $commit (build/signoff/sutrak/spec/values.csv)" ""]
+    lappend lines {*}[table "The measured figures of sutrak_latch_1 are given below." [latch sutrak_latch_1 latch]]
+    lappend lines {*}[table "The measured figures of sutrak_ptlatch_1 are given below." [latch sutrak_ptlatch_1 ptlatch]]
+    lappend lines {*}[table "The table below sets sutrak_latch_1 beside the kit's CMOS latch." [kit]]
+    set path [file join $root doc cells_tables.rst]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines "\n"]
+    close $handle
+    puts "datasheet: wrote $path"
+}
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+if {[catch {char::config::load; char::datasheet::write} message]} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
