@@ -29,10 +29,13 @@ Six cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT ratio
 0.5 until the PT study chooses) and the fill cells sutrak_fill_1, _2, _4 and
 _8. All pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt
 checks, and the demo block (block/demo.v, two divide-by-2 stages) passes the
-routed check. The planted fault of a rule value read one grid step below the
-rule is caught by drc. Logic, Liberty, arcs, the specification rows of the
-latches and the other seven logic and bias cells are open, each with its
-reason in signoff/pending.
+routed check. sutrak_latch_1 is characterised at tt and slow (lib/, verilog/)
+and passes logic, liberty and arcs, but for the capacitance of CLK and CLK_N,
+where a second simulation stands in for signoff's figure. Every npn13G2 has
+one emitter today, so the PT latch loses its state while holding and stays
+out of the Liberty, and neither latch's divider divides at 2 GHz. These and
+every cell, row and fault not built yet are on signoff/pending with their
+reasons. doc/cells.rst gives the measured figures.
 
 ## 3 Flow
 
@@ -43,8 +46,12 @@ make runs the synthesiser in four steps.
 | Device list | Magic, `SUTRAK_STEP=devices` | build/devices/wanted.txt and Magic's raw rppd GDS |
 | Devices | KLayout, sutrak/devices.py, with the kit's PCells | build/devices/*.gds and their .info |
 | Device views | Magic, `SUTRAK_STEP=mags` | read-only build/mag/*.mag of every device |
-| Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
+| Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/gds/NAME.gds, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
 
+`make char` extracts the latches with `signoff extract`, runs the
+characteriser (char/) and writes build/lib/ and build/verilog/, which are
+committed as lib/ and verilog/. `tclsh char/datasheet.tcl`, after a whole
+`make check`, writes the measured tables of doc/cells.rst.
 Schematics are netlisted by xschem into build/schematic/. They are drawn
 apart from the layout and never derived from it. `make block` places and
 routes block/demo.v with OpenROAD (block/flow.tcl) and writes its GDS with
@@ -61,7 +68,9 @@ The repository is laid out as below.
 | cells/ | one description per cell, and library.tcl with the library-wide values |
 | xschem/ | schematics and symbols, with the kit's xschemrc |
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
-| benches/ | signoff benches of the project's own rows |
+| benches/ | signoff benches of the specification and the project's own rows |
+| char/ | characteriser, Liberty, Verilog and datasheet writers |
+| lib/, verilog/ | committed Liberty and Verilog, held to the rebuilt ones by signoff |
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
