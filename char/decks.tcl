@@ -72,6 +72,12 @@ proc char::decks::alter_pair {pin low high points} {
     return [list "alter @$name\[pwl\] = \[ $true \]" "alter @${name}_n\[pwl\] = \[ $complement \]"]
 }
 
+# Supply, then D's and CLK's low and high levels, at a corner
+proc char::decks::inputs {cell corner} {
+    set vdd [dict get [char::config::corner $corner] vdd]
+    return [list $vdd {*}[char::config::levels $cell D $vdd] {*}[char::config::levels $cell CLK $vdd]]
+}
+
 # Full ramp time of a 20 to 80 % slew
 proc char::decks::ramp {slew_ps} {
     return [expr {$slew_ps / 0.6}]
@@ -114,9 +120,7 @@ proc char::decks::data {cell corner edge} {
     variable loads_ff
     variable edge_ps
     variable settle_ps
-    set vdd [dict get [char::config::corner $corner] vdd]
-    lassign [char::config::levels $cell D $vdd] d_low d_high
-    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    lassign [inputs $cell $corner] vdd d_low d_high c_low c_high
     set start [expr {$edge eq "rise" ? 0 : 1}]
     set stop [expr {$edge_ps + $settle_ps}]
     set held [list 0 0.5 20 0.5 30 $start]
@@ -152,9 +156,7 @@ proc char::decks::clock {cell corner edge} {
     variable loads_ff
     variable edge_ps
     variable settle_ps
-    set vdd [dict get [char::config::corner $corner] vdd]
-    lassign [char::config::levels $cell D $vdd] d_low d_high
-    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    lassign [inputs $cell $corner] vdd d_low d_high c_low c_high
     set new [expr {$edge eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
     set stop [expr {$edge_ps + $settle_ps}]
@@ -194,9 +196,7 @@ proc char::decks::constraint {cell corner kind edge clock_slew data_slew} {
     variable window_ps
     variable edge_ps
     variable settle_ps
-    set vdd [dict get [char::config::corner $corner] vdd]
-    lassign [char::config::levels $cell D $vdd] d_low d_high
-    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    lassign [inputs $cell $corner] vdd d_low d_high c_low c_high
     set new [expr {$edge eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
     set stop [expr {$edge_ps + $settle_ps}]
@@ -272,9 +272,7 @@ proc char::decks::constraint {cell corner kind edge clock_slew data_slew} {
 # into the true pin is taken before and after the edge's middle, each
 # part less the steady base current of its own state.
 proc char::decks::capacitance {cell corner} {
-    set vdd [dict get [char::config::corner $corner] vdd]
-    lassign [char::config::levels $cell D $vdd] d_low d_high
-    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    lassign [inputs $cell $corner] vdd d_low d_high c_low c_high
     set edge 200
     set ramp [ramp 6]
     set half_window 100
@@ -338,9 +336,7 @@ proc char::decks::capacitance {cell corner} {
 # drivers alike. The fixture's ideal current is fed from ground and is
 # not counted.
 proc char::decks::leakage {cell corner} {
-    set vdd [dict get [char::config::corner $corner] vdd]
-    lassign [char::config::levels $cell D $vdd] d_low d_high
-    lassign [char::config::levels $cell CLK $vdd] c_low c_high
+    lassign [inputs $cell $corner] vdd d_low d_high c_low c_high
     set lines [frame $cell $corner "static power" [concat \
         [pair D $d_low $d_high {0 0}] [pair CLK $c_low $c_high {0 1}]]]
     lappend lines ".control"

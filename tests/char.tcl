@@ -37,20 +37,6 @@ proc tests::char::attempt {args} {
     return [list $code $result]
 }
 
-# The reason a call that must fail is not the expected failure, or ""
-proc tests::char::refused {outcome args} {
-    lassign $outcome code result
-    if {$code == 0} {
-        return "no error, returned '[string range $result 0 80]'"
-    }
-    foreach text $args {
-        if {[string first $text $result] < 0} {
-            return "message lacks '$text': $result"
-        }
-    }
-    return ""
-}
-
 proc tests::char::input {name} {
     set path [file join $tests::root tests cases $name]
     if {![file readable $path]} {
@@ -195,16 +181,16 @@ proc tests::char::names {} {
 proc tests::char::log_cases {} {
     tests::check char_log_missing {
         set path [file join $tests::char::scratch absent deck.log]
-        tests::char::refused [tests::char::attempt char::results::read_log $path] "no log" $path
+        tests::refused [tests::char::attempt char::results::read_log $path] "no log" $path
     }
 
     tests::check char_log_error {
-        tests::char::refused [tests::char::attempt char::results::read_log \
+        tests::refused [tests::char::attempt char::results::read_log \
             [tests::char::input char_log_error.txt]] char_log_error.txt "Error: measure"
     }
 
     tests::check char_log_garbled {
-        tests::char::refused [tests::char::attempt char::results::read_log \
+        tests::refused [tests::char::attempt char::results::read_log \
             [tests::char::input char_log_garbled.txt]] q0_d 'abc' "not a number"
     }
 
@@ -213,7 +199,7 @@ proc tests::char::log_cases {} {
     tests::check char_log_not_finite {
         set problems {}
         foreach name {char_log_nan.txt char_log_inf.txt} {
-            set problem [tests::char::refused [tests::char::attempt char::results::read_log \
+            set problem [tests::refused [tests::char::attempt char::results::read_log \
                 [tests::char::input $name]] q0_d "not a number"]
             if {$problem ne ""} {
                 lappend problems "$name: $problem"
@@ -241,19 +227,19 @@ proc tests::char::latch_cases {} {
     tests::check char_latch_no_value {
         set folder [tests::char::copy latch_no_value]
         tests::char::damage $folder data_rise {q4_d ""}
-        tests::char::refused [tests::char::latch $folder] data_rise/deck.log "gives no q4_d"
+        tests::refused [tests::char::latch $folder] data_rise/deck.log "gives no q4_d"
     }
 
     tests::check char_latch_no_log {
         set folder [tests::char::copy latch_no_log]
         file delete [file join $folder leakage deck.log]
-        tests::char::refused [tests::char::latch $folder] "no log" leakage/deck.log
+        tests::refused [tests::char::latch $folder] "no log" leakage/deck.log
     }
 
     tests::check char_latch_zero_delay {
         set folder [tests::char::copy latch_zero_delay]
         tests::char::damage $folder data_rise {q4_d 0.000000e+00}
-        tests::char::refused [tests::char::latch $folder] data_rise/deck.log "q4 gives a delay of 0"
+        tests::refused [tests::char::latch $folder] data_rise/deck.log "q4 gives a delay of 0"
     }
 
     tests::check char_latch_tiny_delay {tests::char::tiny_delay}
@@ -261,13 +247,13 @@ proc tests::char::latch_cases {} {
     tests::check char_latch_zero_slew {
         set folder [tests::char::copy latch_zero_slew]
         tests::char::damage $folder clock_fall {n2_s 0.000000e+00}
-        tests::char::refused [tests::char::latch $folder] clock_fall/deck.log "n2 gives" "slew of 0"
+        tests::refused [tests::char::latch $folder] clock_fall/deck.log "n2 gives" "slew of 0"
     }
 
     tests::check char_latch_no_window {
         set folder [tests::char::copy latch_no_window]
         tests::char::damage $folder setup_rise_6_6 {window 0.000000e+00}
-        tests::char::refused [tests::char::latch $folder] setup_rise_6_6/deck.log "window"
+        tests::refused [tests::char::latch $folder] setup_rise_6_6/deck.log "window"
     }
 
     # Both orders of two values below every real one, in the first and
@@ -358,12 +344,12 @@ proc tests::char::verilog_cases {} {
     }
 
     tests::check char_verilog_garbled_middle {
-        tests::char::refused [tests::char::attempt char::verilog::middle \
+        tests::refused [tests::char::attempt char::verilog::middle \
             [tests::read_file [tests::char::input char_tables.lib]] cell_fall] cell_fall 'abc'
     }
 
     tests::check char_verilog_garbled_corner {
-        tests::char::refused [tests::char::attempt char::verilog::middle \
+        tests::refused [tests::char::attempt char::verilog::middle \
             [tests::read_file [tests::char::input char_tables.lib]] rise_transition] rise_transition 'abc'
     }
 
@@ -372,14 +358,14 @@ proc tests::char::verilog_cases {} {
 
     tests::check char_verilog_no_cell {
         set path [file join $tests::char::scratch verilog_no_cell sutrak_ptlatch_1.v]
-        tests::char::refused [tests::char::attempt char::verilog::write $path sutrak_ptlatch_1 \
+        tests::refused [tests::char::attempt char::verilog::write $path sutrak_ptlatch_1 \
             [tests::char::input char_limits_rise.lib]] "has no cell sutrak_ptlatch_1"
     }
 
     tests::check char_verilog_no_liberty {
         set library [file join $tests::char::scratch absent.lib]
         set path [file join $tests::char::scratch verilog_no_liberty sutrak_latch_1.v]
-        tests::char::refused [tests::char::attempt char::verilog::write $path sutrak_latch_1 $library] \
+        tests::refused [tests::char::attempt char::verilog::write $path sutrak_latch_1 $library] \
             "no Liberty" absent.lib
     }
 }
@@ -419,11 +405,11 @@ proc tests::char::config_cases {} {
     }
 
     tests::check char_level_letter {
-        tests::char::refused [tests::char::attempt char::config::level "vdd - x" 3.3] "'vdd - x'"
+        tests::refused [tests::char::attempt char::config::level "vdd - x" 3.3] "'vdd - x'"
     }
 
     tests::check char_level_command {
-        tests::char::refused [tests::char::attempt char::config::level "rm -rf" 3.3] "'rm -rf'"
+        tests::refused [tests::char::attempt char::config::level "rm -rf" 3.3] "'rm -rf'"
     }
 
     # Two integers in a quotient must not be divided as integers
@@ -435,21 +421,21 @@ proc tests::char::config_cases {} {
     }
 
     tests::check char_corner_unknown {
-        tests::char::refused [tests::char::attempt char::config::corner nocorner] "no corner nocorner"
+        tests::refused [tests::char::attempt char::config::corner nocorner] "no corner nocorner"
     }
 
     tests::check char_level_no_pin {
-        tests::char::refused [tests::char::attempt char::config::levels sutrak_latch_1 VBIAS 3.3] \
+        tests::refused [tests::char::attempt char::config::levels sutrak_latch_1 VBIAS 3.3] \
             "no levels for VBIAS"
     }
 
     tests::check char_config_no_file {
         set path [file join $tests::char::scratch absent.toml]
-        tests::char::refused [tests::char::attempt char::config::read_toml $path] "no file" $path
+        tests::refused [tests::char::attempt char::config::read_toml $path] "no file" $path
     }
 
     tests::check char_frame_no_netlist {
-        tests::char::refused [tests::char::attempt char::decks::frame sutrak_nocell_1 tt "frame" {}] \
+        tests::refused [tests::char::attempt char::decks::frame sutrak_nocell_1 tt "frame" {}] \
             "no extracted netlist" sutrak_nocell_1.spice
     }
 }

@@ -40,38 +40,24 @@ proc tests::rules::fake_kit {name json} {
     return $pdk_root
 }
 
-# The reason a failing call is not the expected failure, or ""
-proc tests::rules::must_fail {outcome args} {
-    lassign $outcome code result
-    if {$code == 0} {
-        return "no error, returned '[string range $result 0 80]'"
-    }
-    foreach text $args {
-        if {[string first $text $result] < 0} {
-            return "message lacks '$text': $result"
-        }
-    }
-    return ""
-}
-
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 
 proc tests::rules::cases {} {
     tests::check rules_nokit {
-        tests::rules::must_fail [tests::rules::run $env(PDK_ROOT) {sutrak::rules::load nokit}] nokit
+        tests::refused [tests::rules::run $env(PDK_ROOT) {sutrak::rules::load nokit}] nokit
     }
 
     tests::check rules_no_file {
         set pdk_root [tests::rules::fake_kit rules_no_file ""]
-        tests::rules::must_fail [tests::rules::run $pdk_root {sutrak::rules::load ihp-sg13g2}] \
+        tests::refused [tests::rules::run $pdk_root {sutrak::rules::load ihp-sg13g2}] \
             "rule file" sg13g2_tech_default.json
     }
 
     tests::check rules_garbled {
         set pdk_root [tests::rules::fake_kit rules_garbled [file join $tests::root tests cases rules_garbled.json]]
-        tests::rules::must_fail [tests::rules::run $pdk_root {sutrak::rules::load ihp-sg13g2}] \
+        tests::refused [tests::rules::run $pdk_root {sutrak::rules::load ihp-sg13g2}] \
             sg13g2_tech_default.json "not readable JSON"
     }
 
@@ -79,7 +65,7 @@ proc tests::rules::cases {} {
     tests::check rules_rppd_sheet {tests::rules::rppd_sheet}
 
     tests::check rules_unknown {
-        tests::rules::must_fail [tests::rules::run $env(PDK_ROOT) {
+        tests::refused [tests::rules::run $env(PDK_ROOT) {
             sutrak::rules::load ihp-sg13g2
             sutrak::rules::get no_such_rule
         }] no_such_rule

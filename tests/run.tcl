@@ -45,6 +45,21 @@ proc tests::record {name reason {broken 0}} {
     dict set results $name [list [string map {"\n" " | "} [string trim $reason]] $broken]
 }
 
+# Why an outcome ({code result}) that must be an error carrying every
+# given text is not one, or ""
+proc tests::refused {outcome args} {
+    lassign $outcome code result
+    if {$code == 0} {
+        return "no error, returned '[string range $result 0 80]'"
+    }
+    foreach text $args {
+        if {[string first $text $result] < 0} {
+            return "message lacks '$text': $result"
+        }
+    }
+    return ""
+}
+
 # A case run in this process, whose body returns why it failed or ""
 proc tests::check {name body} {
     declare $name
