@@ -296,15 +296,7 @@ proc char::decks::capacitance {cell corner} {
                 lappend lines {*}[alter_pair $other $other_low $other_high [list 0 $state]]
                 lappend lines [transient $stop]
                 set tag c_[string tolower $pin]_${state}_$edge_name
-                set middle [expr {$edge + $ramp / 2}]
-                lappend lines "meas tran ${tag}_p integ i($source) from=[ps $from] to=[ps $middle]"
-                lappend lines "meas tran ${tag}_q integ i($source) from=[ps $middle] to=[ps $to]"
-                lappend lines "meas tran ${tag}_a find i($source) at=[ps $from]"
-                lappend lines "meas tran ${tag}_b find i($source) at=[ps $to]"
-                set before [format %.6ge-12 [expr {$middle - $from}]]
-                set after [format %.6ge-12 [expr {$to - $middle}]]
-                lappend lines "let $tag = abs(${tag}_p - ${tag}_a * $before + ${tag}_q - ${tag}_b * $after) / [expr {$high - $low}]"
-                lappend lines "print $tag"
+                lappend lines {*}[charge $tag $source $from [expr {$edge + $ramp / 2}] $to [expr {$high - $low}]]
                 incr runs
             }
         }
@@ -314,18 +306,24 @@ proc char::decks::capacitance {cell corner} {
     set step 0.01
     lappend lines "alter @vbias_probe\[pwl\] = \[ 0 0 [format %.6ge-12 $edge] 0 [format %.6ge-12 [expr {$edge + $ramp}]] $step \]"
     lappend lines [transient $stop]
-    set middle [expr {$edge + $ramp / 2}]
-    lappend lines "meas tran c_vbias_p integ i(vbias_probe) from=[ps $from] to=[ps $middle]"
-    lappend lines "meas tran c_vbias_q integ i(vbias_probe) from=[ps $middle] to=[ps $to]"
-    lappend lines "meas tran c_vbias_a find i(vbias_probe) at=[ps $from]"
-    lappend lines "meas tran c_vbias_b find i(vbias_probe) at=[ps $to]"
-    set before [format %.6ge-12 [expr {$middle - $from}]]
-    set after [format %.6ge-12 [expr {$to - $middle}]]
-    lappend lines "let c_vbias = abs(c_vbias_p - c_vbias_a * $before + c_vbias_q - c_vbias_b * $after) / $step"
-    lappend lines "print c_vbias"
+    lappend lines {*}[charge c_vbias vbias_probe $from [expr {$edge + $ramp / 2}] $to $step]
     incr runs
     lappend lines ".endc" ".end"
     return [dict create lines $lines runs $runs]
+}
+
+# Charge through a source over a step, before and after the step's
+# middle, each part less the steady current of its own side, over the step
+proc char::decks::charge {tag source from middle to step} {
+    set before [format %.6ge-12 [expr {$middle - $from}]]
+    set after [format %.6ge-12 [expr {$to - $middle}]]
+    return [list \
+        "meas tran ${tag}_p integ i($source) from=[ps $from] to=[ps $middle]" \
+        "meas tran ${tag}_q integ i($source) from=[ps $middle] to=[ps $to]" \
+        "meas tran ${tag}_a find i($source) at=[ps $from]" \
+        "meas tran ${tag}_b find i($source) at=[ps $to]" \
+        "let $tag = abs(${tag}_p - ${tag}_a * $before + ${tag}_q - ${tag}_b * $after) / $step" \
+        "print $tag"]
 }
 
 # ----------------------------------------------------------------------
