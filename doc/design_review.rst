@@ -18,11 +18,12 @@ cells.
 Every specification row named under "Covered by" is written into the locked
 limits. "Pending" means that the row, check or fault is on the pending list
 of the signoff configuration, with its reason, and is not judged yet. At the
-commit that adds this document, ``signoff run signoff/sutrak.toml`` passes
-its drc, abutment, lvs, pex, lef, original and rebuilt checks on
-sutrak_latch_1 and sutrak_ptlatch_1, and its drc catches the planted fault of
-a rule value read one step below the rule
-(tests/faults/rule_one_step_below.patch).
+commit that adds this paragraph, ``signoff run signoff/sutrak.toml`` passes
+its drc, abutment, lvs, pex, lef, original and rebuilt checks on both latches
+and the fill cells, its routed check on the demo block, and logic, liberty
+and arcs on sutrak_latch_1 but for the pending capacitance of CLK and CLK_N.
+Its drc catches the planted fault of a rule value read one step below the
+rule (tests/faults/rule_one_step_below.patch).
 
 
 1 First round
@@ -112,8 +113,9 @@ The first round's findings are listed below.
      - Budgets are kept as counts (3 × 3 tables, at most 3,000 ngspice runs,
        100 steps per period), faults rebuild only the cells they touch, and
        fmax is read from the report (Section 10).
-     - the CI time and core count stated in each closing note, open until
-       the characteriser and benches exist
+     - the CI time and core count stated in each closing note. With the
+       characteriser (1,380 ngspice runs) and the latch benches, .ci/run took
+       279 s on 8 cores and 14 minutes of processor time
    * - 9
      - Self-mapped devices stacked on the axis need about 23 µm for the latch
        and 32 µm for the mux-latch, more than one fixed height can hold.

@@ -102,6 +102,21 @@ proc sutrak::draw::mirror_via1 {x y} {
 # Labels and ports
 # ----------------------------------------------------------------------
 
+# Plain label at a point of a painted shape
+proc sutrak::draw::label {name layer x y} {
+    set x [um $x]
+    set y [um $y]
+    magic::box values ${x}um ${y}um ${x}um ${y}um
+    magic::label $name c [type $layer]
+}
+
+# Label at axis-relative x, with its image's label at the mirrored point
+proc sutrak::draw::mirror_label {name image layer x y} {
+    variable axis
+    label $name $layer [expr {$axis + $x}] $y
+    label $image $layer [expr {$axis - $x}] $y
+}
+
 proc sutrak::draw::port {name layer x1 y1 x2 y2 class use} {
     variable port
     variable port_layers

@@ -99,6 +99,7 @@ proc sutrak::latch::draw {name description library figures} {
     # Emitter to the top heads on Metal2, bottom heads down to VEE
     set emit_y [expr {$tail_y + $e_bottom + $wire}]
     sutrak::draw::mirror metal2 $e_half [expr {$emit_y - $wire}] [expr {$side + $wire}] [expr {$emit_y + $wire}]
+    sutrak::draw::mirror_label EMIT EMIT metal2 [expr {($e_half + $side) / 2.0}] $emit_y
     sutrak::draw::mirror_via1 $side $emit_y
     sutrak::draw::mirror metal1 [expr {$side - $wire}] [expr {$r_bottom + $top_bottom}] [expr {$side + $wire}] $emit_y
     sutrak::draw::mirror metal1 [expr {$side - $wire}] 0 [expr {$side + $wire}] [expr {$r_bottom + $low_top}]
@@ -118,6 +119,7 @@ proc sutrak::latch::draw {name description library figures} {
     set collector_y [expr {$tail_y + $c_y}]
     sutrak::draw::mirror metal1 $c_half [expr {$tail_y + $c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $c_top}]
     sutrak::draw::mirror_via1 $tail_trunk $collector_y
+    sutrak::draw::mirror_label TAIL TAIL metal1 [expr {($c_half + $tail_trunk) / 2.0}] $collector_y
     sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $e_top}]
     foreach y [list $hold_y $track_y] {
         sutrak::draw::mirror metal2 $e_half [expr {$y + $e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $e_top}]
@@ -131,9 +133,10 @@ proc sutrak::latch::draw {name description library figures} {
     set reach [expr {$side - $c_half - $m1_space}]
     lassign [sutrak::draw::pad [sutrak::rules::get V1_a] [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] pad_x
     set drop [expr {$reach - $pad_x}]
-    foreach y [list $hold_y $track_y] {
+    foreach y [list $hold_y $track_y] net {HOLD TRACK} {
         sutrak::draw::mirror metal1 $c_half [expr {$y + $c_bottom}] $reach [expr {$y + $c_top}]
         sutrak::draw::mirror_via1 $drop [expr {$y + $c_y}]
+        sutrak::draw::mirror_label $net $net metal1 [expr {($c_half + $drop) / 2.0}] [expr {$y + $c_y}]
         sutrak::draw::mirror metal2 [expr {$drop - $pad_x}] [expr {$y + $e_top - $m2_width}] \
             [expr {$side - $e_half + $m2_width}] [expr {$y + $c_y + $wire}]
     }
@@ -270,6 +273,7 @@ proc sutrak::latch::draw {name description library figures} {
     sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
     if {$pt < 1} {
         sutrak::draw::mirror metal2 [expr {-$tap_trunk - $wire}] [expr {$hold_collector - $wire}] [expr {-$tap_trunk + $wire}] [expr {$low_y + $wire}]
+        sutrak::draw::mirror_label P_N P metal2 -$tap_trunk [expr {($hold_collector + $low_y) / 2.0}]
     }
 
     # ------------------------------------------------------------------
