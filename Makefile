@@ -25,7 +25,7 @@ GDS         := $(CELLS:%=build/gds/%.gds)
 LEFS        := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 SCHEMATICS  := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all cells schematics lef check test signoff clean
+.PHONY: all cells schematics lef check test symcheck signoff clean
 .DELETE_ON_ERROR:
 
 all: cells schematics lef
@@ -81,10 +81,21 @@ schematics: $(SCHEMATICS)
 test:
 	tclsh tests/run.tcl
 
+# A cell whose finding is open carries a library:symcheck row on
+# signoff/pending. It is still checked and printed, and its row must go
+# once it passes.
+symcheck: $(MAGS)
+	@status=0; for mag in $(MAGS); do cell=$$(basename $$mag .mag); \
+	  listed=$$(grep -c "^library:symcheck:$$cell " signoff/pending); \
+	  if python3 symcheck/symcheck.py $$mag; then \
+	    [ "$$listed" = 0 ] || { echo "symcheck: $$cell passes, so its pending row must go"; status=1; }; \
+	  elif [ "$$listed" != 0 ]; then echo "symcheck: $$cell is open on signoff/pending"; \
+	  else status=1; fi; done; exit $$status
+
 signoff: all block char
 	$(SIGNOFF) run signoff/sutrak.toml
 
-check: all block char
+check: all block char symcheck
 	$(MAKE) --no-print-directory test
 	$(SIGNOFF) run signoff/sutrak.toml
 
