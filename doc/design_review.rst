@@ -131,7 +131,10 @@ The first round's findings are listed below.
      - minor
      - Such a pair is stacked on the axis track (Section 4), as both latches
        draw it (the sutrak template, Section 4).
-     - symcheck rule 1, pending (symcheck not written)
+     - ``make symcheck`` on both latches: rule 1 passes on the stacked
+       clock pins, and rule 3 finds CLK with 4.57 µm of wire against
+       CLK_N's 1.81 µm, open on the pending list. symcheck_moved covers an
+       axis net moved by 5 nm
    * - 11
      - A reference fed from a resistor moves the unit tail about 10 % for a
        5 % supply step, reading 0.853 against the 0.85 floor at slow and
@@ -183,8 +186,8 @@ the latch sizing work.
      - serious
      - A maps to A_N, B to B_N and Y to Y_N, with the select pair and the
        tail on the axis (Section 5).
-     - symcheck rule 1 on sutrak_mux2_1 and mux2_mismatch, pending (mux and
-       symcheck not built)
+     - symcheck_wrong_net (a net on the wrong side of the map). symcheck rule
+       1 on sutrak_mux2_1 and mux2_mismatch, pending (mux not built)
    * - 15
      - A PT latch that passes its hold rows at 85 °C can lose its state at
        125 °C with the tail 15 % low, where no hold or divide row ran.
@@ -358,3 +361,24 @@ stand on the pending list.
        and the extracted sutrak_ptlatch_1 loses its state already at tt
        (steer -0.074).
      - those rows, pending until the latch sizing work
+
+The mirror check, symcheck, has its own cases in tests/symcheck.tcl, listed
+below by the rule of the sutrak architecture, Section 5, that they cover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cases
+   * - 1, reflection and nets
+     - symcheck_clean, symcheck_moved, symcheck_wrong_net, symcheck_devices,
+       symcheck_device_shift, symcheck_off_axis, symcheck_renamed_device,
+       symcheck_other_device (also the unequal devices of row 7)
+   * - 2, crossing boxes
+     - symcheck_third_net
+   * - 3, wire length and vias
+     - symcheck_extra_via, symcheck_extra_via_n, symcheck_longer
+   * - inputs that must fail
+     - symcheck_missing_mag, symcheck_no_section, symcheck_unknown_layer,
+       symcheck_unnamed, symcheck_even, symcheck_gds_fallback,
+       symcheck_bare_device

@@ -35,7 +35,10 @@ where a second simulation stands in for signoff's figure. Every npn13G2 has
 one emitter today, so the PT latch loses its state while holding and stays
 out of the Liberty, and neither latch's divider divides at 2 GHz. These and
 every cell, row and fault not built yet are on signoff/pending with their
-reasons. doc/cells.rst gives the measured figures.
+reasons. doc/cells.rst gives the measured figures. `make check` also runs
+symcheck on every cell. It finds the latches' CLK and CLK_N wires unequal
+and the 2, 4 and 8-site fill cells even in width, and those findings are
+open on signoff/pending, so the complement-shift fault cannot be counted yet.
 
 ## 3 Flow
 
@@ -70,6 +73,7 @@ The repository is laid out as below.
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
 | benches/ | signoff benches of the specification and the project's own rows |
 | char/ | characteriser, Liberty, Verilog and datasheet writers |
+| symcheck/ | the mirror check over the .mag (KLayout Python), run by `make symcheck` |
 | lib/, verilog/ | committed Liberty and Verilog, held to the rebuilt ones by signoff |
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
