@@ -83,13 +83,14 @@ test:
 
 # A cell whose finding is open carries a library:symcheck row on
 # signoff/pending. It is still checked and printed, and its row must go
-# once it passes.
+# once it passes. Only findings (exit 1) are excused, never a crash.
 symcheck: $(MAGS)
 	@status=0; for mag in $(MAGS); do cell=$$(basename $$mag .mag); \
 	  listed=$$(grep -c "^library:symcheck:$$cell " signoff/pending); \
-	  if python3 symcheck/symcheck.py $$mag; then \
+	  python3 symcheck/symcheck.py $$mag; result=$$?; \
+	  if [ $$result = 0 ]; then \
 	    [ "$$listed" = 0 ] || { echo "symcheck: $$cell passes, so its pending row must go"; status=1; }; \
-	  elif [ "$$listed" != 0 ]; then echo "symcheck: $$cell is open on signoff/pending"; \
+	  elif [ $$result = 1 ] && [ "$$listed" != 0 ]; then echo "symcheck: $$cell is open on signoff/pending"; \
 	  else status=1; fi; done; exit $$status
 
 signoff: all block char
