@@ -131,10 +131,10 @@ The first round's findings are listed below.
      - minor
      - Such a pair is stacked on the axis track (Section 4), as both latches
        draw it (the sutrak template, Section 4).
-     - ``make symcheck`` on both latches: rule 1 passes on the stacked
-       clock pins, and rule 3 finds CLK with 4.57 µm of wire against
-       CLK_N's 1.81 µm, open on the pending list. symcheck_moved covers an
-       axis net moved by 5 nm
+     - ``make symcheck`` on both latches, passing: rule 1 on the stacked
+       clock pins, and rule 3 on their wire, which a Metal2 bar across the
+       shorter CLK_N stripe makes equal. symcheck_moved covers an axis net
+       moved by 5 nm
    * - 11
      - A reference fed from a resistor moves the unit tail about 10 % for a
        5 % supply step, reading 0.853 against the 0.85 floor at slow and

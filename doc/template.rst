@@ -244,7 +244,10 @@ to themselves and are stacked on the axis track. They run between the
 on-axis devices, because an on-axis device's Metal2 emitter pad blocks the
 axis track and both neighbours at its height. CLK_N runs from just above the
 crossing box to the hold row's clock device, and CLK from above that device
-to the track row's clock device.
+to the track row's clock device. CLK_N's stripe is the shorter by 2.76 µm, so
+a Metal2 bar 2.96 µm long and 0.20 µm wide (7.88 to 10.84 µm, centred at
+y = 7.895 µm) crosses it, and the two pins carry equal wire and equal cuts.
+The bar is part of the CLK_N pin in the LEF.
 
 
 5 Edges and crossing box
@@ -318,7 +321,9 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
 
 The fill cells carry only the rails, the tap row and the VBIAS track, so a
 filled row is continuous. They are 1, 2, 4 and 8 sites wide (0.48, 0.96,
-1.92 and 3.84 µm) and are LEF class CORE SPACER.
+1.92 and 3.84 µm) and are LEF class CORE SPACER. A fill cell wider than one
+site is a row of one-site sections, each with its axis on its own site's
+Metal2 track, because a section must be an odd number of sites wide.
 
 
 7 Peak-fT current

@@ -209,6 +209,14 @@ proc sutrak::latch::draw {name description library figures} {
     sutrak::draw::centred metal2 $wire $clock_bottom $clock_via
     sutrak::draw::port CLK metal2 [expr {$axis - $wire}] $clock_bottom [expr {$axis + $wire}] $clock_via input signal
 
+    # CLK_N's stripe is the shorter, so a Metal2 bar across it makes up
+    # the difference and keeps the two pins' wire and capacitance equal.
+    # The bar covers its own width of the stripe.
+    set shortfall [expr {($clock_via - $clock_bottom) - ($clock_n_via - $clock_n_bottom)}]
+    set bar_half [sutrak::rules::snap [expr {($shortfall + $m2_width) / 2.0}]]
+    set bar_y [sutrak::rules::snap [expr {($clock_n_bottom + $clock_n_via) / 2.0}]]
+    sutrak::draw::centred metal2 $bar_half [expr {$bar_y - $wire}] [expr {$bar_y + $wire}]
+
     # ------------------------------------------------------------------
     # Data inputs beside the axis, under the tracking bases
     # ------------------------------------------------------------------

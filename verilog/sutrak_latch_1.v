@@ -16,10 +16,10 @@ module sutrak_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (3.1364, 3.0704);
-    (posedge CLK => (Q +: D)) = (3.6149, 4.4456);
-    (D => Q_N) = (3.1414, 3.0758);
-    (posedge CLK => (Q_N -: D)) = (3.6201, 4.4497);
+    (D => Q) = (3.1378, 3.0719);
+    (posedge CLK => (Q +: D)) = (3.6270, 4.4376);
+    (D => Q_N) = (3.1419, 3.0763);
+    (posedge CLK => (Q_N -: D)) = (3.6299, 4.4420);
     $setup(D, negedge CLK, 0.5);
     $hold(negedge CLK, D, 0.0);
   endspecify

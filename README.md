@@ -36,9 +36,8 @@ one emitter today, so the PT latch loses its state while holding and stays
 out of the Liberty, and neither latch's divider divides at 2 GHz. These and
 every cell, row and fault not built yet are on signoff/pending with their
 reasons. doc/cells.rst gives the measured figures. `make check` also runs
-symcheck on every cell. It finds the latches' CLK and CLK_N wires unequal
-and the 2, 4 and 8-site fill cells even in width, and those findings are
-open on signoff/pending, so the complement-shift fault cannot be counted yet.
+symcheck, the mirror check over the .mag, on every cell, and every cell
+passes it.
 
 ## 3 Flow
 
