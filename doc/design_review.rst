@@ -382,3 +382,29 @@ below by the rule of the sutrak architecture, Section 5, that they cover.
      - symcheck_missing_mag, symcheck_no_section, symcheck_unknown_layer,
        symcheck_unnamed, symcheck_even, symcheck_gds_fallback,
        symcheck_bare_device
+
+On the library's own cells, ``make symcheck`` passes on both latches and on
+every fill cell. signoff's faults check runs symcheck on the latch with the
+complement_shift fault, which moves one complement-side device by one 5 nm
+step, and counts it caught by its rule 1 finding. The same fault does not
+move the latch's true-to-complement skew. ``sh symcheck/skew.sh`` extracts
+the clean and the faulted latch and takes the Q against Q_N skew at three
+time steps. Its run at commit 30a8d2e gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D edge
+     - Clean, 0.5 / 0.2 / 0.1 ps step
+     - Faulted, 0.5 / 0.2 / 0.1 ps step
+   * - rising
+     - 126.8 / 126.7 / 126.2 fs
+     - 126.9 / 126.7 / 126.2 fs
+   * - falling
+     - -132.4 / -132.2 / -131.7 fs
+     - -132.4 / -132.2 / -131.7 fs
+
+The spread over the time steps, about 0.6 fs, is the resolution, and the
+fault moves the skew by at most 0.1 fs. The skew cannot catch the shift,
+because the extracted netlist holds no device positions and a 5 nm move
+changes no wire by a measurable capacitance.

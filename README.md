@@ -72,7 +72,7 @@ The repository is laid out as below.
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
 | benches/ | signoff benches of the specification and the project's own rows |
 | char/ | characteriser, Liberty, Verilog and datasheet writers |
-| symcheck/ | the mirror check over the .mag (KLayout Python), run by `make symcheck` |
+| symcheck/ | the mirror check over the .mag (KLayout Python), run by `make symcheck`, and the skew run of the complement-shift fault |
 | lib/, verilog/ | committed Liberty and Verilog, held to the rebuilt ones by signoff |
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
