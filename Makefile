@@ -71,6 +71,7 @@ lef: $(LEFS)
 include xschem/schematic.mk
 include block/block.mk
 include char/char.mk
+include studies/window/window.mk
 
 schematics: $(SCHEMATICS)
 

@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------
+# window.mk   hold and toggle window study and its plot
+# ----------------------------------------------------------------------
+
+WINDOW_JOBS ?= 4
+
+.PHONY: window-study window-plot
+
+# The study takes about 1,150 ngspice runs and is never part of check
+window-study:
+	python3 studies/window/window.py --jobs $(WINDOW_JOBS)
+
+window-plot: build/studies/window/window.svg
+
+build/studies/window/window.svg: studies/window/window.csv studies/window/plot.py
+	@mkdir -p $(@D)
+	python3 studies/window/plot.py studies/window/window.csv $@

@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# window.py   hold and toggle window of latch pairs
+# ----------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import fnmatch
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+STUDY       = Path(__file__).resolve().parent
+ROOT        = STUDY.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divide  # noqa: E402
+
+RUNS        = ROOT / "build" / "studies" / "window"
+TABLE       = STUDY / "window.csv"
+KIT_INIT    = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
+JOBS        = 4
+
+SWINGS_MV   = (250, 350)
+PT_RATIOS   = (1.0, 0.5, 0.6, 0.7)
+NX_SWEPT    = range(1, 7)
+ITAIL       = 2.5e-3
+V_RE        = 0.5
+STEER_MIN   = 0.85
+PINS        = ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBIAS", "VCC", "VEE")
+
+# Corner: HBT, resistor and capacitor sections, VCC, temperature, itail_scale
+CORNERS = {
+    "hot":  ("wcs", "wcs", "wcs", 3.135, 125, 0.85),
+    "tt":   ("typ", "typ", "typ", 3.3,   27,  1.0),
+    "slow": ("wcs", "wcs", "wcs", 3.135, 85,  1.0),
+}
+
+# Simulation of each point: bench, corner, clock in GHz
+SIMULATIONS = {
+    "hot":        ("hold",   "hot",  None),
+    "div2_tt":    ("toggle", "tt",   2),
+    "div2_slow":  ("toggle", "slow", 2),
+    "div50_slow": ("toggle", "slow", 50),
+}
+
+HOLD_FIGURES = ("steer_set", "steer", "steer_min")
+ERROR_LINE   = re.compile(r"^\s*error|\berror:|aborted|failed!|timestep too small|singular matrix",
+                          re.IGNORECASE)
+FIGURE_LINE  = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+COLUMNS = ("point", "vsw_mv", "pt", "hold_nx", "clock_nx",
+           "steer_hot", "steer_hot_min", "steer_hot_set",
+           "div2_tt", "div2_tt_crossings", "div2_tt_excursion_mv",
+           "div2_slow", "div2_slow_crossings", "div2_slow_excursion_mv",
+           "div50_slow", "div50_slow_crossings", "div50_slow_excursion_mv",
+           "window")
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    name: str
+    vsw_mv: int
+    pt: float
+    hold_nx: int | None
+    clock_nx: int | None
+    netlist: str = ""
+
+    @property
+    def folder(self):
+        return RUNS / self.name
+
+
+def point_name(vsw_mv, pt, hold_nx, clock_nx):
+    return f"vsw{vsw_mv}_pt{round(pt * 100):03d}_hold{hold_nx}_clock{clock_nx}"
+
+
+# ----------------------------------------------------------------------
+# Resistor sizes from the synthesiser
+# ----------------------------------------------------------------------
+
+def ohms_text(ohms):
+    return f"{ohms:.6g}"
+
+
+def rppd_sizes(resistances):
+    asked = sorted({ohms_text(ohms) for ohms in resistances}, key=float)
+    done = subprocess.run(["tclsh", str(STUDY / "sizes.tcl"), *asked], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise StudyError(f"sizes.tcl failed: {done.stderr.strip()}")
+    sizes = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) != 4:
+            raise StudyError(f"sizes.tcl printed '{line}'")
+        sizes[words[0]] = (words[1], words[2])
+    missing = [ohms for ohms in asked if ohms not in sizes]
+    if missing:
+        raise StudyError(f"sizes.tcl gave no size for {', '.join(missing)} ohm")
+    return sizes
+
+
+def resistances(vsw_mv, pt):
+    load = vsw_mv * 1e-3 / ITAIL
+    if pt < 1:
+        return [2 * V_RE / ITAIL, pt * load, (1 - pt) * load]
+    return [2 * V_RE / ITAIL, load]
+
+
+# ----------------------------------------------------------------------
+# Latch netlists
+# ----------------------------------------------------------------------
+
+def rppd_line(name, first, second, ohms, sizes):
+    width, length = sizes[ohms_text(ohms)]
+    return f"{name:<7}{first:<7}{second:<7}VEE    rppd    w={width}e-6 l={length}e-6 b=0"
+
+
+def npn_line(name, collector, base, emitter, nx):
+    return f"{name:<7}{collector:<7}{base:<7}{emitter:<7}VEE    npn13G2 Nx={nx}"
+
+
+# The PT latch's latching pair takes its collectors from the taps P and
+# P_N between R_L1 and R_L2. At pt = 1 the taps are the outputs.
+def latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes):
+    emitter_half, *loads = resistances(vsw_mv, pt)
+    taps = ("P_N", "P") if pt < 1 else ("Q_N", "Q")
+    lines = [
+        f"* schematic latch, Vsw {vsw_mv} mV, pt {pt:g}, latching Nx {hold_nx}, clock Nx {clock_nx}",
+        ".subckt window_latch D D_N CLK CLK_N Q Q_N VBIAS VCC VEE",
+        npn_line("XQD", "Q_N", "D", "TRACK", 1),
+        npn_line("XQDN", "Q", "D_N", "TRACK", 1),
+        npn_line("XQL", taps[0], "Q", "HOLD", hold_nx),
+        npn_line("XQLN", taps[1], "Q_N", "HOLD", hold_nx),
+        npn_line("XQCLK", "TRACK", "CLK", "TAIL", clock_nx),
+        npn_line("XQCLKN", "HOLD", "CLK_N", "TAIL", clock_nx),
+        npn_line("XQTAIL", "TAIL", "VBIAS", "EMIT", 1),
+        rppd_line("XRE", "EMIT", "VEE", emitter_half, sizes),
+        rppd_line("XREN", "EMIT", "VEE", emitter_half, sizes),
+    ]
+    if pt < 1:
+        lines += [
+            rppd_line("XRL1", "VCC", "P_N", loads[0], sizes),
+            rppd_line("XRL2", "P_N", "Q_N", loads[1], sizes),
+            rppd_line("XRL1N", "VCC", "P", loads[0], sizes),
+            rppd_line("XRL2N", "P", "Q", loads[1], sizes),
+        ]
+    else:
+        lines += [
+            rppd_line("XRL", "VCC", "Q_N", loads[0], sizes),
+            rppd_line("XRLN", "VCC", "Q", loads[0], sizes),
+        ]
+    return "\n".join(lines + [".ends", ""])
+
+
+# A given netlist is kept whole and wrapped, its pins joined by name
+def given_netlist(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no netlist {path}")
+    text = path.read_text()
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            found.append(words[2:])
+    if len(found) != 1:
+        raise StudyError(f"{path} holds {len(found)} subcircuits named {cell}")
+    pins = [pin for pin in found[0] if "=" not in pin]
+    upper = [pin.upper() for pin in pins]
+    if sorted(upper) != sorted(PINS):
+        raise StudyError(f"{cell} in {path} has pins {' '.join(pins)}, not {' '.join(PINS)}")
+    wrapper = [
+        f"* {cell} from {path.name}, pins joined by name",
+        ".subckt window_latch " + " ".join(PINS),
+        "Xcell " + " ".join(upper) + f" {cell}",
+        ".ends",
+    ]
+    return text.rstrip("\n") + "\n\n" + "\n".join(wrapper) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Run folders and decks
+# ----------------------------------------------------------------------
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_INIT
+    if not kit.is_file():
+        raise StudyError(f"no kit .spiceinit at {kit}; PDK_ROOT must name the kit's root")
+    return kit.read_text().rstrip("\n") + "\nset num_threads=1\n"
+
+
+def deck(point, simulation):
+    bench, corner, ghz = SIMULATIONS[simulation]
+    hbt, res, cap, vdd, temp, scale = CORNERS[corner]
+    lines = [
+        f"window {point.name} {simulation}, {corner} at {vdd} V, {temp} C",
+        f".lib cornerHBT.lib hbt_{hbt}",
+        f".lib cornerRES.lib res_{res}",
+        f".lib cornerCAP.lib cap_{cap}",
+        ".option seed=1",
+        f".temp {temp}",
+        f".param vdd         = {vdd}",
+        f".param itail_scale = {scale}",
+        f".param swing       = {point.vsw_mv * 1e-3:g}",
+    ]
+    if ghz:
+        lines.append(f".param frequency   = {ghz}e9")
+    lines += ["", ".include ../latch.spice", f".include {bench}.inc", ""]
+
+    # The steer is taken from vectors after the run. As a B source it
+    # overflowed during gmin stepping and printed errors on good runs.
+    # Each meas leaves a scalar of its own name, so the waveform must not
+    # be called steer.
+    if not ghz:
+        lines += [
+            ".control",
+            "save v(q) v(q_n) v(vcc)",
+            "tran 1p 800p 0 1p",
+            "let held = (v(q) - v(q_n)) / (2*v(vcc) - v(q) - v(q_n))",
+            "meas tran steer_set find held at=440p",
+            "meas tran steer     find held at=760p",
+            "meas tran steer_min min  held from=450p to=760p",
+            ".endc",
+            "",
+        ]
+
+    # One transient of 10 settling and 30 counted cycles, 100 steps each
+    else:
+        step = 1e-9 / ghz / 100
+        cycles = divide.SETTLE + divide.COUNTED
+        lines += [
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save v(qs) v(qs_n) v(clk) v(clk_n)",
+            f"tran {step:.6g} {cycles * 100 * step:.6g} 0 {step:.6g}",
+            "let out   = v(qs) - v(qs_n)",
+            "let clock = v(clk) - v(clk_n)",
+            f"wrdata toggle_{ghz}ghz.txt out clock",
+            ".endc",
+            "",
+        ]
+    return "\n".join(lines + [".end", ""])
+
+
+def prepare(point, init):
+    if point.folder.exists():
+        shutil.rmtree(point.folder)
+    point.folder.mkdir(parents=True)
+    (point.folder / "latch.spice").write_text(point.netlist)
+    for simulation, (bench, _, _) in SIMULATIONS.items():
+        folder = point.folder / simulation
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(init)
+        shutil.copy(STUDY / f"{bench}.inc", folder)
+        (folder / "run.sp").write_text(deck(point, simulation))
+
+
+# ----------------------------------------------------------------------
+# ngspice runs and their figures
+# ----------------------------------------------------------------------
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def hold_figures(text, where="the log"):
+    errors = log_errors(text)
+    if errors:
+        raise StudyError(f"{where}: ngspice reported '{errors[0]}'")
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] in HOLD_FIGURES:
+            if match[1] in found:
+                raise StudyError(f"{where}: {match[1]} is printed twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise StudyError(f"{where}: cannot read {match[1]} from '{line.strip()}'")
+            found[match[1]] = value
+    missing = [name for name in HOLD_FIGURES if name not in found]
+    if missing:
+        raise StudyError(f"{where}: no {', '.join(missing)}")
+
+    # The minimum's window ends where steer is read
+    if found["steer_min"] > found["steer"] + 1e-6:
+        raise StudyError(f"{where}: steer_min {found['steer_min']:g} lies above steer {found['steer']:g}")
+    return found
+
+
+def toggle_figures(path, ghz, swing):
+    try:
+        verdict = divide.judge(*divide.read_waveform(path), ghz, swing)
+    except divide.WaveformError as problem:
+        raise StudyError(str(problem)) from None
+    return {"divides": int(verdict.divides), "crossings": verdict.crossings,
+            "smallest": verdict.smallest, "reason": verdict.reason}
+
+
+def simulate(point, simulation):
+    folder = point.folder / simulation
+    log = folder / "ngspice.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    text = log.read_text()
+    if done.returncode != 0:
+        raise StudyError(f"ngspice exited {done.returncode} in {folder}")
+    bench, _, ghz = SIMULATIONS[simulation]
+    if bench == "hold":
+        return hold_figures(text, log)
+    errors = log_errors(text)
+    if errors:
+        raise StudyError(f"{log}: ngspice reported '{errors[0]}'")
+    return toggle_figures(folder / f"toggle_{ghz}ghz.txt", ghz, point.vsw_mv * 1e-3)
+
+
+# ----------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------
+
+# The window is judged on the steer as the table gives it
+def in_window(steer, divides):
+    return int(round(steer, 4) >= STEER_MIN and all(flag == 1 for flag in divides))
+
+
+def row(point, figures):
+    missing = [simulation for simulation in SIMULATIONS if simulation not in figures]
+    if missing:
+        raise StudyError(f"{point.name} has no result of {', '.join(missing)}")
+    hot = figures["hot"]
+    values = {
+        "point": point.name, "vsw_mv": point.vsw_mv, "pt": f"{point.pt:g}",
+        "hold_nx": "" if point.hold_nx is None else point.hold_nx,
+        "clock_nx": "" if point.clock_nx is None else point.clock_nx,
+        "steer_hot": f"{hot['steer']:.4f}", "steer_hot_min": f"{hot['steer_min']:.4f}",
+        "steer_hot_set": f"{hot['steer_set']:.4f}",
+    }
+    for simulation in ("div2_tt", "div2_slow", "div50_slow"):
+        result = figures[simulation]
+        values[simulation] = result["divides"]
+        values[f"{simulation}_crossings"] = result["crossings"]
+        smallest = result["smallest"]
+        values[f"{simulation}_excursion_mv"] = "-" if smallest is None else f"{smallest * 1e3:.1f}"
+    divides = [figures[simulation]["divides"] for simulation in ("div2_tt", "div2_slow", "div50_slow")]
+    values["window"] = in_window(hot["steer"], divides)
+    return values
+
+
+def provenance(arguments):
+    command = "python3 studies/window/window.py" + "".join(f" {shlex.quote(word)}" for word in arguments)
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if head.returncode != 0 or changes.returncode != 0:
+        raise StudyError("git cannot name the commit of this run")
+    changed = [line[3:] for line in changes.stdout.splitlines()
+               if line[3:] != str(TABLE.relative_to(ROOT))]
+    commit = head.stdout.strip() + (" with uncommitted changes" if changed else "")
+    return f"# made by: {command}, at commit {commit}"
+
+
+def write_table(path, comment, rows):
+    lines = [comment, ",".join(COLUMNS)]
+    lines += [",".join(str(values[column]) for column in COLUMNS) for values in rows]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def sweep_points(patterns):
+    points = []
+    for vsw_mv in SWINGS_MV:
+        for pt in PT_RATIOS:
+            for hold_nx in NX_SWEPT:
+                for clock_nx in NX_SWEPT:
+                    name = point_name(vsw_mv, pt, hold_nx, clock_nx)
+                    if not patterns or any(fnmatch.fnmatch(name, pattern) for pattern in patterns):
+                        points.append(Point(name, vsw_mv, pt, hold_nx, clock_nx))
+    if not points:
+        raise StudyError(f"no point matches {' '.join(patterns)}")
+    sizes = rppd_sizes([ohms for point in points for ohms in resistances(point.vsw_mv, point.pt)])
+    for point in points:
+        point.netlist = latch_netlist(point.vsw_mv, point.pt, point.hold_nx, point.clock_nx, sizes)
+    return points
+
+
+def run(points, jobs):
+    init = spiceinit()
+    for point in points:
+        prepare(point, init)
+
+    tasks = [(point, simulation) for point in points for simulation in SIMULATIONS]
+    figures = {point.name: {} for point in points}
+    problems = []
+    started = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = {pool.submit(simulate, point, simulation): (point, simulation) for point, simulation in tasks}
+        for count, future in enumerate(concurrent.futures.as_completed(running), start=1):
+            point, simulation = running[future]
+            try:
+                figures[point.name][simulation] = future.result()
+            except StudyError as problem:
+                problems.append(f"{point.name} {simulation}: {problem}")
+            if count % 40 == 0 or count == len(tasks):
+                minutes = (time.monotonic() - started) / 60
+                print(f"window.py: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
+    if problems:
+        raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems))
+    return [row(point, figures[point.name]) for point in points], time.monotonic() - started
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Hold and toggle window of latch pairs.")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    parser.add_argument("--points", nargs="+", default=[], help="point names or patterns of the sweep")
+    parser.add_argument("--netlist", help="a latch netlist to take instead of the sweep")
+    parser.add_argument("--cell", help="the latch subcircuit in --netlist")
+    parser.add_argument("--swing-mv", type=int, help="stated swing of the given latch")
+    parser.add_argument("--pt", type=float, help="PT ratio of the given latch")
+    parser.add_argument("--table", type=Path, help="CSV to write")
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.jobs < 1:
+            raise StudyError("--jobs must be at least 1")
+        if options.netlist:
+            if not options.cell or options.swing_mv is None or options.pt is None:
+                raise StudyError("--netlist needs --cell, --swing-mv and --pt")
+            if options.points:
+                raise StudyError("--points selects sweep points, not a given netlist")
+            points = [Point(options.cell, options.swing_mv, options.pt, None, None,
+                            given_netlist(options.netlist, options.cell))]
+            table = options.table or RUNS / options.cell / "window.csv"
+        else:
+            points = sweep_points(options.points)
+            table = options.table or (RUNS / "partial.csv" if options.points else TABLE)
+        comment = provenance(arguments)
+        rows, seconds = run(points, options.jobs)
+    except StudyError as problem:
+        print(f"window.py: {problem}", file=sys.stderr)
+        return 1
+
+    write_table(table, comment, rows)
+    print(f"window.py: {len(points)} points, {len(points) * len(SIMULATIONS)} ngspice runs, "
+          f"{options.jobs} at once, {seconds / 60:.1f} min; wrote {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
