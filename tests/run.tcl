@@ -246,7 +246,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {validator rules literals magic_npn divide} {
+foreach part {validator rules literals magic_npn divide window} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -262,6 +262,7 @@ tests::literals::cases
 tests::block_lengths::cases
 tests::char::cases
 tests::divide::cases
+tests::window::cases
 tests::symcheck::cases
 tests::wait
 

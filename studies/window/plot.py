@@ -118,7 +118,7 @@ def panel(x, y, vsw_mv, pt, holds, clocks, points):
             fill = INSIDE if point["window"] else "white"
             shapes.append(f"<rect x='{left}' y='{top}' width='{CELL}' height='{CELL}' fill='{fill}' "
                           f"stroke='#999999' stroke-width='0.6'/>")
-            shapes.append(text(left + CELL / 2, top + 14, f"{point['steer_hot']:.2f}", 10))
+            shapes.append(text(left + CELL / 2, top + 14, f"{point['steer_hot']:.3f}", 10))
             passed = [round(point["steer_hot"], 4) >= STEER_MIN] + [point[column] == 1 for column in DIVIDES]
             shapes += marks(left, top, passed)
 
@@ -144,7 +144,7 @@ def draw(run, points):
     height_of_panel = CELL * len(holds)
     width = MARGIN + len(ratios) * (width_of_panel + MARGIN) + GAP
     top = TITLE + 30
-    height = top + len(swings) * (height_of_panel + TITLE + GAP + 20) + 90
+    height = top + len(swings) * (height_of_panel + TITLE + GAP + 20) + 50
 
     shapes = [text(MARGIN - 20, 24, "Hold and toggle window, schematic latch pairs at the unit tail", 15,
                    "start", "bold")]
@@ -155,7 +155,7 @@ def draw(run, points):
             shapes += panel(x, y, vsw_mv, pt, holds, clocks, points)
 
     # Legend and the run
-    legend = height - 70
+    legend = height - 56
     shapes.append(f"<rect x='{MARGIN}' y='{legend - 11}' width='16' height='12' fill='{INSIDE}' "
                   f"stroke='#999999' stroke-width='0.6'/>")
     shapes.append(text(MARGIN + 22, legend, "inside the window", 11, "start"))

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# test_window.py   hold and toggle window study cases
+# ----------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "studies" / "window"))
+
+import plot  # noqa: E402
+import window  # noqa: E402
+
+CASES     = ROOT / "tests" / "cases"
+SCRATCH   = ROOT / "build" / "tests"
+SCHEMATIC = ROOT / "build" / "schematic"
+PLOT      = ROOT / "studies" / "window" / "plot.py"
+
+
+def scratch(name):
+    folder = SCRATCH / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
+# Why calling function(*arguments) did not raise a StudyError naming words
+def refused(words, function, *arguments):
+    try:
+        result = function(*arguments)
+    except window.StudyError as problem:
+        return "" if words in str(problem) else f"the message '{problem}' does not say '{words}'"
+    return f"no error, returned {str(result)[:80]}"
+
+
+# ----------------------------------------------------------------------
+# ngspice logs of the held steer
+# ----------------------------------------------------------------------
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+def good_log():
+    figures = window.hold_figures(log("window_log_good.txt"))
+    want = {"steer_set": 0.9292915, "steer": 0.7963648, "steer_min": 0.7883017}
+    wrong = [f"{name} {figures.get(name)} not {value}" for name, value in want.items()
+             if not math.isclose(figures.get(name, math.nan), value, rel_tol=1e-9)]
+    return "; ".join(wrong)
+
+
+# ----------------------------------------------------------------------
+# Window column
+# ----------------------------------------------------------------------
+
+def window_is(steer, divides, expected):
+    got = window.in_window(steer, divides)
+    return "" if got == expected else f"steer {steer} with divides {divides} gave window {got}, not {expected}"
+
+
+def row_without(simulation):
+    point = window.Point("vsw250_pt100_hold1_clock1", 250, 1.0, 1, 1)
+    figures = {"hot": {"steer": 0.9, "steer_min": 0.9, "steer_set": 0.95}}
+    for name in ("div2_tt", "div2_slow", "div50_slow"):
+        figures[name] = {"divides": 1, "crossings": 30, "smallest": 0.2, "reason": ""}
+    del figures[simulation]
+    return window.row(point, figures)
+
+
+# ----------------------------------------------------------------------
+# Divider waveforms
+# ----------------------------------------------------------------------
+
+# A clean divided output of the given amplitude, at 10 GHz
+def divided(path, amplitude):
+    period = 1e-10
+    lines = [" time out clock"]
+    for step in range(4001):
+        moment = step * period / 100
+        out = -amplitude * math.cos(math.pi * moment / period)
+        clock = 0.4 * math.cos(2 * math.pi * moment / period)
+        lines.append(f" {moment:.10e} {out:.10e} {clock:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# 150 mV excursions pass half of a 250 mV swing and fail half of 350 mV
+def stated_swing():
+    path = scratch("window_swing") / "toggle_10ghz.txt"
+    divided(path, 0.150)
+    low = window.toggle_figures(path, 10, 0.25)
+    high = window.toggle_figures(path, 10, 0.35)
+    if low["divides"] != 1 or low["crossings"] != 30:
+        return f"at 250 mV: {low}"
+    if high["divides"] != 0:
+        return "150 mV excursions passed at a stated swing of 350 mV"
+    return ""
+
+
+def garbled_waveform():
+    path = scratch("window_garbled") / "toggle_2ghz.txt"
+    shutil.copy(CASES / "divide_garbled.txt", path)
+    return refused("cannot read", window.toggle_figures, path, 2, 0.25)
+
+
+# ----------------------------------------------------------------------
+# Latch netlists
+# ----------------------------------------------------------------------
+
+def devices(text, cell):
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text)
+    if not body:
+        raise window.StudyError(f"no subcircuit {cell}")
+    found = {}
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=")
+                if key.lower() != "m":
+                    values[key.lower()] = float(value)
+        found[words[0].upper()] = (nodes, values)
+    return found
+
+
+# The generated latch at unit Nx must equal the xschem schematic, but for
+# the m=1 that xschem writes
+def same_as_schematic(cell, vsw_mv, pt):
+    path = SCHEMATIC / f"{cell}.spice"
+    if not path.is_file():
+        return f"no {path}, which make schematics writes"
+    sizes = window.rppd_sizes(window.resistances(vsw_mv, pt))
+    ours = devices(window.latch_netlist(vsw_mv, pt, 1, 1, sizes), "window_latch")
+    theirs = devices(path.read_text(), cell)
+    if sorted(ours) != sorted(theirs):
+        return f"devices {sorted(ours)} against {sorted(theirs)}"
+    wrong = []
+    for name, (nodes, values) in theirs.items():
+        our_nodes, our_values = ours[name]
+        if [node.upper() for node in nodes] != [node.upper() for node in our_nodes]:
+            wrong.append(f"{name} on {our_nodes}, not {nodes}")
+        elif our_values.keys() != values.keys() or any(
+                not math.isclose(our_values[key], values[key], rel_tol=1e-9) for key in values):
+            wrong.append(f"{name} with {our_values}, not {values}")
+    return "; ".join(wrong)
+
+
+def wrapped():
+    text = window.given_netlist(SCHEMATIC / "sutrak_latch_1.spice", "sutrak_latch_1")
+    line = "Xcell D D_N CLK CLK_N Q Q_N VBIAS VCC VEE sutrak_latch_1"
+    return "" if line in text and ".subckt window_latch" in text else "no wrapper around sutrak_latch_1"
+
+
+# ----------------------------------------------------------------------
+# A real ngspice run that must fail
+# ----------------------------------------------------------------------
+
+# A latch on a model that the kit does not have, run in a scratch folder
+def ngspice_error():
+    window.RUNS = scratch("window_ngspice")
+    netlist = (SCHEMATIC / "sutrak_latch_1.spice").read_text()
+    netlist = netlist.replace("sutrak_latch_1", "window_latch").replace("npn13G2", "npn_unknown")
+    point = window.Point("broken", 250, 1.0, 1, 1, netlist)
+    window.prepare(point, window.spiceinit())
+    return refused("ngspice", window.simulate, point, "hot")
+
+
+# ----------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------
+
+def draw_table(name):
+    output = scratch(f"window_plot_{name}") / "window.svg"
+    done = subprocess.run([sys.executable, str(PLOT), str(CASES / f"window_table_{name}.csv"), str(output)],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, output, done.stderr.strip()
+
+
+def plot_good():
+    code, output, message = draw_table("good")
+    if code != 0:
+        return f"plot.py exited {code}: {message}"
+    text = output.read_text()
+    inside = text.count(f"fill='{plot.INSIDE}' stroke='#999999'")
+    if inside != 2:
+        return f"{inside} cells marked inside the window, not 1 and the legend's"
+    return "" if text.startswith("<svg") and "test table" in text else "no SVG naming its run"
+
+
+def plot_refused(name, words):
+    code, output, message = draw_table(name)
+    if code == 0:
+        return "plot.py exited 0"
+    if output.exists():
+        return "plot.py wrote an SVG although it failed"
+    return "" if words in message else f"the message '{message}' does not say '{words}'"
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+CASES_RUN = [
+    ("window_log_good", good_log),
+    ("window_log_missing", lambda: refused("no steer_min", window.hold_figures, log("window_log_missing.txt"))),
+    ("window_log_garbled", lambda: refused("cannot read steer", window.hold_figures, log("window_log_garbled.txt"))),
+    ("window_log_error", lambda: refused("ngspice reported", window.hold_figures, log("window_log_error.txt"))),
+    ("window_log_outside", lambda: refused("not taken between", window.hold_figures, log("window_log_outside.txt"))),
+    ("window_steer_under", lambda: window_is(0.849, [1, 1, 1], 0)),
+    ("window_steer_over", lambda: window_is(0.851, [1, 1, 1], 1)),
+    ("window_steer_at_limit", lambda: window_is(0.85, [1, 1, 1], 1)),
+    ("window_divide_fails", lambda: window_is(0.95, [1, 1, 0], 0)),
+    ("window_row_missing", lambda: refused("div50_slow", row_without, "div50_slow")),
+    ("window_waveform_missing", lambda: refused("missing", window.toggle_figures,
+                                                SCRATCH / "window_no_such" / "toggle_2ghz.txt", 2, 0.25)),
+    ("window_waveform_garbled", garbled_waveform),
+    ("window_stated_swing", stated_swing),
+    ("window_schematic_latch", lambda: same_as_schematic("sutrak_latch_1", 250, 1.0)),
+    ("window_schematic_ptlatch", lambda: same_as_schematic("sutrak_ptlatch_1", 250, 0.5)),
+    ("window_given_wrapped", wrapped),
+    ("window_given_missing", lambda: refused("no netlist", window.given_netlist,
+                                             CASES / "window_no_such.spice", "sutrak_latch_1")),
+    ("window_given_no_cell", lambda: refused("0 subcircuits named", window.given_netlist,
+                                             SCHEMATIC / "sutrak_latch_1.spice", "sutrak_mux2_1")),
+    ("window_given_pins", lambda: refused("not D D_N", window.given_netlist,
+                                          CASES / "window_latch_no_vbias.spice", "sutrak_latch_1")),
+    ("window_ngspice_error", ngspice_error),
+    ("window_plot_good", plot_good),
+    ("window_plot_no_column", lambda: plot_refused("no_window", "no column window")),
+    ("window_plot_garbled", lambda: plot_refused("garbled", "steer_hot is '0.85l0'")),
+    ("window_plot_mismatch", lambda: plot_refused("mismatch", "window is 1")),
+    ("window_plot_no_run", lambda: plot_refused("no_run", "made by")),
+]
+
+
+def main(arguments):
+    if arguments == ["--list"]:
+        print("\n".join(name for name, _ in CASES_RUN))
+        return 0
+    if arguments:
+        print("usage: test_window.py [--list]", file=sys.stderr)
+        return 2
+
+    passed = failed = 0
+    for name, case in CASES_RUN:
+        try:
+            reason = case()
+        except Exception as problem:
+            reason = f"could not run: {problem}"
+        if reason:
+            print(f"FAIL {name}: {reason}", flush=True)
+            failed += 1
+        else:
+            print(f"pass {name}", flush=True)
+            passed += 1
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
