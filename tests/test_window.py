@@ -131,15 +131,30 @@ def devices(text, cell):
     return found
 
 
-# The generated latch at unit Nx must equal the xschem schematic, but for
-# the m=1 that xschem writes
-def same_as_schematic(cell, vsw_mv, pt):
+# Swing and PT ratio of a cell description, read by tclsh
+def described(cell):
+    script = f"set entries [source cells/{cell}.tcl]; puts [dict get $entries swing_mv]; puts [dict get $entries pt]"
+    done = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    words = done.stdout.split()
+    if done.returncode != 0 or len(words) != 2:
+        raise window.StudyError(f"cannot read cells/{cell}.tcl: {done.stderr.strip()}")
+    return int(words[0]), float(words[1])
+
+
+# The generated latch must equal the xschem netlist at the description's
+# swing and PT ratio and the schematic's latching and clock Nx, but for the
+# m=1 that xschem writes
+def same_as_schematic(cell):
     path = SCHEMATIC / f"{cell}.spice"
     if not path.is_file():
         return f"no {path}, which make schematics writes"
-    sizes = window.rppd_sizes(window.resistances(vsw_mv, pt))
-    ours = devices(window.latch_netlist(vsw_mv, pt, 1, 1, sizes), "window_latch")
+    vsw_mv, pt = described(cell)
     theirs = devices(path.read_text(), cell)
+    if "XQL" not in theirs or "XQCLK" not in theirs:
+        return f"{path} has no XQL or XQCLK"
+    hold_nx, clock_nx = int(theirs["XQL"][1].get("nx", 0)), int(theirs["XQCLK"][1].get("nx", 0))
+    sizes = window.rppd_sizes(window.resistances(vsw_mv, pt))
+    ours = devices(window.latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes), "window_latch")
     if sorted(ours) != sorted(theirs):
         return f"devices {sorted(ours)} against {sorted(theirs)}"
     wrong = []
@@ -223,8 +238,8 @@ CASES_RUN = [
                                                 SCRATCH / "window_no_such" / "toggle_2ghz.txt", 2, 0.25)),
     ("window_waveform_garbled", garbled_waveform),
     ("window_stated_swing", stated_swing),
-    ("window_schematic_latch", lambda: same_as_schematic("sutrak_latch_1", 250, 1.0)),
-    ("window_schematic_ptlatch", lambda: same_as_schematic("sutrak_ptlatch_1", 250, 0.5)),
+    ("window_schematic_latch", lambda: same_as_schematic("sutrak_latch_1")),
+    ("window_schematic_ptlatch", lambda: same_as_schematic("sutrak_ptlatch_1")),
     ("window_given_wrapped", wrapped),
     ("window_given_missing", lambda: refused("no netlist", window.given_netlist,
                                              CASES / "window_no_such.spice", "sutrak_latch_1")),
