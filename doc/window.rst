@@ -59,10 +59,11 @@ listed below.
 
 In the PT latch the latching pair's collectors are placed at the taps P and
 P_N between R_L1 and R_L2. Every rppd is sized by the synthesiser's own
-procedures (rppd_size and rppd_ohms, run in tclsh by studies/window/sizes.tcl),
-so the points at unit Nx are identical to build/schematic/sutrak_latch_1.spice
-and, at pt 0.5, to build/schematic/sutrak_ptlatch_1.spice. The load sizes are
-given in the table below, width by length in µm.
+procedures (rppd_size and rppd_ohms, run in tclsh by studies/window/sizes.tcl).
+A point with the swing, PT ratio and emitter counts of a drawn latch is
+therefore identical to that latch's xschem netlist, which a test checks for
+both latches. The load sizes are given in the table below, width by length in
+µm.
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +377,9 @@ cases. They cover a missing, garbled or out-of-window steer figure, an error
 line in the log, a failing ngspice run, missing and garbled waveforms, the
 stated swing passed to the divide rule (150 mV excursions pass at 250 mV and
 fail at 350 mV), the window column at a steer of 0.849, 0.85 and 0.851, the
-generated latches against the xschem netlists, a given netlist that is
-missing, lacks the named cell or lacks a pin, and the plot's refusal of a
+generated latches against the xschem netlists at the swing and PT ratio of
+their descriptions and the schematics' emitter counts, a given netlist that
+is missing, lacks the named cell or lacks a pin, and the plot's refusal of a
 table with a missing column, a garbled value, a window flag that its figures
 contradict or no line naming its run.
 
