@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# divide.py   divide-by-2 verdicts of the toggle benches
+# divide.py   divide-by-2 verdicts of the toggle and hot benches
 # ----------------------------------------------------------------------
 
 import argparse
@@ -143,16 +143,16 @@ def fmax_ghz(verdicts):
     return highest
 
 
-def judge_folder(folder, swing=STATED_SWING):
+def judge_folder(folder, swing=STATED_SWING, points=POINTS_GHZ):
     folder = Path(folder)
     if not folder.is_dir():
         raise WaveformError(f"no run folder {folder}")
     present = {int(match[1]) for path in folder.iterdir() if (match := PATTERN.fullmatch(path.name))}
-    unexpected = sorted(present - set(POINTS_GHZ))
+    unexpected = sorted(present - set(points))
     if unexpected:
         raise WaveformError(f"waveforms at {unexpected} GHz, outside the sweep")
     verdicts = []
-    for ghz in POINTS_GHZ:
+    for ghz in points:
         times, outs, clocks = read_waveform(folder / f"toggle_{ghz}ghz.txt")
         verdicts.append(judge(times, outs, clocks, ghz, swing))
     return verdicts
@@ -166,17 +166,37 @@ def write_table(folder, verdicts):
     (Path(folder) / "divide.csv").write_text("\n".join(lines) + "\n")
 
 
+def point_list(text):
+    try:
+        points = sorted({int(word) for word in text.split(",")})
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole GHz") from None
+    if points[0] <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' holds a point at or below 0 GHz")
+    return points
+
+
+# An excursion needs two crossings, so a stuck output has none to print
+def print_excursion(verdict):
+    if verdict.smallest is None:
+        print(f"{verdict.ghz} GHz has fewer than two zero crossings, so no smallest excursion")
+    else:
+        print(f"excursion_{verdict.ghz}ghz_mv = {verdict.smallest * 1e3:.2f}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Judge the toggle waveforms of one run folder.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--swing", type=float, default=STATED_SWING, help="stated swing in V")
+    parser.add_argument("--points", type=point_list,
+                        help="judge only these GHz, with commas between them, and count every one")
     options = parser.parse_args(arguments)
     if not options.folder:
         print("divide.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        verdicts = judge_folder(options.folder, options.swing)
+        verdicts = judge_folder(options.folder, options.swing, options.points or POINTS_GHZ)
     except WaveformError as problem:
         print(f"divide.py: {problem}", file=sys.stderr)
         return 1
@@ -185,15 +205,17 @@ def main(arguments=None):
     for verdict in verdicts:
         said = "divides" if verdict.divides else f"does not divide: {verdict.reason}"
         print(f"{verdict.ghz:3d} GHz {said}")
+
+    # Named points are all gated, and a sweep of a few has no fmax
+    if options.points:
+        print(f"failures = {sum(1 for verdict in verdicts if not verdict.divides)}")
+        for verdict in verdicts:
+            print_excursion(verdict)
+        return 0
+
     print(f"failures = {failures(verdicts)}")
     print(f"fmax_ghz = {fmax_ghz(verdicts)}")
-
-    # An excursion needs two crossings, so a stuck output has none to print
-    at_last = next(verdict for verdict in verdicts if verdict.ghz == LAST_GATED)
-    if at_last.smallest is None:
-        print(f"{LAST_GATED} GHz has fewer than two zero crossings, so no smallest excursion")
-    else:
-        print(f"excursion_{LAST_GATED}ghz_mv = {at_last.smallest * 1e3:.2f}")
+    print_excursion(next(verdict for verdict in verdicts if verdict.ghz == LAST_GATED))
     return 0
 
 

@@ -79,8 +79,8 @@ def scratch(name):
     return folder
 
 
-def run_divide(folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder)],
+def run_divide(folder, *options):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder), *options],
                           capture_output=True, text=True, timeout=300)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     return done.returncode, figures, done.stderr.strip()
@@ -147,8 +147,8 @@ def wrong_clock_fails():
     return "a 20 GHz clock in a 10 GHz file was judged"
 
 
-def expect_refusal(folder, words):
-    code, figures, message = run_divide(folder)
+def expect_refusal(folder, words, *options):
+    code, figures, message = run_divide(folder, *options)
     if code == 0:
         return "divide.py exited 0"
     if figures:
@@ -235,6 +235,81 @@ def stuck_at_last_gated_prints_no_excursion():
         return f"divide.py exited {code}: {message}"
     want = {"failures": "1", "fmax_ghz": "48"}
     return "" if figures == want else f"printed {figures}, not {want}"
+
+
+# ----------------------------------------------------------------------
+# Named points of the hot benches
+# ----------------------------------------------------------------------
+
+def judge_points(name, waveforms, points="2"):
+    folder = scratch(name)
+    for ghz, shape in waveforms.items():
+        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz, shape=shape))
+    code, figures, message = run_divide(folder, "--points", points)
+    if code != 0:
+        return None, f"divide.py exited {code}: {message}"
+    return figures, ""
+
+
+def point_clean_divides():
+    figures, problem = judge_points("divide_point_clean", {2: None})
+    want = {"failures": "0", "excursion_2ghz_mv": "250.00"}
+    return problem or ("" if figures == want else f"printed {figures}, not {want}")
+
+
+def point_runt_fails():
+    period = 1e-9 / 2
+    figures, problem = judge_points("divide_point_runt", {2: runt(22 * period, 0.02 * period, 0.3)})
+    if problem:
+        return problem
+    if figures.get("failures") != "1":
+        return f"a runt through zero at 2 GHz gave {figures}"
+    excursion = float(figures.get("excursion_2ghz_mv", "inf"))
+    return "" if excursion < 125 else f"the runt's excursion reads {excursion} mV"
+
+
+# The failing point first and then last, so that the count takes either
+def point_failures_counted():
+    wrong = []
+    for failing, passing in ((2, 4), (4, 2)):
+        period = 1e-9 / failing
+        waveforms = {failing: runt(22 * period, 0.02 * period, 0.3), passing: None}
+        figures, problem = judge_points("divide_point_count", waveforms, "4,2")
+        if problem:
+            return problem
+        if figures.get("failures") != "1" or figures.get(f"excursion_{passing}ghz_mv") != "250.00" \
+                or f"excursion_{failing}ghz_mv" not in figures or "fmax_ghz" in figures:
+            wrong.append(f"a runt at {failing} GHz printed {figures}")
+    return "; ".join(wrong)
+
+
+def point_stuck_prints_no_excursion():
+    figures, problem = judge_points("divide_point_stuck", {2: lambda moment, out: 0.2})
+    want = {"failures": "1"}
+    return problem or ("" if figures == want else f"printed {figures}, not {want}")
+
+
+def point_missing_file_fails():
+    return expect_refusal(scratch("divide_point_missing"), "missing", "--points", "2")
+
+
+def point_garbled_file_fails():
+    folder = scratch("divide_point_garbled")
+    shutil.copy(CASES / "divide_garbled.txt", folder / "toggle_2ghz.txt")
+    return expect_refusal(folder, "cannot read", "--points", "2")
+
+
+def point_outside_list_fails():
+    folder = scratch("divide_point_outside")
+    for ghz in (2, 4):
+        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz))
+    return expect_refusal(folder, "outside", "--points", "2")
+
+
+def point_list_garbled_fails():
+    folder = scratch("divide_point_list")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2))
+    return expect_refusal(folder, "whole GHz", "--points", "2,x")
 
 
 # ----------------------------------------------------------------------
@@ -436,6 +511,14 @@ RULE = [
     ("divide_fmax", fmax_picks_first_failure),
     ("divide_sweep", sweep_figures),
     ("divide_stuck_at_50", stuck_at_last_gated_prints_no_excursion),
+    ("divide_point_clean", point_clean_divides),
+    ("divide_point_runt", point_runt_fails),
+    ("divide_point_count", point_failures_counted),
+    ("divide_point_stuck", point_stuck_prints_no_excursion),
+    ("divide_point_missing_file", point_missing_file_fails),
+    ("divide_point_garbled_file", point_garbled_file_fails),
+    ("divide_point_outside", point_outside_list_fails),
+    ("divide_point_garbled_list", point_list_garbled_fails),
 ]
 
 CROSS = [
