@@ -252,6 +252,7 @@ foreach part {validator rules literals magic_npn divide} {
 source [file join $tests::root block test_lengths.tcl]
 source [file join $tests::home char.tcl]
 source [file join $tests::home symcheck.tcl]
+source [file join $tests::home steer.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
@@ -263,6 +264,7 @@ tests::block_lengths::cases
 tests::char::cases
 tests::divide::cases
 tests::symcheck::cases
+tests::steer::cases
 tests::wait
 
 exit [expr {[tests::report] > 0}]
