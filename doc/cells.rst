@@ -101,3 +101,78 @@ Delays and constraints are the Liberty's middle grid point (slew 6 ps, load
 is 0 GHz where the 2 GHz point already fails.
 
 .. include:: cells_tables.rst
+
+
+4 Hold and division at the hot point
+====================================
+
+A latch must keep its state and divide at 125 °C and 3.135 V with its tail
+current at the low end of the bias_current row (itail_scale 0.85), at tt and
+at slow. The benches latch_hot and ptlatch_hot run at that point. The clock
+swing and the sine amplitude are scaled by itail_scale too, because a clock
+in use comes from a stage on the same bias.
+
+Each bench holds one latch and a two-latch divider in one 20 ns transient.
+The held latch takes its operating point with D equal to D_N, since the
+self-heating of the npn13G2 would otherwise remember the state it started
+in. D is then set, the clock goes to hold at 250 ps and D flips at 450 ps.
+The figure steer, (Vq - Vqn)/(2 VCC - Vq - Vqn), is read at the pins 300 ps
+after the flip. A latch that holds reads close to 1, and one that loses its
+state reads negative. The divider is driven by a 2 GHz sine at B level
+(200 mV single-ended, 170 mV once scaled) for 40 input periods, and
+``benches/divide.py --points 2`` judges the last 30 by the divide rule of
+the toggle benches. The output must cross zero exactly once per input cycle,
+and every excursion must reach half of the 250 mV stated swing, which the
+PT latch's toggle bench uses as well. The figure failures is 1 when the output is not fin/2, and
+excursion_2ghz_mv is the smallest excursion.
+
+The figures below were printed by ``signoff sim signoff/sutrak.toml
+latch_hot --corner tt --at temp=125 --at vdd=3.135 --at itail_scale=0.85``
+and the same command for slow and for ptlatch_hot, on the extracted cells
+with one emitter on every device. Neither latch meets its rows yet, and all
+four rows stay on the list of open items until the latch sizing work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - steer (at least 0.85)
+     - failures (at most 0)
+     - Zero crossings in 30 input cycles
+     - Smallest excursion
+   * - sutrak_latch_1
+     - tt
+     - 0.844
+     - 1
+     - 180
+     - 22.2 mV
+   * - sutrak_latch_1
+     - slow
+     - 0.796
+     - 1
+     - 180
+     - 21.0 mV
+   * - sutrak_ptlatch_1
+     - tt
+     - -0.182
+     - 1
+     - 60
+     - 1.9 mV
+   * - sutrak_ptlatch_1
+     - slow
+     - -0.221
+     - 1
+     - 60
+     - 1.8 mV
+
+Signoff does not re-simulate steer, so tests/steer.tcl runs the hold part of
+latch_hot on the schematic sutrak_latch_1 at slow and the hot point, and
+forms the same ratio from the currents through the two loads. Each load
+carries the collector currents of the latching and tracking devices on its
+output and the base current of the latching device whose base is on it. The pin
+figure of 0.79637 and the current figure of 0.79637 agree to 7e-6, against
+an allowed 0.002, and the test refuses the figure doubled and with its sign
+swapped. The latching pair's collector currents alone give 0.881, because
+the tracking pair keeps 4 % of the tail while holding and the on device's
+base current is drawn through the other load.

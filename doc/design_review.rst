@@ -194,10 +194,11 @@ the latch sizing work.
      - serious
      - New rows hold_hot_latch, hold_hot_ptlatch and divides_hot_* at
        125 °C, 3.135 V and itail_scale 0.85 (Section 6.3).
-     - those rows, pending until the latch sizing work (div2 and ptdiv2
-       rows until their cells). At that point ``sh studies/hot_probe/run.sh``
-       reads a held steer of 0.796 on the extracted sutrak_latch_1 and
-       -0.221 on sutrak_ptlatch_1
+     - those rows, run by the benches latch_hot and ptlatch_hot and pending
+       until the latch sizing work (div2 and ptdiv2 rows until their cells).
+       At slow the extracted sutrak_latch_1 holds a steer of 0.796 and
+       sutrak_ptlatch_1 loses its state (-0.221), as
+       ``sh studies/hot_probe/run.sh`` read before
    * - 16
      - A one-emitter pair on a 2.1 mA tail at 125 °C (wcs) has a
        differential gain of 0.72 into 50 Ω against 1.55 ideal. The PT latch
@@ -237,7 +238,7 @@ the latch sizing work.
      - serious
      - The hot benches scale the clock swing and the sine amplitude by
        itail_scale (Section 6.3).
-     - hold_hot_* and divides_hot_*, pending
+     - hold_hot_* and divides_hot_* (latch_hot and ptlatch_hot), pending
    * - 20
      - A hold floor keyed on the latching Nx let a 10 mA latch with two
        latching emitters pass the validator and lose its state (steer
@@ -256,8 +257,9 @@ the latch sizing work.
        and every excursion at least half the stated swing, and the smallest
        excursion is reported (Section 6.3).
      - the divide rule in benches/divide.py, with runt, extra-crossing and
-       half-swing cases in tests/test_divide.py. \*_divides, missed and
-       pending
+       half-swing cases in tests/test_divide.py, and the hot benches' single
+       2 GHz point judged by the same rule (divide.py --points, cases
+       divide_point_*). \*_divides and divides_hot_*, missed and pending
    * - 22
      - More latching emitters cost speed. Four gave 15 of 20 crossings at
        56 GHz at slow.
