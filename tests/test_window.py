@@ -58,18 +58,48 @@ def good_log():
 # Window column
 # ----------------------------------------------------------------------
 
-def window_is(steer, divides, expected):
-    got = window.in_window(steer, divides)
-    return "" if got == expected else f"steer {steer} with divides {divides} gave window {got}, not {expected}"
+# Steers at wcs and typical models, and the divides in window.DIVIDES order
+def window_is(steers, divides, expected):
+    figures = dict(zip(window.STEERS.values(), steers)) | dict(zip(window.DIVIDES, divides))
+    got = window.in_window(figures)
+    return "" if got == expected else f"steers {steers} with divides {divides} gave window {got}, not {expected}"
+
+
+def judged_without(column):
+    figures = dict.fromkeys(window.STEERS.values(), 0.95) | dict.fromkeys(window.DIVIDES, 1)
+    del figures[column]
+    return window.in_window(figures)
+
+
+def passing_figures():
+    figures = {simulation: {"steer": 0.9, "steer_min": 0.9, "steer_set": 0.95} for simulation in window.STEERS}
+    for name in window.DIVIDES:
+        figures[name] = {"divides": 1, "crossings": 30, "smallest": 0.2, "reason": ""}
+    return figures
+
+
+def table_row(figures):
+    return window.row(window.Point("vsw250_pt100_hold1_clock1", 250, 1.0, 1, 1), figures)
 
 
 def row_without(simulation):
-    point = window.Point("vsw250_pt100_hold1_clock1", 250, 1.0, 1, 1)
-    figures = {"hot": {"steer": 0.9, "steer_min": 0.9, "steer_set": 0.95}}
-    for name in ("div2_tt", "div2_slow", "div50_slow"):
-        figures[name] = {"divides": 1, "crossings": 30, "smallest": 0.2, "reason": ""}
+    figures = passing_figures()
     del figures[simulation]
-    return window.row(point, figures)
+    return table_row(figures)
+
+
+# The window column of a row in which only the named run fails to divide,
+# or in which every run passes
+def row_window(failing, expected):
+    figures = passing_figures()
+    if failing:
+        figures[failing] = {"divides": 0, "crossings": 60, "smallest": 0.003,
+                            "reason": "60 zero crossings in 30 input cycles"}
+    values = table_row(figures)
+    got = values["window"]
+    if failing and values[failing] != 0:
+        return f"{failing} reads {values[failing]} in the row, not 0"
+    return "" if got == expected else f"window {got} with {failing or 'no run'} failing, not {expected}"
 
 
 # ----------------------------------------------------------------------
@@ -210,6 +240,17 @@ def plot_good():
     return "" if text.startswith("<svg") and "test table" in text else "no SVG naming its run"
 
 
+# Each cell shows the smaller steer: wcs at hold 1 clock 2, typical at
+# hold 2 clock 2
+def plot_weaker_steer():
+    code, output, message = draw_table("good")
+    if code != 0:
+        return f"plot.py exited {code}: {message}"
+    text = output.read_text()
+    shown = [number for number in ("0.851", "0.900", "0.910", "0.930") if f">{number}</text>" in text]
+    return "" if shown == ["0.851", "0.910"] else f"the cells show {shown}, not 0.851 and 0.910"
+
+
 def plot_refused(name, words):
     code, output, message = draw_table(name)
     if code == 0:
@@ -229,11 +270,20 @@ CASES_RUN = [
     ("window_log_garbled", lambda: refused("cannot read steer", window.hold_figures, log("window_log_garbled.txt"))),
     ("window_log_error", lambda: refused("ngspice reported", window.hold_figures, log("window_log_error.txt"))),
     ("window_log_outside", lambda: refused("not taken between", window.hold_figures, log("window_log_outside.txt"))),
-    ("window_steer_under", lambda: window_is(0.849, [1, 1, 1], 0)),
-    ("window_steer_over", lambda: window_is(0.851, [1, 1, 1], 1)),
-    ("window_steer_at_limit", lambda: window_is(0.85, [1, 1, 1], 1)),
-    ("window_divide_fails", lambda: window_is(0.95, [1, 1, 0], 0)),
+    ("window_steer_under", lambda: window_is((0.849, 0.95), [1, 1, 1, 1, 1], 0)),
+    ("window_steer_over", lambda: window_is((0.851, 0.95), [1, 1, 1, 1, 1], 1)),
+    ("window_steer_at_limit", lambda: window_is((0.85, 0.95), [1, 1, 1, 1, 1], 1)),
+    ("window_steer_tt_under", lambda: window_is((0.95, 0.849), [1, 1, 1, 1, 1], 0)),
+    ("window_steer_tt_at_limit", lambda: window_is((0.95, 0.85), [1, 1, 1, 1, 1], 1)),
+    ("window_divide_fails", lambda: window_is((0.95, 0.95), [1, 1, 1, 1, 0], 0)),
+    ("window_judged_missing", lambda: refused("no div2_hot_tt", judged_without, "div2_hot_tt")),
+    ("window_row_passes", lambda: row_window(None, 1)),
+    ("window_row_hot_tt_fails", lambda: row_window("div2_hot_tt", 0)),
+    ("window_row_hot_slow_fails", lambda: row_window("div2_hot_slow", 0)),
     ("window_row_missing", lambda: refused("div50_slow", row_without, "div50_slow")),
+    ("window_row_missing_hot_tt", lambda: refused("no result of div2_hot_tt", row_without, "div2_hot_tt")),
+    ("window_row_missing_hot_slow", lambda: refused("no result of div2_hot_slow", row_without, "div2_hot_slow")),
+    ("window_row_missing_steer_tt", lambda: refused("no result of hot_tt", row_without, "hot_tt")),
     ("window_waveform_missing", lambda: refused("missing", window.toggle_figures,
                                                 SCRATCH / "window_no_such" / "toggle_2ghz.txt", 2, 0.25)),
     ("window_waveform_garbled", garbled_waveform),
@@ -249,9 +299,12 @@ CASES_RUN = [
                                           CASES / "window_latch_no_vbias.spice", "sutrak_latch_1")),
     ("window_ngspice_error", ngspice_error),
     ("window_plot_good", plot_good),
+    ("window_plot_weaker_steer", plot_weaker_steer),
     ("window_plot_no_column", lambda: plot_refused("no_window", "no column window")),
+    ("window_plot_no_hot", lambda: plot_refused("no_hot", "no column div2_hot_tt")),
     ("window_plot_garbled", lambda: plot_refused("garbled", "steer_hot is '0.85l0'")),
     ("window_plot_mismatch", lambda: plot_refused("mismatch", "window is 1")),
+    ("window_plot_mismatch_hot", lambda: plot_refused("mismatch_hot", "line 4: window is 1")),
     ("window_plot_no_run", lambda: plot_refused("no_run", "made by")),
 ]
 

@@ -9,13 +9,12 @@ from xml.sax.saxutils import escape
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from window import STEER_MIN, StudyError, in_window  # noqa: E402
+from window import DIVIDES, STEER_MIN, STEERS, StudyError, in_window  # noqa: E402
 
-NEEDED  = ("vsw_mv", "pt", "hold_nx", "clock_nx", "steer_hot",
-           "div2_tt", "div2_slow", "div50_slow", "window")
-DIVIDES = ("div2_tt", "div2_slow", "div50_slow")
+STEER_COLUMNS = tuple(STEERS.values())
+NEEDED  = ("vsw_mv", "pt", "hold_nx", "clock_nx", *STEER_COLUMNS, *DIVIDES, "window")
 
-CELL    = 50
+CELL    = 64
 MARGIN  = 56
 GAP     = 40
 TITLE   = 28
@@ -23,12 +22,16 @@ FONT    = "font-family='Helvetica, Arial, sans-serif'"
 INSIDE  = "#cfe8c8"
 PASS    = "#2f5f8a"
 
-# Marker of each figure: label and corner of the cell
+# Marker of each figure: column, label, meaning, place in the cell. The
+# top row holds the hot point, lower case at typical models.
 MARKERS = (
-    ("H", "hot steer", 0, 0),
-    ("T", "2 GHz tt", 1, 0),
-    ("S", "2 GHz slow", 0, 1),
-    ("F", "50 GHz slow", 1, 1),
+    ("steer_hot",     "H", "hot steer, wcs",     0, 0),
+    ("steer_hot_tt",  "h", "hot steer, typical", 1, 0),
+    ("div2_hot_slow", "D", "2 GHz hot, wcs",     2, 0),
+    ("div2_hot_tt",   "d", "2 GHz hot, typical", 3, 0),
+    ("div2_tt",       "T", "2 GHz tt",           0, 1),
+    ("div2_slow",     "S", "2 GHz slow",         1, 1),
+    ("div50_slow",    "F", "50 GHz slow",        2, 1),
 )
 
 
@@ -71,12 +74,13 @@ def read_table(path):
             "pt": number(field["pt"], float, "pt", line),
             "hold_nx": number(field["hold_nx"], int, "hold_nx", line),
             "clock_nx": number(field["clock_nx"], int, "clock_nx", line),
-            "steer_hot": number(field["steer_hot"], float, "steer_hot", line),
             "window": number(field["window"], int, "window", line),
         }
+        for column in STEER_COLUMNS:
+            point[column] = number(field[column], float, column, line)
         for column in DIVIDES:
             point[column] = number(field[column], int, column, line)
-        if in_window(point["steer_hot"], [point[column] for column in DIVIDES]) != point["window"]:
+        if in_window(point) != point["window"]:
             raise StudyError(f"line {line}: window is {point['window']}, but its figures say otherwise")
         key = (point["vsw_mv"], point["pt"], point["hold_nx"], point["clock_nx"])
         if key in points:
@@ -94,16 +98,23 @@ def text(x, y, words, size=12, anchor="middle", weight="normal", fill="black"):
             f"font-weight='{weight}' fill='{fill}'>{escape(str(words))}</text>")
 
 
-def marks(x, y, passed):
+def passes(point, column):
+    if column in STEER_COLUMNS:
+        return round(point[column], 4) >= STEER_MIN
+    return point[column] == 1
+
+
+def marks(x, y, point):
     shapes = []
-    for (label, _, column, row), ok in zip(MARKERS, passed):
-        left = x + 7 + column * 20
-        top = y + 20 + row * 14
+    for column_name, label, _, column, row in MARKERS:
+        ok = passes(point, column_name)
+        left = x + 5 + column * 14
+        top = y + 22 + row * 16
         fill = PASS if ok else "white"
         colour = "white" if ok else "#555555"
-        shapes.append(f"<rect x='{left}' y='{top}' width='16' height='12' fill='{fill}' "
+        shapes.append(f"<rect x='{left}' y='{top}' width='12' height='12' fill='{fill}' "
                       f"stroke='{PASS}' stroke-width='1'/>")
-        shapes.append(text(left + 8, top + 10, label, 9, weight="bold", fill=colour))
+        shapes.append(text(left + 6, top + 10, label, 9, weight="bold", fill=colour))
     return shapes
 
 
@@ -118,9 +129,9 @@ def panel(x, y, vsw_mv, pt, holds, clocks, points):
             fill = INSIDE if point["window"] else "white"
             shapes.append(f"<rect x='{left}' y='{top}' width='{CELL}' height='{CELL}' fill='{fill}' "
                           f"stroke='#999999' stroke-width='0.6'/>")
-            shapes.append(text(left + CELL / 2, top + 14, f"{point['steer_hot']:.3f}", 10))
-            passed = [round(point["steer_hot"], 4) >= STEER_MIN] + [point[column] == 1 for column in DIVIDES]
-            shapes += marks(left, top, passed)
+            weakest = min(point[column] for column in STEER_COLUMNS)
+            shapes.append(text(left + CELL / 2, top + 14, f"{weakest:.3f}", 10))
+            shapes += marks(left, top, point)
 
     # Axes
     for column, clock_nx in enumerate(clocks):
@@ -159,13 +170,14 @@ def draw(run, points):
     shapes.append(f"<rect x='{MARGIN}' y='{legend - 11}' width='16' height='12' fill='{INSIDE}' "
                   f"stroke='#999999' stroke-width='0.6'/>")
     shapes.append(text(MARGIN + 22, legend, "inside the window", 11, "start"))
-    for index, (label, meaning, _, _) in enumerate(MARKERS):
-        left = MARGIN + 150 + index * 120
+    for index, (_, label, meaning, _, _) in enumerate(MARKERS):
+        left = MARGIN + 150 + index * 150
         shapes.append(f"<rect x='{left}' y='{legend - 11}' width='16' height='12' fill='{PASS}'/>")
         shapes.append(text(left + 8, legend - 1, label, 9, weight="bold", fill="white"))
         shapes.append(text(left + 22, legend, meaning, 11, "start"))
-    shapes.append(text(MARGIN, legend + 20, f"Filled marker: passes. Number: held steer at 125 C, 3.135 V, "
-                       f"wcs, itail_scale 0.85 (window needs {STEER_MIN} and all three divides).", 11, "start"))
+    shapes.append(text(MARGIN, legend + 20, f"Filled marker: passes. Number: the smaller held steer at 125 C, "
+                       f"3.135 V, itail_scale 0.85, wcs or typical (the window needs {STEER_MIN} at both "
+                       f"and all five divides).", 11, "start"))
     shapes.append(text(MARGIN, legend + 40, run, 10, "start"))
 
     return "\n".join([f"<svg xmlns='http://www.w3.org/2000/svg' width='{width}' height='{height}' "

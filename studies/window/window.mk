@@ -6,7 +6,7 @@ WINDOW_JOBS ?= 4
 
 .PHONY: window-study window-plot
 
-# The study takes about 1,150 ngspice runs and is never part of check
+# The study takes about 2,000 ngspice runs and is never part of check
 window-study:
 	python3 studies/window/window.py --jobs $(WINDOW_JOBS)
 

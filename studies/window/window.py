@@ -38,18 +38,26 @@ PINS        = ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBIAS", "VCC", "VEE")
 
 # Corner: HBT, resistor and capacitor sections, VCC, temperature, itail_scale
 CORNERS = {
-    "hot":  ("wcs", "wcs", "wcs", 3.135, 125, 0.85),
-    "tt":   ("typ", "typ", "typ", 3.3,   27,  1.0),
-    "slow": ("wcs", "wcs", "wcs", 3.135, 85,  1.0),
+    "hot":    ("wcs", "wcs", "wcs", 3.135, 125, 0.85),
+    "hot_tt": ("typ", "typ", "typ", 3.135, 125, 0.85),
+    "tt":     ("typ", "typ", "typ", 3.3,   27,  1.0),
+    "slow":   ("wcs", "wcs", "wcs", 3.135, 85,  1.0),
 }
 
 # Simulation of each point: bench, corner, clock in GHz
 SIMULATIONS = {
-    "hot":        ("hold",   "hot",  None),
-    "div2_tt":    ("toggle", "tt",   2),
-    "div2_slow":  ("toggle", "slow", 2),
-    "div50_slow": ("toggle", "slow", 50),
+    "hot":           ("hold",   "hot",    None),
+    "hot_tt":        ("hold",   "hot_tt", None),
+    "div2_tt":       ("toggle", "tt",     2),
+    "div2_slow":     ("toggle", "slow",   2),
+    "div2_hot_tt":   ("toggle", "hot_tt", 2),
+    "div2_hot_slow": ("toggle", "hot",    2),
+    "div50_slow":    ("toggle", "slow",   50),
 }
+
+# Column of each hold simulation's steer, and the divides the window needs
+STEERS  = {"hot": "steer_hot", "hot_tt": "steer_hot_tt"}
+DIVIDES = ("div2_tt", "div2_slow", "div2_hot_tt", "div2_hot_slow", "div50_slow")
 
 HOLD_FIGURES = ("steer_set", "steer", "steer_min")
 ERROR_LINE   = re.compile(r"^\s*error|\berror:|aborted|failed!|timestep too small", re.IGNORECASE)
@@ -57,10 +65,9 @@ FIGURE_LINE  = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?")
 HOLD_WINDOW  = (450e-12, 760e-12)
 
 COLUMNS = ("point", "vsw_mv", "pt", "hold_nx", "clock_nx",
-           "steer_hot", "steer_hot_min", "steer_hot_set",
-           "div2_tt", "div2_tt_crossings", "div2_tt_excursion_mv",
-           "div2_slow", "div2_slow_crossings", "div2_slow_excursion_mv",
-           "div50_slow", "div50_slow_crossings", "div50_slow_excursion_mv",
+           *(f"{steer}{part}" for steer in STEERS.values() for part in ("", "_min", "_set")),
+           *(f"{simulation}{part}" for simulation in DIVIDES
+             for part in ("", "_crossings", "_excursion_mv")),
            "window")
 
 
@@ -347,31 +354,40 @@ def simulate(point, simulation):
 # Table
 # ----------------------------------------------------------------------
 
-# The window is judged on the steer as the table gives it
-def in_window(steer, divides):
-    return int(round(steer, 4) >= STEER_MIN and all(flag == 1 for flag in divides))
+# The window is judged on each steer as the table gives it. A missing
+# figure raises, so that it cannot pass by default.
+def in_window(figures):
+    missing = [column for column in (*STEERS.values(), *DIVIDES) if column not in figures]
+    if missing:
+        raise StudyError(f"no {', '.join(missing)} to judge the window by")
+    held = all(round(figures[column], 4) >= STEER_MIN for column in STEERS.values())
+    return int(held and all(figures[column] == 1 for column in DIVIDES))
 
 
 def row(point, figures):
     missing = [simulation for simulation in SIMULATIONS if simulation not in figures]
     if missing:
         raise StudyError(f"{point.name} has no result of {', '.join(missing)}")
-    hot = figures["hot"]
     values = {
         "point": point.name, "vsw_mv": point.vsw_mv, "pt": f"{point.pt:g}",
         "hold_nx": "" if point.hold_nx is None else point.hold_nx,
         "clock_nx": "" if point.clock_nx is None else point.clock_nx,
-        "steer_hot": f"{hot['steer']:.4f}", "steer_hot_min": f"{hot['steer_min']:.4f}",
-        "steer_hot_set": f"{hot['steer_set']:.4f}",
     }
-    for simulation in ("div2_tt", "div2_slow", "div50_slow"):
+    judged = {}
+    for simulation, column in STEERS.items():
+        held = figures[simulation]
+        values[column] = f"{held['steer']:.4f}"
+        values[f"{column}_min"] = f"{held['steer_min']:.4f}"
+        values[f"{column}_set"] = f"{held['steer_set']:.4f}"
+        judged[column] = held["steer"]
+    for simulation in DIVIDES:
         result = figures[simulation]
         values[simulation] = result["divides"]
         values[f"{simulation}_crossings"] = result["crossings"]
         smallest = result["smallest"]
         values[f"{simulation}_excursion_mv"] = "-" if smallest is None else f"{smallest * 1e3:.1f}"
-    divides = [figures[simulation]["divides"] for simulation in ("div2_tt", "div2_slow", "div50_slow")]
-    values["window"] = in_window(hot["steer"], divides)
+        judged[simulation] = result["divides"]
+    values["window"] = in_window(judged)
     return values
 
 
