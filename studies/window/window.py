@@ -213,14 +213,16 @@ def deck(point, simulation):
     bench, corner, ghz = SIMULATIONS[simulation]
     hbt, res, cap, vdd, temp, scale = CORNERS[corner]
     # itl1 is raised from 100 because one hot operating point of 288 failed
-    # every stepping method at the default
+    # every stepping method at the default. gmin is raised from 1e-12 for two
+    # operating points at 125 C on typical models that still failed. It moves
+    # the figures by about 1e-6.
     lines = [
         f"window {point.name} {simulation}, {corner} at {vdd} V, {temp} C",
         f".lib cornerHBT.lib hbt_{hbt}",
         f".lib cornerRES.lib res_{res}",
         f".lib cornerCAP.lib cap_{cap}",
         ".option seed=1",
-        ".option itl1=500",
+        ".option itl1=500 gmin=1e-10",
         f".temp {temp}",
         f".param vdd         = {vdd}",
         f".param itail_scale = {scale}",
