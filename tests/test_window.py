@@ -219,6 +219,65 @@ def ngspice_error():
 
 
 # ----------------------------------------------------------------------
+# Operating point retries
+# ----------------------------------------------------------------------
+
+# Runs a hold point with ngspice replaced by the given logs, one a call
+# and the last repeated. Returns the figures or the error, the decks'
+# option lines in call order and the folder.
+def retried(name, logs):
+    window.RUNS = scratch(f"window_retry_{name}")
+    point = window.Point("retry", 250, 1.0, 1, 1, "* no latch\n")
+    window.prepare(point, "")
+    folder = point.folder / "hot"
+    options = []
+
+    def fake(where):
+        text = (where / "run.sp").read_text()
+        options.append(next(line for line in text.splitlines() if line.startswith(".option itl1")))
+        code, body = logs[min(len(options), len(logs)) - 1]
+        (where / "ngspice.log").write_text(body)
+        return code, body
+
+    real = window.run_ngspice
+    window.run_ngspice = fake
+    try:
+        outcome = window.simulate(point, "hot")
+    except window.StudyError as problem:
+        outcome = problem
+    finally:
+        window.run_ngspice = real
+    return outcome, options, folder
+
+
+def retry_second():
+    outcome, options, folder = retried("second", [(1, log("window_log_no_operating.txt")),
+                                                  (0, log("window_log_good.txt"))])
+    if not isinstance(outcome, dict):
+        return f"refused: {outcome}"
+    if outcome["attempt"] != 1 or not math.isclose(outcome["steer"], 0.7963648, rel_tol=1e-9):
+        return f"attempt {outcome['attempt']} with steer {outcome['steer']}"
+    if options != [f".option {setting}" for setting in window.SOLVER[:2]]:
+        return f"decks ran with {options}"
+    return "" if (folder / "ngspice_1.log").is_file() else "the failed attempt's log was not kept"
+
+
+def retry_exhausted():
+    outcome, options, _ = retried("exhausted", [(1, log("window_log_no_operating.txt"))])
+    if not isinstance(outcome, window.StudyError) or "no operating point" not in str(outcome):
+        return f"not refused for want of an operating point: {outcome}"
+    return "" if len(options) == len(window.SOLVER) else f"{len(options)} attempts, not {len(window.SOLVER)}"
+
+
+# Another failure is not retried
+def retry_other_error():
+    outcome, options, _ = retried("other", [(1, log("window_log_error.txt"))])
+    if not isinstance(outcome, window.StudyError) or "ngspice exited 1" not in str(outcome):
+        return f"not refused as a failed run: {outcome}"
+    return "" if len(options) == 1 else f"{len(options)} attempts, not 1"
+
+
+# ----------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------
 
@@ -298,6 +357,9 @@ CASES_RUN = [
     ("window_given_pins", lambda: refused("not D D_N", window.given_netlist,
                                           CASES / "window_latch_no_vbias.spice", "sutrak_latch_1")),
     ("window_ngspice_error", ngspice_error),
+    ("window_retry_second", retry_second),
+    ("window_retry_exhausted", retry_exhausted),
+    ("window_retry_other_error", retry_other_error),
     ("window_plot_good", plot_good),
     ("window_plot_weaker_steer", plot_weaker_steer),
     ("window_plot_no_column", lambda: plot_refused("no_window", "no column window")),

@@ -61,6 +61,19 @@ DIVIDES = ("div2_tt", "div2_slow", "div2_hot_tt", "div2_hot_slow", "div50_slow")
 
 HOLD_FIGURES = ("steer_set", "steer", "steer_min")
 ERROR_LINE   = re.compile(r"^\s*error|\berror:|aborted|failed!|timestep too small", re.IGNORECASE)
+NO_OPERATING = "The operating point could not be simulated successfully"
+
+# Solver options of each attempt at a run. itl1 is raised from 100 because
+# one hot operating point of 288 failed every stepping method at the
+# default, and gmin from 1e-12 for two at 125 C on typical models. A run
+# whose operating point still fails is taken again with the next line,
+# since which of about 2,000 runs fail moves with every option tried.
+# Each option moves the figures by about 1e-6.
+SOLVER = (
+    "itl1=500 gmin=1e-10",
+    "itl1=500 gmin=1e-9",
+    "itl1=500 gmin=1e-10 noopiter",
+)
 FIGURE_LINE  = re.compile(r"^(\w+)\s*=\s*(\S+)(?:\s+at=\s*(\S+))?")
 HOLD_WINDOW  = (450e-12, 760e-12)
 
@@ -209,20 +222,16 @@ def spiceinit():
     return kit.read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
-def deck(point, simulation):
+def deck(point, simulation, attempt=0):
     bench, corner, ghz = SIMULATIONS[simulation]
     hbt, res, cap, vdd, temp, scale = CORNERS[corner]
-    # itl1 is raised from 100 because one hot operating point of 288 failed
-    # every stepping method at the default. gmin is raised from 1e-12 for two
-    # operating points at 125 C on typical models that still failed. It moves
-    # the figures by about 1e-6.
     lines = [
         f"window {point.name} {simulation}, {corner} at {vdd} V, {temp} C",
         f".lib cornerHBT.lib hbt_{hbt}",
         f".lib cornerRES.lib res_{res}",
         f".lib cornerCAP.lib cap_{cap}",
         ".option seed=1",
-        ".option itl1=500 gmin=1e-10",
+        f".option {SOLVER[attempt]}",
         f".temp {temp}",
         f".param vdd         = {vdd}",
         f".param itail_scale = {scale}",
@@ -333,23 +342,42 @@ def toggle_figures(path, ghz, swing):
             "smallest": verdict.smallest, "reason": verdict.reason}
 
 
-def simulate(point, simulation):
-    folder = point.folder / simulation
+def run_ngspice(folder):
     log = folder / "ngspice.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    text = log.read_text()
-    if done.returncode != 0:
-        raise StudyError(f"ngspice exited {done.returncode} in {folder}")
+    return done.returncode, log.read_text()
+
+
+# The figures of one run, with the attempt that gave them. The log of a
+# failed attempt is kept beside the deck as ngspice_N.log.
+def simulate(point, simulation):
+    folder = point.folder / simulation
+    log = folder / "ngspice.log"
+    for attempt in range(len(SOLVER)):
+        if attempt:
+            log.rename(folder / f"ngspice_{attempt}.log")
+            (folder / "run.sp").write_text(deck(point, simulation, attempt))
+        code, text = run_ngspice(folder)
+        if NO_OPERATING not in text:
+            break
+    else:
+        raise StudyError(f"no operating point in {folder} with any of {len(SOLVER)} solver settings")
+    if code != 0:
+        raise StudyError(f"ngspice exited {code} in {folder}")
+
     bench, _, ghz = SIMULATIONS[simulation]
     if bench == "hold":
-        return hold_figures(text, log)
-    errors = log_errors(text)
-    if errors:
-        raise StudyError(f"{log}: ngspice reported '{errors[0]}'")
-    return toggle_figures(folder / f"toggle_{ghz}ghz.txt", ghz, point.vsw_mv * 1e-3)
+        figures = hold_figures(text, log)
+    else:
+        errors = log_errors(text)
+        if errors:
+            raise StudyError(f"{log}: ngspice reported '{errors[0]}'")
+        figures = toggle_figures(folder / f"toggle_{ghz}ghz.txt", ghz, point.vsw_mv * 1e-3)
+    figures["attempt"] = attempt
+    return figures
 
 
 # ----------------------------------------------------------------------
@@ -456,6 +484,11 @@ def run(points, jobs):
                 print(f"window.py: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
     if problems:
         raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems))
+    for point in points:
+        for simulation, result in figures[point.name].items():
+            if result["attempt"]:
+                print(f"window.py: {point.name} {simulation} found its operating point only with "
+                      f"'{SOLVER[result['attempt']]}'", file=sys.stderr)
     return [row(point, figures[point.name]) for point in points], time.monotonic() - started
 
 
