@@ -43,9 +43,6 @@ Vdn    D_N    0      pwl(0 {data_even}  50p {data_even}  60p {data_low}   450p {
 Vclk   CLK    0      pwl(0 {clock_high} 250p {clock_high} 260p {clock_low})
 Vclkn  CLK_N  0      pwl(0 {clock_low}  250p {clock_low}  260p {clock_high})
 
-* Q holds high, so a lost state reads negative. Read 300 ps after the flip.
-Bsteer steer  0      v = (v(Q) - v(Q_N)) / (2 * v(VCC) - v(Q) - v(Q_N))
-.meas tran steer find v(steer) at=760p
 
 * ----------------------------------------------------------------------
 * Divide-by-2 loop
@@ -85,21 +82,29 @@ Vsinen SINE_N 0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
 * Transient
 * ----------------------------------------------------------------------
 
+* The operating point of the extracted latches at 125 C failed now and
+* then (timestep too small) without a 1 TOhm shunt from every node to
+* ground, which carries at most 3.5 pA.
+.option rshunt=1e12
+
 * One run for both parts, 40 input periods at 100 steps per period.
-* benches/divide.py --points 2 judges toggle_2ghz.txt. The block ends
-* with quit, because ngspice -b otherwise runs the transient a second
-* time to evaluate the .meas line.
+* benches/divide.py --points 2 judges toggle_2ghz.txt.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(steer) v(qs) v(qs_n) v(sine) v(sine_n)
+save v(q) v(q_n) v(vcc) v(qs) v(qs_n) v(sine) v(sine_n)
 
 tran 5p 20n 0 5p
+
+* Q holds high, so a lost state reads negative. The steer is taken from
+* vectors after the run, because as a B source its derivative overflowed
+* during gmin stepping and voided good runs.
+let held = (v(q) - v(q_n)) / (2 * v(vcc) - v(q) - v(q_n))
+meas tran steer find held at=760p
 
 let out   = v(qs) - v(qs_n)
 let clock = v(sine) - v(sine_n)
 wrdata toggle_2ghz.txt out clock
-quit
 .endc
 
 .end

@@ -129,9 +129,9 @@ foreach data 1 0
   destroy all
 end
 
-* Figures, the hold over pt x Vsw (0.5 x 250 mV)
-let hold_ratio  = hold / (0.5 * 0.25)
-let swing_ratio = swing / 0.25
+* Figures, the hold over pt x Vsw (0.7 x 350 mV)
+let hold_ratio  = hold / (0.7 * 0.35)
+let swing_ratio = swing / 0.35
 let itail_ma    = tail[0] * 1e3
 let vbias_v     = tail[1]
 let vbe_tail_v  = tail[2]

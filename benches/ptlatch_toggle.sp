@@ -44,7 +44,7 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 Vclk   CLK    0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 90)
 Vclkn  CLK_N  0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
 
-.ic v(QS)={vdd} v(QS_N)={vdd - 0.25} v(QM)={vdd - 0.25} v(QM_N)={vdd}
+.ic v(QS)={vdd} v(QS_N)={vdd - 0.35} v(QM)={vdd - 0.35} v(QM_N)={vdd}
 
 * ----------------------------------------------------------------------
 * Frequency sweep

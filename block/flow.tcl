@@ -23,14 +23,14 @@ set seed      [setting BLOCK_SEED 1]
 # Floorplan values
 # ----------------------------------------------------------------------
 
-# Two latches take 78 of a row's 120 sites. In a narrower row, detailed
-# placement cannot fit a second latch beside one that global placement
-# leaves in the middle.
+# The four latches take 268 sites, two in each row. At 160 sites a row,
+# detailed placement could not fit the second pair of latches beside those
+# that global placement left in the middle, so a row holds 200.
 set site          sutrak_cml
 set site_width    0.48
 set row_height    26.46
 set rows          2
-set row_sites     120
+set row_sites     200
 set margin_x      4.80
 set margin_y      4.20
 set bias_track    2.35

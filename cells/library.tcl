@@ -8,12 +8,13 @@ dict create \
     rows             7 \
     i_pk_ua          2500 \
     v_re_mv          500 \
-    nx_max           10 \
     topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
     built            {latch fill} \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \
+    nx               {1 10} \
+    nx_roles         {latch {track hold clock tail} mux {data select tail} driver {pair tail}} \
     ef_nx            {1 10} \
     ef_sink          {source resistor} \
     followers        {efpair 2 driver 0 mux 0 mux4 0 latch 0 muxlatch 0 div2 0 bias 0 fill 0}

@@ -2,10 +2,12 @@
 # sutrak_ptlatch_1.tcl   pretracking CML latch, unit drive
 # ----------------------------------------------------------------------
 
-# PT ratio held at 0.5 until the PT-ratio study chooses it
+# Swing, PT ratio and the latching and clock pairs from the hold and
+# toggle window study, until the PT-ratio study chooses them
 dict create \
     topology  latch \
     itail_ua  2500 \
-    swing_mv  250 \
-    pt        0.5 \
+    swing_mv  350 \
+    pt        0.7 \
+    nx        {hold 3 clock 4} \
     drive     1

@@ -104,6 +104,18 @@ proc char::datasheet::table {caption rows} {
     return [concat $lines [list ""]]
 }
 
+# Stated swing of a cell in mV, from its description
+proc char::datasheet::stated_swing {cell} {
+    variable root
+    set interpreter [interp create -safe]
+    set code [catch {$interpreter eval [read_file [file join $root cells $cell.tcl]]} description]
+    interp delete $interpreter
+    if {$code != 0 || [catch {dict get $description swing_mv} swing]} {
+        error "datasheet: no swing_mv in cells/$cell.tcl"
+    }
+    return $swing
+}
+
 proc char::datasheet::latch {cell prefix} {
     variable root
     set corners [char::config::corners]
@@ -115,7 +127,7 @@ proc char::datasheet::latch {cell prefix} {
     set current {"Tail current (mA)"}
     set toggle {"Highest divided clock (GHz)"}
     foreach corner $corners {
-        lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * 250}]]
+        lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * [stated_swing $cell]}]]
         lappend current [format %.2f [printed ${prefix}_dc $corner itail_ma]]
         lappend toggle [format %.0f [dict get $values ${prefix}_fmax $corner]]
     }

@@ -126,17 +126,28 @@ proc char::verilog::latch {body} {
         }
     }
     set data [lindex [group $body "pin\\s*\\(\\s*D\\s*\\)"] 0]
+    set limits [dict create]
     foreach timing [groups $data "timing\\s*\\(\\s*\\)"] {
         set limit [expr {max([middle $timing rise_constraint], [middle $timing fall_constraint])}]
-        if {$limit < 0} {
-            error "verilog: a negative limit ($limit ps) needs \$setuphold, which this writer does not write"
-        }
         switch -- [attribute $timing timing_type] {
-            setup_falling { lappend lines "    \$setup(D, negedge CLK, $limit);" }
-            hold_falling  { lappend lines "    \$hold(negedge CLK, D, $limit);" }
+            setup_falling { dict set limits setup $limit }
+            hold_falling  { dict set limits hold $limit }
             default       { error "verilog: unknown check on D" }
         }
     }
+    foreach check {setup hold} {
+        if {![dict exists $limits $check]} {
+            error "verilog: no $check check on D"
+        }
+    }
+
+    # One window check, because either limit may be negative
+    set setup [dict get $limits setup]
+    set hold [dict get $limits hold]
+    if {$setup + $hold < 0} {
+        error "verilog: setup $setup ps and hold $hold ps leave no window"
+    }
+    lappend lines "    \$setuphold(negedge CLK, D, $setup, $hold);"
     lappend lines "  endspecify"
     return $lines
 }

@@ -6,8 +6,30 @@ The first group of the library holds two CML latches on the sutrak_cml
 template, a conventional latch (sutrak_latch_1) and a pretracking latch
 (sutrak_ptlatch_1). Both run from one 3.3 V supply with a 2.5 mA tail fed
 from the shared VBIAS rail, and both are transparent while CLK is high.
-Every npn13G2 of both cells has one emitter at present, which the latch
-sizing work will change.
+The conventional latch swings 250 mV. The PT latch swings 350 mV while
+transparent and holds pt·Vsw = 245 mV (pt 0.7).
+
+The emitter counts of each device role were chosen from the hold and toggle
+window study, which doc/window.rst reports, and are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - sutrak_latch_1
+     - sutrak_ptlatch_1
+   * - Tracking pair
+     - 1
+     - 1
+   * - Latching pair
+     - 3
+     - 3
+   * - Clock pair
+     - 4
+     - 4
+   * - Tail
+     - 1
+     - 1
 
 
 1 Pins and levels
@@ -81,10 +103,9 @@ The grid and counts are listed below.
    * - Runs
      - 1,380 ngspice transients and operating points for both latches at both corners
 
-The PT latch loses its state while holding, so it has no setup or hold to
-bisect, and the characteriser leaves it out of the Liberty and the Verilog
-until the latch sizing work. The Liberty gives no internal power, because a
-CML cell draws its tail current whatever it does.
+The Liberty gives no internal power, because a CML cell draws its tail
+current whatever it does. A setup or hold limit may be negative, so the
+Verilog models carry one $setuphold check each.
 
 Where signoff's own charge-over-swing figure disagrees with the pin
 capacitance of CLK and CLK_N, a small-signal AC analysis averaged over the
@@ -122,15 +143,13 @@ state reads negative. The divider is driven by a 2 GHz sine at B level
 (200 mV single-ended, 170 mV once scaled) for 40 input periods, and
 ``benches/divide.py --points 2`` judges the last 30 by the divide rule of
 the toggle benches. The output must cross zero exactly once per input cycle,
-and every excursion must reach half of the 250 mV stated swing, which the
-PT latch's toggle bench uses as well. The figure failures is 1 when the output is not fin/2, and
-excursion_2ghz_mv is the smallest excursion.
+and every excursion must reach half of the stated swing (250 mV for the
+conventional latch, 350 mV for the PT latch). The figure failures is 1 when
+the output is not fin/2, and excursion_2ghz_mv is the smallest excursion.
 
-The figures below were printed by ``signoff sim signoff/sutrak.toml
-latch_hot --corner tt --at temp=125 --at vdd=3.135 --at itail_scale=0.85``
-and the same command for slow and for ptlatch_hot, on the extracted cells
-with one emitter on every device. Neither latch meets its rows yet, and all
-four rows stay on the list of open items until the latch sizing work.
+The figures below come from ``signoff run signoff/sutrak.toml`` on the
+extracted cells with three latching and four clock emitters. Both latches
+meet all four rows.
 
 .. list-table::
    :header-rows: 1
@@ -143,36 +162,37 @@ four rows stay on the list of open items until the latch sizing work.
      - Smallest excursion
    * - sutrak_latch_1
      - tt
-     - 0.844
-     - 1
-     - 180
-     - 22.2 mV
+     - 0.969
+     - 0
+     - 30
+     - 200.8 mV
    * - sutrak_latch_1
      - slow
-     - 0.796
-     - 1
-     - 180
-     - 21.0 mV
+     - 0.968
+     - 0
+     - 30
+     - 213.1 mV
    * - sutrak_ptlatch_1
      - tt
-     - -0.182
-     - 1
-     - 60
-     - 1.9 mV
+     - 0.961
+     - 0
+     - 30
+     - 274.0 mV
    * - sutrak_ptlatch_1
      - slow
-     - -0.221
-     - 1
-     - 60
-     - 1.8 mV
+     - 0.957
+     - 0
+     - 30
+     - 290.4 mV
 
-Signoff does not re-simulate steer, so tests/steer.tcl runs the hold part of
-latch_hot on the schematic sutrak_latch_1 at slow and the hot point, and
+signoff judges steer only as the bench prints it, so tests/steer.tcl runs the
+hold part of latch_hot on the schematic sutrak_latch_1 at slow and the hot point, and
 forms the same ratio from the currents through the two loads. Each load
 carries the collector currents of the latching and tracking devices on its
 output and the base current of the latching device whose base is on it. The pin
-figure of 0.79637 and the current figure of 0.79637 agree to 7e-6, against
-an allowed 0.002, and the test refuses the figure doubled and with its sign
-swapped. The latching pair's collector currents alone give 0.881, because
-the tracking pair keeps 4 % of the tail while holding and the on device's
-base current is drawn through the other load.
+figure of 0.96764 and the current figure of 0.96764 agree to 1e-6, against
+an allowed 0.002 (``tclsh tests/run.tcl``, with three latching and four clock
+emitters), and the test refuses the figure doubled and with its sign
+swapped. The latching pair's collector currents alone give 0.987, because
+the tracking pair keeps a small share of the tail while holding and the on
+device's base current is drawn through the other load.

@@ -194,11 +194,9 @@ the latch sizing work.
      - serious
      - New rows hold_hot_latch, hold_hot_ptlatch and divides_hot_* at
        125 °C, 3.135 V and itail_scale 0.85 (Section 6.3).
-     - those rows, run by the benches latch_hot and ptlatch_hot and pending
-       until the latch sizing work (div2 and ptdiv2 rows until their cells).
-       At slow the extracted sutrak_latch_1 holds a steer of 0.796 and
-       sutrak_ptlatch_1 loses its state (-0.221), as
-       ``sh studies/hot_probe/run.sh`` read before
+     - those rows, run by the benches latch_hot and ptlatch_hot and met by
+       both latches at tt and slow (steer 0.957 to 0.969, no failure). The
+       div2 and ptdiv2 rows wait for their cells
    * - 16
      - A one-emitter pair on a 2.1 mA tail at 125 °C (wcs) has a
        differential gain of 0.72 into 50 Ω against 1.55 ideal. The PT latch
@@ -209,9 +207,10 @@ the latch sizing work.
      - Each device role has its own emitter count in the nx key, and the
        latching and clock pairs are sized by the hold and toggle study
        (Sections 2.1, 3 and 8.2).
-     - hold_ptlatch, hold_hot_* and \*_divides, pending.
-       ``sh studies/hot_probe/run.sh`` sees the extracted sutrak_ptlatch_1
-       lose its state at tt (steer -0.074)
+     - the nx key with its validator cases (latch_nx_*), the window study
+       (studies/window/), hold_ptlatch (0.973 and 1.013), hold_hot_* and
+       latch_divides, met. ptlatch_divides misses 48 and 50 GHz at slow,
+       pending
    * - 17
      - The drawn conventional latch, as a two-latch divider on a 200 mV sine,
        toggled two to three times per input cycle at 2 and 4 GHz (tt and
@@ -220,9 +219,10 @@ the latch sizing work.
      - blocker
      - The latching pair is sized for hysteresis inside the window of the
        hold and toggle study (Section 2.1).
-     - latch_divides (2 failures, at 2 and 4 GHz, latch_toggle) and
-       ptlatch_divides, missed and pending. div2_divides and ptdiv2_divides
-       wait for their cells
+     - latch_divides, met with three latching emitters. ptlatch_divides,
+       pending (2 failures at slow). The window study found two latching
+       emitters enough at 27 and 85 °C, but not for the hot 2 GHz divide on
+       typical models. div2_divides and ptdiv2_divides wait for their cells
    * - 18
      - A one-emitter clock pair leaves 4.8 % of the tail in the tracking
        pair while holding with a 200 mV clock. At pt 1 and 190 mV the steer
@@ -230,7 +230,9 @@ the latch sizing work.
      - serious
      - The clock pair has its own Nx, and the study covers clock Nx and
        clock swing.
-     - hold_hot_latch and hold_hot_ptlatch, pending
+     - the window study over clock Nx 1 to 6, and hold_hot_latch and
+       hold_hot_ptlatch, met with four clock emitters. The clock swing is
+       the library's B level and was not swept
    * - 19
      - itail_scale lowered the tails but not the clock, although a clock in
        use comes from a stage on the same bias. A PT point that passed with
@@ -238,7 +240,8 @@ the latch sizing work.
      - serious
      - The hot benches scale the clock swing and the sine amplitude by
        itail_scale (Section 6.3).
-     - hold_hot_* and divides_hot_* (latch_hot and ptlatch_hot), pending
+     - hold_hot_* and divides_hot_* (latch_hot and ptlatch_hot), met by
+       both latches
    * - 20
      - A hold floor keyed on the latching Nx let a 10 mA latch with two
        latching emitters pass the validator and lose its state (steer
@@ -247,7 +250,7 @@ the latch sizing work.
      - No static floor. The study is keyed on current per emitter and the
        rows decide, and the validator keeps pt·Vsw ≥ 100 mV as a necessary
        bound only.
-     - hold_hot_* at every drive, pending
+     - hold_hot_* at the unit drive, met. Other drives are not built
    * - 21
      - A zero-crossing count at 2 GHz gave 60 crossings where 20 were
        expected, from 15 ps runts, while a count through half the swing
@@ -259,19 +262,22 @@ the latch sizing work.
      - the divide rule in benches/divide.py, with runt, extra-crossing and
        half-swing cases in tests/test_divide.py, and the hot benches' single
        2 GHz point judged by the same rule (divide.py --points, cases
-       divide_point_*). \*_divides and divides_hot_*, missed and pending
+       divide_point_*). latch_divides and divides_hot_* met,
+       ptlatch_divides pending
    * - 22
      - More latching emitters cost speed. Four gave 15 of 20 crossings at
        56 GHz at slow.
      - minor
      - The study's window includes the 50 GHz point at slow.
-     - the hold and toggle study (not run yet) and \*_divides, pending
+     - the window study, where five latching emitters fail 50 GHz at slow
+       at every clock Nx, and ptlatch_divides, pending
    * - 23
      - The interim floor table quoted held swing over 0.85·I·R_L1 instead of
        the row's figure, and had no run for four or more emitters.
      - minor
      - The table is removed, and the study records the row's own figure.
-     - the hold and toggle study, not run yet
+     - the window study (studies/window/window.csv records steer_hot and
+       steer_hot_tt as the rows define them)
    * - 24
      - A 4:1 tree adds two sections' A-to-B skews, so sections at the 0.3 ps
        mux2 bound give about 0.6 ps against the 0.5 ps mux4 bound.
@@ -292,8 +298,8 @@ the latch sizing work.
      - Delay, mismatch and skew benches take their operating point with
        every differential input balanced (3.27 ps both ways) and measure
        within a few hundred picoseconds (Section 8.1).
-     - mux2_mismatch, mux4_mismatch and the characteriser's delay tables,
-       pending
+     - the characteriser's delay decks, which take their operating point
+       with D equal to D_N. mux2_mismatch and mux4_mismatch, pending
    * - 27
      - A follower sink with V_S = 0.5 V reached Vce = 1.61 V at 125 °C and
        3.465 V in the typical model (1.63 V in bcs).
@@ -335,8 +341,8 @@ the latch sizing work.
 3 Cases sent in after the first round
 =====================================
 
-The table below follows the two cases that opened the second round. Both
-stand on the pending list.
+The table below follows the two cases that opened the second round. The
+mux case stands on the pending list until the mux is built.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +363,12 @@ stand on the pending list.
        15 % low (row 15).
      - serious
      - hold_hot_latch, hold_hot_ptlatch and divides_hot_* are set in the
-       locked limits at 125 °C, 3.135 V and itail_scale 0.85. The case
-       holds on the drawn cells: ``sh studies/hot_probe/run.sh`` reads a
-       held steer of 0.796 on the extracted sutrak_latch_1 at that point,
-       and the extracted sutrak_ptlatch_1 loses its state already at tt
-       (steer -0.074).
-     - those rows, pending until the latch sizing work
+       locked limits at 125 °C, 3.135 V and itail_scale 0.85. The case held
+       on the one-emitter cells (``sh studies/hot_probe/run.sh`` read a
+       steer of 0.796 on sutrak_latch_1, and sutrak_ptlatch_1 lost its
+       state at tt). With three latching and four clock emitters both
+       latches hold (steer 0.957 to 0.969) and divide there.
+     - those rows, met at tt and slow (latch_hot, ptlatch_hot)
 
 The mirror check, symcheck, has its own cases in tests/symcheck.tcl, listed
 below by the rule of the sutrak architecture, Section 5, that they cover.

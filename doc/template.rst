@@ -8,7 +8,7 @@ the template's numbers as the current build draws them. They are fixed with
 the first release and do not change after it.
 
 Coordinates are in µm from the lower-left corner of the cell's abutment box.
-The layout figures come from ``make`` at the commit that adds this document,
+The layout figures come from ``make`` at the commit that last changed this document,
 which writes the cell views (build/mag/NAME.mag and build/lef/NAME.lef) and
 the site LEF. Where a figure is measured on GDS or reported by sign-off, it
 comes from ``signoff run signoff/sutrak.toml`` on that build.
@@ -60,7 +60,7 @@ the VCC rail across the pretracking latch's upper load, so k = 7.
 
 The horizontal items below are read from the cell .mag that ``make`` writes,
 and both latches draw them identically. All but the tap contact area run the
-full cell width (0 to 18.72 µm).
+full cell width.
 
 .. list-table::
    :header-rows: 1
@@ -113,35 +113,51 @@ power pin, and the track joins its neighbour by abutment.
 3 Device rows and axis
 ======================
 
-Each latch is one section, 39 sites (18.72 µm) wide. An odd number of sites
-puts the axis in the middle of the centre site, at x = 9.36 µm, as the
-section property of the .mag records. The placements below are read from the
-.mag that ``make`` writes and are the same in both latches.
+Each latch is one section, wide enough for its widest device row and rounded
+up to an odd number of sites, so the axis lies in the middle of the centre
+site, as the section property of the .mag records. Both latches draw the
+same devices and are 67 sites (32.16 µm) wide with the axis at x = 16.08 µm.
+They differ only in their loads.
+
+Every device role of a latch has its own emitter count, the description's
+nx key (tracking pair, latching pair, clock pair and tail). A wider npn13G2
+only grows sideways, by 1.85 µm an emitter, so the rows and the height stay
+as they are at one emitter. In each row the pair sits one substrate ring
+beside the clock device, sharing the tie strip with it, so the pair's
+distance from the axis follows the clock device and its own emitter count.
+A KLayout comparison of the kit's npn13G2 PCell GDS with its mirror image
+found no difference for 1 to 6 emitters, so an on-axis device with an even
+count stays one device instead of two mirrored halves. symcheck checks that
+every on-axis device is its own image. The placements below are read from the GDS that ``make`` writes.
+x is the centre of each device.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 34 34
+   :widths: 12 12 38 38
 
    * - Row
      - Device origin y
-     - On the axis (x = 9.36)
+     - On the axis (x = 16.08)
      - Beside the axis
    * - Tail
      - 3.49
-     - tail source, base on VBIAS
-     - none (its emitter resistor halves sit below it at y = 0.82)
+     - tail source, 1 emitter, base on VBIAS
+     - none
    * - Hold
      - 9.70
-     - clock device on CLK_N
-     - latching pair at x = 3.56 and 15.16
+     - clock device on CLK_N, 4 emitters
+     - latching pair, 3 emitters, at x = 5.655 and 26.505
    * - Track
      - 15.91
-     - clock device on CLK
-     - tracking pair at x = 3.56 and 15.16
+     - clock device on CLK, 4 emitters
+     - tracking pair, 1 emitter, at x = 7.505 and 24.655
    * - Loads
      - 20.18 (and 22.21 for R_L1 of sutrak_ptlatch_1)
      - none
      - load resistors above each output
+
+The tail's emitter resistor halves sit below the tail row at y = 0.82, under
+the latching pair.
 
 The first device row is the tail row. Its substrate ring starts at
 y = 0.36 µm, one Activ space above the tap row, and the rings of all seven
@@ -160,12 +176,13 @@ from the row origin.
 ======
 
 The port rectangles below are the pin labels of the .mag that ``make``
-writes. They are the same in both latches, and every Metal2 pin is 0.20 µm
+writes. They are the same in both latches. x is given from the axis a
+(16.08 µm) and W is the cell width (32.16 µm). Every Metal2 pin is 0.20 µm
 wide.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 16 18 10 10 22
+   :widths: 12 12 16 22 10 10 18
 
    * - Pin
      - Layer
@@ -177,65 +194,65 @@ wide.
    * - VEE
      - Metal1
      - rail
-     - 0 to 18.72
+     - 0 to W
      - -0.22
      - 0.22
      - inout, ground
    * - VCC
      - Metal1
      - rail
-     - 0 to 18.72
+     - 0 to W
      - 26.24
      - 26.68
      - inout, power
    * - VBIAS
      - Metal3
      - bias track
-     - 0 to 18.72
+     - 0 to W
      - 2.25
      - 2.45
      - inout, power
    * - CLK_N
      - Metal2
      - axis
-     - 9.26 to 9.46
+     - a - 0.10 to a + 0.10
      - 7.23
      - 8.56
      - input
    * - CLK
      - Metal2
      - axis
-     - 9.26 to 9.46
+     - a - 0.10 to a + 0.10
      - 10.68
      - 14.77
      - input
    * - D
      - Metal2
      - axis - 1
-     - 8.78 to 8.98
-     - 11.64
+     - a - 0.58 to a - 0.38
+     - 11.85
      - 13.95
      - input
    * - D_N
      - Metal2
      - axis + 1
-     - 9.74 to 9.94
-     - 11.64
+     - a + 0.38 to a + 0.58
+     - 11.85
      - 13.95
      - input
    * - Q_N
      - Metal2
      - axis - 1
-     - 8.78 to 8.98
+     - a - 0.58 to a - 0.38
      - 16.89
-     - 18.82
+     - 19.03
      - output
    * - Q
      - Metal2
      - axis + 1
-     - 9.74 to 9.94
+     - a + 0.38 to a + 0.58
      - 16.89
-     - 18.82
+     - 19.03
      - output
 
 D and D_N map to each other under the latch's mirror map, as do Q and Q_N,
@@ -245,8 +262,8 @@ on-axis devices, because an on-axis device's Metal2 emitter pad blocks the
 axis track and both neighbours at its height. CLK_N runs from just above the
 crossing box to the hold row's clock device, and CLK from above that device
 to the track row's clock device. CLK_N's stripe is the shorter by 2.76 µm, so
-a Metal2 bar 2.96 µm long and 0.20 µm wide (7.88 to 10.84 µm, centred at
-y = 7.895 µm) crosses it, and the two pins carry equal wire and equal cuts.
+a Metal2 bar 2.96 µm long and 0.20 µm wide (a - 1.48 to a + 1.48, centred
+at y = 7.895 µm) crosses it, and the two pins carry equal wire and equal cuts.
 The bar is part of the CLK_N pin in the LEF.
 
 
@@ -255,12 +272,12 @@ The bar is part of the CLK_N pin in the LEF.
 
 No wire ends on a cell side except the VEE and VCC rails and the VBIAS track.
 In the LEF written by ``make``, the nearest other Metal1 or Metal2 shape lies
-1.74 µm from a side in sutrak_latch_1 and 1.09 µm in sutrak_ptlatch_1 (the
-trunk of the tap between R_L1 and R_L2). On the GDS written by sign-off, the
-nearest device layers are the side devices' pSD at 0.21 µm and their Activ
-ring at 0.41 µm. signoff's abutment check reports no violation on 10
-side-by-side junctions in 7 rows of 26.46 µm, where above and below each cell
-meets itself and a sample of the others.
+1.99 µm from a side in sutrak_latch_1 (the output trunk's via pad) and
+1.34 µm in sutrak_ptlatch_1 (the latching collector's wire to the tap between
+R_L1 and R_L2). On the GDS written by ``make``, the nearest device layers are
+the latching pair's pSD at 0.455 µm and its Activ ring at 0.655 µm in both. signoff's abutment check reports no violation on side-by-side
+junctions in 7 rows of 26.46 µm, where above and below each cell meets itself
+and a sample of the others.
 
 Note that the tap row's pSD, which Magic adds around the tap Activ on GDS
 output, reaches 0.03 µm past each side and merges with the neighbour's.
@@ -279,8 +296,8 @@ one crossing box, written into the .mag as a property by ``make``.
      - Top
      - Nets
    * - sutrak_crossing_0
-     - 8.12
-     - 10.60
+     - a - 1.24
+     - a + 1.24
      - 5.10
      - 7.02
      - Q, Q_N
@@ -308,16 +325,16 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - Area
    * - sutrak_latch_1
      - 1
-     - 39
-     - 18.72 µm
+     - 67
+     - 32.16 µm
      - 26.46 µm
-     - 495.33 µm²
+     - 850.95 µm²
    * - sutrak_ptlatch_1
-     - 0.5
-     - 39
-     - 18.72 µm
+     - 0.7
+     - 67
+     - 32.16 µm
      - 26.46 µm
-     - 495.33 µm²
+     - 850.95 µm²
 
 The fill cells carry only the rails, the tap row and the VBIAS track, so a
 filled row is continuous. They are 1, 2, 4 and 8 sites wide (0.48, 0.96,

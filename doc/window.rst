@@ -520,6 +520,44 @@ typical models.
 
 The one-emitter sutrak_latch_1 of the previous run was not run again.
 
+Both latch descriptions now take three latching and four clock emitters,
+the conventional latch at 250 mV and the PT latch at 350 mV and pt 0.7.
+Their extracted cells, as ``make char`` writes them into build/extracted/,
+were run by ``python3 studies/window/window.py --netlist
+build/extracted/CELL.spice --cell CELL --swing-mv VSW --pt PT`` with their
+own --table, with the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sutrak_latch_1
+     - sutrak_ptlatch_1
+   * - steer_hot, steer_hot_tt
+     - 0.9676, 0.9694
+     - 0.9574, 0.9609
+   * - 2 GHz at tt and at slow
+     - divides, 256.5 and 263.7 mV
+     - divides, 351.9 and 361.4 mV
+   * - 2 GHz hot, typical and wcs
+     - divides, 200.8 and 213.1 mV
+     - divides, 274.0 and 290.4 mV
+   * - 50 GHz at slow
+     - divides, 30, 178.8 mV
+     - fails, 30, 149.2 mV
+   * - Window
+     - inside
+     - outside
+
+The conventional latch is inside the window on its extracted cell. The
+study's point with three and three emitters changed its hot verdict at half
+the time step, so the clock pair takes four. No PT point of the study is
+inside the window, and the PT latch keeps the point that meets every row
+but speed. Its 50 GHz point at slow leaves 149.2 mV against the 175 mV
+floor, while two latching emitters, fast enough there, toggle at the input
+frequency at the hot point on typical models. The hot divide and the 50 GHz
+point at slow therefore close the window for the PT latch.
+
 
 7 Checks and limits
 ===================

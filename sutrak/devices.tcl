@@ -20,10 +20,19 @@ proc sutrak::devices::npn {nx} {
 
 proc sutrak::devices::emitters {current_ua library} {
     set nx [expr {int(ceil(double($current_ua) / [dict get $library i_pk_ua]))}]
-    if {$nx > [dict get $library nx_max]} {
-        error "devices: $current_ua uA needs $nx emitters, more than [dict get $library nx_max]"
+    set most [lindex [dict get $library nx] end]
+    if {$nx > $most} {
+        error "devices: $current_ua uA needs $nx emitters, more than $most"
     }
     return $nx
+}
+
+# Emitters of one device role, from the description or the peak-fT density
+proc sutrak::devices::role {description role library} {
+    if {[dict exists $description nx $role]} {
+        return [dict get $description nx $role]
+    }
+    return [emitters [dict get $description itail_ua] $library]
 }
 
 # Resistance of a drawn rppd, from the kit's model values
@@ -159,6 +168,28 @@ proc sutrak::devices::centre {name} {
     set key [expr {[dict exists [info $name] ring_outer] ? "ring_outer" : "bbox"}]
     lassign [get $name $key] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Terminal sizes and edges of an npn13G2 around its centre, with the ring
+# reach inward (to the inner edge) and outward (to the outer edge) and the
+# row pitch of rings that share a tie strip
+proc sutrak::devices::shape {name} {
+    lassign [centre $name] centre_x
+    lassign [get $name ring_outer] outer_left outer_bottom - -
+    lassign [get $name ring_inner] - - inner_right inner_top
+    lassign [get $name psd] - - psd_right psd_top
+    set result [dict create ring_in [expr {$inner_right - $centre_x}] \
+        ring_out [expr {$centre_x - $outer_left}] row [expr {$inner_top - $outer_bottom}] \
+        psd_half [expr {$psd_right - $centre_x}] psd_top $psd_top]
+    foreach terminal {C B E} {
+        lassign [get $name pin_$terminal] left bottom right top
+        set key [string tolower $terminal]
+        dict set result ${key}_half [expr {($right - $left) / 2.0}]
+        dict set result ${key}_bottom $bottom
+        dict set result ${key}_top $top
+        dict set result ${key}_y [expr {($bottom + $top) / 2.0}]
+    }
+    return $result
 }
 
 # Place a device with its origin at (x, y); flipped puts its image

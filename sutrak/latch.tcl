@@ -9,13 +9,14 @@ proc sutrak::latch::devices {description library} {
     set current [dict get $description itail_ua]
     set swing [dict get $description swing_mv]
     set pt [dict get $description pt]
-    set nx [sutrak::devices::emitters $current $library]
 
     # Loads and the tail resistor, in ohms
     set load [expr {double($swing) / $current * 1e3}]
     set emitter [expr {double([dict get $library v_re_mv]) / $current * 1e3}]
-    set result [dict create npn [sutrak::devices::npn $nx] \
-        emitter_half [sutrak::devices::rppd [expr {2.0 * $emitter}]]]
+    set result [dict create emitter_half [sutrak::devices::rppd [expr {2.0 * $emitter}]]]
+    foreach role {track hold clock tail} {
+        dict set result $role [sutrak::devices::npn [sutrak::devices::role $description $role $library]]
+    }
     if {$pt < 1} {
         dict set result upper [sutrak::devices::rppd [expr {$pt * $load}]]
         dict set result lower [sutrak::devices::rppd [expr {(1 - $pt) * $load}]]
@@ -27,7 +28,6 @@ proc sutrak::latch::devices {description library} {
 
 proc sutrak::latch::draw {name description library figures} {
     set parts [devices $description $library]
-    set npn [dict get $parts npn]
     set pitch [sutrak::rules::get site_width]
     set grid [sutrak::rules::grid]
     set m1_space [sutrak::rules::get M1_b]
@@ -36,32 +36,27 @@ proc sutrak::latch::draw {name description library figures} {
     set m2_width [sutrak::rules::get Mn_a]
     set wire [expr {$m2_width / 2.0}]
 
-    # Device geometry
-    lassign [sutrak::devices::get $npn ring_outer] outer_left outer_bottom outer_right outer_top
-    lassign [sutrak::devices::get $npn ring_inner] inner_left inner_bottom inner_right inner_top
-    lassign [sutrak::devices::get $npn psd] psd_left psd_bottom psd_right psd_top
-    lassign [sutrak::devices::get $npn trans] - trans_bottom - trans_top
-    lassign [sutrak::devices::get $npn pin_C] c_left c_bottom c_right c_top
-    lassign [sutrak::devices::get $npn pin_B] b_left b_bottom b_right b_top
-    lassign [sutrak::devices::get $npn pin_E] e_left e_bottom e_right e_top
-    lassign [sutrak::devices::centre $npn] centre_x
-    set c_half [expr {($c_right - $c_left) / 2.0}]
-    set b_half [expr {($b_right - $b_left) / 2.0}]
-    set e_half [expr {($e_right - $e_left) / 2.0}]
-    set c_y [expr {($c_bottom + $c_top) / 2.0}]
-    set b_y [expr {($b_bottom + $b_top) / 2.0}]
+    # Device geometry per role, as role_key variables
+    foreach role {track hold clock tail} {
+        foreach {key value} [sutrak::devices::shape [dict get $parts $role]] {
+            set ${role}_$key $value
+        }
+    }
 
-    # Neighbouring rings share their substrate-tie strip
-    set side [expr {$inner_right - $outer_left}]
-    set row [expr {$inner_top - $outer_bottom}]
+    # Rows. Neighbouring rings share their substrate-tie strip, so a
+    # pair sits one ring beside the clock device of its row.
     set tail_y [dict get $figures first_row]
-    set hold_y [expr {$tail_y + $row}]
-    set track_y [expr {$tail_y + 2 * $row}]
+    set hold_y [expr {$tail_y + $clock_row}]
+    set track_y [expr {$tail_y + 2 * $clock_row}]
+    set side_hold [expr {$clock_ring_in + $hold_ring_out}]
+    set side_track [expr {$clock_ring_in + $track_ring_out}]
+    set side_tail [expr {max($side_hold, $tail_ring_in + $hold_ring_out)}]
 
     # Outer trunks and cell width
-    set trunk [expr {$side + $b_half + $m1_wide_space + $pitch}]
+    set trunk [expr {max($side_hold + $hold_b_half, $side_track + $track_b_half) + $m1_wide_space + $pitch}]
     set tap_trunk [expr {$trunk + $m2_space + $m2_width + $pitch / 2.0}]
-    set half_width [expr {$side + ($psd_right - $centre_x) + [sutrak::rules::get pSD_b] / 2.0}]
+    set half_width [expr {max($side_hold + $hold_psd_half, $side_track + $track_psd_half) \
+        + [sutrak::rules::get pSD_b] / 2.0}]
     set sites [sutrak::template::sites [expr {max($half_width, $tap_trunk + $m2_width)}]]
     set width [expr {$sites * $pitch}]
     sutrak::draw::section latch 0 $width {D D_N D_N D Q Q_N Q_N Q P P_N P_N P}
@@ -73,11 +68,11 @@ proc sutrak::latch::draw {name description library figures} {
     # Devices
     # ------------------------------------------------------------------
 
-    sutrak::devices::place_centred $npn $tail_y
-    sutrak::devices::place_centred $npn $hold_y
-    sutrak::devices::place_centred $npn $track_y
-    sutrak::devices::place_pair $npn $npn $side $hold_y
-    sutrak::devices::place_pair $npn $npn $side $track_y
+    sutrak::devices::place_centred [dict get $parts tail] $tail_y
+    sutrak::devices::place_centred [dict get $parts clock] $hold_y
+    sutrak::devices::place_centred [dict get $parts clock] $track_y
+    sutrak::devices::place_pair [dict get $parts hold] [dict get $parts hold] $side_hold $hold_y
+    sutrak::devices::place_pair [dict get $parts track] [dict get $parts track] $side_track $track_y
 
     # ------------------------------------------------------------------
     # Tail: emitter resistor halves beside it, base on VBIAS
@@ -91,18 +86,17 @@ proc sutrak::latch::draw {name description library figures} {
     lassign [sutrak::devices::get $half pin_bottom] - low_bottom - low_top
     set r_bottom [sutrak::rules::snap [expr {[dict get $figures tap] + [sutrak::rules::get pSD_c] \
         + [sutrak::rules::get EXTB_c] - $r_psd_bottom}] up]
-    set r_left [sutrak::rules::snap [expr {-$side - ($poly_left + $r_right) / 2.0}]]
+    set r_left [sutrak::rules::snap [expr {-$side_tail - ($poly_left + $r_right) / 2.0}]]
     sutrak::devices::place $half [expr {$axis + $r_left}] $r_bottom 0
     sutrak::devices::place $half [expr {$axis - $r_left}] $r_bottom 1
-    set r_centre [expr {-$side}]
 
     # Emitter to the top heads on Metal2, bottom heads down to VEE
-    set emit_y [expr {$tail_y + $e_bottom + $wire}]
-    sutrak::draw::mirror metal2 $e_half [expr {$emit_y - $wire}] [expr {$side + $wire}] [expr {$emit_y + $wire}]
-    sutrak::draw::mirror_label EMIT EMIT metal2 [expr {($e_half + $side) / 2.0}] $emit_y
-    sutrak::draw::mirror_via1 $side $emit_y
-    sutrak::draw::mirror metal1 [expr {$side - $wire}] [expr {$r_bottom + $top_bottom}] [expr {$side + $wire}] $emit_y
-    sutrak::draw::mirror metal1 [expr {$side - $wire}] 0 [expr {$side + $wire}] [expr {$r_bottom + $low_top}]
+    set emit_y [expr {$tail_y + $tail_e_bottom + $wire}]
+    sutrak::draw::mirror metal2 $tail_e_half [expr {$emit_y - $wire}] [expr {$side_tail + $wire}] [expr {$emit_y + $wire}]
+    sutrak::draw::mirror_label EMIT EMIT metal2 [expr {($tail_e_half + $side_tail) / 2.0}] $emit_y
+    sutrak::draw::mirror_via1 $side_tail $emit_y
+    sutrak::draw::mirror metal1 [expr {$side_tail - $wire}] [expr {$r_bottom + $top_bottom}] [expr {$side_tail + $wire}] $emit_y
+    sutrak::draw::mirror metal1 [expr {$side_tail - $wire}] 0 [expr {$side_tail + $wire}] [expr {$r_bottom + $low_top}]
 
     # VBIAS through a Metal2 bar wide enough for its minimum area
     set bias [dict get $figures bias]
@@ -115,14 +109,14 @@ proc sutrak::latch::draw {name description library figures} {
     # Tail collector to the clock-pair emitters
     # ------------------------------------------------------------------
 
-    set tail_trunk [expr {$e_half + $m2_space + $pitch * 2}]
-    set collector_y [expr {$tail_y + $c_y}]
-    sutrak::draw::mirror metal1 $c_half [expr {$tail_y + $c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $c_top}]
+    set tail_trunk [expr {$clock_e_half + $m2_space + $pitch * 2}]
+    set collector_y [expr {$tail_y + $tail_c_y}]
+    sutrak::draw::mirror metal1 $tail_c_half [expr {$tail_y + $tail_c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $tail_c_top}]
     sutrak::draw::mirror_via1 $tail_trunk $collector_y
-    sutrak::draw::mirror_label TAIL TAIL metal1 [expr {($c_half + $tail_trunk) / 2.0}] $collector_y
-    sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $e_top}]
+    sutrak::draw::mirror_label TAIL TAIL metal1 [expr {($tail_c_half + $tail_trunk) / 2.0}] $collector_y
+    sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $clock_e_top}]
     foreach y [list $hold_y $track_y] {
-        sutrak::draw::mirror metal2 $e_half [expr {$y + $e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $e_top}]
+        sutrak::draw::mirror metal2 $clock_e_half [expr {$y + $clock_e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $clock_e_top}]
     }
 
     # ------------------------------------------------------------------
@@ -130,28 +124,30 @@ proc sutrak::latch::draw {name description library figures} {
     # ------------------------------------------------------------------
 
     # Ends one Metal1 space short of the side device's collector strip
-    set reach [expr {$side - $c_half - $m1_space}]
     lassign [sutrak::draw::pad [sutrak::rules::get V1_a] [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] pad_x
-    set drop [expr {$reach - $pad_x}]
-    foreach y [list $hold_y $track_y] net {HOLD TRACK} {
-        sutrak::draw::mirror metal1 $c_half [expr {$y + $c_bottom}] $reach [expr {$y + $c_top}]
-        sutrak::draw::mirror_via1 $drop [expr {$y + $c_y}]
-        sutrak::draw::mirror_label $net $net metal1 [expr {($c_half + $drop) / 2.0}] [expr {$y + $c_y}]
-        sutrak::draw::mirror metal2 [expr {$drop - $pad_x}] [expr {$y + $e_top - $m2_width}] \
-            [expr {$side - $e_half + $m2_width}] [expr {$y + $c_y + $wire}]
+    foreach y [list $hold_y $track_y] net {HOLD TRACK} role {hold track} side [list $side_hold $side_track] {
+        set reach [expr {$side - [set ${role}_c_half] - $m1_space}]
+        set drop [expr {$reach - $pad_x}]
+        sutrak::draw::mirror metal1 $clock_c_half [expr {$y + $clock_c_bottom}] $reach [expr {$y + $clock_c_top}]
+        sutrak::draw::mirror_via1 $drop [expr {$y + $clock_c_y}]
+        sutrak::draw::mirror_label $net $net metal1 [expr {($clock_c_half + $drop) / 2.0}] [expr {$y + $clock_c_y}]
+        sutrak::draw::mirror metal2 [expr {$drop - $pad_x}] [expr {$y + [set ${role}_e_top] - $m2_width}] \
+            [expr {$side - [set ${role}_e_half] + $m2_width}] [expr {$y + $clock_c_y + $wire}]
     }
 
     # ------------------------------------------------------------------
     # Outputs: collectors to the outer trunks
     # ------------------------------------------------------------------
 
-    set track_collector [expr {$track_y + $c_y}]
-    set hold_collector [expr {$hold_y + $c_y}]
+    set track_collector [expr {$track_y + $track_c_y}]
+    set hold_collector [expr {$hold_y + $hold_c_y}]
     set pt [dict get $description pt]
     set hold_trunk [expr {$pt < 1 ? $tap_trunk : $trunk}]
-    sutrak::draw::mirror metal1 [expr {$side + $c_half}] [expr {$track_y + $c_bottom}] [expr {$trunk + $pad_x}] [expr {$track_y + $c_top}]
+    sutrak::draw::mirror metal1 [expr {$side_track + $track_c_half}] [expr {$track_y + $track_c_bottom}] \
+        [expr {$trunk + $pad_x}] [expr {$track_y + $track_c_top}]
     sutrak::draw::mirror_via1 $trunk $track_collector
-    sutrak::draw::mirror metal1 [expr {$side + $c_half}] [expr {$hold_y + $c_bottom}] [expr {$hold_trunk + $pad_x}] [expr {$hold_y + $c_top}]
+    sutrak::draw::mirror metal1 [expr {$side_hold + $hold_c_half}] [expr {$hold_y + $hold_c_bottom}] \
+        [expr {$hold_trunk + $pad_x}] [expr {$hold_y + $hold_c_top}]
     sutrak::draw::mirror_via1 $hold_trunk $hold_collector
 
     # ------------------------------------------------------------------
@@ -169,8 +165,8 @@ proc sutrak::latch::draw {name description library figures} {
     # latching base at the upper level
     sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$lower - $wire}] -$box [expr {$lower + $wire}]
     sutrak::draw::mirror_via1 -$trunk $lower
-    sutrak::draw::mirror metal1 -$box [expr {$upper - $wire}] [expr {$wire - $side}] [expr {$upper + $wire}]
-    sutrak::draw::mirror metal1 [expr {-$side - $wire}] [expr {$upper - $wire}] [expr {$wire - $side}] [expr {$hold_y + $b_top}]
+    sutrak::draw::mirror metal1 -$box [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$upper + $wire}]
+    sutrak::draw::mirror metal1 [expr {-$side_hold - $wire}] [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$hold_y + $hold_b_top}]
 
     # Inside the box, Q_N on Metal1 and Q on Metal2, with a Metal2 bridge
     # on Q_N so both carry two cuts
@@ -197,15 +193,15 @@ proc sutrak::latch::draw {name description library figures} {
     # Clock inputs, stacked on the axis track
     # ------------------------------------------------------------------
 
-    set clock_n_via [expr {$hold_y + $b_y}]
+    set clock_n_via [expr {$hold_y + $clock_b_y}]
     sutrak::draw::via1 $axis $clock_n_via
     set clock_n_bottom [expr {$box_top + $m2_space}]
     sutrak::draw::centred metal2 $wire $clock_n_bottom $clock_n_via
     sutrak::draw::port CLK_N metal2 [expr {$axis - $wire}] $clock_n_bottom [expr {$axis + $wire}] $clock_n_via input signal
 
-    set clock_via [expr {$track_y + $b_y}]
+    set clock_via [expr {$track_y + $clock_b_y}]
     sutrak::draw::via1 $axis $clock_via
-    set clock_bottom [expr {$hold_y + $e_top + $m2_space}]
+    set clock_bottom [expr {$hold_y + $clock_e_top + $m2_space}]
     sutrak::draw::centred metal2 $wire $clock_bottom $clock_via
     sutrak::draw::port CLK metal2 [expr {$axis - $wire}] $clock_bottom [expr {$axis + $wire}] $clock_via input signal
 
@@ -221,12 +217,12 @@ proc sutrak::latch::draw {name description library figures} {
     # Data inputs beside the axis, under the tracking bases
     # ------------------------------------------------------------------
 
-    set data_y [expr {$track_y + $b_bottom - $m1_wide_space - $pitch}]
+    set data_y [expr {$track_y + min($track_b_bottom, $clock_b_bottom) - $m1_wide_space - $pitch}]
     set data_x [expr {-$pitch}]
-    sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$data_y - $wire}] [expr {-$side - $wire}] [expr {$data_y + $wire}]
-    sutrak::draw::mirror metal1 [expr {-$side - $wire}] [expr {$data_y - $wire}] [expr {-$side + $wire}] [expr {$track_y + $b_top}]
+    sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$data_y - $wire}] [expr {-$side_track - $wire}] [expr {$data_y + $wire}]
+    sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] [expr {$data_y - $wire}] [expr {-$side_track + $wire}] [expr {$track_y + $track_b_top}]
     sutrak::draw::mirror_via1 $data_x $data_y
-    set data_bottom [expr {$hold_y + $c_top + $m2_space + $pitch}]
+    set data_bottom [expr {$hold_y + max($hold_c_top, $clock_c_top) + $m2_space + $pitch}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $data_bottom [expr {$data_x + $wire}] $data_y
     sutrak::draw::port D metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input signal
     sutrak::draw::port D_N metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input signal
@@ -240,7 +236,7 @@ proc sutrak::latch::draw {name description library figures} {
         set stack [linsert $stack 0 [dict get $parts lower]]
     }
     lassign [sutrak::devices::get [lindex $stack 0] extblock] - block_bottom - -
-    set load_y [sutrak::rules::snap [expr {$track_y + $psd_top + [sutrak::rules::get EXTB_c] - $block_bottom}] up]
+    set load_y [sutrak::rules::snap [expr {$track_y + max($track_psd_top, $clock_psd_top) + [sutrak::rules::get EXTB_c] - $block_bottom}] up]
 
     set y $load_y
     set previous ""
@@ -249,18 +245,18 @@ proc sutrak::latch::draw {name description library figures} {
         lassign [sutrak::devices::get $load bbox] - - right top
         lassign [sutrak::devices::get $load pin_bottom] - low_bottom - low_top
         lassign [sutrak::devices::get $load pin_top] - high_bottom - high_top
-        set left [sutrak::rules::snap [expr {-$side - $right / 2.0}]]
+        set left [sutrak::rules::snap [expr {-$side_track - $right / 2.0}]]
         sutrak::devices::place $load [expr {$axis + $left}] $y 0
         sutrak::devices::place $load [expr {$axis - $left}] $y 1
         set low_y [expr {$y + ($low_bottom + $low_top) / 2.0}]
         if {$previous eq ""} {
             # Bottom head to the output trunk
-            sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$y + $low_bottom}] -$side [expr {$y + $low_top}]
+            sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$y + $low_bottom}] -$side_track [expr {$y + $low_top}]
             sutrak::draw::mirror_via1 -$trunk $low_y
         } else {
             # Joined heads to the tap trunk
-            sutrak::draw::mirror metal1 [expr {-$side - $wire}] $previous [expr {-$side + $wire}] [expr {$y + $low_top}]
-            sutrak::draw::mirror metal1 [expr {-$tap_trunk - $pad_x}] [expr {$y + $low_bottom}] -$side [expr {$y + $low_top}]
+            sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] $previous [expr {-$side_track + $wire}] [expr {$y + $low_top}]
+            sutrak::draw::mirror metal1 [expr {-$tap_trunk - $pad_x}] [expr {$y + $low_bottom}] -$side_track [expr {$y + $low_top}]
             sutrak::draw::mirror_via1 -$tap_trunk $low_y
         }
         set previous [expr {$y + $high_bottom}]
@@ -275,7 +271,7 @@ proc sutrak::latch::draw {name description library figures} {
     # Top head to VCC
     set height [dict get $figures height]
     set half_rail [expr {[dict get $figures rail] / 2.0}]
-    sutrak::draw::mirror metal1 [expr {-$side - $wire}] $previous [expr {-$side + $wire}] [expr {$height - $half_rail}]
+    sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] $previous [expr {-$side_track + $wire}] [expr {$height - $half_rail}]
 
     # Trunks
     sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
@@ -288,11 +284,11 @@ proc sutrak::latch::draw {name description library figures} {
     # Output pins beside the axis, above the top row
     # ------------------------------------------------------------------
 
-    set out_y [expr {$track_y + $c_top + $m1_wide_space + $pitch}]
+    set out_y [expr {$track_y + max($track_c_top, $clock_c_top) + $m1_wide_space + $pitch}]
     sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$out_y - $wire}] [expr {-$trunk - $pad_x}] [expr {$out_y + $wire}]
     sutrak::draw::mirror_via1 $data_x $out_y
     sutrak::draw::mirror_via1 -$trunk $out_y
-    set out_bottom [expr {$track_y + $e_top + $m2_space}]
+    set out_bottom [expr {$track_y + $clock_e_top + $m2_space}]
     set out_top [expr {$out_y + $pitch * 2}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $out_bottom [expr {$data_x + $wire}] $out_top
     sutrak::draw::port Q_N metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output signal

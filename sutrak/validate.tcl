@@ -53,7 +53,7 @@ proc sutrak::validate::read_description {path} {
 
 # Check one description against the library's ranges
 proc sutrak::validate::check {name description library} {
-    set known {topology itail_ua swing_mv pt ef_nx ef_sink drive}
+    set known {topology itail_ua swing_mv pt nx ef_nx ef_sink drive}
     foreach key [dict keys $description] {
         if {$key ni $known} {
             fail $name $key "unknown key"
@@ -95,6 +95,11 @@ proc sutrak::validate::check {name description library} {
         fail $name pt "only latches take a PT ratio"
     }
 
+    # Emitters per device role
+    if {[dict exists $description nx]} {
+        roles $name [dict get $description nx] $topology $library
+    }
+
     # Emitter followers, one entry per device
     set count [dict get $library followers $topology]
     if {$count > 0} {
@@ -125,4 +130,25 @@ proc sutrak::validate::check {name description library} {
         }
     }
     return $description
+}
+
+proc sutrak::validate::roles {name nx topology library} {
+    if {[catch {dict size $nx}]} {
+        fail $name nx "'$nx' is not a list of roles and emitter counts"
+    }
+    set known [dict get $library nx_roles]
+    set own [expr {[dict exists $known $topology] ? [dict get $known $topology] : {}}]
+    set every [lsort -unique [concat {*}[dict values $known]]]
+    lassign [dict get $library nx] low high
+    dict for {role count} $nx {
+        if {$role ni $every} {
+            fail $name nx "'$role' is not a device role; roles are [join $every {, }]"
+        }
+        if {$role ni $own} {
+            fail $name nx "a $topology has no $role devices"
+        }
+        if {![string is integer -strict $count] || $count < $low || $count > $high} {
+            fail $name nx "$role '$count' is not a whole number from $low to $high"
+        }
+    }
 }

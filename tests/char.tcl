@@ -4,6 +4,7 @@
 
 namespace eval tests::char {
     variable cell       sutrak_latch_1
+    variable ac_cells   {sutrak_latch_1 "" sutrak_ptlatch_1 pt_}
     variable corners    {tt slow}
     variable frequency  1e9
     variable amplitude  1.0
@@ -50,8 +51,10 @@ proc tests::char::near {value expected {tolerance 1e-9}} {
 }
 
 # Capacitance of a pin of the latch in char's own Liberty, in fF
-proc tests::char::listed {corner pin} {
-    variable cell
+proc tests::char::listed {corner pin {cell ""}} {
+    if {$cell eq ""} {
+        set cell $tests::char::cell
+    }
     set path [file join $tests::root build lib sutrak_$corner.lib]
     if {![file readable $path]} {
         error "no $path, which make char writes"
@@ -130,13 +133,15 @@ proc tests::char::cases {} {
 
     # Small-signal runs
     foreach corner $corners {
-        set own [ac_names $corner]
-        foreach name $own {
-            tests::declare $name
-        }
-        if {[catch {ac_queue $corner} reason]} {
+        foreach {ac_cell -} $tests::char::ac_cells {
+            set own [ac_names $corner $ac_cell]
             foreach name $own {
-                tests::record $name "setup: $reason" 1
+                tests::declare $name
+            }
+            if {[catch {ac_queue $corner $ac_cell} reason]} {
+                foreach name $own {
+                    tests::record $name "setup: $reason" 1
+                }
             }
         }
     }
@@ -147,9 +152,12 @@ proc tests::char::cases {} {
     config_cases
 }
 
-proc tests::char::ac_names {corner} {
-    set names [list char_ac_${corner}_D char_ac_${corner}_CLK char_ac_${corner}_CLK_N]
-    if {$corner eq "tt"} {
+# The conventional latch's cases keep their names, the PT latch's carry pt_
+proc tests::char::ac_names {corner {ac_cell sutrak_latch_1}} {
+    variable ac_cells
+    set prefix char_ac_[dict get $ac_cells $ac_cell]$corner
+    set names [list ${prefix}_D ${prefix}_CLK ${prefix}_CLK_N]
+    if {$corner eq "tt" && $ac_cell eq "sutrak_latch_1"} {
         lappend names char_ac_doubled
     }
     return $names
@@ -164,12 +172,15 @@ proc tests::char::names {} {
         char_latch_tiny_delay char_latch_zero_slew char_latch_no_window
         char_latch_swing_first char_latch_swing_last char_latch_range_first char_latch_range_last
         char_verilog_middle char_verilog_garbled_middle char_verilog_garbled_corner
-        char_verilog_limit_rise char_verilog_limit_fall char_verilog_no_cell char_verilog_no_liberty
+        char_verilog_limit_rise char_verilog_limit_fall char_verilog_limit_negative
+        char_verilog_no_window char_verilog_no_hold char_verilog_no_cell char_verilog_no_liberty
         char_level_sum char_level_letter char_level_command char_level_fraction
         char_corner_unknown char_level_no_pin char_config_no_file char_frame_no_netlist
     }
     foreach corner $corners {
-        lappend names {*}[ac_names $corner]
+        foreach {ac_cell -} $tests::char::ac_cells {
+            lappend names {*}[ac_names $corner $ac_cell]
+        }
     }
     return $names
 }
@@ -260,8 +271,10 @@ proc tests::char::latch_cases {} {
     # the last log read
     tests::check char_latch_swing_first {tests::char::swing latch_swing_first 0.20 0.21}
     tests::check char_latch_swing_last {tests::char::swing latch_swing_last 0.21 0.20}
-    tests::check char_latch_range_first {tests::char::range latch_range_first 5e-15 12e-15}
-    tests::check char_latch_range_last {tests::char::range latch_range_last 12e-15 5e-15}
+
+    # Both orders of two values outside every real capacitance sample
+    tests::check char_latch_range_first {tests::char::range latch_range_first 0.2e-15 20e-15}
+    tests::check char_latch_range_last {tests::char::range latch_range_last 20e-15 0.2e-15}
 }
 
 # An untouched copy gives the Liberty's own pin capacitances
@@ -353,8 +366,21 @@ proc tests::char::verilog_cases {} {
             [tests::read_file [tests::char::input char_tables.lib]] rise_transition] rise_transition 'abc'
     }
 
-    tests::check char_verilog_limit_rise {tests::char::limits char_limits_rise.lib}
-    tests::check char_verilog_limit_fall {tests::char::limits char_limits_fall.lib}
+    tests::check char_verilog_limit_rise {tests::char::limits char_limits_rise.lib 0.8125 0.5625}
+    tests::check char_verilog_limit_fall {tests::char::limits char_limits_fall.lib 0.8125 0.5625}
+    tests::check char_verilog_limit_negative {tests::char::limits char_limits_negative.lib 0.8125 -0.5}
+
+    tests::check char_verilog_no_window {
+        set path [file join $tests::char::scratch verilog_no_window sutrak_latch_1.v]
+        tests::refused [tests::char::attempt char::verilog::write $path sutrak_latch_1 \
+            [tests::char::input char_limits_empty.lib]] "leave no window"
+    }
+
+    tests::check char_verilog_no_hold {
+        set path [file join $tests::char::scratch verilog_no_hold sutrak_latch_1.v]
+        tests::refused [tests::char::attempt char::verilog::write $path sutrak_latch_1 \
+            [tests::char::input char_limits_no_hold.lib]] "no hold check on D"
+    }
 
     tests::check char_verilog_no_cell {
         set path [file join $tests::char::scratch verilog_no_cell sutrak_ptlatch_1.v]
@@ -370,24 +396,23 @@ proc tests::char::verilog_cases {} {
     }
 }
 
-# Setup and hold limits written from a snippet, where the larger middle
-# entry is 0.8125 for setup and 0.5625 for hold
-proc tests::char::limits {snippet} {
+# Setup and hold limits written from a snippet as one window check, each
+# the larger of its two middle entries
+proc tests::char::limits {snippet setup hold} {
     variable scratch
     variable cell
     set path [file join $scratch verilog_[file rootname $snippet] $cell.v]
     call char::verilog::write $path $cell [input $snippet]
     set text [tests::read_file $path]
+    if {![regexp {\$setuphold\(negedge CLK, D, ([^,]+), ([^)]+)\);} $text -> first second]} {
+        return "no \$setuphold line"
+    }
     set problems {}
-    foreach {check pattern expected} {
-        setup {\$setup\(D, negedge CLK, ([^)]+)\);} 0.8125
-        hold  {\$hold\(negedge CLK, D, ([^)]+)\);}  0.5625
-    } {
-        if {![regexp $pattern $text -> limit]} {
-            lappend problems "no \$$check line"
-        } elseif {![near $limit $expected]} {
-            lappend problems "\$$check limit is $limit ps, expected $expected ps"
-        }
+    if {![near $first $setup]} {
+        lappend problems "setup limit is $first ps, expected $setup ps"
+    }
+    if {![near $second $hold]} {
+        lappend problems "hold limit is $second ps, expected $hold ps"
     }
     return [join $problems {; }]
 }
@@ -446,8 +471,7 @@ proc tests::char::config_cases {} {
 
 # Each pair is driven differentially at points across its swing, with the
 # other pair held low and then high as in char's capacitance deck
-proc tests::char::ac_deck {corner} {
-    variable cell
+proc tests::char::ac_deck {corner cell} {
     variable frequency
     variable amplitude
     variable shares
@@ -461,6 +485,10 @@ proc tests::char::ac_deck {corner} {
         lappend sources "$source $pin 0 DC $low AC 0" "${source}_n ${pin}_N 0 DC $high AC 0 180"
     }
     set lines [call char::decks::frame $cell $corner "input capacitance, small signal" $sources]
+
+    # Some operating points of the sized latch at slow failed without a
+    # 1 TOhm shunt from every node to ground
+    lappend lines ".option rshunt=1e12"
     lappend lines ".control" "alter cq = 2e-15" "alter cqn = 2e-15"
 
     foreach pin {D CLK} other {CLK D} {
@@ -493,18 +521,20 @@ proc tests::char::ac_deck {corner} {
     return $lines
 }
 
-proc tests::char::ac_queue {corner} {
+proc tests::char::ac_queue {corner cell} {
     variable scratch
-    set folder [file join $scratch ac_$corner]
+    variable ac_cells
+    set folder [file join $scratch ac_[dict get $ac_cells $cell]$corner]
     file mkdir $folder
-    tests::write_file [file join $folder deck.sp] "[join [ac_deck $corner] "\n"]\n"
+    tests::write_file [file join $folder deck.sp] "[join [ac_deck $corner $cell] "\n"]\n"
     set init [file join $tests::kit libs.tech ngspice .spiceinit]
     if {![file readable $init]} {
         error "no $init"
     }
     file copy $init $folder
     set command [list env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp]
-    tests::job char_ac_${corner}_D $folder ngspice $command [list tests::char::ac_judge $corner $folder]
+    tests::job [lindex [ac_names $corner $cell] 0] $folder ngspice $command \
+        [list tests::char::ac_judge $corner $folder $cell]
 }
 
 # Capacitance of D, CLK and CLK_N in fF, Simpson's mean over the swing and then
@@ -545,13 +575,13 @@ proc tests::char::agree {pin listed measured} {
     return ""
 }
 
-proc tests::char::ac_judge {corner folder status} {
-    set names [ac_names $corner]
+proc tests::char::ac_judge {corner folder cell status} {
+    set names [ac_names $corner $cell]
     set problem [tests::status_problem $status ngspice]
     if {$problem eq "" && $status != 0} {
         set problem "ngspice exit $status: [tests::tail [file join $folder ngspice.err]]"
     }
-    if {$problem eq "" && [catch {ac_compare $corner $folder} outcome]} {
+    if {$problem eq "" && [catch {ac_compare $corner $folder $cell} outcome]} {
         set problem $outcome
     }
     if {$problem ne ""} {
@@ -567,24 +597,25 @@ proc tests::char::ac_judge {corner folder status} {
 
 # Reasons of the corner's cases in the order of their names, with the
 # figures kept in figures.txt
-proc tests::char::ac_compare {corner folder} {
+proc tests::char::ac_compare {corner folder cell} {
+    set doubled [expr {"char_ac_doubled" in [ac_names $corner $cell]}]
     set figures [ac_figures $folder]
     set reasons {}
     set rows {}
     set missed {}
     foreach pin {D CLK CLK_N} {
         set measured [dict get $figures $pin]
-        set listed [listed $corner $pin]
+        set listed [listed $corner $pin $cell]
         lappend reasons [agree $pin $listed $measured]
         lappend rows [format "%-4s %8.3f %8.3f" $pin $measured $listed]
 
         # A doubled figure must be caught
-        if {$corner eq "tt" && [agree $pin [expr {2 * $listed}] $measured] eq ""} {
+        if {$doubled && [agree $pin [expr {2 * $listed}] $measured] eq ""} {
             lappend missed $pin
         }
     }
     tests::write_file [file join $folder figures.txt] "pin     ac_fF  char_fF\n[join $rows "\n"]\n"
-    if {$corner eq "tt"} {
+    if {$doubled} {
         if {[llength $missed] > 0} {
             lappend reasons "twice char's figure passed at [join $missed { and }]"
         } else {

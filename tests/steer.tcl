@@ -61,7 +61,8 @@ proc tests::steer::point {} {
 }
 
 # The bench up to its divider loop, with the held latch's instance, the
-# instant of its steer and its transient card
+# steer's own let and meas lines, the instant of the steer and the
+# transient card
 proc tests::steer::hold_part {path} {
     variable cell
     if {![file readable $path]} {
@@ -74,10 +75,15 @@ proc tests::steer::hold_part {path} {
     }
     set tran [lsearch -all -inline -regexp $lines {^tran\s}]
     set kept [lrange $lines 0 [expr {$end - 2}]]
-    set measures [lsearch -all -inline -regexp $kept {^\.meas\s+tran\s+steer\s}]
+    set measures [lsearch -all -inline -regexp $lines {^meas\s+tran\s+steer\s}]
     set instances [lsearch -all -inline -regexp $kept "^X\\S+\\s.*\\s$cell\$"]
-    if {[llength $measures] != 1 || ![regexp {\sat=(\S+)} [lindex $measures 0] -> instant]} {
-        error "$path holds [llength $measures] steer measures with an at= before its loop"
+    if {[llength $measures] != 1 || ![regexp {^meas\s+tran\s+steer\s+find\s+(\S+)\s+at=(\S+)$} \
+            [lindex $measures 0] -> vector instant]} {
+        error "$path holds [llength $measures] steer measures of the form 'meas tran steer find VECTOR at=T'"
+    }
+    set lets [lsearch -all -inline -regexp $lines "^let\\s+$vector\\s+="]
+    if {[llength $lets] != 1} {
+        error "$path holds [llength $lets] let lines for $vector"
     }
     if {[llength $instances] != 1} {
         error "$path holds [llength $instances] instances of $cell before its loop"
@@ -85,7 +91,8 @@ proc tests::steer::hold_part {path} {
     if {[llength $tran] != 1} {
         error "$path holds [llength $tran] tran lines"
     }
-    return [list $kept [string tolower [lindex [lindex $instances 0] 0]] $instant ".[lindex $tran 0]"]
+    return [list $kept [string tolower [lindex [lindex $instances 0] 0]] \
+        [lindex $lets 0] [lindex $measures 0] $instant [lindex $tran 0]]
 }
 
 proc tests::steer::deck {} {
@@ -94,7 +101,7 @@ proc tests::steer::deck {} {
     variable currents
     variable corner
     lassign [point] models temp vdd params
-    lassign [hold_part [file join $tests::root $bench]] kept instance instant tran
+    lassign [hold_part [file join $tests::root $bench]] kept instance held steer instant tran
     set netlist [file join $tests::root build schematic $cell.spice]
     if {![file readable $netlist]} {
         error "no $netlist, which make writes"
@@ -107,14 +114,15 @@ proc tests::steer::deck {} {
     }
     lappend lines ".include $netlist" {*}$kept
 
-    set saved {}
+    # The bench's own steer lines, then the device currents at its instant
+    set saved {v(q) v(q_n) v(vcc)}
     set measures {}
     foreach {figure device quantity} $currents {
         set vector "@q.$instance.$device.qnpn13g2\[$quantity\]"
         lappend saved $vector
-        lappend measures ".meas tran $figure find $vector at=$instant"
+        lappend measures "meas tran $figure find $vector at=$instant"
     }
-    lappend lines ".save all [join $saved]" $tran {*}$measures ".end"
+    lappend lines ".control" "save [join $saved]" $tran $held $steer {*}$measures ".endc" ".end"
     return $lines
 }
 

@@ -396,7 +396,16 @@ def within(name, measured, expected, low, high):
     return f"{name} {measured:.4g} against {expected:.4g} by hand (ratio {ratio:.3f}, allowed {low} to {high})"
 
 
-def swing_by_hand(bench):
+# Stated swing of a cell in V, from the swing_mv line of its description
+def stated_swing(cell):
+    path = ROOT / "cells" / f"{cell}.tcl"
+    found = re.findall(r"(?m)^\s*swing_mv\s+(\d+)", path.read_text()) if path.is_file() else []
+    if len(found) != 1:
+        raise CannotRun(f"{path} gives {len(found)} swing_mv lines")
+    return int(found[0]) * 1e-3
+
+
+def swing_by_hand(bench, cell):
     folder, _ = simulate(bench)
     figures = figures_of(folder / "run.log")
     for name in ("swing_ratio", "itail_ma"):
@@ -407,7 +416,7 @@ def swing_by_hand(bench):
         return f"the loads differ: {loads[0]:.3f} and {loads[1]:.3f} ohm"
 
     # A one-emitter pair leaves a few percent on its off side
-    swing = figures["swing_ratio"] * 0.25
+    swing = figures["swing_ratio"] * stated_swing(cell)
     return within("swing", swing, figures["itail_ma"] * 1e-3 * loads[0], 0.90, 1.03)
 
 
@@ -522,8 +531,8 @@ RULE = [
 ]
 
 CROSS = [
-    ("latch_swing_by_hand", lambda: swing_by_hand("latch_dc")),
-    ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc")),
+    ("latch_swing_by_hand", lambda: swing_by_hand("latch_dc", "sutrak_latch_1")),
+    ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc", "sutrak_ptlatch_1")),
     ("latch_tail_by_hand", lambda: tail_by_hand("latch_dc")),
     ("ptlatch_tail_by_hand", lambda: tail_by_hand("ptlatch_dc")),
     ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle")),

@@ -26,6 +26,15 @@ namespace eval tests::validator {
         latch_drive_0       {reject drive     {0 is outside 1 to inf}}
         latch_unknown_key   {reject colour    {unknown key}}
         latch_pt_half       {drawn}
+        latch_nx_unknown_role {reject nx      {'gain' is not a device role}}
+        latch_nx_select     {reject nx        {a latch has no select devices}}
+        latch_nx_0          {reject nx        {hold '0' is not a whole number from 1 to 10}}
+        latch_nx_11         {reject nx        {clock '11' is not a whole number from 1 to 10}}
+        latch_nx_word       {reject nx        {hold 'two' is not a whole number}}
+        latch_nx_fraction   {reject nx        {hold '2.5' is not a whole number}}
+        latch_nx_odd        {reject nx        {is not a list of roles and emitter counts}}
+        latch_nx_1_10       {accept}
+        latch_nx_roles      {drawn}
         efpair_nx_0         {reject ef_nx     {'0' is outside 1 to 10}}
         efpair_nx_11        {reject ef_nx     {'11' is outside 1 to 10}}
         efpair_nx_1_10      {built {topology efpair is not built yet}}

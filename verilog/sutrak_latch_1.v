@@ -16,11 +16,10 @@ module sutrak_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (3.1378, 3.0719);
-    (posedge CLK => (Q +: D)) = (3.6270, 4.4376);
-    (D => Q_N) = (3.1419, 3.0763);
-    (posedge CLK => (Q_N -: D)) = (3.6299, 4.4420);
-    $setup(D, negedge CLK, 0.5);
-    $hold(negedge CLK, D, 0.0);
+    (D => Q) = (4.8744, 4.3970);
+    (posedge CLK => (Q +: D)) = (5.8146, 5.9976);
+    (D => Q_N) = (4.8788, 4.4006);
+    (posedge CLK => (Q_N -: D)) = (5.8182, 6.0010);
+    $setuphold(negedge CLK, D, 1.0, -0.5);
   endspecify
 endmodule

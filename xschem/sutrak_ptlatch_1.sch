@@ -77,22 +77,22 @@ Nx=1
 C {sg13g2_pr/npn13G2.sym} 200 -240 0 0 {name=QL
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=3
 }
 C {sg13g2_pr/npn13G2.sym} 440 -240 0 1 {name=QLN
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=3
 }
 C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=QCLK
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=4
 }
 C {sg13g2_pr/npn13G2.sym} 340 -100 0 1 {name=QCLKN
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=4
 }
 C {sg13g2_pr/npn13G2.sym} 50 20 0 0 {name=QTAIL
 model=npn13G2
@@ -137,7 +137,7 @@ m=1
 }
 C {devices/iopin.sym} 210 190 0 0 {name=p6 lab=VEE}
 C {sg13g2_pr/rppd.sym} -280 -480 0 1 {name=RL1
-w=3.99e-6
+w=2.03e-6
 l=0.5e-6
 model=rppd
 body=VEE
@@ -146,7 +146,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} -280 -380 0 1 {name=RL2
-w=3.99e-6
+w=4.75e-6
 l=0.5e-6
 model=rppd
 body=VEE
@@ -155,7 +155,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} -80 -480 0 0 {name=RL1N
-w=3.99e-6
+w=2.03e-6
 l=0.5e-6
 model=rppd
 body=VEE
@@ -164,7 +164,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} -80 -380 0 0 {name=RL2N
-w=3.99e-6
+w=4.75e-6
 l=0.5e-6
 model=rppd
 body=VEE

@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------
+# latch_nx_roles.tcl   latch with every role given, drawn
+# ----------------------------------------------------------------------
+
+dict create \
+    topology  latch \
+    itail_ua  2500 \
+    swing_mv  250 \
+    pt        1 \
+    nx        {track 1 hold 3 clock 4 tail 1} \
+    drive     1

@@ -26,18 +26,16 @@ Debian packages it needs and runs `make check`.
 ## 2 State
 
 Six cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT ratio
-0.5 until the PT study chooses) and the fill cells sutrak_fill_1, _2, _4 and
-_8. All pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt
+0.7 and a 350 mV swing) and the fill cells sutrak_fill_1, _2, _4 and _8. Each
+latch role has its own emitter count (the description's nx key), chosen
+from the hold and toggle window study (studies/window/, doc/window.rst). All
+cells pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt
 checks, and the demo block (block/demo.v, two divide-by-2 stages) passes the
-routed check. sutrak_latch_1 is characterised at tt and slow (lib/, verilog/)
-and passes logic, liberty and arcs, but for the capacitance of CLK and CLK_N,
-where a second simulation stands in for signoff's figure. Every npn13G2 has
-one emitter today, so the PT latch loses its state while holding and stays
-out of the Liberty, and neither latch's divider divides at 2 GHz. These and
-every cell, row and fault not built yet are on signoff/pending with their
-reasons. doc/cells.rst gives the measured figures. `make check` also runs
-symcheck, the mirror check over the .mag, on every cell, and every cell
-passes it.
+routed check. Both latches are characterised at tt and slow (lib/, verilog/).
+Every row, cell and fault that is not met or not built yet is on
+signoff/pending with its reason, and doc/cells.rst gives the measured
+figures. `make check` also runs symcheck, the mirror check over the .mag, on
+every cell, and every cell passes it.
 
 ## 3 Flow
 
@@ -58,7 +56,9 @@ Schematics are netlisted by xschem into build/schematic/. They are drawn
 apart from the layout and never derived from it. `make block` places and
 routes block/demo.v with OpenROAD (block/flow.tcl) and writes its GDS with
 KLayout (block/def2gds.py) into build/block/, and `make check` builds it
-before signoff run.
+before signoff run. `make window-study` runs the hold and toggle window
+study on schematic latches (about 2,000 ngspice runs, never part of
+`make check`), and `make window-plot` draws its map into build/.
 
 ## 4 Folders
 
@@ -77,8 +77,8 @@ The repository is laid out as below.
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
-| studies/ | the I_pk study and its result |
-| doc/ | template, demo block and design review datasheets |
+| studies/ | the I_pk, hot-probe and window studies with their results |
+| doc/ | template, cells, window study, demo block and design review datasheets |
 
 ## 5 Deviations
 
