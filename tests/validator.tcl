@@ -78,20 +78,29 @@ proc tests::validator::queue {name expected} {
     tests::write_file [file join $folder build lef $name.lef] $stale
 
     # Accepted descriptions may go on to draw, with the built devices
-    if {[lindex $expected 0] ne "reject"} {
+    if {[lindex $expected 0] in {accept built}} {
         set devices [file join $root build devices]
         if {[file isdirectory $devices]} {
             file copy $devices [file join $folder build devices]
             foreach mag [glob -nocomplain -directory [file join $root build mag] npn13G2_*.mag sutrak_rppd_*.mag] {
                 file copy $mag [file join $folder build mag]
             }
-        } elseif {[lindex $expected 0] eq "drawn"} {
-            error "no build/devices; run make first"
         }
     }
 
-    set command [list env SUTRAK_STEP=cell SUTRAK_CELLS=$description \
-        timeout 300 magic -dnull -noconsole -rcfile $tests::magicrc [file join $root sutrak sutrak.tcl]]
+    set magic [list timeout 300 magic -dnull -noconsole -rcfile $tests::magicrc [file join $root sutrak sutrak.tcl]]
+    set command [list env SUTRAK_STEP=cell SUTRAK_CELLS=$description {*}$magic]
+
+    # A drawn case makes its own devices, because the library's device
+    # step covers only the library's descriptions
+    if {[lindex $expected 0] eq "drawn"} {
+        set steps [list \
+            [list env SUTRAK_STEP=devices SUTRAK_CELLS=$description {*}$magic] \
+            [list timeout 300 klayout -zz -r [file join $root sutrak devices.py] -rd folder=build/devices] \
+            [list env SUTRAK_STEP=mags SUTRAK_CELLS=$description {*}$magic] \
+            $command]
+        set command [list sh -c [join [lmap step $steps {join $step}] " && "]]
+    }
     tests::job $name $folder magic $command [list tests::validator::judge $name $folder $expected]
 }
 
