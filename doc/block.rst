@@ -9,11 +9,13 @@ and routes block/demo.v with block/flow.tcl, KLayout writes its GDS from the
 DEF and the cells' own GDS with block/def2gds.py, and block/lengths.tcl
 reports the routed length of every differential pair.
 
-The figures below come from ``make block``,
-which writes build/block/demo.odb, demo.def, demo.gds and lengths.txt, and
-from ``signoff run signoff/sutrak.toml --only routed`` on that build. The run
-used the default of 4 threads on an 8-core machine. The DEF is the same with
-1, 4 and 8 threads.
+The figures below come from five runs of ``make block BLOCK_THREADS=2``
+after ``make all``, each with build/block removed first. The target writes
+build/block/demo.odb, demo.def, demo.gds and lengths.txt. Sign-off is from
+``signoff run signoff/sutrak.toml --only routed -j 2`` on a sixth build with
+2 threads. The runs used 2 threads instead of the default 4, so no more than
+2 of the machine's 8 cores were taken. The DEF was the same in all six runs
+and in a run with 1 thread. Runs with 4 and 8 threads were not made.
 
 
 1 Circuit
@@ -108,23 +110,23 @@ their Metal4 straps at the upper and lower die edges.
      - inout
      - Metal4
      - top, bottom
-     - straps at x = 2.88 and 31.68
+     - straps at x = 2.88, 31.68, 60.48 and 89.28
    * - VEE
      - inout
      - Metal4
      - top, bottom
-     - straps at x = 5.28 and 34.08
+     - straps at x = 5.28, 34.08, 62.88 and 91.68
    * - VBIAS
      - inout
      - Metal4
      - top, bottom
-     - straps at x = 8.64 and 37.44
+     - straps at x = 8.64, 37.44, 66.24 and 95.04
 
 
 3 Floorplan
 ===========
 
-The core holds two rows of 120 sites. The second row is flipped, so both
+The core holds two rows of 200 sites. The second row is flipped, so both
 rows share the VCC rail at y = 26.46 µm. The floorplan figures are listed
 below.
 
@@ -136,20 +138,20 @@ below.
      - Value
      - Note
    * - Die
-     - 67.20 × 61.32 µm
-     - 4120.7 µm²
+     - 105.60 × 61.32 µm
+     - 6475.4 µm²
    * - Core
-     - 57.60 × 52.92 µm
-     - 3048.2 µm², at the origin
+     - 96.00 × 52.92 µm
+     - 5080.3 µm², at the origin
    * - Margin
      - 4.80 µm left and right, 4.20 µm top and bottom
      - room for pins and strap ends
    * - Rows
-     - 2 of 120 sites
+     - 2 of 200 sites
      - R0 at y = 0, MX at y = 26.46
    * - Cell area
-     - 1981.3 µm²
-     - 65 % of the core
+     - 3403.8 µm²
+     - 67 % of the core
    * - Routing tracks
      - x pitch 0.48 µm, y pitch 0.42 µm
      - Metal1 to Metal5, x offset 0.24 µm
@@ -160,17 +162,19 @@ a pitch, which puts every pin on a track. initialize_floorplan snaps the core
 to whole sites from the origin, so the core starts at the origin and the die
 is grown by the margins afterwards.
 
-Two latches take 78 of a row's 120 sites. Detailed placement failed on a
-96-site row, where it could not fit a second latch beside one that global
-placement had left in the middle.
+The four latches take 268 sites, two in each row, which leaves 66 of a
+row's 200 sites to fill cells. Detailed placement failed at 160 sites a row,
+because it could not fit the second pair of latches beside those that global
+placement had left in the middle. A trial of the present build with 160-site
+rows failed in the same way on ptmaster and ptslave.
 
 
 4 Supplies and bias
 ===================
 
 pdngen draws the supply and bias grid listed below. Every row's Metal3 VBIAS
-track is joined to both VBIAS straps by Via3 cuts, and the VCC and VEE rails
-reach their straps through Via1 to Via3 stacks.
+track is joined to all four VBIAS straps by Via3 cuts, and the VCC and VEE
+rails reach their straps through Via1 to Via3 stacks.
 
 .. list-table::
    :header-rows: 1
@@ -191,20 +195,21 @@ reach their straps through Via1 to Via3 stacks.
    * - VCC, VEE
      - Metal4
      - 1.20 µm
-     - two straps each, pitch 28.80 µm
+     - four straps each, pitch 28.80 µm
    * - VBIAS
      - Metal4
      - 0.80 µm
-     - two straps, pitch 28.80 µm
+     - four straps, pitch 28.80 µm
 
 
 5 Placement
 ===========
 
-Global and detailed placement put one stage in each row, and
-filler_placement closes every gap with sutrak_fill cells, so the rails, the
-tap row and the VBIAS track run the full width of both rows. The instances
-are counted by cell below.
+Global and detailed placement put a sutrak_latch_1 and a sutrak_ptlatch_1
+side by side in each row, where the two abut. The two latches of each stage
+are stacked at the same x, one in each row. filler_placement closes every
+gap with sutrak_fill cells, so the rails, the tap row and the VBIAS track
+run the full width of both rows. The instances are counted by cell below.
 
 .. list-table::
    :header-rows: 1
@@ -215,21 +220,18 @@ are counted by cell below.
      - Placed
    * - sutrak_latch_1
      - 2
-     - row 0, x = 6.24 and 24.96
+     - x = 7.68, slave in row 0 and master in row 1
    * - sutrak_ptlatch_1
      - 2
-     - row 1, x = 6.24 and 24.96
+     - x = 39.84, ptmaster in row 0 and ptslave in row 1
    * - sutrak_fill_8
-     - 8
+     - 16
      - both rows
-   * - sutrak_fill_4
-     - 4
-     - both rows
-   * - sutrak_fill_1
-     - 4
+   * - sutrak_fill_2
+     - 2
      - both rows
    * - Total
-     - 20
+     - 22
      -
 
 
@@ -256,23 +258,25 @@ The routing result is given below.
    * - Signal nets
      - 10
    * - Wire length, Metal2
-     - 144 µm
+     - 193 µm
    * - Wire length, Metal3
-     - 426 µm
-   * - Wire length, Metal1, Metal4 and Metal5
+     - 423 µm
+   * - Wire length, Metal4
+     - 75 µm
+   * - Wire length, Metal1 and Metal5
      - 0 µm
    * - Total wire length
-     - 571 µm
+     - 692 µm
    * - Vias
-     - 56, all Via2
+     - 46, of which 38 Via2 and 8 Via3
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 1.2 to 1.9 s over five runs
+     - 4.0 to 4.2 s over five runs
    * - ``make block`` from the cell views
-     - 4.6 s wall
+     - 6.6 to 7.1 s wall over five runs
 
 The pairs are routed as independent nets.
 
@@ -298,40 +302,43 @@ build/block/lengths.txt are listed below.
      - Difference (µm)
      - Ratio
    * - CLK
-     - 118.56
-     - 117.84
-     - 0.72
-     - 1.006
+     - 130.44
+     - 130.56
+     - 0.12
+     - 1.001
    * - MID
-     - 23.04
      - 21.12
-     - 1.92
-     - 1.091
+     - 33.30
+     - 12.18
+     - 1.577
    * - OUT
-     - 60.12
-     - 61.92
-     - 1.80
-     - 1.030
+     - 95.16
+     - 97.92
+     - 2.76
+     - 1.029
    * - PTMID
-     - 21.12
-     - 23.04
-     - 1.92
-     - 1.091
+     - 22.08
+     - 22.08
+     - 0.00
+     - 1.000
    * - PTOUT
-     - 65.22
-     - 59.52
-     - 5.70
-     - 1.096
+     - 63.06
+     - 76.98
+     - 13.92
+     - 1.221
 
-The worst pair is PTOUT, whose two nets differ by 5.70 µm. The report's own
-tests are in block/test_lengths.tcl.
+The worst pair is PTOUT, whose two nets differ by 13.92 µm. MID has the
+largest ratio, 1.577. The report's own tests are in block/test_lengths.tcl.
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It found both row
-cells and the fill cells in the block as now drawn, no violation in the
-kit's KLayout deck, and a layout that matches the block's netlist over the
-cells' schematics (48 devices). The block's timing, antennas and density are
-not checked there.
+signoff's routed check reads the database and the GDS. It counted 22
+instances and passed all six of its items in 11 s. It found both latch cells
+and the two fill cells in use (sutrak_fill_2 and sutrak_fill_8) as now
+drawn, no violation in the kit's KLayout deck, and a layout that matches the
+block's netlist over the cells' schematics (48 devices). It noted that
+sutrak_fill_1 and sutrak_fill_4 are not in the block. The block's timing,
+antennas and density are not checked there. The run's verdict is partial and
+not a sign-off, because ``--only`` runs no other check.
