@@ -8,6 +8,7 @@ set char_home [file dirname [file normalize [info script]]]
 foreach part {config decks results liberty verilog} {
     source [file join $char_home $part.tcl]
 }
+source [file join [file dirname $char_home] sutrak validate.tcl]
 
 namespace eval char::datasheet {
     variable root $char::config::root
@@ -107,13 +108,11 @@ proc char::datasheet::table {caption rows} {
 # Stated swing of a cell in mV, from its description
 proc char::datasheet::stated_swing {cell} {
     variable root
-    set interpreter [interp create -safe]
-    set code [catch {$interpreter eval [read_file [file join $root cells $cell.tcl]]} description]
-    interp delete $interpreter
-    if {$code != 0 || [catch {dict get $description swing_mv} swing]} {
+    set description [sutrak::validate::read_description [file join $root cells $cell.tcl]]
+    if {![dict exists $description swing_mv]} {
         error "datasheet: no swing_mv in cells/$cell.tcl"
     }
-    return $swing
+    return [dict get $description swing_mv]
 }
 
 proc char::datasheet::latch {cell prefix} {
