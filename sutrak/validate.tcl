@@ -133,8 +133,11 @@ proc sutrak::validate::check {name description library} {
 }
 
 proc sutrak::validate::roles {name nx topology library} {
-    if {[catch {dict size $nx}]} {
+    if {[catch {dict size $nx} size]} {
         fail $name nx "'$nx' is not a list of roles and emitter counts"
+    }
+    if {2 * $size != [llength $nx]} {
+        fail $name nx "'$nx' names a role twice"
     }
     set known [dict get $library nx_roles]
     set own [expr {[dict exists $known $topology] ? [dict get $known $topology] : {}}]

@@ -33,6 +33,7 @@ namespace eval tests::validator {
         latch_nx_word       {reject nx        {hold 'two' is not a whole number}}
         latch_nx_fraction   {reject nx        {hold '2.5' is not a whole number}}
         latch_nx_odd        {reject nx        {is not a list of roles and emitter counts}}
+        latch_nx_twice      {reject nx        {names a role twice}}
         latch_nx_1_10       {accept}
         latch_nx_roles      {drawn}
         efpair_nx_0         {reject ef_nx     {'0' is outside 1 to 10}}
