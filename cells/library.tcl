@@ -9,7 +9,7 @@ dict create \
     i_pk_ua          2500 \
     v_re_mv          500 \
     topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
-    built            {latch fill} \
+    built            {latch mux fill} \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \
