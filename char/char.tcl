@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# char.tcl   latch characterisation: decks, results, views
+# char.tcl   latch and mux characterisation: decks, results, views
 # ----------------------------------------------------------------------
 #
 # tclsh char/char.tcl decks      writes build/char/*/deck.sp and runs.mk
@@ -32,8 +32,16 @@ proc char::topology {cell} {
     return [dict get $description topology]
 }
 
-# Every job of one latch at one corner, as name and deck
+# Every job of one cell at one corner, as name and deck
 proc char::jobs {cell corner} {
+    switch -- [topology $cell] {
+        latch   { return [latch_jobs $cell $corner] }
+        mux     { return [mux_jobs $cell $corner] }
+        default { error "char: $cell is no latch or mux" }
+    }
+}
+
+proc char::latch_jobs {cell corner} {
     set jobs [dict create]
     foreach edge {rise fall} {
         dict set jobs data_$edge [char::decks::data $cell $corner $edge]
@@ -54,10 +62,32 @@ proc char::jobs {cell corner} {
     return $jobs
 }
 
-proc char::latches {} {
+# Data decks by the other data input's state, select decks by A and B
+proc char::mux_jobs {cell corner} {
+    set jobs [dict create]
+    foreach pin {A B} {
+        foreach edge {rise fall} {
+            foreach side {0 1} {
+                dict set jobs [string tolower $pin]_${edge}_$side \
+                    [char::decks::mux_data $cell $corner $pin $edge $side]
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        foreach {a b} {0 1 1 0} {
+            dict set jobs select_${edge}_$a$b [char::decks::mux_select $cell $corner $edge $a $b]
+        }
+    }
+    dict set jobs capacitance [char::decks::mux_capacitance $cell $corner]
+    dict set jobs leakage [char::decks::mux_leakage $cell $corner]
+    return $jobs
+}
+
+# Cells with a characteriser of their own topology
+proc char::characterised {} {
     set found {}
     foreach cell [char::config::library cells] {
-        if {[topology $cell] eq "latch"} {
+        if {[topology $cell] in {latch mux}} {
             lappend found $cell
         }
     }
@@ -90,7 +120,7 @@ proc char::write_decks {} {
     set logs {}
     set runs 0
     foreach corner [char::config::corners] {
-        foreach cell [latches] {
+        foreach cell [characterised] {
             dict for {job deck} [jobs $cell $corner] {
                 set folder [file join $build $corner $cell $job]
                 file mkdir $folder
@@ -139,9 +169,9 @@ proc char::write_views {} {
     set failed {}
     foreach corner [char::config::corners] {
         dict set results $corner [dict create]
-        foreach cell [latches] {
+        foreach cell [characterised] {
             set folder [file join $build $corner $cell]
-            if {[catch {char::results::latch $folder} result]} {
+            if {[catch {char::results::[topology $cell] $folder} result]} {
                 puts stderr "char: $cell at $corner: $result"
                 if {![dict exists $excused $cell]} {
                     lappend failed $cell
@@ -161,7 +191,7 @@ proc char::write_views {} {
     }
     set typical [lindex [char::config::corners] 0]
     foreach cell [char::config::library cells] {
-        if {[char::topology $cell] eq "latch" && ![dict exists $results $typical $cell]} {
+        if {[char::topology $cell] in {latch mux} && ![dict exists $results $typical $cell]} {
             continue
         }
         set path [file join $char::config::root build verilog $cell.v]

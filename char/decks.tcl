@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# decks.tcl   ngspice decks for the latch characterisation
+# decks.tcl   ngspice decks for the latch and mux characterisation
 # ----------------------------------------------------------------------
 
 namespace eval char::decks {
@@ -42,8 +42,22 @@ proc char::decks::frame {cell corner title sources} {
     lappend lines "Vvcc VCC 0 {vdd}" "Vvee VEE 0 0"
     lappend lines {*}[split [string trim [char::config::library fixture]] "\n"]
     lappend lines {*}$sources
-    lappend lines "Cq Q 0 {cl}" "Cqn Q_N 0 {cl}" ""
+    lassign [outputs $cell] output
+    lappend lines "Cload $output 0 {cl}" "Cload_n ${output}_N 0 {cl}" ""
     return $lines
+}
+
+# Output pair of a cell, true pin first
+proc char::decks::outputs {cell} {
+    switch -- [char::topology $cell] {
+        latch   { return {Q Q_N} }
+        mux     { return {Y Y_N} }
+        default { error "decks: $cell is no latch or mux" }
+    }
+}
+
+proc char::decks::load {farads} {
+    return [list "alter cload = $farads" "alter cload_n = $farads"]
 }
 
 # PWL values of a pair of sources, the complement mirrored about the
@@ -134,7 +148,7 @@ proc char::decks::data {cell corner edge} {
         foreach load $loads_ff {
             set points [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
             lappend lines {*}[alter_pair D $d_low $d_high $points]
-            lappend lines "alter cq = ${load}e-15" "alter cqn = ${load}e-15"
+            lappend lines {*}[load ${load}e-15]
             lappend lines [transient $stop]
             lappend lines {*}[measure_edge q$index d $middle $edge q $edge $edge_ps $stop]
             lappend lines {*}[measure_edge n$index d $middle $edge q_n $other $edge_ps $stop]
@@ -172,7 +186,7 @@ proc char::decks::clock {cell corner edge} {
         foreach load $loads_ff {
             set points [concat $held [list $edge_ps 0 [expr {$edge_ps + [ramp $slew]}] 1]]
             lappend lines {*}[alter_pair CLK $c_low $c_high $points]
-            lappend lines "alter cq = ${load}e-15" "alter cqn = ${load}e-15"
+            lappend lines {*}[load ${load}e-15]
             lappend lines [transient $stop]
             lappend lines {*}[measure_edge q$index clk $middle rise q $edge $edge_ps $stop]
             lappend lines {*}[measure_edge n$index clk $middle rise q_n $other $edge_ps $stop]
@@ -214,7 +228,7 @@ proc char::decks::constraint {cell corner kind edge clock_slew data_slew} {
     set lines [frame $cell $corner "$kind of D $edge against CLK fall" [concat \
         [pair D $d_low $d_high [list 0 0.5 20 0.5 30 $old]] [pair CLK $c_low $c_high $clock_points]]]
     lappend lines ".control"
-    lappend lines "alter cq = 2e-15" "alter cqn = 2e-15"
+    lappend lines {*}[load 2e-15]
     lassign $window_ps low high
     lappend lines "let failing = ${low}e-12" "let passing = ${high}e-12"
     # Vectors made before the first transient live in the constant plot and
@@ -281,7 +295,7 @@ proc char::decks::capacitance {cell corner} {
     set to [expr {$edge + $ramp / 2 + $half_window}]
     set lines [frame $cell $corner "input capacitance" [concat \
         [pair D $d_low $d_high {0 0}] [pair CLK $c_low $c_high {0 1}]]]
-    lappend lines ".control" "alter cq = 2e-15" "alter cqn = 2e-15"
+    lappend lines ".control" {*}[load 2e-15]
     set runs 0
     foreach pin {D D_N CLK CLK_N} {
         set pair [string map {_N {}} $pin]
@@ -353,6 +367,203 @@ proc char::decks::leakage {cell corner} {
             lappend lines "let p_${data}_$clock = -([join $terms { + }])"
             lappend lines "print p_${data}_$clock"
             incr runs
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $runs]
+}
+
+# ----------------------------------------------------------------------
+# Mux: levels and sources
+# ----------------------------------------------------------------------
+
+# Low and high of A, B and S at a corner, by pair
+proc char::decks::mux_levels {cell corner} {
+    set vdd [dict get [char::config::corner $corner] vdd]
+    set levels [dict create]
+    foreach pin {A B S} {
+        dict set levels $pin [char::config::levels $cell $pin $vdd]
+    }
+    return $levels
+}
+
+# Source lines of the three pairs, each from its own points
+proc char::decks::mux_sources {levels points} {
+    set lines {}
+    foreach pin {A B S} {
+        lappend lines {*}[pair $pin {*}[dict get $levels $pin] [dict get $points $pin]]
+    }
+    return $lines
+}
+
+proc char::decks::middle {levels pin} {
+    lassign [dict get $levels $pin] low high
+    return [expr {($low + $high) / 2}]
+}
+
+# ----------------------------------------------------------------------
+# Mux: A or B to Y, selected
+# ----------------------------------------------------------------------
+
+# The unselected data input is held at side. Every pair is balanced at
+# the operating point, as in the latch decks.
+proc char::decks::mux_data {cell corner pin edge side} {
+    variable slews_ps
+    variable loads_ff
+    variable edge_ps
+    variable settle_ps
+    set levels [mux_levels $cell $corner]
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set other [expr {$pin eq "A" ? "B" : "A"}]
+    set held [list 0 0.5 20 0.5 30 $start]
+    set points [dict create $pin $held $other [list 0 0.5 20 0.5 30 $side] \
+        S [list 0 0.5 20 0.5 30 [expr {$pin eq "B"}]]]
+    set lines [frame $cell $corner "$pin $edge to Y and Y_N, $other at $side" [mux_sources $levels $points]]
+    lappend lines ".control"
+    set input [string tolower $pin]
+    set middle [middle $levels $pin]
+    set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set index 0
+    foreach slew $slews_ps {
+        foreach load $loads_ff {
+            set moved [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
+            lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] $moved]
+            lappend lines {*}[load ${load}e-15]
+            lappend lines [transient $stop]
+            lappend lines {*}[measure_edge y$index $input $middle $edge y $edge $edge_ps $stop]
+            lappend lines {*}[measure_edge n$index $input $middle $edge y_n $opposite $edge_ps $stop]
+            incr index
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $index]
+}
+
+# ----------------------------------------------------------------------
+# Mux: S to Y, with A and B opposite
+# ----------------------------------------------------------------------
+
+# Y moves from the old selection's input to the new one's, so it rises
+# on S rising with A low and B high, and falls with A high and B low
+proc char::decks::mux_select {cell corner edge a b} {
+    variable slews_ps
+    variable loads_ff
+    variable edge_ps
+    variable settle_ps
+    if {$a == $b} {
+        error "decks: S moves Y only with A and B opposite"
+    }
+    set levels [mux_levels $cell $corner]
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set held [list 0 0.5 20 0.5 30 $start]
+    set points [dict create A [list 0 0.5 20 0.5 30 $a] B [list 0 0.5 20 0.5 30 $b] S $held]
+    set lines [frame $cell $corner "S $edge to Y and Y_N, A at $a and B at $b" [mux_sources $levels $points]]
+    lappend lines ".control"
+    set middle [middle $levels S]
+    set before [expr {$start ? $b : $a}]
+    set rising [expr {$before ? "fall" : "rise"}]
+    set falling [expr {$before ? "rise" : "fall"}]
+    set index 0
+    foreach slew $slews_ps {
+        foreach load $loads_ff {
+            set moved [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
+            lappend lines {*}[alter_pair S {*}[dict get $levels S] $moved]
+            lappend lines {*}[load ${load}e-15]
+            lappend lines [transient $stop]
+            lappend lines {*}[measure_edge y$index s $middle $edge y $rising $edge_ps $stop]
+            lappend lines {*}[measure_edge n$index s $middle $edge y_n $falling $edge_ps $stop]
+            incr index
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $index]
+}
+
+# ----------------------------------------------------------------------
+# Mux: input capacitance, as charge over swing
+# ----------------------------------------------------------------------
+
+# Each pair is switched both ways in two states of the others: A and B
+# with their tail current steered to them and away, S with A and B
+# opposite both ways
+proc char::decks::mux_capacitance {cell corner} {
+    set levels [mux_levels $cell $corner]
+    set edge 200
+    set ramp [ramp 6]
+    set half_window 100
+    set stop [expr {$edge + $ramp + $half_window + 20}]
+    set from [expr {$edge + $ramp / 2 - $half_window}]
+    set to [expr {$edge + $ramp / 2 + $half_window}]
+    set lines [frame $cell $corner "input capacitance" \
+        [mux_sources $levels {A {0 0} B {0 0} S {0 0}}]]
+    lappend lines ".control" {*}[load 2e-15]
+    set runs 0
+    foreach pin {A A_N B B_N S S_N} {
+        set pair [string map {_N {}} $pin]
+        lassign [dict get $levels $pair] low high
+        set index 0
+        foreach held [mux_held $pair] {
+            foreach edge_name {rise fall} {
+                set start [expr {$edge_name eq "rise" ? 0 : 1}]
+                lappend lines {*}[alter_pair $pair $low $high [list 0 $start $edge $start [expr {$edge + $ramp}] [expr {1 - $start}]]]
+                dict for {other state} $held {
+                    lappend lines {*}[alter_pair $other {*}[dict get $levels $other] [list 0 $state]]
+                }
+                lappend lines [transient $stop]
+                set tag c_[string tolower $pin]_${index}_$edge_name
+                lappend lines {*}[charge $tag v[string tolower $pin] $from [expr {$edge + $ramp / 2}] $to [expr {$high - $low}]]
+                incr runs
+            }
+            incr index
+        }
+    }
+    lappend lines {*}[alter_pair A {*}[dict get $levels A] {0 0.5}] \
+        {*}[alter_pair B {*}[dict get $levels B] {0 0.5}] {*}[alter_pair S {*}[dict get $levels S] {0 0.5}]
+    set step 0.01
+    lappend lines "alter @vbias_probe\[pwl\] = \[ 0 0 [format %.6ge-12 $edge] 0 [format %.6ge-12 [expr {$edge + $ramp}]] $step \]"
+    lappend lines [transient $stop]
+    lappend lines {*}[charge c_vbias vbias_probe $from [expr {$edge + $ramp / 2}] $to $step]
+    incr runs
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs $runs]
+}
+
+# States of the other pairs while one pair is switched
+proc char::decks::mux_held {pair} {
+    switch -- $pair {
+        A { return {{S 0 B 0} {S 1 B 0}} }
+        B { return {{S 1 A 0} {S 0 A 0}} }
+        S { return {{A 0 B 1} {A 1 B 0}} }
+    }
+    error "decks: the mux has no pair $pair"
+}
+
+# ----------------------------------------------------------------------
+# Mux: static power in each input state
+# ----------------------------------------------------------------------
+
+proc char::decks::mux_leakage {cell corner} {
+    set levels [mux_levels $cell $corner]
+    set lines [frame $cell $corner "static power" [mux_sources $levels {A {0 0} B {0 0} S {0 0}}]]
+    lappend lines ".control"
+    set terms {"v(vcc) * i(vvcc)"}
+    foreach node {a a_n b b_n s s_n} {
+        lappend terms "v($node) * i(v$node)"
+    }
+    set runs 0
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach s {0 1} {
+                foreach pin {A B S} state [list $a $b $s] {
+                    lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] [list 0 $state]]
+                }
+                lappend lines "op"
+                lappend lines "let p_${a}_${b}_$s = -([join $terms { + }])"
+                lappend lines "print p_${a}_${b}_$s"
+                incr runs
+            }
         }
     }
     lappend lines ".endc" ".end"

@@ -106,7 +106,7 @@ proc char::liberty::write {path corner results} {
 
     foreach cell [char::config::library cells] {
         if {[dict exists $results $cell]} {
-            lappend lines {*}[latch $cell [dict get $results $cell]]
+            lappend lines {*}[[char::topology $cell] $cell [dict get $results $cell]]
         } elseif {[char::topology $cell] eq "fill"} {
             lappend lines {*}[fill $cell]
         }
@@ -189,5 +189,75 @@ proc char::liberty::latch {cell results} {
         lappend lines "    }"
     }
     lappend lines "  }"
+    return $lines
+}
+
+# ----------------------------------------------------------------------
+# Mux
+# ----------------------------------------------------------------------
+
+# S moves Y only when A and B differ. As in a standard library's mux2,
+# S has one arc for each such state, with its when, and one without a
+# when that holds the slower of the two.
+proc char::liberty::mux {cell results} {
+    set lines [list "  cell ($cell) {" "    area : [number [area $cell]];"]
+
+    # Static power by input state, in uW
+    set states {}
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach s {0 1} {
+                set power [expr {[dict get $results leakage [list $a $b $s]] * 1e6}]
+                lappend states $power
+                set when [list [expr {$a ? "A" : "!A"}] [expr {$b ? "B" : "!B"}] [expr {$s ? "S" : "!S"}]]
+                lappend lines "    leakage_power () {" "      when : \"[join $when { & }]\";" \
+                    "      value : [number $power];" "    }"
+            }
+        }
+    }
+    lappend lines "    cell_leakage_power : [number [char::results::mean $states]];"
+    lappend lines {*}[supplies]
+
+    # Inputs
+    foreach pin {VBIAS A A_N B B_N S S_N} {
+        lappend lines "    pin ($pin) {" "      direction : input;" \
+            "      capacitance : [number [dict get $results capacitance $pin]];" "    }"
+    }
+
+    # Outputs
+    set select {
+        01 {when "!A & B" sdf_cond "A == 1'b0 && B == 1'b1"}
+        10 {when "A & !B" sdf_cond "A == 1'b1 && B == 1'b0"}
+    }
+    foreach {pin function true} {Y "(A & !S) | (B & S)" 1 Y_N "!((A & !S) | (B & S))" 0} {
+        lappend lines "    pin ($pin) {" "      direction : output;" "      function : \"$function\";"
+        set unate [expr {$true ? "positive_unate" : "negative_unate"}]
+        set against [expr {$true ? "negative_unate" : "positive_unate"}]
+        foreach related {A B} {
+            lappend lines {*}[arc $results $related $pin $unate {}]
+        }
+        lappend lines {*}[arc $results S $pin $unate [dict get $select 01] 01]
+        lappend lines {*}[arc $results S $pin non_unate {}]
+        lappend lines {*}[arc $results S $pin $against [dict get $select 10] 10]
+        lappend lines "    }"
+    }
+    lappend lines "  }"
+    return $lines
+}
+
+# One combinational arc, with its condition's attributes and the key
+# suffix of its tables
+proc char::liberty::arc {results related pin sense condition args} {
+    lappend lines "      timing () {" "        related_pin : \"$related\";"
+    dict for {key value} $condition {
+        lappend lines "        $key : \"$value\";"
+    }
+    lappend lines "        timing_sense : $sense;" "        timing_type : combinational;"
+    foreach edge {rise fall} {
+        set key [list $related $pin $edge {*}$args]
+        lappend lines {*}[table cell_$edge delay [dict get $results delay $key]]
+        lappend lines {*}[table ${edge}_transition delay [dict get $results slew $key]]
+    }
+    lappend lines "      }"
     return $lines
 }

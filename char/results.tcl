@@ -117,6 +117,147 @@ proc char::results::latch {folder} {
     return $result
 }
 
+# ----------------------------------------------------------------------
+# One mux at one corner
+# ----------------------------------------------------------------------
+
+# Tables of a data arc take, entry by entry, the slower of the two states
+# of the unselected input, with that state's slew. S's arcs are kept per
+# state of A and B and as the slower of the two.
+proc char::results::mux {folder} {
+    set result [dict create]
+    set swings {}
+
+    # Delay and slew tables, in ps, by job and output
+    set tables [dict create]
+    set jobs {}
+    foreach pin {a b} {
+        foreach edge {rise fall} {
+            lappend jobs ${pin}_${edge}_0 ${pin}_${edge}_1
+        }
+    }
+    lappend jobs select_rise_01 select_rise_10 select_fall_01 select_fall_10
+    foreach job $jobs {
+        set path [file join $folder $job deck.log]
+        set values [read_log $path]
+        foreach tag {y n} {
+            lassign [edge_tables $values $tag $path] delays slews seen
+            dict set tables $job $tag [list $delays $slews]
+            lappend swings {*}$seen
+        }
+    }
+    dict set result swing [tcl::mathfunc::min {*}$swings]
+
+    # A and B, with Y_N's edge the opposite of Y's
+    foreach pin {A B} {
+        set name [string tolower $pin]
+        foreach edge {rise fall} other {fall rise} {
+            foreach tag {y n} output {Y Y_N} output_edge [list $edge $other] {
+                lassign [slower [dict get $tables ${name}_${edge}_0 $tag] \
+                    [dict get $tables ${name}_${edge}_1 $tag]] delays slews
+                dict set result delay [list $pin $output $output_edge] $delays
+                dict set result slew [list $pin $output $output_edge] $slews
+            }
+        }
+    }
+
+    # S, by the state of A and B: with A low Y follows S, with A high it
+    # goes against it
+    foreach state {01 10} {
+        foreach edge {rise fall} other {fall rise} {
+            set y_edge [expr {$state eq "01" ? $edge : $other}]
+            set n_edge [expr {$state eq "01" ? $other : $edge}]
+            foreach tag {y n} output {Y Y_N} output_edge [list $y_edge $n_edge] {
+                lassign [dict get $tables select_${edge}_$state $tag] delays slews
+                dict set result delay [list S $output $output_edge $state] $delays
+                dict set result slew [list S $output $output_edge $state] $slews
+            }
+        }
+    }
+    foreach output {Y Y_N} {
+        foreach edge {rise fall} {
+            set arcs {}
+            foreach state {01 10} {
+                lappend arcs [list [dict get $result delay [list S $output $edge $state]] \
+                    [dict get $result slew [list S $output $edge $state]]]
+            }
+            lassign [slower {*}$arcs] delays slews
+            dict set result delay [list S $output $edge] $delays
+            dict set result slew [list S $output $edge] $slews
+        }
+    }
+
+    # Pin capacitance in fF, mean over edges and held states
+    set path [file join $folder capacitance deck.log]
+    set values [read_log $path]
+    foreach pin {A A_N B B_N S S_N} {
+        set samples {}
+        foreach index {0 1} {
+            foreach edge {rise fall} {
+                lappend samples [expr {[value $values c_[string tolower $pin]_${index}_$edge $path] * 1e15}]
+            }
+        }
+        dict set result capacitance $pin [mean $samples]
+        dict set result capacitance_range $pin [list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]]
+    }
+    dict set result capacitance VBIAS [expr {[value $values c_vbias $path] * 1e15}]
+
+    # Static power in W by A, B and S
+    set path [file join $folder leakage deck.log]
+    set values [read_log $path]
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach s {0 1} {
+                dict set result leakage [list $a $b $s] [value $values p_${a}_${b}_$s $path]
+            }
+        }
+    }
+    return $result
+}
+
+# Delays and slews in ps of one output over the grid, and its swings
+proc char::results::edge_tables {values tag path} {
+    set count [expr {[llength $char::decks::slews_ps] * [llength $char::decks::loads_ff]}]
+    set delays {}
+    set slews {}
+    set swings {}
+    for {set index 0} {$index < $count} {incr index} {
+        set delay [expr {[value $values $tag${index}_d $path] * 1e12}]
+        set slew [expr {[value $values $tag${index}_s $path] * 1e12}]
+        if {$delay <= 0 || $slew <= 0} {
+            error "results: $path: $tag$index gives a delay of $delay ps and a slew of $slew ps"
+        }
+        lappend delays $delay
+        lappend slews $slew
+        lappend swings [value $values $tag${index}_w $path]
+    }
+    return [list $delays $slews $swings]
+}
+
+# Entry by entry, the larger delay of two tables with the slew of the
+# same table
+proc char::results::slower {first second} {
+    lassign $first first_delays first_slews
+    lassign $second second_delays second_slews
+    set lengths [lsort -unique [list [llength $first_delays] [llength $first_slews] \
+        [llength $second_delays] [llength $second_slews]]]
+    if {[llength $lengths] != 1} {
+        error "results: tables of unequal sizes ($lengths entries)"
+    }
+    set delays {}
+    set slews {}
+    foreach delay $first_delays slew $first_slews other_delay $second_delays other_slew $second_slews {
+        if {$other_delay > $delay} {
+            lappend delays $other_delay
+            lappend slews $other_slew
+        } else {
+            lappend delays $delay
+            lappend slews $slew
+        }
+    }
+    return [list $delays $slews]
+}
+
 proc char::results::mean {values} {
     if {[llength $values] == 0} {
         error "results: mean of no values"

@@ -94,6 +94,8 @@ proc char::verilog::write {path cell library} {
         "`timescale 1ps / 1fs" "" "module $cell ([join $ports {, }]);"]
     if {[regexp {latch\s*\(} $body]} {
         lappend lines {*}[latch $body]
+    } elseif {[char::topology $cell] eq "mux"} {
+        lappend lines {*}[mux $body]
     } else {
         lappend lines "  inout [join $ports {, }];"
     }
@@ -150,4 +152,67 @@ proc char::verilog::latch {body} {
     lappend lines "    \$setuphold(negedge CLK, D, $setup, $hold);"
     lappend lines "  endspecify"
     return $lines
+}
+
+# ----------------------------------------------------------------------
+# Mux
+# ----------------------------------------------------------------------
+
+# Each arc with a when is a state-dependent path. The arc without one
+# (for S, the non-unate arc that holds the slower state) becomes ifnone
+# beside conditioned paths of the same pins, else a plain path.
+proc char::verilog::mux {body} {
+    set lines [list "  input A, A_N, B, B_N, S, S_N;" "  output Y, Y_N;" "  inout VBIAS, VCC, VEE;" "" \
+        "  assign Y = S ? B : A;" "  assign Y_N = ~Y;" "" "  specify"]
+    foreach pin {Y Y_N} {
+        set found [group $body "pin\\s*\\(\\s*$pin\\s*\\)"]
+        if {$found eq ""} {
+            error "verilog: no pin $pin"
+        }
+        set conditioned [dict create]
+        set plain [dict create]
+        foreach timing [groups [lindex $found 0] "timing\\s*\\(\\s*\\)"] {
+            set related [attribute $timing related_pin]
+            if {$related ni {A B S}} {
+                error "verilog: unknown arc from '$related' to $pin"
+            }
+            if {[attribute $timing timing_type] ne "combinational"} {
+                error "verilog: the arc from $related to $pin is not combinational"
+            }
+            set delays "([middle $timing cell_rise], [middle $timing cell_fall])"
+            set when [attribute $timing when]
+            if {$when eq ""} {
+                if {[dict exists $plain $related]} {
+                    error "verilog: two arcs without a when from $related to $pin"
+                }
+                dict set plain $related $delays
+            } else {
+                dict lappend conditioned $related "if ([condition $when]) ($related => $pin) = $delays;"
+            }
+        }
+        foreach related {A B S} {
+            if {![dict exists $plain $related]} {
+                error "verilog: no arc without a when from $related to $pin"
+            }
+            if {[dict exists $conditioned $related]} {
+                foreach path [dict get $conditioned $related] {
+                    lappend lines "    $path"
+                }
+                lappend lines "    ifnone ($related => $pin) = [dict get $plain $related];"
+            } else {
+                lappend lines "    ($related => $pin) = [dict get $plain $related];"
+            }
+        }
+    }
+    lappend lines "  endspecify"
+    return $lines
+}
+
+# A when of pin names, !, &, | and parentheses, which Verilog reads as
+# it stands
+proc char::verilog::condition {when} {
+    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $when] || ![regexp {[A-Za-z]} $when]} {
+        error "verilog: when '$when' is not a plain condition"
+    }
+    return $when
 }

@@ -4,7 +4,19 @@
 
 namespace eval tests::char {
     variable cell       sutrak_latch_1
-    variable ac_cells   {sutrak_latch_1 "" sutrak_ptlatch_1 pt_}
+
+    # Small-signal cases: name prefix, pins compared, and each pair driven
+    # with the other pairs' states as in char's capacitance decks
+    variable ac_cells {
+        sutrak_latch_1   {prefix ""    pins {D CLK CLK_N}}
+        sutrak_ptlatch_1 {prefix pt_   pins {D CLK CLK_N}}
+        sutrak_mux2_1    {prefix mux_  pins {A A_N B B_N S S_N}}
+    }
+    variable ac_pairs {
+        sutrak_latch_1   {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
+        sutrak_ptlatch_1 {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
+        sutrak_mux2_1    {A {{S 0 B 0} {S 1 B 0}} B {{S 1 A 0} {S 0 A 0}} S {{A 0 B 1} {A 1 B 0}}}
+    }
     variable corners    {tt slow}
     variable frequency  1e9
     variable amplitude  1.0
@@ -133,7 +145,7 @@ proc tests::char::cases {} {
 
     # Small-signal runs
     foreach corner $corners {
-        foreach {ac_cell -} $tests::char::ac_cells {
+        foreach ac_cell [dict keys $tests::char::ac_cells] {
             set own [ac_names $corner $ac_cell]
             foreach name $own {
                 tests::declare $name
@@ -155,8 +167,11 @@ proc tests::char::cases {} {
 # The conventional latch's cases keep their names, the PT latch's carry pt_
 proc tests::char::ac_names {corner {ac_cell sutrak_latch_1}} {
     variable ac_cells
-    set prefix char_ac_[dict get $ac_cells $ac_cell]$corner
-    set names [list ${prefix}_D ${prefix}_CLK ${prefix}_CLK_N]
+    set prefix char_ac_[dict get $ac_cells $ac_cell prefix]$corner
+    set names {}
+    foreach pin [dict get $ac_cells $ac_cell pins] {
+        lappend names ${prefix}_$pin
+    }
     if {$corner eq "tt" && $ac_cell eq "sutrak_latch_1"} {
         lappend names char_ac_doubled
     }
@@ -178,7 +193,7 @@ proc tests::char::names {} {
         char_corner_unknown char_level_no_pin char_config_no_file char_frame_no_netlist
     }
     foreach corner $corners {
-        foreach {ac_cell -} $tests::char::ac_cells {
+        foreach ac_cell [dict keys $tests::char::ac_cells] {
             lappend names {*}[ac_names $corner $ac_cell]
         }
     }
@@ -469,16 +484,18 @@ proc tests::char::config_cases {} {
 # Input capacitance, small signal
 # ----------------------------------------------------------------------
 
-# Each pair is driven differentially at points across its swing, with the
-# other pair held low and then high as in char's capacitance deck
+# Each pair is driven differentially at points across its swing, in
+# each held state of the other pairs
 proc tests::char::ac_deck {corner cell} {
     variable frequency
     variable amplitude
     variable shares
+    variable ac_pairs
     set vdd [dict get [call char::config::corner $corner] vdd]
+    set pairs [dict get $ac_pairs $cell]
     set levels [dict create]
     set sources {}
-    foreach pin {D CLK} {
+    foreach pin [all_pairs $cell] {
         dict set levels $pin [call char::config::levels $cell $pin $vdd]
         lassign [dict get $levels $pin] low high
         set source v[string tolower $pin]
@@ -489,25 +506,31 @@ proc tests::char::ac_deck {corner cell} {
     # Some operating points of the sized latch at slow failed without a
     # 1 TOhm shunt from every node to ground
     lappend lines ".option rshunt=1e12"
-    lappend lines ".control" "alter cq = 2e-15" "alter cqn = 2e-15"
+    lappend lines ".control" "alter cload = 2e-15" "alter cload_n = 2e-15"
 
-    foreach pin {D CLK} other {CLK D} {
+    set half [expr {$amplitude / 2}]
+    dict for {pin states} $pairs {
         set source v[string tolower $pin]
-        set held v[string tolower $other]
         lassign [dict get $levels $pin] low high
-        lassign [dict get $levels $other] held_low held_high
-        set half [expr {$amplitude / 2}]
-        lappend lines "alter @$source\[acmag\] = $half" "alter @${source}_n\[acmag\] = $half" \
-            "alter @$held\[acmag\] = 0" "alter @${held}_n\[acmag\] = 0"
-        foreach state {0 1} {
-            lappend lines "alter @$held\[dc\] = [expr {$state ? $held_high : $held_low}]" \
-                "alter @${held}_n\[dc\] = [expr {$state ? $held_low : $held_high}]"
+        foreach other [all_pairs $cell] {
+            set magnitude [expr {$other eq $pin ? $half : 0}]
+            set held v[string tolower $other]
+            lappend lines "alter @$held\[acmag\] = $magnitude" "alter @${held}_n\[acmag\] = $magnitude"
+        }
+        set index 0
+        foreach state $states {
+            dict for {other level} $state {
+                lassign [dict get $levels $other] held_low held_high
+                set held v[string tolower $other]
+                lappend lines "alter @$held\[dc\] = [expr {$level ? $held_high : $held_low}]" \
+                    "alter @${held}_n\[dc\] = [expr {$level ? $held_low : $held_high}]"
+            }
             set point 0
             foreach share $shares {
                 set true [expr {$low + $share * ($high - $low)}]
                 set complement [expr {$high - $share * ($high - $low)}]
-                set tag c_[string tolower $pin]_${state}_$point
-                set complement_tag c_[string tolower $pin]_n_${state}_$point
+                set tag c_[string tolower $pin]_${index}_$point
+                set complement_tag c_[string tolower $pin]_n_${index}_$point
                 lappend lines "alter @$source\[dc\] = $true" "alter @${source}_n\[dc\] = $complement" \
                     "ac lin 1 $frequency $frequency" \
                     "let $tag = 2 * abs(imag(i($source))) / (2 * pi * $frequency * $amplitude)" \
@@ -515,16 +538,29 @@ proc tests::char::ac_deck {corner cell} {
                     "print $tag $complement_tag"
                 incr point
             }
+            incr index
         }
     }
     lappend lines ".endc" ".end"
     return $lines
 }
 
+# Every pair of a cell, driven or held
+proc tests::char::all_pairs {cell} {
+    variable ac_pairs
+    set found [dict keys [dict get $ac_pairs $cell]]
+    foreach states [dict values [dict get $ac_pairs $cell]] {
+        foreach state $states {
+            lappend found {*}[dict keys $state]
+        }
+    }
+    return [lsort -unique $found]
+}
+
 proc tests::char::ac_queue {corner cell} {
     variable scratch
     variable ac_cells
-    set folder [file join $scratch ac_[dict get $ac_cells $cell]$corner]
+    set folder [file join $scratch ac_[dict get $ac_cells $cell prefix]$corner]
     file mkdir $folder
     tests::write_file [file join $folder deck.sp] "[join [ac_deck $corner $cell] "\n"]\n"
     set init [file join $tests::kit libs.tech ngspice .spiceinit]
@@ -537,26 +573,29 @@ proc tests::char::ac_queue {corner cell} {
         [list tests::char::ac_judge $corner $folder $cell]
 }
 
-# Capacitance of D, CLK and CLK_N in fF, Simpson's mean over the swing and then
-# the mean over the other pair's two states
-proc tests::char::ac_figures {folder} {
+# Capacitance of each compared pin in fF, Simpson's mean over the swing
+# and then the mean over the held states
+proc tests::char::ac_figures {folder cell} {
     variable weights
+    variable ac_cells
+    variable ac_pairs
     set values [call char::results::read_log [file join $folder ngspice.out]]
     call char::results::read_log [file join $folder ngspice.err]
     set figures [dict create]
-    foreach pin {D CLK CLK_N} {
+    foreach pin [dict get $ac_cells $cell pins] {
+        set count [llength [dict get $ac_pairs $cell [string map {_N {}} $pin]]]
         set states {}
-        foreach state {0 1} {
+        for {set index 0} {$index < $count} {incr index} {
             set sum 0.0
             set point 0
             foreach weight $weights {
-                set tag c_[string tolower $pin]_${state}_$point
+                set tag c_[string tolower $pin]_${index}_$point
                 set sum [expr {$sum + $weight * [call char::results::value $values $tag $folder/ngspice.out]}]
                 incr point
             }
             lappend states [expr {$sum / [tcl::mathop::+ {*}$weights] * 1e15}]
         }
-        dict set figures $pin [expr {([lindex $states 0] + [lindex $states 1]) / 2}]
+        dict set figures $pin [expr {[tcl::mathop::+ {*}$states] / $count}]
     }
     return $figures
 }
@@ -599,11 +638,12 @@ proc tests::char::ac_judge {corner folder cell status} {
 # figures kept in figures.txt
 proc tests::char::ac_compare {corner folder cell} {
     set doubled [expr {"char_ac_doubled" in [ac_names $corner $cell]}]
-    set figures [ac_figures $folder]
+    variable ac_cells
+    set figures [ac_figures $folder $cell]
     set reasons {}
     set rows {}
     set missed {}
-    foreach pin {D CLK CLK_N} {
+    foreach pin [dict get $ac_cells $cell pins] {
         set measured [dict get $figures $pin]
         set listed [listed $corner $pin $cell]
         lappend reasons [agree $pin $listed $measured]
