@@ -2,21 +2,37 @@
 # latch.tcl   CML latch with optional pretracking loads
 # ----------------------------------------------------------------------
 
-namespace eval sutrak::latch {}
+# Pins and inner nets in the places of the stack. The latching pair's
+# bases are cross-coupled, so it has no inputs of its own.
+namespace eval sutrak::latch {
+    variable pins {
+        upper   {D D_N}
+        lower   {}
+        select  {CLK CLK_N}
+        out     {Q Q_N}
+        inner   {TRACK HOLD}
+    }
+}
 
 # Devices the description asks for, sized from its current and swing
 proc sutrak::latch::devices {description library} {
+    set result [resistors $description $library]
+    foreach role {track hold clock tail} {
+        dict set result $role [sutrak::devices::npn [sutrak::devices::role $description $role $library]]
+    }
+    return $result
+}
+
+# Loads and the tail resistor halves, split by the PT ratio where there is one
+proc sutrak::latch::resistors {description library} {
     set current [dict get $description itail_ua]
     set swing [dict get $description swing_mv]
-    set pt [dict get $description pt]
+    set pt [expr {[dict exists $description pt] ? [dict get $description pt] : 1}]
 
     # Loads and the tail resistor, in ohms
     set load [expr {double($swing) / $current * 1e3}]
     set emitter [expr {double([dict get $library v_re_mv]) / $current * 1e3}]
     set result [dict create emitter_half [sutrak::devices::rppd [expr {2.0 * $emitter}]]]
-    foreach role {track hold clock tail} {
-        dict set result $role [sutrak::devices::npn [sutrak::devices::role $description $role $library]]
-    }
     if {$pt < 1} {
         dict set result upper [sutrak::devices::rppd [expr {$pt * $load}]]
         dict set result lower [sutrak::devices::rppd [expr {(1 - $pt) * $load}]]
@@ -27,7 +43,20 @@ proc sutrak::latch::devices {description library} {
 }
 
 proc sutrak::latch::draw {name description library figures} {
-    set parts [devices $description $library]
+    variable pins
+    return [stack latch [devices $description $library] $description $figures $pins]
+}
+
+# Three rows over the tail: the upper pair over its select device, the
+# lower pair beside the other select device, and the loads on top. A mux
+# gives the lower pair inputs of its own, a latch cross-couples it.
+proc sutrak::latch::stack {kind parts description figures pins} {
+    lassign [dict get $pins upper] upper_true upper_complement
+    lassign [dict get $pins select] select_upper select_lower
+    lassign [dict get $pins out] out_true out_complement
+    lassign [dict get $pins inner] upper_net lower_net
+    set lower_pins [dict get $pins lower]
+    set pt [expr {[dict exists $description pt] ? [dict get $description pt] : 1}]
     set pitch [sutrak::rules::get site_width]
     set grid [sutrak::rules::grid]
     set m1_space [sutrak::rules::get M1_b]
@@ -59,7 +88,14 @@ proc sutrak::latch::draw {name description library figures} {
         + [sutrak::rules::get pSD_b] / 2.0}]
     set sites [sutrak::template::sites [expr {max($half_width, $tap_trunk + $m2_width)}]]
     set width [expr {$sites * $pitch}]
-    sutrak::draw::section latch 0 $width {D D_N D_N D Q Q_N Q_N Q P P_N P_N P}
+    set map [list $upper_true $upper_complement $upper_complement $upper_true]
+    foreach {true complement} [concat $lower_pins [list $out_true $out_complement]] {
+        lappend map $true $complement $complement $true
+    }
+    if {$pt < 1} {
+        lappend map P P_N P_N P
+    }
+    sutrak::draw::section $kind 0 $width $map
     set axis $sutrak::draw::axis
 
     sutrak::template::frame $figures $width
@@ -120,12 +156,12 @@ proc sutrak::latch::draw {name description library figures} {
     }
 
     # ------------------------------------------------------------------
-    # Clock-pair collectors to the pair emitters (HOLD, TRACK)
+    # Select collectors to the pair emitters
     # ------------------------------------------------------------------
 
     # Ends one Metal1 space short of the side device's collector strip
     lassign [sutrak::draw::pad [sutrak::rules::get V1_a] [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] pad_x
-    foreach y [list $hold_y $track_y] net {HOLD TRACK} role {hold track} side [list $side_hold $side_track] {
+    foreach y [list $hold_y $track_y] net [list $lower_net $upper_net] role {hold track} side [list $side_hold $side_track] {
         set reach [expr {$side - [set ${role}_c_half] - $m1_space}]
         set drop [expr {$reach - $pad_x}]
         sutrak::draw::mirror metal1 $clock_c_half [expr {$y + $clock_c_bottom}] $reach [expr {$y + $clock_c_top}]
@@ -141,7 +177,6 @@ proc sutrak::latch::draw {name description library figures} {
 
     set track_collector [expr {$track_y + $track_c_y}]
     set hold_collector [expr {$hold_y + $hold_c_y}]
-    set pt [dict get $description pt]
     set hold_trunk [expr {$pt < 1 ? $tap_trunk : $trunk}]
     sutrak::draw::mirror metal1 [expr {$side_track + $track_c_half}] [expr {$track_y + $track_c_bottom}] \
         [expr {$trunk + $pad_x}] [expr {$track_y + $track_c_top}]
@@ -151,81 +186,104 @@ proc sutrak::latch::draw {name description library figures} {
     sutrak::draw::mirror_via1 $hold_trunk $hold_collector
 
     # ------------------------------------------------------------------
-    # Cross-coupling through the crossing box in the lower gap
+    # Lower-pair bases, fed from the lower gap
     # ------------------------------------------------------------------
 
     set lower [expr {$collector_y + $pitch * 2}]
     set upper [expr {$lower + $pitch * 2}]
-    set bridge_in [expr {$pitch + $pad_x}]
-    set bridge_out [sutrak::rules::snap [expr {$bridge_in + 2 * $pad_x + $m1_space}] up]
-    set box [expr {$bridge_out + $pad_x}]
-    set in_via $bridge_out
-
-    # Outside the box: trunk to the box at the lower level, box to the
-    # latching base at the upper level
-    sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$lower - $wire}] -$box [expr {$lower + $wire}]
-    sutrak::draw::mirror_via1 -$trunk $lower
-    sutrak::draw::mirror metal1 -$box [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$upper + $wire}]
+    set data_x [expr {-$pitch}]
     sutrak::draw::mirror metal1 [expr {-$side_hold - $wire}] [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$hold_y + $hold_b_top}]
+    if {[llength $lower_pins] > 0} {
+        lassign $lower_pins lower_true lower_complement
+        set base_bottom [expr {$tail_y + $tail_e_top + $m2_space}]
+        sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$upper + $wire}]
+        sutrak::draw::mirror_via1 $data_x $upper
+        sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $base_bottom [expr {$data_x + $wire}] $upper
+        sutrak::draw::port $lower_true metal2 [expr {$axis + $data_x - $wire}] $base_bottom [expr {$axis + $data_x + $wire}] $upper input signal
+        sutrak::draw::port $lower_complement metal2 [expr {$axis - $data_x - $wire}] $base_bottom [expr {$axis - $data_x + $wire}] $upper input signal
+        set select_floor $base_bottom
+        set trunk_bottom [expr {$hold_collector - $wire}]
+    } else {
+        set bridge_in [expr {$pitch + $pad_x}]
+        set bridge_out [sutrak::rules::snap [expr {$bridge_in + 2 * $pad_x + $m1_space}] up]
+        set box [expr {$bridge_out + $pad_x}]
+        set in_via $bridge_out
 
-    # Inside the box, Q_N on Metal1 and Q on Metal2, with a Metal2 bridge
-    # on Q_N so both carry two cuts
-    sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$lower + $wire}]
-    sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
-    sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$upper - $wire}] [expr {$axis + $bridge_in}] [expr {$upper + $wire}]
-    sutrak::draw::via1 [expr {$axis + $bridge_in}] $upper
-    sutrak::draw::rect metal2 [expr {$axis + $bridge_in}] [expr {$upper - $wire}] [expr {$axis + $bridge_out}] [expr {$upper + $wire}]
-    sutrak::draw::via1 [expr {$axis + $bridge_out}] $upper
-    sutrak::draw::rect metal1 [expr {$axis + $bridge_out}] [expr {$upper - $wire}] [expr {$axis + $box}] [expr {$upper + $wire}]
+        # Outside the crossing box: trunk to the box at the lower level,
+        # box to the latching base at the upper level
+        sutrak::draw::mirror metal1 [expr {-$trunk - $pad_x}] [expr {$lower - $wire}] -$box [expr {$lower + $wire}]
+        sutrak::draw::mirror_via1 -$trunk $lower
+        sutrak::draw::mirror metal1 -$box [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$upper + $wire}]
 
-    sutrak::draw::rect metal1 [expr {$axis + $in_via}] [expr {$lower - $wire}] [expr {$axis + $box}] [expr {$lower + $wire}]
-    sutrak::draw::via1 [expr {$axis + $in_via}] $lower
-    sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $in_via}] [expr {$lower + $wire}]
-    sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
-    sutrak::draw::rect metal2 [expr {$axis - $in_via}] [expr {$upper - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
-    sutrak::draw::via1 [expr {$axis - $in_via}] $upper
-    sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$upper - $wire}] [expr {$axis - $in_via}] [expr {$upper + $wire}]
-    set box_bottom [expr {$lower - $pitch}]
-    set box_top [expr {$upper + $pitch}]
-    sutrak::draw::crossing [expr {$axis - $box}] $box_bottom [expr {$axis + $box}] $box_top {Q Q_N}
+        # Inside the box, the complement output on Metal1 and the true one
+        # on Metal2, with a Metal2 bridge on the complement so both carry
+        # two cuts
+        sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$lower + $wire}]
+        sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+        sutrak::draw::rect metal1 [expr {$axis - $wire}] [expr {$upper - $wire}] [expr {$axis + $bridge_in}] [expr {$upper + $wire}]
+        sutrak::draw::via1 [expr {$axis + $bridge_in}] $upper
+        sutrak::draw::rect metal2 [expr {$axis + $bridge_in}] [expr {$upper - $wire}] [expr {$axis + $bridge_out}] [expr {$upper + $wire}]
+        sutrak::draw::via1 [expr {$axis + $bridge_out}] $upper
+        sutrak::draw::rect metal1 [expr {$axis + $bridge_out}] [expr {$upper - $wire}] [expr {$axis + $box}] [expr {$upper + $wire}]
+
+        sutrak::draw::rect metal1 [expr {$axis + $in_via}] [expr {$lower - $wire}] [expr {$axis + $box}] [expr {$lower + $wire}]
+        sutrak::draw::via1 [expr {$axis + $in_via}] $lower
+        sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $in_via}] [expr {$lower + $wire}]
+        sutrak::draw::rect metal2 [expr {$axis - $wire}] [expr {$lower - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+        sutrak::draw::rect metal2 [expr {$axis - $in_via}] [expr {$upper - $wire}] [expr {$axis + $wire}] [expr {$upper + $wire}]
+        sutrak::draw::via1 [expr {$axis - $in_via}] $upper
+        sutrak::draw::rect metal1 [expr {$axis - $box}] [expr {$upper - $wire}] [expr {$axis - $in_via}] [expr {$upper + $wire}]
+        set box_bottom [expr {$lower - $pitch}]
+        set box_top [expr {$upper + $pitch}]
+        sutrak::draw::crossing [expr {$axis - $box}] $box_bottom [expr {$axis + $box}] $box_top [list $out_true $out_complement]
+        set select_floor [expr {$box_top + $m2_space}]
+        set trunk_bottom [expr {$lower - $wire}]
+    }
 
     # ------------------------------------------------------------------
-    # Clock inputs, stacked on the axis track
+    # Select inputs, stacked on the axis track
     # ------------------------------------------------------------------
 
-    set clock_n_via [expr {$hold_y + $clock_b_y}]
-    sutrak::draw::via1 $axis $clock_n_via
-    set clock_n_bottom [expr {$box_top + $m2_space}]
-    sutrak::draw::centred metal2 $wire $clock_n_bottom $clock_n_via
-    sutrak::draw::port CLK_N metal2 [expr {$axis - $wire}] $clock_n_bottom [expr {$axis + $wire}] $clock_n_via input signal
+    # The lower stripe starts as low as the upper stripe's length allows
+    set upper_via [expr {$track_y + $clock_b_y}]
+    set upper_bottom [expr {$hold_y + $clock_e_top + $m2_space}]
+    set lower_via [expr {$hold_y + $clock_b_y}]
+    set lower_bottom [expr {max($select_floor, $lower_via - ($upper_via - $upper_bottom))}]
 
-    set clock_via [expr {$track_y + $clock_b_y}]
-    sutrak::draw::via1 $axis $clock_via
-    set clock_bottom [expr {$hold_y + $clock_e_top + $m2_space}]
-    sutrak::draw::centred metal2 $wire $clock_bottom $clock_via
-    sutrak::draw::port CLK metal2 [expr {$axis - $wire}] $clock_bottom [expr {$axis + $wire}] $clock_via input signal
+    sutrak::draw::via1 $axis $lower_via
+    sutrak::draw::centred metal2 $wire $lower_bottom $lower_via
+    sutrak::draw::port $select_lower metal2 [expr {$axis - $wire}] $lower_bottom [expr {$axis + $wire}] $lower_via input signal
 
-    # CLK_N's stripe is the shorter, so a Metal2 bar across it makes up
-    # the difference and keeps the two pins' wire and capacitance equal.
-    # The bar covers its own width of the stripe.
-    set shortfall [expr {($clock_via - $clock_bottom) - ($clock_n_via - $clock_n_bottom)}]
-    set bar_half [sutrak::rules::snap [expr {($shortfall + $m2_width) / 2.0}]]
-    set bar_y [sutrak::rules::snap [expr {($clock_n_bottom + $clock_n_via) / 2.0}]]
-    sutrak::draw::centred metal2 $bar_half [expr {$bar_y - $wire}] [expr {$bar_y + $wire}]
+    sutrak::draw::via1 $axis $upper_via
+    sutrak::draw::centred metal2 $wire $upper_bottom $upper_via
+    sutrak::draw::port $select_upper metal2 [expr {$axis - $wire}] $upper_bottom [expr {$axis + $wire}] $upper_via input signal
+
+    # A Metal2 bar across the shorter stripe makes up the difference and
+    # keeps the two pins' wire and capacitance equal. The bar covers its
+    # own width of the stripe.
+    set shortfall [expr {($upper_via - $upper_bottom) - ($lower_via - $lower_bottom)}]
+    if {abs($shortfall) >= [sutrak::rules::grid]} {
+        set bar_half [sutrak::rules::snap [expr {(abs($shortfall) + $m2_width) / 2.0}]]
+        if {$shortfall > 0} {
+            set bar_y [sutrak::rules::snap [expr {($lower_bottom + $lower_via) / 2.0}]]
+        } else {
+            set bar_y [sutrak::rules::snap [expr {($upper_bottom + $upper_via) / 2.0}]]
+        }
+        sutrak::draw::centred metal2 $bar_half [expr {$bar_y - $wire}] [expr {$bar_y + $wire}]
+    }
 
     # ------------------------------------------------------------------
-    # Data inputs beside the axis, under the tracking bases
+    # Upper-pair inputs beside the axis, under their bases
     # ------------------------------------------------------------------
 
     set data_y [expr {$track_y + min($track_b_bottom, $clock_b_bottom) - $m1_wide_space - $pitch}]
-    set data_x [expr {-$pitch}]
     sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$data_y - $wire}] [expr {-$side_track - $wire}] [expr {$data_y + $wire}]
     sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] [expr {$data_y - $wire}] [expr {-$side_track + $wire}] [expr {$track_y + $track_b_top}]
     sutrak::draw::mirror_via1 $data_x $data_y
     set data_bottom [expr {$hold_y + max($hold_c_top, $clock_c_top) + $m2_space + $pitch}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $data_bottom [expr {$data_x + $wire}] $data_y
-    sutrak::draw::port D metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input signal
-    sutrak::draw::port D_N metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input signal
+    sutrak::draw::port $upper_true metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input signal
+    sutrak::draw::port $upper_complement metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input signal
 
     # ------------------------------------------------------------------
     # Loads above the top row
@@ -274,7 +332,7 @@ proc sutrak::latch::draw {name description library figures} {
     sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] $previous [expr {-$side_track + $wire}] [expr {$height - $half_rail}]
 
     # Trunks
-    sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] [expr {$lower - $wire}] [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
+    sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] $trunk_bottom [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
     if {$pt < 1} {
         sutrak::draw::mirror metal2 [expr {-$tap_trunk - $wire}] [expr {$hold_collector - $wire}] [expr {-$tap_trunk + $wire}] [expr {$low_y + $wire}]
         sutrak::draw::mirror_label P_N P metal2 -$tap_trunk [expr {($hold_collector + $low_y) / 2.0}]
@@ -291,8 +349,8 @@ proc sutrak::latch::draw {name description library figures} {
     set out_bottom [expr {$track_y + $clock_e_top + $m2_space}]
     set out_top [expr {$out_y + $pitch * 2}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $out_bottom [expr {$data_x + $wire}] $out_top
-    sutrak::draw::port Q_N metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output signal
-    sutrak::draw::port Q metal2 [expr {$axis - $data_x - $wire}] $out_bottom [expr {$axis - $data_x + $wire}] $out_top output signal
+    sutrak::draw::port $out_complement metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output signal
+    sutrak::draw::port $out_true metal2 [expr {$axis - $data_x - $wire}] $out_bottom [expr {$axis - $data_x + $wire}] $out_top output signal
 
     return $width
 }

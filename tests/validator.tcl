@@ -36,6 +36,9 @@ namespace eval tests::validator {
         latch_nx_twice      {reject nx        {names a role twice}}
         latch_nx_1_10       {accept}
         latch_nx_roles      {drawn}
+        mux_pt              {reject pt        {only latches take a PT ratio}}
+        mux_nx_hold         {reject nx        {a mux has no hold devices}}
+        mux_nx_roles        {drawn}
         efpair_nx_0         {reject ef_nx     {'0' is outside 1 to 10}}
         efpair_nx_11        {reject ef_nx     {'11' is outside 1 to 10}}
         efpair_nx_1_10      {built {topology efpair is not built yet}}
