@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------
 
 CHARACTERISER := $(wildcard char/*.tcl)
-LATCHES       := sutrak_latch_1 sutrak_ptlatch_1
-EXTRACTED     := $(LATCHES:%=build/extracted/%.spice)
+CHARACTERISED := sutrak_latch_1 sutrak_ptlatch_1 sutrak_mux2_1
+EXTRACTED     := $(CHARACTERISED:%=build/extracted/%.spice)
 CHAR_CORNERS  := tt slow
 LIBS          := $(CHAR_CORNERS:%=build/lib/sutrak_%.lib)
 MODELS        := $(CELLS:%=build/verilog/%.v)

@@ -209,10 +209,13 @@ proc char::verilog::mux {body} {
 }
 
 # A when of pin names, !, &, | and parentheses, which Verilog reads as
-# it stands
+# it stands. Its form is tried as a Tcl expression with every name at 0.
 proc char::verilog::condition {when} {
-    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $when] || ![regexp {[A-Za-z]} $when]} {
-        error "verilog: when '$when' is not a plain condition"
+    if {[regexp {^[A-Za-z0-9_!&|() ]+$} $when] && [regexp {[A-Za-z]} $when]} {
+        set trial [string map {& && | ||} [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $when 0]]
+        if {![catch {expr $trial}]} {
+            return $when
+        }
     }
-    return $when
+    error "verilog: when '$when' is not a plain condition"
 }

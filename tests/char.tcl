@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------
-# char.tcl   latch characteriser cases
+# char.tcl   latch and mux characteriser cases
 # ----------------------------------------------------------------------
 
 namespace eval tests::char {
     variable cell       sutrak_latch_1
+    variable mux        sutrak_mux2_1
+    variable tail_ma    2.5
+    variable leakage_tolerance 0.10
 
     # Small-signal cases: name prefix, pins compared, and each pair driven
     # with the other pairs' states as in char's capacitance decks
@@ -84,10 +87,12 @@ proc tests::char::listed {corner pin {cell ""}} {
 # Synthetic characterisation folders
 # ----------------------------------------------------------------------
 
-# A copy of the typical corner's folder of the latch
-proc tests::char::copy {name} {
-    variable cell
+# A copy of the typical corner's folder of the latch, or of another cell
+proc tests::char::copy {name {cell ""}} {
     variable scratch
+    if {$cell eq ""} {
+        set cell $tests::char::cell
+    }
     set source [file join $tests::root build char tt $cell]
     if {![file isdirectory $source]} {
         error "no $source, which make char writes"
@@ -162,6 +167,8 @@ proc tests::char::cases {} {
     latch_cases
     verilog_cases
     config_cases
+    mux_cases
+    mux_view_cases
 }
 
 # The conventional latch's cases keep their names, the PT latch's carry pt_
@@ -191,6 +198,14 @@ proc tests::char::names {} {
         char_verilog_no_window char_verilog_no_hold char_verilog_no_cell char_verilog_no_liberty
         char_level_sum char_level_letter char_level_command char_level_fraction
         char_corner_unknown char_level_no_pin char_config_no_file char_frame_no_netlist
+        char_mux_copy char_mux_no_value char_mux_no_log char_mux_garbled char_mux_zero_delay
+        char_mux_tiny_slew char_mux_side_first char_mux_side_last char_mux_select_first
+        char_mux_select_last char_mux_swing_first char_mux_swing_last char_mux_range_first
+        char_mux_range_last char_mux_slower_sizes char_mux_select_same char_mux_balanced
+        char_mux_liberty_select char_mux_liberty_data char_mux_liberty_missing char_mux_leakage_hand
+        char_mux_verilog_arcs char_mux_verilog_no_plain char_mux_verilog_two_plain
+        char_mux_verilog_garbled_when char_mux_verilog_not_combinational char_mux_verilog_no_pin
+        char_mux_condition_name char_mux_condition_symbol
     }
     foreach corner $corners {
         foreach ac_cell [dict keys $tests::char::ac_cells] {
@@ -663,4 +678,415 @@ proc tests::char::ac_compare {corner folder cell} {
         }
     }
     return $reasons
+}
+
+# ----------------------------------------------------------------------
+# One mux at one corner
+# ----------------------------------------------------------------------
+
+proc tests::char::mux {folder} {
+    return [attempt char::results::mux $folder]
+}
+
+proc tests::char::mux_copy {name} {
+    return [copy $name $tests::char::mux]
+}
+
+proc tests::char::mux_cases {} {
+    tests::check char_mux_copy {tests::char::mux_untouched}
+
+    tests::check char_mux_no_value {
+        set folder [tests::char::mux_copy mux_no_value]
+        tests::char::damage $folder select_rise_01 {y4_d ""}
+        tests::refused [tests::char::mux $folder] select_rise_01/deck.log "gives no y4_d"
+    }
+
+    tests::check char_mux_no_log {
+        set folder [tests::char::mux_copy mux_no_log]
+        file delete [file join $folder b_fall_1 deck.log]
+        tests::refused [tests::char::mux $folder] "no log" b_fall_1/deck.log
+    }
+
+    tests::check char_mux_garbled {
+        set folder [tests::char::mux_copy mux_garbled]
+        tests::char::damage $folder leakage {p_1_0_1 abc}
+        tests::refused [tests::char::mux $folder] leakage/deck.log "p_1_0_1 is 'abc'"
+    }
+
+    tests::check char_mux_zero_delay {
+        set folder [tests::char::mux_copy mux_zero_delay]
+        tests::char::damage $folder a_fall_1 {n7_d 0.000000e+00}
+        tests::refused [tests::char::mux $folder] a_fall_1/deck.log "n7 gives a delay of 0"
+    }
+
+    tests::check char_mux_tiny_slew {tests::char::mux_tiny_slew}
+
+    # Both orders of the unselected input's two states, and of S's two
+    # states of A and B
+    tests::check char_mux_side_first {tests::char::mux_side mux_side_first 9e-12 8e-12}
+    tests::check char_mux_side_last {tests::char::mux_side mux_side_last 8e-12 9e-12}
+    tests::check char_mux_select_first {tests::char::mux_select mux_select_first 9e-12 8e-12}
+    tests::check char_mux_select_last {tests::char::mux_select mux_select_last 8e-12 9e-12}
+
+    tests::check char_mux_swing_first {tests::char::mux_swing mux_swing_first 0.20 0.21}
+    tests::check char_mux_swing_last {tests::char::mux_swing mux_swing_last 0.21 0.20}
+    tests::check char_mux_range_first {tests::char::mux_range mux_range_first 0.2e-15 30e-15}
+    tests::check char_mux_range_last {tests::char::mux_range mux_range_last 30e-15 0.2e-15}
+
+    tests::check char_mux_slower_sizes {
+        tests::refused [tests::char::attempt char::results::slower {{1 2} {1 2}} {{1 2 3} {1 2 3}}] \
+            "unequal sizes"
+    }
+
+    tests::check char_mux_select_same {
+        tests::refused [tests::char::attempt char::decks::mux_select $tests::char::mux tt rise 1 1] \
+            "A and B opposite"
+    }
+
+    tests::check char_mux_balanced {tests::char::mux_balanced}
+}
+
+# An untouched copy gives the Liberty's own pin capacitances
+proc tests::char::mux_untouched {} {
+    variable mux
+    set folder [mux_copy mux_copy]
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "the untouched copy failed: $result"
+    }
+    set problems {}
+    foreach pin {A A_N B B_N S S_N} {
+        set read [format %.4f [dict get $result capacitance $pin]]
+        set expected [listed tt $pin $mux]
+        if {$read != $expected} {
+            lappend problems "$pin reads $read fF, the Liberty gives $expected fF"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# A slew of 1e-18 s is kept, in the state whose delay is the larger
+proc tests::char::mux_tiny_slew {} {
+    set folder [mux_copy mux_tiny_slew]
+    damage $folder a_fall_1 {n7_d 5.000000e-11 n7_s 1.000000e-18}
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "a slew of 1e-18 s was refused: $result"
+    }
+    set slew [lindex [dict get $result slew {A Y_N rise}] 7]
+    if {![near $slew 1e-6 1e-12]} {
+        return "slew 7 of A to Y_N rise reads $slew ps, expected 1e-6 ps"
+    }
+    return ""
+}
+
+# A to Y rise takes the slower state of B, with that state's slew
+proc tests::char::mux_side {name low high} {
+    set folder [mux_copy $name]
+    damage $folder a_rise_0 [list y4_d $low y4_s 5.000000e-12]
+    damage $folder a_rise_1 [list y4_d $high y4_s 7.000000e-12]
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "mux failed: $result"
+    }
+    set delay [lindex [dict get $result delay {A Y rise}] 4]
+    set slew [lindex [dict get $result slew {A Y rise}] 4]
+    set expected [expr {max($low, $high) * 1e12}]
+    set expected_slew [expr {$high > $low ? 7.0 : 5.0}]
+    if {![near $delay $expected 1e-9] || ![near $slew $expected_slew 1e-9]} {
+        return "A to Y rise reads $delay ps with a slew of $slew ps, expected $expected ps and $expected_slew ps"
+    }
+    return ""
+}
+
+# Y falls on S falling with A low and B high, and on S rising with A
+# high and B low; the arc without a when takes the slower
+proc tests::char::mux_select {name first second} {
+    set folder [mux_copy $name]
+    damage $folder select_fall_01 [list y4_d $first y4_s 5.000000e-12]
+    damage $folder select_rise_10 [list y4_d $second y4_s 7.000000e-12]
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "mux failed: $result"
+    }
+    set problems {}
+    foreach key {{S Y fall 01} {S Y fall 10} {S Y fall}} \
+        expected [list $first $second [expr {max($first, $second)}]] \
+        expected_slew [list 5.0 7.0 [expr {$second > $first ? 7.0 : 5.0}]] {
+        set delay [lindex [dict get $result delay $key] 4]
+        set slew [lindex [dict get $result slew $key] 4]
+        if {![near $delay [expr {$expected * 1e12}] 1e-9] || ![near $slew $expected_slew 1e-9]} {
+            lappend problems "$key reads $delay ps and $slew ps, expected [expr {$expected * 1e12}] ps and $expected_slew ps"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# Smallest output swing, between the first log read and the last
+proc tests::char::mux_swing {name first last} {
+    set folder [mux_copy $name]
+    damage $folder a_rise_0 [list y0_w $first]
+    damage $folder select_fall_10 [list n8_w $last]
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "mux failed: $result"
+    }
+    set expected [expr {min($first, $last)}]
+    if {![near [dict get $result swing] $expected]} {
+        return "swing reads [dict get $result swing] V, expected $expected V"
+    }
+    return ""
+}
+
+# Range of S's capacitance samples, between the first sample and the last
+proc tests::char::mux_range {name first last} {
+    set folder [mux_copy $name]
+    damage $folder capacitance [list c_s_0_rise $first c_s_1_fall $last]
+    lassign [mux $folder] code result
+    if {$code != 0} {
+        return "mux failed: $result"
+    }
+    lassign [dict get $result capacitance_range S] low high
+    set expected_low [expr {min($first, $last) * 1e15}]
+    set expected_high [expr {max($first, $last) * 1e15}]
+    if {![near $low $expected_low] || ![near $high $expected_high]} {
+        return "S ranges from $low to $high fF, expected $expected_low to $expected_high fF"
+    }
+    return ""
+}
+
+# Every delay deck of the mux starts with each pair at its middle, so
+# that the operating point's self-heating is that of a toggling cell
+proc tests::char::mux_balanced {} {
+    variable mux
+    set jobs [call char::jobs $mux tt]
+    set problems {}
+    set seen 0
+    dict for {job deck} $jobs {
+        if {$job in {capacitance leakage}} {
+            continue
+        }
+        set starts [dict create]
+        foreach line [dict get $deck lines] {
+            if {[regexp {^([Vv][abs](?:_n)?) \S+ 0 PWL\((\S+) ([^\s)]+)} $line -> source time value]
+                || [regexp {^alter @(v[abs](?:_n)?)\[pwl\] = \[ (\S+) (\S+)} $line -> source time value]} {
+                if {$time != 0} {
+                    lappend problems "$job: $source starts at $time s"
+                }
+                dict lappend starts [string tolower $source] $value
+            }
+        }
+        foreach pair {va vb vs} {
+            if {![dict exists $starts $pair] || ![dict exists $starts ${pair}_n]} {
+                lappend problems "$job: no source $pair and ${pair}_n"
+                continue
+            }
+            foreach true [dict get $starts $pair] complement [dict get $starts ${pair}_n] {
+                if {$true eq "" || $complement eq "" || abs($true - $complement) > 1e-9} {
+                    lappend problems "$job: $pair starts at $true V and ${pair}_n at $complement V"
+                }
+            }
+        }
+        incr seen
+    }
+    if {$seen != 12} {
+        lappend problems "$seen delay decks, expected 12"
+    }
+    return [join [lrange $problems 0 4] {; }]
+}
+
+# ----------------------------------------------------------------------
+# Mux views
+# ----------------------------------------------------------------------
+
+proc tests::char::mux_view_cases {} {
+    tests::check char_mux_liberty_select {tests::char::liberty_select}
+    tests::check char_mux_liberty_data {tests::char::liberty_data}
+
+    tests::check char_mux_liberty_missing {
+        set folder [tests::char::mux_copy mux_liberty_missing]
+        set result [tests::char::call char::results::mux $folder]
+        dict unset result capacitance S
+        tests::refused [tests::char::attempt char::liberty::mux $tests::char::mux $result] S
+    }
+
+    tests::check char_mux_leakage_hand {tests::char::leakage_hand}
+
+    tests::check char_mux_verilog_arcs {tests::char::verilog_arcs}
+
+    # Variants of the snippet, each with one arc or pin spoiled
+    tests::check char_mux_verilog_no_plain {
+        tests::char::verilog_variant no_plain {timing_sense : non_unate;} \
+            "when : \"A & B\";\n        timing_sense : non_unate;" "no arc without a when from S to Y"
+    }
+    tests::check char_mux_verilog_two_plain {
+        tests::char::verilog_variant two_plain {when : "!A & B";} "" "two arcs without a when from S to Y"
+    }
+    tests::check char_mux_verilog_garbled_when {
+        tests::char::verilog_variant garbled_when {when : "!A & B";} {when : "!A & B)";} "'!A & B)'"
+    }
+    tests::check char_mux_verilog_not_combinational {
+        tests::char::verilog_variant not_combinational {timing_type : combinational;} \
+            {timing_type : rising_edge;} "from A to Y is not combinational"
+    }
+    tests::check char_mux_verilog_no_pin {
+        tests::char::verilog_variant no_pin {pin (Y_N)} {pin (Z)} "no pin Y_N"
+    }
+
+    # A single name is the least condition, a symbol outside the set fails
+    tests::check char_mux_condition_name {
+        set outcome [tests::char::attempt char::verilog::condition A]
+        if {$outcome ne {0 A}} {
+            string cat "the when 'A' gave $outcome"
+        }
+    }
+    tests::check char_mux_condition_symbol {
+        tests::refused [tests::char::attempt char::verilog::condition "A ^ B"] "'A ^ B'" "not a plain condition"
+    }
+}
+
+# Middle entry of a table of the arc from related to pin with a when
+# ("" for none), in Liberty lines
+proc tests::char::arc_middle {lines pin related when table} {
+    set text [join $lines "\n"]
+    set pin_body [lindex [call char::verilog::group $text "pin\\s*\\(\\s*$pin\\s*\\)"] 0]
+    set found {}
+    foreach timing [call char::verilog::groups $pin_body "timing\\s*\\(\\s*\\)"] {
+        if {[call char::verilog::attribute $timing related_pin] eq $related
+            && [call char::verilog::attribute $timing when] eq $when} {
+            lappend found [call char::verilog::middle $timing $table]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] arcs from $related to $pin with the when '$when'"
+    }
+    return [lindex $found 0]
+}
+
+# S rising with A low and B high makes Y rise and Y_N fall. Its tables
+# go under that when and into the arc without one, never under the other.
+proc tests::char::liberty_select {} {
+    variable mux
+    set folder [mux_copy mux_liberty_select]
+    damage $folder select_rise_01 {y4_d 2.000000e-11 n4_d 2.100000e-11}
+    set lines [call char::liberty::mux $mux [call char::results::mux $folder]]
+    set problems {}
+    foreach {pin table when expected} {
+        Y   cell_rise {!A & B} 20.0000   Y   cell_rise {} 20.0000
+        Y_N cell_fall {!A & B} 21.0000   Y_N cell_fall {} 21.0000
+    } {
+        set value [arc_middle $lines $pin S $when $table]
+        if {$value != $expected} {
+            lappend problems "$table of S to $pin with the when '$when' reads $value, expected $expected"
+        }
+    }
+    foreach {pin table} {Y cell_rise Y_N cell_fall} {
+        set value [arc_middle $lines $pin S {A & !B} $table]
+        if {$value >= 20} {
+            lappend problems "$table of S to $pin with the when 'A & !B' reads $value, which belongs to '!A & B'"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# A falling makes Y fall and Y_N rise
+proc tests::char::liberty_data {} {
+    variable mux
+    set folder [mux_copy mux_liberty_data]
+    damage $folder a_fall_0 {y4_d 3.000000e-11 n4_d 3.100000e-11}
+    set lines [call char::liberty::mux $mux [call char::results::mux $folder]]
+    set problems {}
+    foreach {pin table expected} {Y cell_fall 30.0000 Y_N cell_rise 31.0000} {
+        set value [arc_middle $lines $pin A {} $table]
+        if {$value != $expected} {
+            lappend problems "$table of A to $pin reads $value, expected $expected"
+        }
+    }
+    foreach {pin table} {Y cell_rise Y_N cell_fall} {
+        set value [arc_middle $lines $pin A {} $table]
+        if {$value >= 30} {
+            lappend problems "$table of A to $pin reads $value, which belongs to A falling"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# Static power by hand: the supply times the tail current, whose base
+# currents and the input drivers' share add about 2 %
+proc tests::char::leakage_hand {} {
+    variable mux
+    variable corners
+    variable tail_ma
+    variable leakage_tolerance
+    set problems {}
+    foreach corner $corners {
+        set settings [call char::config::corner $corner]
+        set scale [dict get $settings params itail_scale]
+        set expected [expr {[dict get $settings vdd] * $tail_ma * $scale * 1e3}]
+        set path [file join $tests::root build lib sutrak_$corner.lib]
+        if {![file readable $path]} {
+            error "no $path, which make char writes"
+        }
+        set body [lindex [call char::verilog::group [tests::read_file $path] "cell\\s*\\(\\s*$mux\\s*\\)"] 0]
+        set values [regexp -all -inline {leakage_power \(\) \{\s*when : "[^"]*";\s*value : ([^;]+);} $body]
+        if {[llength $values] != 16} {
+            error "$path gives [expr {[llength $values] / 2}] leakage states of $mux, expected 8"
+        }
+        foreach {- value} $values {
+            if {![string is double -strict $value] || abs($value - $expected) > $leakage_tolerance * $expected} {
+                lappend problems [format "%s gives %s uW at %s, the hand figure is %.0f uW" $path $value $corner $expected]
+            }
+        }
+    }
+    return [join $problems {; }]
+}
+
+proc tests::char::verilog_arcs {} {
+    variable scratch
+    variable mux
+    set path [file join $scratch verilog_mux_arcs $mux.v]
+    call char::verilog::write $path $mux [input char_mux_arcs.lib]
+    set text [tests::read_file $path]
+    set missing {}
+    foreach line {
+        "(A => Y) = (2.1000, 2.2000);"
+        "(B => Y) = (2.3000, 2.4000);"
+        "if (!A & B) (S => Y) = (3.1000, 3.2000);"
+        "if (A & !B) (S => Y) = (3.3000, 3.4000);"
+        "ifnone (S => Y) = (3.5000, 3.6000);"
+        "(A => Y_N) = (2.5000, 2.6000);"
+        "(B => Y_N) = (2.7000, 2.8000);"
+        "if (!A & B) (S => Y_N) = (4.1000, 4.2000);"
+        "if (A & !B) (S => Y_N) = (4.3000, 4.4000);"
+        "ifnone (S => Y_N) = (4.5000, 4.6000);"
+        "assign Y = S ? B : A;"
+        "assign Y_N = ~Y;"
+    } {
+        if {[string first "    $line\n" $text] < 0 && [string first "  $line\n" $text] < 0} {
+            lappend missing $line
+        }
+    }
+    set count [regexp -all {=>} $text]
+    if {$count != 10} {
+        lappend missing "ten paths, not $count"
+    }
+    return [join $missing {; }]
+}
+
+# The snippet with its first match of from replaced, written by the
+# Verilog writer, which must refuse it
+proc tests::char::verilog_variant {name from to expected} {
+    variable scratch
+    variable mux
+    set text [tests::read_file [input char_mux_arcs.lib]]
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "char_mux_arcs.lib has no '$from'"
+    }
+    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    set folder [file join $scratch verilog_mux_$name]
+    file mkdir $folder
+    set library [file join $folder sutrak_tt.lib]
+    tests::write_file $library $text
+    tests::refused [attempt char::verilog::write [file join $folder $mux.v] $mux $library] $expected
 }
