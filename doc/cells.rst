@@ -79,9 +79,18 @@ writes, runs one deck per job on one ngspice thread with make spreading the
 jobs over the cores, and reads every printed value back. A missing, garbled
 or non-finite value stops it. Delays run from an input's middle level to the
 output's middle between its settled values, and slews run from 20 to 80 % of
-the output's own swing. Every delay deck takes its operating point with D
-equal to D_N, so the self-heating of the devices stands for a toggling cell
-rather than one held state.
+the output's own swing. Every delay deck takes its operating point with each
+differential input at the middle of its swing (D equal to D_N, and A, B and
+S equal to their complements), so the self-heating of the devices stands for
+a toggling cell rather than one held state. The state is then set, and the
+edge is measured within 250 ps.
+
+The mux's A and B arcs are measured with the unselected input low and high,
+and each table entry is the slower of the two, with that state's slew. S
+moves Y only while A and B differ, so S is measured on both edges with A low
+and B high and the other way round. As in a standard library's mux2, S has
+one arc for each of these states, carrying its when, and one arc without a
+when that holds the slower entry of the two.
 
 The grid and counts are listed below.
 
@@ -92,16 +101,16 @@ The grid and counts are listed below.
      - Value
    * - Input slews (20 to 80 %)
      - 3, 6 and 12 ps
-   * - Output loads, on Q and Q_N each
+   * - Output loads, on each output of the pair
      - 2, 6 and 15 fF
    * - Setup and hold
      - bisected 6 times in a window from -15 to 17 ps, whose ends must fail and pass
    * - Pin capacitance
-     - charge over the swing, over both edges and both states of the other pair
+     - charge over the swing, over both edges and two states of the other pairs
    * - Static power
-     - every voltage source, in each state of D and CLK
+     - every voltage source, in each state of D and CLK, or of A, B and S
    * - Runs
-     - 1,380 ngspice transients and operating points for both latches at both corners
+     - 1,662 ngspice transients and operating points, 1,380 for both latches and 282 for the mux, at both corners
 
 The Liberty gives no internal power, because a CML cell draws its tail
 current whatever it does. A setup or hold limit may be negative, so the
@@ -111,6 +120,14 @@ Where signoff's own charge-over-swing figure disagrees with the pin
 capacitance of CLK and CLK_N, a small-signal AC analysis averaged over the
 swing stands in (tests/char.tcl). It lies within 15 % of the characteriser's
 figure at both corners.
+
+Signoff's charge over swing also reads the mux's S pins low at tt and every
+mux input low at slow (``signoff run signoff/sutrak.toml --only arcs`` at
+commit 32fc135). It takes the standing current at the end of its run off the
+whole run, and an input of the mux draws 12 to 14 uA of base current on one
+side of the edge only. The small-signal analysis stands in again, and it
+lies within 3 % of the characteriser's figure on every mux input at both
+corners (the char_ac_mux cases of tests/char.tcl at the same commit).
 
 
 3 Measured figures

@@ -31,7 +31,8 @@ latch role has its own emitter count (the description's nx key), chosen
 from the hold and toggle window study (studies/window/, doc/window.rst). All
 cells pass signoff's drc, abutment, lvs, pex, lef, original and rebuilt
 checks, and the demo block (block/demo.v, two divide-by-2 stages) passes the
-routed check. Both latches are characterised at tt and slow (lib/, verilog/).
+routed check. Both latches and sutrak_mux2_1 are characterised at tt and
+slow (lib/, verilog/).
 Every row, cell and fault that is not met or not built yet is on
 signoff/pending with its reason, and doc/cells.rst gives the measured
 figures. `make check` also runs symcheck, the mirror check over the .mag, on
