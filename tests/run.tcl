@@ -253,6 +253,7 @@ source [file join $tests::root block test_lengths.tcl]
 source [file join $tests::home char.tcl]
 source [file join $tests::home symcheck.tcl]
 source [file join $tests::home steer.tcl]
+source [file join $tests::home mux2.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
@@ -266,6 +267,7 @@ tests::divide::cases
 tests::window::cases
 tests::symcheck::cases
 tests::steer::cases
+tests::mux2::cases
 tests::wait
 
 exit [expr {[tests::report] > 0}]
