@@ -39,8 +39,12 @@ build/devices/wanted.txt: $(DESCRIPTIONS) $(SYNTHESISER)
 	SUTRAK_STEP=devices SUTRAK_CELLS="$(DESCRIPTIONS)" $(RUN_MAGIC) > build/devices/devices.log 2>&1 \
 	  || { tail -20 build/devices/devices.log; exit 1; }
 
+# The kit's PCell library writes its preprocessed code under TMPDIR and
+# removes it again, so two KLayout runs sharing /tmp can delete each
+# other's file. Each run here gets a folder of its own.
 build/devices/done: build/devices/wanted.txt sutrak/devices.py
-	$(KLAYOUT) -zz -r sutrak/devices.py -rd folder=build/devices
+	@mkdir -p build/devices/tmp
+	TMPDIR=$(CURDIR)/build/devices/tmp $(KLAYOUT) -zz -r sutrak/devices.py -rd folder=build/devices
 	@touch $@
 
 build/mag/devices: build/devices/done

@@ -35,7 +35,8 @@ $(BLOCK_DIR)/demo.odb $(BLOCK_DIR)/demo.def &: block/flow.tcl block/demo.v $(BLO
 # ----------------------------------------------------------------------
 
 $(BLOCK_DIR)/demo.gds: $(BLOCK_DIR)/demo.def block/def2gds.py $(BLOCK_GDS)
-	$(KLAYOUT) -zz -r block/def2gds.py -rd def=$< -rd out=$@ -rd gds=build/gds \
+	@mkdir -p $(BLOCK_DIR)/tmp
+	TMPDIR=$(CURDIR)/$(BLOCK_DIR)/tmp $(KLAYOUT) -zz -r block/def2gds.py -rd def=$< -rd out=$@ -rd gds=build/gds \
 	  -rd lyt=$(BLOCK_LYT) -rd lefs="$(BLOCK_LEFS)" > $(BLOCK_DIR)/def2gds.log 2>&1 \
 	  || { rm -f $@; tail -20 $(BLOCK_DIR)/def2gds.log; exit 1; }
 

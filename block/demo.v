@@ -1,15 +1,20 @@
 // ----------------------------------------------------------------------
-// demo.v   sutrak demo block, two divide-by-2 stages
+// demo.v   sutrak demo block, two dividers and a selecting mux
 // ----------------------------------------------------------------------
 
-module demo (CLK, CLK_N, OUT, OUT_N, PTOUT, PTOUT_N, VBIAS, VCC, VEE);
+module demo (CLK, CLK_N, SEL, SEL_N, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
+             VBIAS, VCC, VEE);
 
     input  CLK;
     input  CLK_N;
+    input  SEL;
+    input  SEL_N;
     output OUT;
     output OUT_N;
     output PTOUT;
     output PTOUT_N;
+    output PICK;
+    output PICK_N;
     inout  VBIAS;
     inout  VCC;
     inout  VEE;
@@ -66,6 +71,22 @@ module demo (CLK, CLK_N, OUT, OUT_N, PTOUT, PTOUT_N, VBIAS, VCC, VEE);
         .CLK_N (CLK),
         .Q     (PTOUT),
         .Q_N   (PTOUT_N),
+        .VBIAS (VBIAS),
+        .VCC   (VCC),
+        .VEE   (VEE)
+    );
+
+    // PICK follows the PT divider while SEL is high
+
+    sutrak_mux2_1 pick (
+        .A     (OUT),
+        .A_N   (OUT_N),
+        .B     (PTOUT),
+        .B_N   (PTOUT_N),
+        .S     (SEL),
+        .S_N   (SEL_N),
+        .Y     (PICK),
+        .Y_N   (PICK_N),
         .VBIAS (VBIAS),
         .VCC   (VCC),
         .VEE   (VEE)

@@ -23,9 +23,10 @@ set seed      [setting BLOCK_SEED 1]
 # Floorplan values
 # ----------------------------------------------------------------------
 
-# The four latches take 268 sites, two in each row. At 160 sites a row,
-# detailed placement could not fit the second pair of latches beside those
-# that global placement left in the middle, so a row holds 200.
+# The four latches take 268 sites, two in each row, and the mux 39 more.
+# At 160 sites a row, detailed placement could not fit the second pair of
+# latches beside those that global placement left in the middle, so a row
+# holds 200.
 set site          sutrak_cml
 set site_width    0.48
 set row_height    26.46
@@ -123,10 +124,11 @@ pdngen
 
 global_placement -skip_io -density 0.70
 
-set_io_pin_constraint -pin_names {CLK CLK_N} -region left:*
-set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N} -region right:*
+set_io_pin_constraint -pin_names {CLK CLK_N SEL SEL_N} -region left:*
+set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N PICK PICK_N} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 \
-    -group_pins {CLK CLK_N} -group_pins {OUT OUT_N} -group_pins {PTOUT PTOUT_N}
+    -group_pins {CLK CLK_N} -group_pins {SEL SEL_N} -group_pins {OUT OUT_N} \
+    -group_pins {PTOUT PTOUT_N} -group_pins {PICK PICK_N}
 
 global_placement -density 0.70
 detailed_placement

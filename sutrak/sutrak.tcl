@@ -37,9 +37,7 @@ proc sutrak::topology_of {description} {
 # Validate a description; a bad one stops before anything is drawn
 proc sutrak::load_description {path} {
     variable library
-    variable build
     set name [file rootname [file tail $path]]
-    file delete -force [file join $build mag $name.mag] [file join $build lef $name.lef]
     set description [sutrak::validate::read_description $path]
     sutrak::validate::check $name $description $library
     return $description
@@ -76,6 +74,11 @@ proc sutrak::step_cell {path} {
     variable library
     variable build
     set name [file rootname [file tail $path]]
+
+    # Only the cell drawn here loses its old views. The device steps read
+    # every description, and a fault's build that remakes one cell must
+    # leave the others in place.
+    file delete -force [file join $build mag $name.mag] [file join $build lef $name.lef]
     set description [load_description $path]
     set topology [topology_of $description]
 

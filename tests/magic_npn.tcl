@@ -38,7 +38,8 @@ proc tests::magic_npn::drc {folder status} {
     # which every lone cell fails.
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set deck [file join $tests::kit libs.tech klayout tech drc run_drc.py]
-    set command [list timeout 900 $python $deck --path=$gds --topcell=$cell \
+    file mkdir [file join $folder tmp]
+    set command [list env TMPDIR=[file join $folder tmp] timeout 900 $python $deck --path=$gds --topcell=$cell \
         --run_dir=[file join $folder drc] --no_density]
     tests::job magic_npn $folder drc $command [list tests::magic_npn::judge $folder $python] 1
 }

@@ -100,7 +100,8 @@ proc tests::validator::queue {name expected} {
     if {[lindex $expected 0] eq "drawn"} {
         set steps [list \
             [list env SUTRAK_STEP=devices SUTRAK_CELLS=$description {*}$magic] \
-            [list timeout 300 klayout -zz -r [file join $root sutrak devices.py] -rd folder=build/devices] \
+            [list mkdir -p tmp] \
+            [list env TMPDIR=[file join $folder tmp] timeout 300 klayout -zz -r [file join $root sutrak devices.py] -rd folder=build/devices] \
             [list env SUTRAK_STEP=mags SUTRAK_CELLS=$description {*}$magic] \
             $command]
         set command [list sh -c [join [lmap step $steps {join $step}] " && "]]
