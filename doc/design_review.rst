@@ -186,8 +186,9 @@ the latch sizing work.
      - serious
      - A maps to A_N, B to B_N and Y to Y_N, with the select pair and the
        tail on the axis (Section 5).
-     - symcheck_wrong_net (a net on the wrong side of the map). symcheck rule
-       1 on sutrak_mux2_1 and mux2_mismatch, pending (mux not built)
+     - symcheck_wrong_net (a net on the wrong side of the map). symcheck
+       passes on sutrak_mux2_1, drawn with that map, and mux2_mismatch is
+       met at tt and slow (mux2_delay)
    * - 15
      - A PT latch that passes its hold rows at 85 °C can lose its state at
        125 °C with the tail 15 % low, where no hold or divide row ran.
@@ -299,7 +300,8 @@ the latch sizing work.
        every differential input balanced (3.27 ps both ways) and measure
        within a few hundred picoseconds (Section 8.1).
      - the characteriser's delay decks, which take their operating point
-       with D equal to D_N. mux2_mismatch and mux4_mismatch, pending
+       with D equal to D_N, and mux2_delay, which takes it with every pair
+       balanced. mux4_mismatch, pending
    * - 27
      - A follower sink with V_S = 0.5 V reached Vce = 1.61 V at 125 °C and
        3.465 V in the typical model (1.63 V in bcs).
@@ -341,8 +343,7 @@ the latch sizing work.
 3 Cases sent in after the first round
 =====================================
 
-The table below follows the two cases that opened the second round. The
-mux case stands on the pending list until the mux is built.
+The table below follows the two cases that opened the second round.
 
 .. list-table::
    :header-rows: 1
@@ -355,9 +356,10 @@ mux case stands on the pending list until the mux is built.
    * - The mux mirrored A onto B, so its true and complement halves were not
        images of each other (row 14).
      - serious
-     - The plan now maps A to A_N, B to B_N and Y to Y_N, with the select
-       pair and the tail on the axis. The mux is not built yet.
-     - symcheck rule 1 on sutrak_mux2_1 and mux2_mismatch, pending
+     - sutrak_mux2_1 maps A to A_N, B to B_N and Y to Y_N, with the select
+       pair and the tail on the axis, and symcheck finds nothing on it.
+     - symcheck rule 1 on sutrak_mux2_1 (``make symcheck``) and
+       mux2_mismatch, met at tt and slow
    * - A pretracking latch that passes its hold rows can nearly lose its
        state hot, with a held swing of about 60 mV at 125 °C and the tail
        15 % low (row 15).

@@ -159,6 +159,14 @@ x is the centre of each device.
 The tail's emitter resistor halves sit below the tail row at y = 0.82, under
 the latching pair.
 
+The mux (sutrak_mux2_1) is drawn on the same stack. Its A pair takes the
+tracking pair's place, its B pair the latching pair's, and its select pair
+the clock pair's, so S_N's device feeds the A pair and S's device the B
+pair. The description's nx key names the roles data (both pairs), select
+and tail. Every device has one emitter, so the mux is 39 sites (18.72 µm)
+wide with its axis at x = 9.36 µm, and its rows lie at the latches' heights.
+The pairs sit at x = 3.56 and 15.16 µm.
+
 The first device row is the tail row. Its substrate ring starts at
 y = 0.36 µm, one Activ space above the tap row, and the rings of all seven
 npn13G2 merge into one Activ region up to 19.49 µm (measured on the GDS
@@ -266,6 +274,84 @@ a Metal2 bar 2.96 µm long and 0.20 µm wide (a - 1.48 to a + 1.48, centred
 at y = 7.895 µm) crosses it, and the two pins carry equal wire and equal cuts.
 The bar is part of the CLK_N pin in the LEF.
 
+The mux's pins are listed below in the same way, with a = 9.36 µm and
+W = 18.72 µm. Its rails and bias track are those of the latches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 22 10 10 18
+
+   * - Pin
+     - Layer
+     - Track
+     - x
+     - Bottom
+     - Top
+     - Direction
+   * - S
+     - Metal2
+     - axis
+     - a - 0.10 to a + 0.10
+     - 4.47
+     - 8.46
+     - input
+   * - S_N
+     - Metal2
+     - axis
+     - a - 0.10 to a + 0.10
+     - 10.68
+     - 14.67
+     - input
+   * - B
+     - Metal2
+     - axis - 1
+     - a - 0.58 to a - 0.38
+     - 4.47
+     - 6.54
+     - input
+   * - B_N
+     - Metal2
+     - axis + 1
+     - a + 0.38 to a + 0.58
+     - 4.47
+     - 6.54
+     - input
+   * - A
+     - Metal2
+     - axis - 1
+     - a - 0.58 to a - 0.38
+     - 11.64
+     - 13.95
+     - input
+   * - A_N
+     - Metal2
+     - axis + 1
+     - a + 0.38 to a + 0.58
+     - 11.64
+     - 13.95
+     - input
+   * - Y_N
+     - Metal2
+     - axis - 1
+     - a - 0.58 to a - 0.38
+     - 17.96
+     - 18.82
+     - output
+   * - Y
+     - Metal2
+     - axis + 1
+     - a + 0.38 to a + 0.58
+     - 17.96
+     - 18.82
+     - output
+
+A, B and Y each map to their complement, and S and S_N each to itself. The
+B pair's bases are fed from B and B_N in the gap above the tail, where the
+latch has its crossing box, so no net of the mux crosses the axis and the
+mux has no crossing box. S starts just above the tail's Metal2 emitter pad,
+at the height that makes its stripe as long as S_N's (3.99 µm each), so the
+select pins need no bar.
+
 
 5 Edges and crossing box
 ========================
@@ -275,7 +361,10 @@ In the LEF written by ``make``, the nearest other Metal1 or Metal2 shape lies
 1.99 µm from a side in sutrak_latch_1 (the output trunk's via pad) and
 1.34 µm in sutrak_ptlatch_1 (the latching collector's wire to the tap between
 R_L1 and R_L2). On the GDS written by ``make``, the nearest device layers are
-the latching pair's pSD at 0.455 µm and its Activ ring at 0.655 µm in both. signoff's abutment check reports no violation on side-by-side
+the latching pair's pSD at 0.455 µm and its Activ ring at 0.655 µm in both.
+In sutrak_mux2_1 the nearest other Metal1 or Metal2 shape of the LEF lies
+1.74 µm from a side (the output trunk's wires and via pads), and the pairs'
+Activ rings lie 0.41 µm from it on the GDS. signoff's abutment check reports no violation on side-by-side
 junctions in 7 rows of 26.46 µm, where above and below each cell meets itself
 and a sample of the others.
 
@@ -309,7 +398,7 @@ short Metal2 bridge, so each net has two Via1 cuts in the box.
 6 Cells
 =======
 
-The two latches of the first group are one latch section each. Widths are read
+The two latches and the mux of the first group are one section each. Widths are read
 from the LEF that ``make`` writes, and areas are the area_um2 figure that the
 lvs check of ``signoff run signoff/sutrak.toml`` reports.
 
@@ -335,6 +424,12 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - 32.16 µm
      - 26.46 µm
      - 850.95 µm²
+   * - sutrak_mux2_1
+     - none
+     - 39
+     - 18.72 µm
+     - 26.46 µm
+     - 495.33 µm²
 
 The fill cells carry only the rails, the tap row and the VBIAS track, so a
 filled row is continuous. They are 1, 2, 4 and 8 sites wide (0.48, 0.96,
