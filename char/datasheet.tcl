@@ -13,7 +13,6 @@ source [file join [file dirname $char_home] sutrak validate.tcl]
 namespace eval char::datasheet {
     variable root $char::config::root
     variable run [file join $root build signoff sutrak]
-    variable kit_cell sg13g2_dlhq_1
     variable kit_library sg13g2_stdcell_typ_1p20V_25C.lib
 }
 
@@ -63,11 +62,15 @@ proc char::datasheet::cell {path name} {
     return [lindex $found 0]
 }
 
-# Entry (row, column) of a table of an arc
-proc char::datasheet::entry {body pin related table row column} {
+# Entry (row, column) of a table of an arc. A given condition picks the
+# arc with that when, and an empty one the arc without a when.
+proc char::datasheet::entry {body pin related table row column {when *}} {
     set pin_body [lindex [char::verilog::group $body "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)"] 0]
     foreach timing [char::verilog::groups $pin_body "timing\\s*\\(\\s*\\)"] {
         if {[char::verilog::attribute $timing related_pin] ne $related} {
+            continue
+        }
+        if {$when ne "*" && [char::verilog::attribute $timing when] ne $when} {
             continue
         }
         set group [char::verilog::group $timing "(?:^|\\s)$table\\s*\\("]
@@ -180,6 +183,48 @@ proc char::datasheet::latch {cell prefix} {
     return $rows
 }
 
+proc char::datasheet::mux {cell prefix} {
+    variable root
+    set corners [char::config::corners]
+    set values [rows]
+    set rows [list [concat Figure $corners]]
+
+    # Rows that signoff simulates
+    set swing {"Swing (mV)"}
+    set current {"Tail current (mA)"}
+    set mismatch {"A to Y against B to Y (ps)"}
+    foreach corner $corners {
+        lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * [stated_swing $cell]}]]
+        lappend current [format %.2f [printed ${prefix}_dc $corner itail_ma]]
+        lappend mismatch [format %.4f [dict get $values ${prefix}_mismatch $corner]]
+    }
+    lappend rows $swing $current
+
+    # Rows from the Liberty, at the middle slew and load. The S arc is the
+    # one without a when, which holds the slower of the two states.
+    foreach {label related} {"A to Y, rise and fall (ps)" A "B to Y, rise and fall (ps)" B "S to Y, rise and fall (ps)" S} {
+        set when [expr {$related eq "S" ? "" : "*"}]
+        set row [list $label]
+        foreach corner $corners {
+            set body [cell [file join $root lib sutrak_$corner.lib] $cell]
+            if {$body eq ""} {
+                error "datasheet: lib/sutrak_$corner.lib has no $cell"
+            }
+            lappend row "[format %.2f [entry $body Y $related cell_rise 1 1 $when]] and [format %.2f [entry $body Y $related cell_fall 1 1 $when]]"
+        }
+        lappend rows $row
+    }
+    lappend rows $mismatch
+    set row {"Static power (mW)"}
+    foreach corner $corners {
+        set body [cell [file join $root lib sutrak_$corner.lib] $cell]
+        lappend row [format %.2f [expr {[attribute $body cell_leakage_power] / 1e3}]]
+    }
+    lappend rows $row
+    lappend rows [list "Area (µm²)" {*}[lrepeat [llength $corners] [format %.2f [char::liberty::area $cell]]]]
+    return $rows
+}
+
 proc char::datasheet::constraint {body kind} {
     set data [lindex [char::verilog::group $body "pin\\s*\\(\\s*D\\s*\\)"] 0]
     foreach timing [char::verilog::groups $data "timing\\s*\\(\\s*\\)"] {
@@ -193,22 +238,26 @@ proc char::datasheet::constraint {body kind} {
     error "datasheet: no $kind on D"
 }
 
-# The kit's CMOS latch against the sutrak latch, each at its first grid point
-proc char::datasheet::kit {} {
+# A kit CMOS cell against a sutrak cell, each at its first grid point.
+# arcs holds a label, the sutrak output and input, and the kit's output
+# and input for each delay row.
+proc char::datasheet::kit {own_cell kit_cell arcs} {
     variable root
-    variable kit_cell
     variable kit_library
     set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit_library]
     set kit [cell $path $kit_cell]
     if {$kit eq ""} {
         error "datasheet: $path has no $kit_cell"
     }
-    set own [cell [file join $root lib sutrak_tt.lib] sutrak_latch_1]
-    set rows [list [list Figure "sutrak_latch_1 (tt, 3.3 V, 27 °C)" "$kit_cell (typical, 1.20 V, 25 °C)"]]
+    set own [cell [file join $root lib sutrak_tt.lib] $own_cell]
+    if {$own eq ""} {
+        error "datasheet: lib/sutrak_tt.lib has no $own_cell"
+    }
+    set rows [list [list Figure "$own_cell (tt, 3.3 V, 27 °C)" "$kit_cell (typical, 1.20 V, 25 °C)"]]
     lappend rows [list "Grid point" "slew 3 ps, load 2 fF" "slew 18.6 ps, load 1 fF"]
-    foreach {label related kit_related} {"D to Q, rise and fall (ps)" D D "Enable to Q, rise and fall (ps)" CLK GATE} {
-        set mine "[format %.2f [entry $own Q $related cell_rise 0 0]] and [format %.2f [entry $own Q $related cell_fall 0 0]]"
-        set theirs "[format %.1f [expr {1e3 * [entry $kit Q $kit_related cell_rise 0 0]}]] and [format %.1f [expr {1e3 * [entry $kit Q $kit_related cell_fall 0 0]}]]"
+    foreach {label pin related kit_pin kit_related} $arcs {
+        set mine "[format %.2f [entry $own $pin $related cell_rise 0 0]] and [format %.2f [entry $own $pin $related cell_fall 0 0]]"
+        set theirs "[format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_rise 0 0]}]] and [format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_fall 0 0]}]]"
         lappend rows [list $label $mine $theirs]
     }
     lappend rows [list "Static power" "[format %.2f [expr {[attribute $own cell_leakage_power] / 1e3}]] mW" \
@@ -229,7 +278,11 @@ proc char::datasheet::write {} {
         "   'make check' at commit $commit (build/signoff/sutrak/spec/values.csv)" ""]
     lappend lines {*}[table "The measured figures of sutrak_latch_1 are given below." [latch sutrak_latch_1 latch]]
     lappend lines {*}[table "The measured figures of sutrak_ptlatch_1 are given below." [latch sutrak_ptlatch_1 ptlatch]]
-    lappend lines {*}[table "The table below sets sutrak_latch_1 beside the kit's CMOS latch." [kit]]
+    lappend lines {*}[table "The measured figures of sutrak_mux2_1 are given below." [mux sutrak_mux2_1 mux2]]
+    lappend lines {*}[table "The table below sets sutrak_latch_1 beside the kit's CMOS latch." \
+        [kit sutrak_latch_1 sg13g2_dlhq_1 {"D to Q, rise and fall (ps)" Q D Q D "Enable to Q, rise and fall (ps)" Q CLK Q GATE}]]
+    lappend lines {*}[table "The table below sets sutrak_mux2_1 beside the kit's CMOS mux." \
+        [kit sutrak_mux2_1 sg13g2_mux2_1 {"A to Y, rise and fall (ps)" Y A X A0 "B to Y, rise and fall (ps)" Y B X A1}]]
     set path [file join $root doc cells_tables.rst]
     set handle [open $path w]
     puts -nonewline $handle [join $lines "\n"]

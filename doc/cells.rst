@@ -2,12 +2,15 @@
 sutrak cells
 =============
 
-The first group of the library holds two CML latches on the sutrak_cml
-template, a conventional latch (sutrak_latch_1) and a pretracking latch
-(sutrak_ptlatch_1). Both run from one 3.3 V supply with a 2.5 mA tail fed
-from the shared VBIAS rail, and both are transparent while CLK is high.
-The conventional latch swings 250 mV. The PT latch swings 350 mV while
-transparent and holds pt·Vsw = 245 mV (pt 0.7).
+The first group of the library holds two CML latches and a 2:1 CML mux on
+the sutrak_cml template, a conventional latch (sutrak_latch_1), a
+pretracking latch (sutrak_ptlatch_1) and the mux (sutrak_mux2_1). All three
+run from one 3.3 V supply with a 2.5 mA tail fed from the shared VBIAS rail.
+Both latches are transparent while CLK is high. The conventional latch swings
+250 mV. The PT latch swings 350 mV while transparent and holds
+pt·Vsw = 245 mV (pt 0.7). The mux gives Y = S ? B : A with a 250 mV swing,
+and every device of it has one emitter, the peak-fT density of the unit
+tail.
 
 The emitter counts of each device role were chosen from the hold and toggle
 window study, which doc/window.rst reports, and are given below.
@@ -65,6 +68,32 @@ signoff configuration, at a supply VCC.
      - supply
      - rails
      - 3.3 V and 0 V
+
+The mux has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Low and high
+   * - A, A_N, B, B_N
+     - input
+     - A
+     - VCC - 0.25 V and VCC
+   * - S, S_N
+     - input
+     - B
+     - VCC - 1.12 V and VCC - 0.87 V
+   * - Y, Y_N
+     - output
+     - A
+     - VCC - Vsw and VCC
+   * - VBIAS, VCC, VEE
+     - as the latches'
+     -
+     -
 
 The true and complement pins of a pair must switch together. Liberty and the
 Verilog models name only the true pins in their arcs, and the complement pins
@@ -213,3 +242,54 @@ emitters), and the test refuses the figure doubled and with its sign
 swapped. The latching pair's collector currents alone give 0.987, because
 the tracking pair keeps a small share of the tail while holding and the on
 device's base current is drawn through the other load.
+
+
+5 Mux delay mismatch
+====================
+
+The A path and the B path of the mux are not images of each other, because
+the A pair sits in the tracking pair's row and the B pair in the latching
+pair's. Their delay difference is what the mux2_mismatch row bounds
+(0.3 ps), and each mux is balanced to 0.25 ps so that a 4:1 tree stays
+within its own 0.5 ps.
+
+The bench mux2_delay drives each input pair with a 6 ps (20 to 80 %) edge
+into 6 fF on Y and Y_N. It takes its operating point with A, B and S each
+equal to its complement, then selects the input and moves it at 150 ps.
+Each delay runs from the input's differential crossing to that of Y and
+Y_N, and mismatch_ps is the larger difference of A to Y and B to Y over the
+rising and the falling edge. The figures below come from the run of
+``.ci/run`` on a clean clone of commit c333751 (``signoff run``, extracted
+cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A to Y, rise and fall
+     - B to Y, rise and fall
+     - mismatch_ps (at most 0.3)
+   * - tt
+     - 2.2902 and 2.2902 ps
+     - 2.2896 and 2.2896 ps
+     - 0.0006 ps
+   * - slow
+     - 2.7903 and 2.7903 ps
+     - 2.7891 and 2.7891 ps
+     - 0.0012 ps
+
+tests/mux2.tcl runs mux2_delay at tt a second time at half its 0.5 ps
+maximum step and requires every delay and the mismatch to agree within
+0.01 ps. It refuses a run whose figures are doubled or whose mismatch has
+its sign changed. A swap of the rising and falling edges cannot be seen on
+this cell, whose two edges agree to 1e-5 ps, so that case is a listed miss
+(tests/misses.txt, mux2_step_edge). The bench's A to Y delay at tt also lies
+within 0.02 ps of the characteriser's figure at the same slew and load
+(2.28 and 2.29 ps, section 3), which is a second simulation of the Liberty's
+data arcs.
+
+Note that the netlist that signoff extracts carries wire capacitance but no
+wire resistance, and the bench drives the inputs from ideal sources. The
+mismatch therefore leaves out the resistance of the collector wires to Y,
+and the 0.1 fF by which B's input capacitance exceeds A's (8.17 against
+8.07 fF at tt in the Liberty).
