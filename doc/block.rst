@@ -4,18 +4,18 @@ sutrak demo block
 
 The demo block is the routed block that signoff's routed check judges. It
 holds two divide-by-2 stages, one of two sutrak_latch_1 cells and one of two
-sutrak_ptlatch_1 cells, in two rows of the sutrak_cml site. OpenROAD places
+sutrak_ptlatch_1 cells, and a sutrak_mux2_1 that selects between their
+outputs, in two rows of the sutrak_cml site. OpenROAD places
 and routes block/demo.v with block/flow.tcl, KLayout writes its GDS from the
 DEF and the cells' own GDS with block/def2gds.py, and block/lengths.tcl
 reports the routed length of every differential pair.
 
-The figures below come from five runs of ``make block BLOCK_THREADS=2``
-after ``make all``, each with build/block removed first. The target writes
-build/block/demo.odb, demo.def, demo.gds and lengths.txt. Sign-off is from
-``signoff run signoff/sutrak.toml --only routed -j 2`` on a sixth build with
-2 threads. The runs used 2 threads instead of the default 4, so no more than
-2 of the machine's 8 cores were taken. The DEF was the same in all six runs
-and in a run with 1 thread. Runs with 4 and 8 threads were not made.
+The figures below come from the run of ``.ci/run`` on a clean clone of
+commit c333751, whose ``make check`` builds the block with the default 4
+threads and then runs ``signoff run signoff/sutrak.toml``. The target writes
+build/block/demo.odb, demo.def, demo.gds and lengths.txt. A run of
+``make block BLOCK_THREADS=2`` on the same flow and netlist wrote the same
+DEF. Runs with 1 and 8 threads were not made for this netlist.
 
 
 1 Circuit
@@ -24,7 +24,7 @@ and in a run with 1 thread. Runs with 4 and 8 threads were not made.
 Each stage is a master and a slave latch. The master takes its data from the
 slave's complementary outputs, and the slave is clocked by the swapped clock
 pair, so each stage divides CLK by two. Both stages share one clock pair and
-VBIAS. The instances are listed below.
+VBIAS. The latches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +71,10 @@ VBIAS. The instances are listed below.
      - PTOUT
      - PTOUT_N
 
+The mux, pick, takes OUT on its A inputs and PTOUT on its B inputs, so its
+output PICK follows the PT stage while SEL is high. SEL and SEL_N are
+B-level block inputs, like the clock.
+
 VBIAS is a block pin until sutrak_bias_1 exists. Fill cells are not in the
 netlist, because filler_placement adds them.
 
@@ -96,6 +100,11 @@ their Metal4 straps at the upper and lower die edges.
      - Metal3
      - left
      - y = 26.46 and 25.62
+   * - SEL, SEL_N
+     - input
+     - Metal3
+     - left
+     - y = 24.78 and 23.94
    * - OUT, OUT_N
      - output
      - Metal3
@@ -105,7 +114,12 @@ their Metal4 straps at the upper and lower die edges.
      - output
      - Metal3
      - right
-     - y = 28.14 and 28.98
+     - y = 19.74 and 20.58
+   * - PICK, PICK_N
+     - output
+     - Metal3
+     - right
+     - y = 29.82 and 30.66
    * - VCC
      - inout
      - Metal4
@@ -150,8 +164,8 @@ below.
      - 2 of 200 sites
      - R0 at y = 0, MX at y = 26.46
    * - Cell area
-     - 3403.8 µm²
-     - 67 % of the core
+     - 3899.1 µm²
+     - 77 % of the core
    * - Routing tracks
      - x pitch 0.48 µm, y pitch 0.42 µm
      - Metal1 to Metal5, x offset 0.24 µm
@@ -162,11 +176,10 @@ a pitch, which puts every pin on a track. initialize_floorplan snaps the core
 to whole sites from the origin, so the core starts at the origin and the die
 is grown by the margins afterwards.
 
-The four latches take 268 sites, two in each row, which leaves 66 of a
-row's 200 sites to fill cells. Detailed placement failed at 160 sites a row,
-because it could not fit the second pair of latches beside those that global
-placement had left in the middle. A trial of the present build with 160-site
-rows failed in the same way on ptmaster and ptslave.
+The four latches take 268 sites, two in each row, and the mux 39, which
+leaves 93 of the 400 sites to fill cells. Detailed placement of the four
+latches alone failed at 160 sites a row, because it could not fit the second
+pair of latches beside those that global placement had left in the middle.
 
 
 4 Supplies and bias
@@ -205,9 +218,9 @@ rails reach their straps through Via1 to Via3 stacks.
 5 Placement
 ===========
 
-Global and detailed placement put a sutrak_latch_1 and a sutrak_ptlatch_1
-side by side in each row, where the two abut. The two latches of each stage
-are stacked at the same x, one in each row. filler_placement closes every
+Global and detailed placement put a sutrak_ptlatch_1 and a sutrak_latch_1
+side by side in each row, where the two abut, and the mux beside them in row
+0. The two latches of each stage are stacked at the same x, one in each row. filler_placement closes every
 gap with sutrak_fill cells, so the rails, the tap row and the VBIAS track
 run the full width of both rows. The instances are counted by cell below.
 
@@ -218,20 +231,29 @@ run the full width of both rows. The instances are counted by cell below.
    * - Cell
      - Count
      - Placed
-   * - sutrak_latch_1
-     - 2
-     - x = 7.68, slave in row 0 and master in row 1
    * - sutrak_ptlatch_1
      - 2
-     - x = 39.84, ptmaster in row 0 and ptslave in row 1
+     - x = 5.76, ptmaster in row 0 and ptslave in row 1
+   * - sutrak_latch_1
+     - 2
+     - x = 37.92, master in row 0 and slave in row 1
+   * - sutrak_mux2_1
+     - 1
+     - x = 70.08, pick in row 0
    * - sutrak_fill_8
-     - 16
+     - 9
+     - both rows
+   * - sutrak_fill_4
+     - 4
      - both rows
    * - sutrak_fill_2
      - 2
      - both rows
+   * - sutrak_fill_1
+     - 1
+     - row 0
    * - Total
-     - 22
+     - 21
      -
 
 
@@ -256,27 +278,25 @@ The routing result is given below.
    * - Figure
      - Value
    * - Signal nets
-     - 10
+     - 14
    * - Wire length, Metal2
-     - 193 µm
+     - 307 µm
    * - Wire length, Metal3
-     - 423 µm
+     - 662 µm
    * - Wire length, Metal4
-     - 75 µm
+     - 60 µm
    * - Wire length, Metal1 and Metal5
      - 0 µm
    * - Total wire length
-     - 692 µm
+     - 1029 µm
    * - Vias
-     - 46, of which 38 Via2 and 8 Via3
+     - 67, of which 59 Via2 and 8 Via3
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 4.0 to 4.2 s over five runs
-   * - ``make block`` from the cell views
-     - 6.6 to 7.1 s wall over five runs
+     - 3.1 s
 
 The pairs are routed as independent nets.
 
@@ -302,43 +322,54 @@ build/block/lengths.txt are listed below.
      - Difference (µm)
      - Ratio
    * - CLK
-     - 130.44
-     - 130.56
-     - 0.12
-     - 1.001
+     - 129.54
+     - 132.96
+     - 3.42
+     - 1.026
    * - MID
-     - 21.12
-     - 33.30
-     - 12.18
-     - 1.577
+     - 22.08
+     - 22.08
+     - 0.00
+     - 1.000
    * - OUT
-     - 95.16
-     - 97.92
-     - 2.76
-     - 1.029
+     - 76.92
+     - 96.54
+     - 19.62
+     - 1.255
+   * - PICK
+     - 31.50
+     - 33.30
+     - 1.80
+     - 1.057
    * - PTMID
      - 22.08
      - 22.08
      - 0.00
      - 1.000
    * - PTOUT
-     - 63.06
-     - 76.98
-     - 13.92
-     - 1.221
+     - 113.94
+     - 129.18
+     - 15.24
+     - 1.134
+   * - SEL
+     - 101.58
+     - 96.12
+     - 5.46
+     - 1.057
 
-The worst pair is PTOUT, whose two nets differ by 13.92 µm. MID has the
-largest ratio, 1.577. The report's own tests are in block/test_lengths.tcl.
+The worst pair is OUT, whose two nets differ by 19.62 µm, and it also has
+the largest ratio, 1.255. OUT and PTOUT now run to the mux as well as to
+their own latches and the block's pins. The report's own tests are in block/test_lengths.tcl.
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 22
-instances and passed all six of its items in 11 s. It found both latch cells
-and the two fill cells in use (sutrak_fill_2 and sutrak_fill_8) as now
-drawn, no violation in the kit's KLayout deck, and a layout that matches the
-block's netlist over the cells' schematics (48 devices). It noted that
-sutrak_fill_1 and sutrak_fill_4 are not in the block. The block's timing,
-antennas and density are not checked there. The run's verdict is partial and
-not a sign-off, because ``--only`` runs no other check.
+signoff's routed check reads the database and the GDS. It counted 21
+instances and passed all nine of its items in 6.2 s. It found both latch
+cells, the mux and all four fill cells in use as now drawn, no violation in
+the kit's KLayout deck, and a layout that matches the block's netlist over
+the cells' schematics (59 devices). The block's timing,
+antennas and density are not checked there. The check is part of the whole
+run, whose verdict is SIGNOFF OPEN on the arcs and spec items of the
+pending list.
