@@ -8,8 +8,10 @@ dict create \
     rows             7 \
     i_pk_ua          2500 \
     v_re_mv          500 \
+    v_s_mv           700 \
+    v_pd_mv          2300 \
     topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
-    built            {latch mux fill} \
+    built            {latch mux efpair fill} \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \
