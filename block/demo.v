@@ -1,14 +1,14 @@
 // ----------------------------------------------------------------------
-// demo.v   sutrak demo block, two dividers and a selecting mux
+// demo.v   sutrak demo block, two dividers and their selecting mux
 // ----------------------------------------------------------------------
 
-module demo (CLK, CLK_N, SEL, SEL_N, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
+module demo (CLK, CLK_N, SELA, SELA_N, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
              VBIAS, VCC, VEE);
 
     input  CLK;
     input  CLK_N;
-    input  SEL;
-    input  SEL_N;
+    input  SELA;
+    input  SELA_N;
     output OUT;
     output OUT_N;
     output PTOUT;
@@ -23,6 +23,8 @@ module demo (CLK, CLK_N, SEL, SEL_N, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
     wire   MID_N;
     wire   PTMID;
     wire   PTMID_N;
+    wire   SEL;
+    wire   SEL_N;
 
     // Divider of conventional latches
 
@@ -76,7 +78,19 @@ module demo (CLK, CLK_N, SEL, SEL_N, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
         .VEE   (VEE)
     );
 
-    // PICK follows the PT divider while SEL is high
+    // The select arrives at A level and is shifted to B level for the mux
+
+    sutrak_efpair_1 shift (
+        .A     (SELA),
+        .A_N   (SELA_N),
+        .Y     (SEL),
+        .Y_N   (SEL_N),
+        .VBIAS (VBIAS),
+        .VCC   (VCC),
+        .VEE   (VEE)
+    );
+
+    // PICK follows the PT divider while SELA is high
 
     sutrak_mux2_1 pick (
         .A     (OUT),

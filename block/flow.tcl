@@ -23,7 +23,8 @@ set seed      [setting BLOCK_SEED 1]
 # Floorplan values
 # ----------------------------------------------------------------------
 
-# The four latches take 268 sites, two in each row, and the mux 39 more.
+# The four latches take 268 sites, two in each row, the mux 39 and the
+# follower pair 37 more.
 # At 160 sites a row, detailed placement could not fit the second pair of
 # latches beside those that global placement left in the middle, so a row
 # holds 200.
@@ -124,10 +125,10 @@ pdngen
 
 global_placement -skip_io -density 0.70
 
-set_io_pin_constraint -pin_names {CLK CLK_N SEL SEL_N} -region left:*
+set_io_pin_constraint -pin_names {CLK CLK_N SELA SELA_N} -region left:*
 set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N PICK PICK_N} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 \
-    -group_pins {CLK CLK_N} -group_pins {SEL SEL_N} -group_pins {OUT OUT_N} \
+    -group_pins {CLK CLK_N} -group_pins {SELA SELA_N} -group_pins {OUT OUT_N} \
     -group_pins {PTOUT PTOUT_N} -group_pins {PICK PICK_N}
 
 global_placement -density 0.70

@@ -125,7 +125,7 @@ proc sutrak::validate::check {name description library} {
     } else {
         foreach key {ef_nx ef_sink} {
             if {[dict exists $description $key]} {
-                fail $name $key "a $topology has no emitter followers"
+                fail $name $key "topology $topology has no emitter followers"
             }
         }
     }
@@ -148,7 +148,7 @@ proc sutrak::validate::roles {name nx topology library} {
             fail $name nx "'$role' is not a device role; roles are [join $every {, }]"
         }
         if {$role ni $own} {
-            fail $name nx "a $topology has no $role devices"
+            fail $name nx "topology $topology has no $role devices"
         }
         if {![string is integer -strict $count] || $count < $low || $count > $high} {
             fail $name nx "$role '$count' is not a whole number from $low to $high"

@@ -27,7 +27,7 @@ namespace eval tests::validator {
         latch_unknown_key   {reject colour    {unknown key}}
         latch_pt_half       {drawn}
         latch_nx_unknown_role {reject nx      {'gain' is not a device role}}
-        latch_nx_select     {reject nx        {a latch has no select devices}}
+        latch_nx_select     {reject nx        {topology latch has no select devices}}
         latch_nx_0          {reject nx        {hold '0' is not a whole number from 1 to 10}}
         latch_nx_11         {reject nx        {clock '11' is not a whole number from 1 to 10}}
         latch_nx_word       {reject nx        {hold 'two' is not a whole number}}
@@ -37,11 +37,17 @@ namespace eval tests::validator {
         latch_nx_1_10       {accept}
         latch_nx_roles      {drawn}
         mux_pt              {reject pt        {only latches take a PT ratio}}
-        mux_nx_hold         {reject nx        {a mux has no hold devices}}
+        mux_nx_hold         {reject nx        {topology mux has no hold devices}}
         mux_nx_roles        {drawn}
         efpair_nx_0         {reject ef_nx     {'0' is outside 1 to 10}}
         efpair_nx_11        {reject ef_nx     {'11' is outside 1 to 10}}
-        efpair_nx_1_10      {built {topology efpair is not built yet}}
+        efpair_nx_1_10      {drawn}
+        efpair_nx_three     {reject ef_nx     {needs 2 entries, one per follower}}
+        efpair_no_sink      {reject ef_sink   missing}
+        efpair_sink_other   {reject ef_sink   {'current' is not one of source, resistor}}
+        efpair_nx_tail      {reject nx        {topology efpair has no tail devices}}
+        efpair_resistors    {drawn}
+        latch_ef_nx         {reject ef_nx     {topology latch has no emitter followers}}
         unknown_topology    {reject topology  {'flipflop' is not one of}}
         garbled_braces      {reject file      {not a readable Tcl description}}
         no_dict             {reject file      {does not return a dict}}

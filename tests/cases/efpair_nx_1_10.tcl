@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# efpair_nx_1_10.tcl   follower pair at both Nx limits
+# efpair_nx_1_10.tcl   follower pair at both Nx limits and both sinks, drawn
 # ----------------------------------------------------------------------
 
 dict create \
