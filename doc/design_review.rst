@@ -102,9 +102,10 @@ The first round's findings are listed below.
      - serious
      - Each device is drawn from its own entry, and the validator accepts
        unequal ef_nx (Section 3).
-     - validator case efpair_nx_1_10 (unequal ef_nx past the validator) in
-       tests/run.tcl. The ef_nx fault (caught by lvs), pending
-       (sutrak_efpair_1 not built)
+     - validator case efpair_nx_1_10 (unequal ef_nx and unequal sinks,
+       drawn) in tests/run.tcl, and the faults ef_nx_lvs and
+       ef_nx_symcheck, which signoff's lvs and symcheck catch on
+       sutrak_efpair_1
    * - 8
      - CI could not end within 60 minutes on two cores. The plan spent
        55 minutes on eight and left out the Liberty grid, repeated sweeps and

@@ -167,6 +167,17 @@ and tail. Every device has one emitter, so the mux is 39 sites (18.72 µm)
 wide with its axis at x = 9.36 µm, and its rows lie at the latches' heights.
 The pairs sit at x = 3.56 and 15.16 µm.
 
+The emitter-follower pair (sutrak_efpair_1) has nothing on its axis but the
+rails. Each side is one column of devices, drawn from that side's own ef_nx
+and ef_sink entries, with every npn13G2 of the column centred 3.255 µm from
+the axis so that its ring stays one Activ space clear of its image. The
+current sink sits on the first row (y = 3.49 µm) with its base on the VBIAS
+track, its series collector resistor above it at y = 7.76 µm, and the
+follower on top at y = 12.94 µm with its collector wired straight up to VCC.
+The sink's emitter resistor lies beside it, 7.59 µm from the axis. A pull-down
+sink ("resistor") takes the series resistor's place and has no sink device.
+The cell is 37 sites (17.76 µm) wide with its axis at x = 8.88 µm.
+
 The first device row is the tail row. Its substrate ring starts at
 y = 0.36 µm, one Activ space above the tap row, and the rings of all seven
 npn13G2 merge into one Activ region up to 19.49 µm (measured on the GDS
@@ -352,6 +363,51 @@ mux has no crossing box. S starts just above the tail's Metal2 emitter pad,
 at the height that makes its stripe as long as S_N's (3.99 µm each), so the
 select pins need no bar.
 
+The pins of sutrak_efpair_1 are listed below, with a = 8.88 µm. A and A_N
+map to each other, as do Y and Y_N, so each pair sits on the two tracks
+beside the axis, the input under the follower's base and the output above
+its emitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 22 10 10 18
+
+   * - Pin
+     - Layer
+     - Track
+     - x
+     - Bottom
+     - Top
+     - Direction
+   * - A
+     - Metal2
+     - axis - 1
+     - a - 0.58 to a - 0.38
+     - 10.64
+     - 11.80
+     - input
+   * - A_N
+     - Metal2
+     - axis + 1
+     - a + 0.38 to a + 0.58
+     - 10.64
+     - 11.80
+     - input
+   * - Y
+     - Metal2
+     - axis - 1
+     - a - 0.58 to a - 0.38
+     - 13.61
+     - 16.72
+     - output
+   * - Y_N
+     - Metal2
+     - axis + 1
+     - a + 0.38 to a + 0.58
+     - 13.61
+     - 16.72
+     - output
+
 
 5 Edges and crossing box
 ========================
@@ -398,7 +454,8 @@ short Metal2 bridge, so each net has two Via1 cuts in the box.
 6 Cells
 =======
 
-The two latches and the mux of the first group are one section each. Widths are read
+The two latches, the mux and the emitter-follower pair of the first group
+are one section each. Widths are read
 from the LEF that ``make`` writes, and areas are the area_um2 figure that the
 lvs check of ``signoff run signoff/sutrak.toml`` reports.
 
@@ -430,6 +487,12 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - 18.72 µm
      - 26.46 µm
      - 495.33 µm²
+   * - sutrak_efpair_1
+     - none
+     - 37
+     - 17.76 µm
+     - 26.46 µm
+     - 469.93 µm²
 
 The fill cells carry only the rails, the tap row and the VBIAS track, so a
 filled row is continuous. They are 1, 2, 4 and 8 sites wide (0.48, 0.96,

@@ -176,10 +176,18 @@ proc sutrak::efpair::draw {name description library figures} {
         # --------------------------------------------------------------
 
         place_resistor $side $series $column $series_y
-        lassign [sutrak::devices::get $series pin_top] - top_bottom - top_top
+        lassign [sutrak::devices::get $series pin_top] top_left top_bottom top_right top_top
         lassign [sutrak::devices::get $series pin_bottom] - low_bottom - low_top
         set head_y [expr {$series_y + ($top_bottom + $top_top) / 2.0}]
         via1 $side $column $head_y
+
+        # A narrow resistor's top head and via pad fall short of the
+        # Metal1 area rule, so the head is lengthened to meet it
+        set head_width [expr {$top_right - $top_left}]
+        set head_height [sutrak::rules::snap [expr {max($top_top - $top_bottom, \
+            [sutrak::rules::get M1_d] / $head_width)}] up]
+        rect $side metal1 [expr {$column - $head_width / 2.0}] [expr {$series_y + $top_bottom}] \
+            [expr {$column + $head_width / 2.0}] [expr {$series_y + $top_bottom + $head_height}]
         rect $side metal2 [expr {$column - $wire}] $head_y [expr {$column + $wire}] \
             [expr {$follower_y + $follower_e_bottom + $m2_width}]
         set low_y [expr {$series_y + $low_top}]
