@@ -254,6 +254,7 @@ source [file join $tests::home char.tcl]
 source [file join $tests::home symcheck.tcl]
 source [file join $tests::home steer.tcl]
 source [file join $tests::home mux2.tcl]
+source [file join $tests::home efpair.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
@@ -268,6 +269,7 @@ tests::window::cases
 tests::symcheck::cases
 tests::steer::cases
 tests::mux2::cases
+tests::efpair::cases
 tests::wait
 
 exit [expr {[tests::report] > 0}]

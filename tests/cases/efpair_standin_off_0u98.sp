@@ -1,0 +1,14 @@
+* ----------------------------------------------------------------------
+* efpair_standin_off_0u98.sp   stand-in efpair, the Y_N sink held at 0.98 uA
+* ----------------------------------------------------------------------
+
+.subckt sutrak_efpair_1 A A_N Y Y_N VBIAS VCC VEE
+XQF    VCC     A       Y       VEE    npn13G2 Nx=1
+XQFN   VCC     A_N     Y_N     VEE    npn13G2 Nx=1
+XRS    Y       drop    VEE     rppd   w=0.7e-6 l=0.5e-6 b=0
+XRSN   Y_N     drop_n  VEE     rppd   w=0.7e-6 l=0.5e-6 b=0
+XQS    drop    VBIAS   sink    VEE    npn13G2 Nx=1
+XQSN   drop_n  VBIAS   sink_n  VEE    npn13G2 Nx=1
+XRE    sink    VEE     VEE     rppd   w=0.99e-6 l=0.5e-6 b=0
+Isinkn sink_n  VEE     0.98u
+.ends
