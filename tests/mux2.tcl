@@ -43,7 +43,7 @@ proc tests::mux2::read_figures {path} {
         error "no log $path"
     }
     set text [tests::read_file $path]
-    if {[regexp -line {^\s*(Error|ERROR)\b.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
+    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
         error "$path: [string trim $problem]"
     }
     set figures [dict create]
@@ -376,6 +376,10 @@ proc tests::mux2::log_cases {} {
 
     tests::check mux2_log_nan {
         tests::refused [list [catch {tests::mux2::case_log mux2_log_nan.txt} result] $result] "mismatch_ps" "not a number"
+    }
+
+    tests::check mux2_log_error {
+        tests::refused [list [catch {tests::mux2::case_log mux2_log_error.txt} result] $result] "Error: no such vector"
     }
 
     tests::check mux2_log_failed {

@@ -137,7 +137,7 @@ proc tests::steer::read_figures {path} {
         error "no log $path"
     }
     set text [tests::read_file $path]
-    if {[regexp -line {^\s*(Error|ERROR)\b.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
+    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
         error "$path: [string trim $problem]"
     }
     set names steer
@@ -313,6 +313,11 @@ proc tests::steer::log_cases {} {
     tests::check steer_log_failed {
         set path [file join $tests::root tests cases steer_log_failed.txt]
         tests::refused [list [catch {tests::steer::read_figures $path} result] $result] "failed!"
+    }
+
+    tests::check steer_log_error {
+        set path [file join $tests::root tests cases steer_log_error.txt]
+        tests::refused [list [catch {tests::steer::read_figures $path} result] $result] "Error: no such vector"
     }
 
     tests::check steer_log_good {
