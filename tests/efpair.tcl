@@ -170,25 +170,7 @@ proc tests::efpair::agree {measured input vbe} {
 # Every figure of one bench run, as finite numbers
 proc tests::efpair::read_figures {path} {
     variable names
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set text [tests::read_file $path]
-    # Tcl's word boundary is \y, since \b is a backspace
-    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
-        error "$path: [string trim $problem]"
-    }
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*$" $text -> value]} {
-            error "$path gives no $name"
-        }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$path gives $name as '$value', not a number"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [tests::bench_figures $path $names]
 }
 
 # The high level and the hand Vbe at a corner. The bench's own VCC must

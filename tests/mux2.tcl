@@ -39,24 +39,7 @@ proc tests::mux2::default_step {path} {
 # Every figure of one run, as finite numbers, with max_step_ps
 proc tests::mux2::read_figures {path} {
     variable compared
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set text [tests::read_file $path]
-    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
-        error "$path: [string trim $problem]"
-    }
-    set figures [dict create]
-    foreach name [list {*}$compared max_step_ps] {
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*$" $text -> value]} {
-            error "$path gives no $name"
-        }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$path gives $name as '$value', not a number"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [tests::bench_figures $path [list {*}$compared max_step_ps]]
 }
 
 # ----------------------------------------------------------------------
@@ -383,7 +366,7 @@ proc tests::mux2::log_cases {} {
     }
 
     tests::check mux2_log_failed {
-        tests::refused [list [catch {tests::mux2::case_log mux2_log_failed.txt} result] $result] "failed!"
+        tests::refused [list [catch {tests::mux2::case_log mux2_log_failed.txt} result] $result] "b_fall"
     }
 }
 

@@ -179,6 +179,30 @@ proc tests::status_problem {status tool} {
     }
 }
 
+# Figures a bench printed as 'name = value', each a finite number. A log
+# that is missing, reports an ngspice error or lacks a figure is refused.
+# Tcl's word boundary is \y, since \b is a backspace.
+proc tests::bench_figures {path names} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set text [read_file $path]
+    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
+        error "$path: [string trim $problem]"
+    }
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
+            error "$path gives no $name"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$path gives $name as '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------
 # Listed misses and the summary
 # ----------------------------------------------------------------------

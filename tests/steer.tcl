@@ -133,28 +133,11 @@ proc tests::steer::deck {} {
 # Every figure that the comparison needs, as a finite number
 proc tests::steer::read_figures {path} {
     variable currents
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set text [tests::read_file $path]
-    if {[regexp -line {^\s*(Error|ERROR)\y.*|.*failed!.*|.*Timestep too small.*|.*aborted.*} $text problem]} {
-        error "$path: [string trim $problem]"
-    }
     set names steer
     foreach {figure device quantity} $currents {
         lappend names $figure
     }
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
-            error "$path gives no $name"
-        }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$path gives $name as '$value', not a number"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    return [tests::bench_figures $path $names]
 }
 
 # The same ratio from the currents through each load. With Q held high,
