@@ -309,7 +309,9 @@ the latch sizing work.
      - serious
      - V_S ≥ 0.65 V, which gives 1.46 V there and 1.02 V at 3.135 V and
        -40 °C (Section 2.3).
-     - vce_efpair, vce_ocdrv and vce_bias, pending
+     - vce_efpair, met by sutrak_efpair_1 with V_S = 0.7 V (its sink reads
+       1.419 V at tt and 1.316 V at slow, 125 °C and 3.465 V, efpair_dc).
+       vce_ocdrv and vce_bias, pending
    * - 28
      - The bias cell's β helper, collector on VCC and emitter on VBIAS, sits
        at 1.88 to 2.00 V at 3.465 V (typical), so vce_bias fails at both

@@ -25,16 +25,17 @@ Debian packages it needs and runs `make check`.
 
 ## 2 State
 
-Seven cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT ratio
-0.7 and a 350 mV swing), the 2:1 mux sutrak_mux2_1 and the fill cells
-sutrak_fill_1, _2, _4 and _8. Each latch role has its own emitter count (the
+Eight cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT
+ratio 0.7 and a 350 mV swing), the 2:1 mux sutrak_mux2_1, the
+emitter-follower pair sutrak_efpair_1 and the fill cells sutrak_fill_1, _2,
+_4 and _8. Each latch role has its own emitter count (the
 description's nx key), chosen from the hold and toggle window study
 (studies/window/, doc/window.rst). The mux is drawn on the latch's stack with
 one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
-divide-by-2 stages and a mux that selects between them) passes the routed
-check. Both latches and sutrak_mux2_1 are characterised at tt and slow
-(lib/, verilog/). Every row, cell and fault that is not met or not built yet
+divide-by-2 stages and a mux that selects between them, its select shifted
+to B level by the follower pair) passes the routed check. Both latches, the
+mux and the follower pair are characterised at tt and slow (lib/, verilog/). Every row, cell and fault that is not met or not built yet
 is on signoff/pending with its reason, and doc/cells.rst gives the measured
 figures. `make check` also runs symcheck, the mirror check over the .mag, on
 every cell, and every cell passes it.
@@ -50,7 +51,7 @@ make runs the synthesiser in four steps.
 | Device views | Magic, `SUTRAK_STEP=mags` | read-only build/mag/*.mag of every device |
 | Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/gds/NAME.gds, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
 
-`make char` extracts the latches and the mux with `signoff extract`, runs the
+`make char` extracts the latches, the mux and the follower pair with `signoff extract`, runs the
 characteriser (char/) and writes build/lib/ and build/verilog/, which are
 committed as lib/ and verilog/. `tclsh char/datasheet.tcl`, after a whole
 `make check`, writes the measured tables of doc/cells.rst.
@@ -68,7 +69,7 @@ The repository is laid out as below.
 
 | Folder | Contents |
 |---|---|
-| sutrak/ | synthesiser: rule reader, validator, template, device step, mirrored drawing, latch and mux topologies |
+| sutrak/ | synthesiser: rule reader, validator, template, device step, mirrored drawing, latch, mux and efpair topologies |
 | cells/ | one description per cell, and library.tcl with the library-wide values |
 | xschem/ | schematics and symbols, with the kit's xschemrc |
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
