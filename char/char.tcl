@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# char.tcl   latch and mux characterisation: decks, results, views
+# char.tcl   latch, mux and efpair characterisation
 # ----------------------------------------------------------------------
 #
 # tclsh char/char.tcl decks      writes build/char/*/deck.sp and runs.mk
@@ -37,7 +37,8 @@ proc char::jobs {cell corner} {
     switch -- [topology $cell] {
         latch   { return [latch_jobs $cell $corner] }
         mux     { return [mux_jobs $cell $corner] }
-        default { error "char: $cell is no latch or mux" }
+        efpair  { return [efpair_jobs $cell $corner] }
+        default { error "char: $cell is no latch, mux or efpair" }
     }
 }
 
@@ -83,11 +84,30 @@ proc char::mux_jobs {cell corner} {
     return $jobs
 }
 
+# A to Y and Y_N on the grid, and into a latch's clock pair for the
+# datasheet
+proc char::efpair_jobs {cell corner} {
+    set jobs [dict create]
+    foreach edge {rise fall} {
+        dict set jobs a_$edge [char::decks::efpair_data $cell $corner $edge]
+    }
+    foreach edge {rise fall} {
+        dict set jobs drive_$edge [char::decks::efpair_drive $cell $corner $edge]
+    }
+    dict set jobs capacitance [char::decks::efpair_capacitance $cell $corner]
+    dict set jobs leakage [char::decks::efpair_leakage $cell $corner]
+    return $jobs
+}
+
+proc char::topologies {} {
+    return {latch mux efpair}
+}
+
 # Cells with a characteriser of their own topology
 proc char::characterised {} {
     set found {}
     foreach cell [char::config::library cells] {
-        if {[topology $cell] in {latch mux}} {
+        if {[topology $cell] in [topologies]} {
             lappend found $cell
         }
     }
@@ -191,7 +211,7 @@ proc char::write_views {} {
     }
     set typical [lindex [char::config::corners] 0]
     foreach cell [char::config::library cells] {
-        if {[char::topology $cell] in {latch mux} && ![dict exists $results $typical $cell]} {
+        if {[char::topology $cell] in [char::topologies] && ![dict exists $results $typical $cell]} {
             continue
         }
         set path [file join $char::config::root build verilog $cell.v]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# decks.tcl   ngspice decks for the latch and mux characterisation
+# decks.tcl   ngspice decks for the latch, mux and efpair
 # ----------------------------------------------------------------------
 
 namespace eval char::decks {
@@ -11,6 +11,8 @@ namespace eval char::decks {
     variable step_ps        0.5
     variable edge_ps        150
     variable settle_ps      100
+    variable drive_slew_ps  6
+    variable drive_load_ff  30
 }
 
 proc char::decks::ps {value} {
@@ -52,7 +54,8 @@ proc char::decks::outputs {cell} {
     switch -- [char::topology $cell] {
         latch   { return {Q Q_N} }
         mux     { return {Y Y_N} }
-        default { error "decks: $cell is no latch or mux" }
+        efpair  { return {Y Y_N} }
+        default { error "decks: $cell is no latch, mux or efpair" }
     }
 }
 
@@ -374,23 +377,31 @@ proc char::decks::leakage {cell corner} {
 }
 
 # ----------------------------------------------------------------------
-# Mux: levels and sources
+# Pairs: levels and sources
 # ----------------------------------------------------------------------
 
-# Low and high of A, B and S at a corner, by pair
-proc char::decks::mux_levels {cell corner} {
+# Low and high of each input pair at a corner, in the given order
+proc char::decks::pair_levels {cell corner pins} {
     set vdd [dict get [char::config::corner $corner] vdd]
     set levels [dict create]
-    foreach pin {A B S} {
+    foreach pin $pins {
         dict set levels $pin [char::config::levels $cell $pin $vdd]
     }
     return $levels
 }
 
-# Source lines of the three pairs, each from its own points
-proc char::decks::mux_sources {levels points} {
+proc char::decks::mux_levels {cell corner} {
+    return [pair_levels $cell $corner {A B S}]
+}
+
+proc char::decks::efpair_levels {cell corner} {
+    return [pair_levels $cell $corner {A}]
+}
+
+# Source lines of every pair of levels, each from its own points
+proc char::decks::sources {levels points} {
     set lines {}
-    foreach pin {A B S} {
+    foreach pin [dict keys $levels] {
         lappend lines {*}[pair $pin {*}[dict get $levels $pin] [dict get $points $pin]]
     }
     return $lines
@@ -402,42 +413,68 @@ proc char::decks::middle {levels pin} {
 }
 
 # ----------------------------------------------------------------------
-# Mux: A or B to Y, selected
+# Pairs: one input pair to both outputs
 # ----------------------------------------------------------------------
 
-# The unselected data input is held at side. Every pair is balanced at
-# the operating point, as in the latch decks.
-proc char::decks::mux_data {cell corner pin edge side} {
+# The moved pair steps from its middle, and every other pair is held at
+# its state of held. Every pair is balanced at the operating point, as in
+# the latch decks. grid gives slews and loads other than the table's.
+proc char::decks::pair_data {cell corner levels pin edge held title {grid {}}} {
     variable slews_ps
     variable loads_ff
     variable edge_ps
     variable settle_ps
-    set levels [mux_levels $cell $corner]
+    if {$grid ne ""} {
+        lassign $grid slews loads
+    } else {
+        set slews $slews_ps
+        set loads $loads_ff
+    }
     set start [expr {$edge eq "rise" ? 0 : 1}]
     set stop [expr {$edge_ps + $settle_ps}]
-    set other [expr {$pin eq "A" ? "B" : "A"}]
-    set held [list 0 0.5 20 0.5 30 $start]
-    set points [dict create $pin $held $other [list 0 0.5 20 0.5 30 $side] \
-        S [list 0 0.5 20 0.5 30 [expr {$pin eq "B"}]]]
-    set lines [frame $cell $corner "$pin $edge to Y and Y_N, $other at $side" [mux_sources $levels $points]]
+    set moving [list 0 0.5 20 0.5 30 $start]
+    set points [dict create]
+    foreach name [dict keys $levels] {
+        if {$name eq $pin} {
+            dict set points $name $moving
+        } elseif {[dict exists $held $name]} {
+            dict set points $name [list 0 0.5 20 0.5 30 [dict get $held $name]]
+        } else {
+            error "decks: no state for $name while $pin moves"
+        }
+    }
+    set lines [frame $cell $corner $title [sources $levels $points]]
     lappend lines ".control"
     set input [string tolower $pin]
     set middle [middle $levels $pin]
     set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
+    lassign [string tolower [outputs $cell]] output output_n
     set index 0
-    foreach slew $slews_ps {
-        foreach load $loads_ff {
-            set moved [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
+    foreach slew $slews {
+        foreach load $loads {
+            set moved [concat $moving [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
             lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] $moved]
             lappend lines {*}[load ${load}e-15]
             lappend lines [transient $stop]
-            lappend lines {*}[measure_edge y$index $input $middle $edge y $edge $edge_ps $stop]
-            lappend lines {*}[measure_edge n$index $input $middle $edge y_n $opposite $edge_ps $stop]
+            lappend lines {*}[measure_edge y$index $input $middle $edge $output $edge $edge_ps $stop]
+            lappend lines {*}[measure_edge n$index $input $middle $edge $output_n $opposite $edge_ps $stop]
             incr index
         }
     }
     lappend lines ".endc" ".end"
     return [dict create lines $lines runs $index]
+}
+
+# ----------------------------------------------------------------------
+# Mux: A or B to Y, selected
+# ----------------------------------------------------------------------
+
+# The unselected data input is held at side
+proc char::decks::mux_data {cell corner pin edge side} {
+    set other [expr {$pin eq "A" ? "B" : "A"}]
+    set held [dict create $other $side S [expr {$pin eq "B"}]]
+    return [pair_data $cell $corner [mux_levels $cell $corner] $pin $edge $held \
+        "$pin $edge to Y and Y_N, $other at $side"]
 }
 
 # ----------------------------------------------------------------------
@@ -459,7 +496,7 @@ proc char::decks::mux_select {cell corner edge a b} {
     set stop [expr {$edge_ps + $settle_ps}]
     set held [list 0 0.5 20 0.5 30 $start]
     set points [dict create A [list 0 0.5 20 0.5 30 $a] B [list 0 0.5 20 0.5 30 $b] S $held]
-    set lines [frame $cell $corner "S $edge to Y and Y_N, A at $a and B at $b" [mux_sources $levels $points]]
+    set lines [frame $cell $corner "S $edge to Y and Y_N, A at $a and B at $b" [sources $levels $points]]
     lappend lines ".control"
     set middle [middle $levels S]
     set before [expr {$start ? $b : $a}]
@@ -482,45 +519,49 @@ proc char::decks::mux_select {cell corner edge a b} {
 }
 
 # ----------------------------------------------------------------------
-# Mux: input capacitance, as charge over swing
+# Pairs: input capacitance, as charge over swing
 # ----------------------------------------------------------------------
 
-# Each pair is switched both ways in two states of the others: A and B
-# with their tail current steered to them and away, S with A and B
-# opposite both ways
-proc char::decks::mux_capacitance {cell corner} {
-    set levels [mux_levels $cell $corner]
+# Each pair of states is switched both ways in every one of its held
+# states of the other pairs, then VBIAS is stepped with every pair at
+# its middle
+proc char::decks::pair_capacitance {cell corner levels states} {
     set edge 200
     set ramp [ramp 6]
     set half_window 100
     set stop [expr {$edge + $ramp + $half_window + 20}]
     set from [expr {$edge + $ramp / 2 - $half_window}]
     set to [expr {$edge + $ramp / 2 + $half_window}]
-    set lines [frame $cell $corner "input capacitance" \
-        [mux_sources $levels {A {0 0} B {0 0} S {0 0}}]]
+    set low_points [dict create]
+    set middle_points {}
+    foreach pair [dict keys $levels] {
+        dict set low_points $pair {0 0}
+        lappend middle_points {*}[alter_pair $pair {*}[dict get $levels $pair] {0 0.5}]
+    }
+    set lines [frame $cell $corner "input capacitance" [sources $levels $low_points]]
     lappend lines ".control" {*}[load 2e-15]
     set runs 0
-    foreach pin {A A_N B B_N S S_N} {
-        set pair [string map {_N {}} $pin]
-        lassign [dict get $levels $pair] low high
-        set index 0
-        foreach held [mux_held $pair] {
-            foreach edge_name {rise fall} {
-                set start [expr {$edge_name eq "rise" ? 0 : 1}]
-                lappend lines {*}[alter_pair $pair $low $high [list 0 $start $edge $start [expr {$edge + $ramp}] [expr {1 - $start}]]]
-                dict for {other state} $held {
-                    lappend lines {*}[alter_pair $other {*}[dict get $levels $other] [list 0 $state]]
+    dict for {pair held_states} $states {
+        foreach pin [list $pair ${pair}_N] {
+            lassign [dict get $levels $pair] low high
+            set index 0
+            foreach held $held_states {
+                foreach edge_name {rise fall} {
+                    set start [expr {$edge_name eq "rise" ? 0 : 1}]
+                    lappend lines {*}[alter_pair $pair $low $high [list 0 $start $edge $start [expr {$edge + $ramp}] [expr {1 - $start}]]]
+                    dict for {other state} $held {
+                        lappend lines {*}[alter_pair $other {*}[dict get $levels $other] [list 0 $state]]
+                    }
+                    lappend lines [transient $stop]
+                    set tag c_[string tolower $pin]_${index}_$edge_name
+                    lappend lines {*}[charge $tag v[string tolower $pin] $from [expr {$edge + $ramp / 2}] $to [expr {$high - $low}]]
+                    incr runs
                 }
-                lappend lines [transient $stop]
-                set tag c_[string tolower $pin]_${index}_$edge_name
-                lappend lines {*}[charge $tag v[string tolower $pin] $from [expr {$edge + $ramp / 2}] $to [expr {$high - $low}]]
-                incr runs
+                incr index
             }
-            incr index
         }
     }
-    lappend lines {*}[alter_pair A {*}[dict get $levels A] {0 0.5}] \
-        {*}[alter_pair B {*}[dict get $levels B] {0 0.5}] {*}[alter_pair S {*}[dict get $levels S] {0 0.5}]
+    lappend lines {*}$middle_points
     set step 0.01
     lappend lines "alter @vbias_probe\[pwl\] = \[ 0 0 [format %.6ge-12 $edge] 0 [format %.6ge-12 [expr {$edge + $ramp}]] $step \]"
     lappend lines [transient $stop]
@@ -530,42 +571,93 @@ proc char::decks::mux_capacitance {cell corner} {
     return [dict create lines $lines runs $runs]
 }
 
-# States of the other pairs while one pair is switched
-proc char::decks::mux_held {pair} {
-    switch -- $pair {
-        A { return {{S 0 B 0} {S 1 B 0}} }
-        B { return {{S 1 A 0} {S 0 A 0}} }
-        S { return {{A 0 B 1} {A 1 B 0}} }
-    }
-    error "decks: the mux has no pair $pair"
-}
-
 # ----------------------------------------------------------------------
-# Mux: static power in each input state
+# Pairs: static power in each input state
 # ----------------------------------------------------------------------
 
-proc char::decks::mux_leakage {cell corner} {
-    set levels [mux_levels $cell $corner]
-    set lines [frame $cell $corner "static power" [mux_sources $levels {A {0 0} B {0 0} S {0 0}}]]
-    lappend lines ".control"
-    set terms {"v(vcc) * i(vvcc)"}
-    foreach node {a a_n b b_n s s_n} {
-        lappend terms "v($node) * i(v$node)"
-    }
-    set runs 0
-    foreach a {0 1} {
-        foreach b {0 1} {
-            foreach s {0 1} {
-                foreach pin {A B S} state [list $a $b $s] {
-                    lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] [list 0 $state]]
-                }
-                lappend lines "op"
-                lappend lines "let p_${a}_${b}_$s = -([join $terms { + }])"
-                lappend lines "print p_${a}_${b}_$s"
-                incr runs
+# Every state of the pairs, the first pair's slowest
+proc char::decks::pair_states {pins} {
+    set states {{}}
+    foreach pin $pins {
+        set longer {}
+        foreach state $states {
+            foreach level {0 1} {
+                lappend longer [concat $state $level]
             }
         }
+        set states $longer
+    }
+    return $states
+}
+
+proc char::decks::pair_leakage {cell corner levels} {
+    set low_points [dict create]
+    foreach pair [dict keys $levels] {
+        dict set low_points $pair {0 0}
+    }
+    set lines [frame $cell $corner "static power" [sources $levels $low_points]]
+    lappend lines ".control"
+    set terms {"v(vcc) * i(vvcc)"}
+    foreach pair [dict keys $levels] {
+        set node [string tolower $pair]
+        lappend terms "v($node) * i(v$node)" "v(${node}_n) * i(v${node}_n)"
+    }
+    set runs 0
+    foreach state [pair_states [dict keys $levels]] {
+        foreach pin [dict keys $levels] level $state {
+            lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] [list 0 $level]]
+        }
+        set tag p_[join $state _]
+        lappend lines "op"
+        lappend lines "let $tag = -([join $terms { + }])"
+        lappend lines "print $tag"
+        incr runs
     }
     lappend lines ".endc" ".end"
     return [dict create lines $lines runs $runs]
+}
+
+# ----------------------------------------------------------------------
+# Mux: capacitance and static power
+# ----------------------------------------------------------------------
+
+# A and B are switched with their tail current steered to them and away,
+# S with A and B opposite both ways
+proc char::decks::mux_capacitance {cell corner} {
+    set states {
+        A {{S 0 B 0} {S 1 B 0}}
+        B {{S 1 A 0} {S 0 A 0}}
+        S {{A 0 B 1} {A 1 B 0}}
+    }
+    return [pair_capacitance $cell $corner [mux_levels $cell $corner] $states]
+}
+
+proc char::decks::mux_leakage {cell corner} {
+    return [pair_leakage $cell $corner [mux_levels $cell $corner]]
+}
+
+# ----------------------------------------------------------------------
+# Emitter-follower pair
+# ----------------------------------------------------------------------
+
+# Y follows A and Y_N follows A_N, so A alone is moved
+proc char::decks::efpair_data {cell corner edge} {
+    return [pair_data $cell $corner [efpair_levels $cell $corner] A $edge {} "A $edge to Y and Y_N"]
+}
+
+# One edge at the middle slew into the load of a latch's clock pair,
+# for the datasheet only
+proc char::decks::efpair_drive {cell corner edge} {
+    variable drive_slew_ps
+    variable drive_load_ff
+    return [pair_data $cell $corner [efpair_levels $cell $corner] A $edge {} \
+        "A $edge to Y and Y_N into $drive_load_ff fF" [list $drive_slew_ps $drive_load_ff]]
+}
+
+proc char::decks::efpair_capacitance {cell corner} {
+    return [pair_capacitance $cell $corner [efpair_levels $cell $corner] {A {{}}}]
+}
+
+proc char::decks::efpair_leakage {cell corner} {
+    return [pair_leakage $cell $corner [efpair_levels $cell $corner]]
 }

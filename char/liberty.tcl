@@ -261,3 +261,39 @@ proc char::liberty::arc {results related pin sense condition args} {
     lappend lines "      }"
     return $lines
 }
+
+# ----------------------------------------------------------------------
+# Emitter-follower pair
+# ----------------------------------------------------------------------
+
+# Y follows A and Y_N follows A_N. As with the other pairs, only the true
+# input carries the arcs.
+proc char::liberty::efpair {cell results} {
+    set lines [list "  cell ($cell) {" "    area : [number [area $cell]];"]
+
+    # Static power by input state, in uW
+    set states {}
+    foreach state {0 1} {
+        set power [expr {[dict get $results leakage $state] * 1e6}]
+        lappend states $power
+        lappend lines "    leakage_power () {" "      when : \"[expr {$state ? "A" : "!A"}]\";" \
+            "      value : [number $power];" "    }"
+    }
+    lappend lines "    cell_leakage_power : [number [char::results::mean $states]];"
+    lappend lines {*}[supplies]
+
+    # Inputs
+    foreach pin {VBIAS A A_N} {
+        lappend lines "    pin ($pin) {" "      direction : input;" \
+            "      capacitance : [number [dict get $results capacitance $pin]];" "    }"
+    }
+
+    # Outputs
+    foreach {pin function sense} {Y A positive_unate Y_N !A negative_unate} {
+        lappend lines "    pin ($pin) {" "      direction : output;" "      function : \"$function\";"
+        lappend lines {*}[arc $results A $pin $sense {}]
+        lappend lines "    }"
+    }
+    lappend lines "  }"
+    return $lines
+}

@@ -187,20 +187,7 @@ proc char::results::mux {folder} {
         }
     }
 
-    # Pin capacitance in fF, mean over edges and held states
-    set path [file join $folder capacitance deck.log]
-    set values [read_log $path]
-    foreach pin {A A_N B B_N S S_N} {
-        set samples {}
-        foreach index {0 1} {
-            foreach edge {rise fall} {
-                lappend samples [expr {[value $values c_[string tolower $pin]_${index}_$edge $path] * 1e15}]
-            }
-        }
-        dict set result capacitance $pin [mean $samples]
-        dict set result capacitance_range $pin [list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]]
-    }
-    dict set result capacitance VBIAS [expr {[value $values c_vbias $path] * 1e15}]
+    set result [dict merge $result [capacitances $folder {A A_N B B_N S S_N} 2]]
 
     # Static power in W by A, B and S
     set path [file join $folder leakage deck.log]
@@ -215,9 +202,32 @@ proc char::results::mux {folder} {
     return $result
 }
 
-# Delays and slews in ps of one output over the grid, and its swings
-proc char::results::edge_tables {values tag path} {
-    set count [expr {[llength $char::decks::slews_ps] * [llength $char::decks::loads_ff]}]
+# Pin capacitance in fF, mean over edges and held states, with each
+# pin's range of samples and VBIAS's step
+proc char::results::capacitances {folder pins states} {
+    set path [file join $folder capacitance deck.log]
+    set values [read_log $path]
+    set result [dict create]
+    foreach pin $pins {
+        set samples {}
+        for {set index 0} {$index < $states} {incr index} {
+            foreach edge {rise fall} {
+                lappend samples [expr {[value $values c_[string tolower $pin]_${index}_$edge $path] * 1e15}]
+            }
+        }
+        dict set result capacitance $pin [mean $samples]
+        dict set result capacitance_range $pin [list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]]
+    }
+    dict set result capacitance VBIAS [expr {[value $values c_vbias $path] * 1e15}]
+    return $result
+}
+
+# Delays and slews in ps of one output over the grid (or over count
+# points), and its swings
+proc char::results::edge_tables {values tag path {count ""}} {
+    if {$count eq ""} {
+        set count [expr {[llength $char::decks::slews_ps] * [llength $char::decks::loads_ff]}]
+    }
     set delays {}
     set slews {}
     set swings {}
@@ -232,6 +242,49 @@ proc char::results::edge_tables {values tag path} {
         lappend swings [value $values $tag${index}_w $path]
     }
     return [list $delays $slews $swings]
+}
+
+# ----------------------------------------------------------------------
+# One emitter-follower pair at one corner
+# ----------------------------------------------------------------------
+
+# A rising moves Y up and Y_N down. The drive decks give one point each,
+# A to Y and Y_N into a latch's clock pair, which the Liberty leaves out.
+proc char::results::efpair {folder} {
+    set result [dict create]
+    set swings {}
+    foreach edge {rise fall} other {fall rise} {
+        set path [file join $folder a_$edge deck.log]
+        set values [read_log $path]
+        foreach tag {y n} output {Y Y_N} output_edge [list $edge $other] {
+            lassign [edge_tables $values $tag $path] delays slews seen
+            dict set result delay [list A $output $output_edge] $delays
+            dict set result slew [list A $output $output_edge] $slews
+            lappend swings {*}$seen
+        }
+    }
+
+    # Delay and slew into the clock pair, in ps
+    foreach edge {rise fall} other {fall rise} {
+        set path [file join $folder drive_$edge deck.log]
+        set values [read_log $path]
+        foreach tag {y n} output {Y Y_N} output_edge [list $edge $other] {
+            lassign [edge_tables $values $tag $path 1] delays slews seen
+            dict set result drive [list A $output $output_edge] [list {*}$delays {*}$slews]
+            lappend swings {*}$seen
+        }
+    }
+    dict set result swing [tcl::mathfunc::min {*}$swings]
+
+    set result [dict merge $result [capacitances $folder {A A_N} 1]]
+
+    # Static power in W by A
+    set path [file join $folder leakage deck.log]
+    set values [read_log $path]
+    foreach state {0 1} {
+        dict set result leakage $state [value $values p_$state $path]
+    }
+    return $result
 }
 
 # Entry by entry, the larger delay of two tables with the slew of the

@@ -94,8 +94,8 @@ proc char::verilog::write {path cell library} {
         "`timescale 1ps / 1fs" "" "module $cell ([join $ports {, }]);"]
     if {[regexp {latch\s*\(} $body]} {
         lappend lines {*}[latch $body]
-    } elseif {[char::topology $cell] eq "mux"} {
-        lappend lines {*}[mux $body]
+    } elseif {[char::topology $cell] in {mux efpair}} {
+        lappend lines {*}[[char::topology $cell] $body]
     } else {
         lappend lines "  inout [join $ports {, }];"
     }
@@ -158,13 +158,37 @@ proc char::verilog::latch {body} {
 # Mux
 # ----------------------------------------------------------------------
 
-# Each arc with a when is a state-dependent path. The arc without one
-# (for S, the non-unate arc that holds the slower state) becomes ifnone
-# beside conditioned paths of the same pins, else a plain path.
 proc char::verilog::mux {body} {
     set lines [list "  input A, A_N, B, B_N, S, S_N;" "  output Y, Y_N;" "  inout VBIAS, VCC, VEE;" "" \
         "  assign Y = S ? B : A;" "  assign Y_N = ~Y;" "" "  specify"]
-    foreach pin {Y Y_N} {
+    lappend lines {*}[paths $body {Y Y_N} {A B S}]
+    lappend lines "  endspecify"
+    return $lines
+}
+
+# ----------------------------------------------------------------------
+# Emitter-follower pair
+# ----------------------------------------------------------------------
+
+proc char::verilog::efpair {body} {
+    set lines [list "  input A, A_N;" "  output Y, Y_N;" "  inout VBIAS, VCC, VEE;" "" \
+        "  assign Y = A;" "  assign Y_N = ~Y;" "" "  specify"]
+    lappend lines {*}[paths $body {Y Y_N} {A}]
+    lappend lines "  endspecify"
+    return $lines
+}
+
+# ----------------------------------------------------------------------
+# Combinational paths
+# ----------------------------------------------------------------------
+
+# Each arc with a when is a state-dependent path. The arc without one
+# (for the mux's S, the non-unate arc that holds the slower state)
+# becomes ifnone beside conditioned paths of the same pins, else a plain
+# path. Every input of inputs needs an arc without a when to every output.
+proc char::verilog::paths {body outputs inputs} {
+    set lines {}
+    foreach pin $outputs {
         set found [group $body "pin\\s*\\(\\s*$pin\\s*\\)"]
         if {$found eq ""} {
             error "verilog: no pin $pin"
@@ -173,7 +197,7 @@ proc char::verilog::mux {body} {
         set plain [dict create]
         foreach timing [groups [lindex $found 0] "timing\\s*\\(\\s*\\)"] {
             set related [attribute $timing related_pin]
-            if {$related ni {A B S}} {
+            if {$related ni $inputs} {
                 error "verilog: unknown arc from '$related' to $pin"
             }
             if {[attribute $timing timing_type] ne "combinational"} {
@@ -190,7 +214,7 @@ proc char::verilog::mux {body} {
                 dict lappend conditioned $related "if ([condition $when]) ($related => $pin) = $delays;"
             }
         }
-        foreach related {A B S} {
+        foreach related $inputs {
             if {![dict exists $plain $related]} {
                 error "verilog: no arc without a when from $related to $pin"
             }
@@ -204,7 +228,6 @@ proc char::verilog::mux {body} {
             }
         }
     }
-    lappend lines "  endspecify"
     return $lines
 }
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# char.tcl   latch and mux characteriser cases
+# char.tcl   latch, mux and efpair characteriser cases
 # ----------------------------------------------------------------------
 
 namespace eval tests::char {
@@ -14,11 +14,13 @@ namespace eval tests::char {
         sutrak_latch_1   {prefix ""    pins {D CLK CLK_N}}
         sutrak_ptlatch_1 {prefix pt_   pins {D CLK CLK_N}}
         sutrak_mux2_1    {prefix mux_  pins {A A_N B B_N S S_N}}
+        sutrak_efpair_1  {prefix ef_   pins {A A_N}}
     }
     variable ac_pairs {
         sutrak_latch_1   {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
         sutrak_ptlatch_1 {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
         sutrak_mux2_1    {A {{S 0 B 0} {S 1 B 0}} B {{S 1 A 0} {S 0 A 0}} S {{A 0 B 1} {A 1 B 0}}}
+        sutrak_efpair_1  {A {{}}}
     }
     variable corners    {tt slow}
     variable frequency  1e9
@@ -28,6 +30,14 @@ namespace eval tests::char {
     variable tolerance  0.15
     variable tool       ""
     variable scratch    ""
+
+    # Second simulation of the efpair's drive into a latch's clock pair:
+    # its own sources, loads and time step, measured from the waveforms.
+    # Delays must agree within drive_delay_ps, slews within drive_slew_ps.
+    variable efpair         sutrak_efpair_1
+    variable drive_step_ps  0.05
+    variable drive_delay_ps 0.03
+    variable drive_slew_ps  0.03
 }
 
 # ----------------------------------------------------------------------
@@ -163,12 +173,24 @@ proc tests::char::cases {} {
         }
     }
 
+    # Second simulation of the efpair's drive
+    foreach corner $corners {
+        set name char_ef_drive_$corner
+        tests::declare $name
+        if {[catch {drive_queue $corner} reason]} {
+            tests::record $name "setup: $reason" 1
+        }
+    }
+
     log_cases
     latch_cases
     verilog_cases
     config_cases
     mux_cases
     mux_view_cases
+    efpair_cases
+    efpair_view_cases
+    datasheet_cases
 }
 
 # The conventional latch's cases keep their names, the PT latch's carry pt_
@@ -206,6 +228,13 @@ proc tests::char::names {} {
         char_mux_verilog_arcs char_mux_verilog_no_plain char_mux_verilog_two_plain
         char_mux_verilog_garbled_when char_mux_verilog_not_combinational char_mux_verilog_no_pin
         char_mux_condition_name char_mux_condition_symbol
+        char_ef_copy char_ef_no_value char_ef_no_log char_ef_garbled char_ef_zero_delay
+        char_ef_tiny_delay char_ef_swing_first char_ef_swing_last char_ef_range_first
+        char_ef_range_last char_ef_balanced char_ef_drive_load char_ef_edges char_ef_drive_edges
+        char_ef_liberty_missing char_ef_leakage_hand char_ef_verilog_arcs char_ef_verilog_no_arc
+        char_ef_verilog_other_pin char_ds_ef_table char_ds_ef_levels_swapped char_ds_ef_high_above
+        char_ds_ef_low_below char_ds_ef_missing char_ds_ef_garbled char_ds_ef_no_drive
+        char_ef_drive_tt char_ef_drive_slow
     }
     foreach corner $corners {
         foreach ac_cell [dict keys $tests::char::ac_cells] {
@@ -858,8 +887,12 @@ proc tests::char::mux_range {name first last} {
 # Every delay deck of the mux starts with each pair at its middle, so
 # that the operating point's self-heating is that of a toggling cell
 proc tests::char::mux_balanced {} {
-    variable mux
-    set jobs [call char::jobs $mux tt]
+    return [balanced $tests::char::mux {va vb vs} 12]
+}
+
+# Delay decks of a cell whose pairs (sources) all start at their middle
+proc tests::char::balanced {cell pairs count} {
+    set jobs [call char::jobs $cell tt]
     set problems {}
     set seen 0
     dict for {job deck} $jobs {
@@ -876,7 +909,7 @@ proc tests::char::mux_balanced {} {
                 dict lappend starts [string tolower $source] $value
             }
         }
-        foreach pair {va vb vs} {
+        foreach pair $pairs {
             if {![dict exists $starts $pair] || ![dict exists $starts ${pair}_n]} {
                 lappend problems "$job: no source $pair and ${pair}_n"
                 continue
@@ -889,8 +922,8 @@ proc tests::char::mux_balanced {} {
         }
         incr seen
     }
-    if {$seen != 12} {
-        lappend problems "$seen delay decks, expected 12"
+    if {$seen != $count} {
+        lappend problems "$seen delay decks, expected $count"
     }
     return [join [lrange $problems 0 4] {; }]
 }
@@ -1089,4 +1122,604 @@ proc tests::char::verilog_variant {name from to expected} {
     set library [file join $folder sutrak_tt.lib]
     tests::write_file $library $text
     tests::refused [attempt char::verilog::write [file join $folder $mux.v] $mux $library] $expected
+}
+
+# ----------------------------------------------------------------------
+# One emitter-follower pair at one corner
+# ----------------------------------------------------------------------
+
+proc tests::char::efpair {folder} {
+    return [attempt char::results::efpair $folder]
+}
+
+proc tests::char::efpair_copy {name} {
+    return [copy $name $tests::char::efpair]
+}
+
+proc tests::char::efpair_cases {} {
+    tests::check char_ef_copy {tests::char::efpair_untouched}
+
+    tests::check char_ef_no_value {
+        set folder [tests::char::efpair_copy ef_no_value]
+        tests::char::damage $folder a_fall {n4_d ""}
+        tests::refused [tests::char::efpair $folder] a_fall/deck.log "gives no n4_d"
+    }
+
+    tests::check char_ef_no_log {
+        set folder [tests::char::efpair_copy ef_no_log]
+        file delete [file join $folder drive_fall deck.log]
+        tests::refused [tests::char::efpair $folder] "no log" drive_fall/deck.log
+    }
+
+    tests::check char_ef_garbled {
+        set folder [tests::char::efpair_copy ef_garbled]
+        tests::char::damage $folder leakage {p_1 abc}
+        tests::refused [tests::char::efpair $folder] leakage/deck.log "p_1 is 'abc'"
+    }
+
+    tests::check char_ef_zero_delay {
+        set folder [tests::char::efpair_copy ef_zero_delay]
+        tests::char::damage $folder drive_rise {y0_d 0.000000e+00}
+        tests::refused [tests::char::efpair $folder] drive_rise/deck.log "y0 gives a delay of 0"
+    }
+
+    tests::check char_ef_tiny_delay {tests::char::efpair_tiny_delay}
+
+    # Both orders of two values below every real one, in the first log
+    # read and the last
+    tests::check char_ef_swing_first {tests::char::efpair_swing ef_swing_first 0.20 0.21}
+    tests::check char_ef_swing_last {tests::char::efpair_swing ef_swing_last 0.21 0.20}
+    tests::check char_ef_range_first {tests::char::efpair_range ef_range_first 0.2e-15 20e-15}
+    tests::check char_ef_range_last {tests::char::efpair_range ef_range_last 20e-15 0.2e-15}
+
+    tests::check char_ef_balanced {tests::char::balanced $tests::char::efpair va 4}
+    tests::check char_ef_drive_load {tests::char::drive_load}
+}
+
+# An untouched copy gives the Liberty's own pin capacitances
+proc tests::char::efpair_untouched {} {
+    variable efpair
+    set folder [efpair_copy ef_copy]
+    lassign [efpair $folder] code result
+    if {$code != 0} {
+        return "the untouched copy failed: $result"
+    }
+    set problems {}
+    foreach pin {A A_N} {
+        set read [format %.4f [dict get $result capacitance $pin]]
+        set expected [listed tt $pin $efpair]
+        if {$read != $expected} {
+            lappend problems "$pin reads $read fF, the Liberty gives $expected fF"
+        }
+    }
+    return [join $problems {; }]
+}
+
+proc tests::char::efpair_tiny_delay {} {
+    set folder [efpair_copy ef_tiny_delay]
+    damage $folder a_rise {y4_d 1.000000e-18}
+    lassign [efpair $folder] code result
+    if {$code != 0} {
+        return "a delay of 1e-18 s was refused: $result"
+    }
+    set delay [lindex [dict get $result delay {A Y rise}] 4]
+    if {![near $delay 1e-6 1e-12]} {
+        return "delay 4 of A to Y rise reads $delay ps, expected 1e-6 ps"
+    }
+    return ""
+}
+
+proc tests::char::efpair_swing {name first last} {
+    set folder [efpair_copy $name]
+    damage $folder a_rise [list y0_w $first]
+    damage $folder drive_fall [list n0_w $last]
+    lassign [efpair $folder] code result
+    if {$code != 0} {
+        return "efpair failed: $result"
+    }
+    set expected [expr {min($first, $last)}]
+    if {![near [dict get $result swing] $expected]} {
+        return "swing reads [dict get $result swing] V, expected $expected V"
+    }
+    return ""
+}
+
+proc tests::char::efpair_range {name first last} {
+    set folder [efpair_copy $name]
+    damage $folder capacitance [list c_a_0_rise $first c_a_0_fall $last]
+    lassign [efpair $folder] code result
+    if {$code != 0} {
+        return "efpair failed: $result"
+    }
+    lassign [dict get $result capacitance_range A] low high
+    set expected_low [expr {min($first, $last) * 1e15}]
+    set expected_high [expr {max($first, $last) * 1e15}]
+    if {![near $low $expected_low] || ![near $high $expected_high]} {
+        return "A ranges from $low to $high fF, expected $expected_low to $expected_high fF"
+    }
+    return ""
+}
+
+# The drive decks load both outputs with the clock pair's 30 fF and move
+# A with the middle slew
+proc tests::char::drive_load {} {
+    variable efpair
+    set problems {}
+    foreach edge {rise fall} {
+        set lines [dict get [call char::decks::efpair_drive $efpair tt $edge] lines]
+        foreach load {cload cload_n} {
+            if {"alter $load = 30e-15" ni $lines} {
+                lappend problems "drive_$edge sets no 30 fF on $load"
+            }
+        }
+        set ramps [regexp -all -inline {150e-12 \S+ 160e-12} [join $lines "\n"]]
+        if {[llength $ramps] != 2} {
+            lappend problems "drive_$edge has [llength $ramps] A ramps of 10 ps from 150 ps, expected 2"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# ----------------------------------------------------------------------
+# Emitter-follower pair views
+# ----------------------------------------------------------------------
+
+proc tests::char::efpair_view_cases {} {
+    tests::check char_ef_edges {tests::char::efpair_edges}
+    tests::check char_ef_drive_edges {tests::char::drive_edges}
+
+    tests::check char_ef_liberty_missing {
+        set folder [tests::char::efpair_copy ef_liberty_missing]
+        set result [tests::char::call char::results::efpair $folder]
+        dict unset result capacitance A_N
+        tests::refused [tests::char::attempt char::liberty::efpair $tests::char::efpair $result] A_N
+    }
+
+    tests::check char_ef_leakage_hand {tests::char::efpair_leakage_hand}
+    tests::check char_ef_verilog_arcs {tests::char::efpair_verilog_arcs}
+
+    tests::check char_ef_verilog_no_arc {
+        tests::char::efpair_variant no_arc {related_pin : "A";
+        timing_sense : negative_unate;} {related_pin : "A";
+        when : "A";
+        timing_sense : negative_unate;} "no arc without a when from A to Y_N"
+    }
+    tests::check char_ef_verilog_other_pin {
+        tests::char::efpair_variant other_pin {related_pin : "A";} {related_pin : "A_N";} \
+            "unknown arc from 'A_N' to Y"
+    }
+}
+
+# A rising makes Y rise and Y_N fall, under the senses of a follower
+# and its complement
+proc tests::char::efpair_edges {} {
+    variable efpair
+    set folder [efpair_copy ef_edges]
+    damage $folder a_rise {y4_d 2.000000e-11 n4_d 2.100000e-11}
+    set lines [call char::liberty::efpair $efpair [call char::results::efpair $folder]]
+    set problems {}
+    foreach {pin table expected} {Y cell_rise 20.0000 Y_N cell_fall 21.0000} {
+        set value [arc_middle $lines $pin A {} $table]
+        if {$value != $expected} {
+            lappend problems "$table of A to $pin reads $value, expected $expected"
+        }
+    }
+    foreach {pin table} {Y cell_fall Y_N cell_rise} {
+        set value [arc_middle $lines $pin A {} $table]
+        if {$value >= 20} {
+            lappend problems "$table of A to $pin reads $value, which belongs to A rising"
+        }
+    }
+    set text [join $lines "\n"]
+    foreach {pin function sense} {Y A positive_unate Y_N !A negative_unate} {
+        set body [lindex [call char::verilog::group $text "pin\\s*\\(\\s*$pin\\s*\\)"] 0]
+        if {[call char::verilog::attribute $body function] ne $function
+            || [call char::verilog::attribute $body timing_sense] ne $sense} {
+            lappend problems "$pin is not $function with $sense"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# A falling into the clock pair is Y's fall and Y_N's rise
+proc tests::char::drive_edges {} {
+    set folder [efpair_copy ef_drive_edges]
+    damage $folder drive_fall {y0_d 4.000000e-11 y0_s 5.000000e-11 n0_d 4.100000e-11 n0_s 5.100000e-11}
+    lassign [efpair $folder] code result
+    if {$code != 0} {
+        return "efpair failed: $result"
+    }
+    set problems {}
+    foreach key {{A Y fall} {A Y_N rise}} expected {{40.0 50.0} {41.0 51.0}} {
+        lassign [dict get $result drive $key] delay slew
+        if {![near $delay [lindex $expected 0] 1e-9] || ![near $slew [lindex $expected 1] 1e-9]} {
+            lappend problems "$key reads $delay ps and $slew ps, expected [join $expected { ps and }] ps"
+        }
+    }
+    foreach key {{A Y rise} {A Y_N fall}} {
+        if {[lindex [dict get $result drive $key] 0] >= 40} {
+            lappend problems "$key took A falling's delay"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# Static power by hand: the supply times two followers' currents, whose
+# base currents add well under 1 %. One follower's power alone is half
+# of it and fails.
+proc tests::char::efpair_leakage_hand {} {
+    variable efpair
+    variable corners
+    variable tail_ma
+    variable leakage_tolerance
+    set problems {}
+    foreach corner $corners {
+        set settings [call char::config::corner $corner]
+        set scale [dict get $settings params itail_scale]
+        set expected [expr {2 * [dict get $settings vdd] * $tail_ma * $scale * 1e3}]
+        set path [file join $tests::root build lib sutrak_$corner.lib]
+        if {![file readable $path]} {
+            error "no $path, which make char writes"
+        }
+        set body [lindex [call char::verilog::group [tests::read_file $path] "cell\\s*\\(\\s*$efpair\\s*\\)"] 0]
+        set values [regexp -all -inline {leakage_power \(\) \{\s*when : "[^"]*";\s*value : ([^;]+);} $body]
+        if {[llength $values] != 4} {
+            error "$path gives [expr {[llength $values] / 2}] leakage states of $efpair, expected 2"
+        }
+        foreach {- value} $values {
+            if {![string is double -strict $value] || abs($value - $expected) > $leakage_tolerance * $expected} {
+                lappend problems [format "%s gives %s uW at %s, the hand figure is %.0f uW" $path $value $corner $expected]
+            }
+        }
+    }
+    return [join $problems {; }]
+}
+
+proc tests::char::efpair_verilog_arcs {} {
+    variable scratch
+    variable efpair
+    set path [file join $scratch verilog_ef_arcs $efpair.v]
+    call char::verilog::write $path $efpair [input char_ef_arcs.lib]
+    set text [tests::read_file $path]
+    set missing {}
+    foreach line {
+        "(A => Y) = (0.5100, 0.5200);"
+        "(A => Y_N) = (0.5300, 0.5400);"
+        "assign Y = A;"
+        "assign Y_N = ~Y;"
+        "input A, A_N;"
+    } {
+        if {[string first "    $line\n" $text] < 0 && [string first "  $line\n" $text] < 0} {
+            lappend missing $line
+        }
+    }
+    set count [regexp -all {=>} $text]
+    if {$count != 2} {
+        lappend missing "two paths, not $count"
+    }
+    return [join $missing {; }]
+}
+
+proc tests::char::efpair_variant {name from to expected} {
+    variable scratch
+    variable efpair
+    set text [tests::read_file [input char_ef_arcs.lib]]
+    set at [string first $from $text]
+    if {$at < 0} {
+        error "char_ef_arcs.lib has no '$from'"
+    }
+    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    set folder [file join $scratch verilog_ef_$name]
+    file mkdir $folder
+    set library [file join $folder sutrak_tt.lib]
+    tests::write_file $library $text
+    tests::refused [attempt char::verilog::write [file join $folder $efpair.v] $efpair $library] $expected
+}
+
+# ----------------------------------------------------------------------
+# Efpair drive, second simulation
+# ----------------------------------------------------------------------
+
+# Both edges of A with a 10 ps ramp (6 ps from 20 to 80 %) into 30 fF on
+# each output, each from a balanced operating point as in char's decks
+proc tests::char::drive_deck {corner} {
+    variable efpair
+    variable drive_step_ps
+    set settings [call char::config::corner $corner]
+    set vdd [dict get $settings vdd]
+    lassign [call char::config::levels $efpair A $vdd] low high
+    set middle [expr {($low + $high) / 2}]
+    set netlist [file join $tests::root build extracted $efpair.spice]
+    if {![file readable $netlist]} {
+        error "no $netlist"
+    }
+    set lines [list "* $efpair drive into 30 fF, second simulation at $corner" ""]
+    lappend lines {*}[call char::config::model_lines $corner]
+    lappend lines ".temp [dict get $settings temp]" ".param vdd=$vdd"
+    dict for {name value} [dict get $settings params] {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines ".include $netlist" "Xdut A A_N Y Y_N VBIAS VCC VEE $efpair" \
+        "Vvcc VCC 0 {vdd}" "Vvee VEE 0 0"
+    lappend lines {*}[split [string trim [call char::config::library fixture]] "\n"]
+    lappend lines "Va A 0 PWL(0 $middle 20p $middle 30p $low 150p $low 160p $high)" \
+        "Van A_N 0 PWL(0 $middle 20p $middle 30p $high 150p $high 160p $low)" \
+        "Cy Y 0 30f" "Cyn Y_N 0 30f" ""
+    set step [format %gp $drive_step_ps]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "tran 0.01p 300p 0 $step" "wrdata rise.txt v(a) v(y) v(y_n)"
+    lappend lines "alter @va\[pwl\] = \[ 0 $middle 20e-12 $middle 30e-12 $high 150e-12 $high 160e-12 $low \]"
+    lappend lines "alter @van\[pwl\] = \[ 0 $middle 20e-12 $middle 30e-12 $low 150e-12 $low 160e-12 $high \]"
+    lappend lines "tran 0.01p 300p 0 $step" "wrdata fall.txt v(a) v(y) v(y_n)"
+    lappend lines ".endc" ".end"
+    return [list $lines $middle]
+}
+
+proc tests::char::drive_queue {corner} {
+    variable scratch
+    set folder [file join $scratch ef_drive_$corner]
+    file mkdir $folder
+    lassign [drive_deck $corner] lines middle
+    tests::write_file [file join $folder deck.sp] "[join $lines "\n"]\n"
+    set init [file join $tests::kit libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "no $init"
+    }
+    file copy $init $folder
+    set command [list env OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b deck.sp]
+    tests::job char_ef_drive_$corner $folder ngspice $command \
+        [list tests::char::drive_judge $corner $folder $middle]
+}
+
+# Columns time, v(a), v(y) and v(y_n) of a wrdata file
+proc tests::char::waveform {path} {
+    if {![file readable $path]} {
+        error "no waveform $path"
+    }
+    set rows {}
+    foreach line [split [string trim [tests::read_file $path]] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 0]]} {
+            continue
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 100} {
+        error "$path holds [llength $rows] samples"
+    }
+    return $rows
+}
+
+# Time of the first crossing of a level by a column after a time
+proc tests::char::crossing {rows column level after} {
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne "" && $time > $after} {
+            lassign $previous last_time last_value
+            if {($last_value - $level) * ($value - $level) <= 0 && $value != $last_value} {
+                return [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    error "column $column never crosses $level after $after s"
+}
+
+# Value of a column at a time, from the nearest sample at or before it
+proc tests::char::sample {rows column time} {
+    set found ""
+    foreach row $rows {
+        if {[lindex $row 0] > $time} {
+            break
+        }
+        set found [lindex $row $column]
+    }
+    if {$found eq ""} {
+        error "no sample before $time s"
+    }
+    return $found
+}
+
+# Delay from A's middle to the output's middle, and 20 to 80 % slew, in ps
+proc tests::char::edge_figures {rows column middle} {
+    set before [sample $rows $column 148e-12]
+    set after [sample $rows $column 298e-12]
+    set start [crossing $rows 1 $middle 140e-12]
+    set half [crossing $rows $column [expr {($before + $after) / 2}] 140e-12]
+    set low [crossing $rows $column [expr {$before + 0.2 * ($after - $before)}] 140e-12]
+    set high [crossing $rows $column [expr {$before + 0.8 * ($after - $before)}] 140e-12]
+    return [list [expr {($half - $start) * 1e12}] [expr {abs($high - $low) * 1e12}]]
+}
+
+proc tests::char::drive_judge {corner folder middle status} {
+    set name char_ef_drive_$corner
+    set problem [tests::status_problem $status ngspice]
+    if {$problem eq "" && $status != 0} {
+        set problem "ngspice exit $status: [tests::tail [file join $folder ngspice.err]]"
+    }
+    if {$problem eq "" && [catch {drive_compare $corner $folder $middle} outcome]} {
+        set problem $outcome
+    }
+    if {$problem ne ""} {
+        tests::record $name $problem 1
+        return
+    }
+    tests::record $name $outcome
+}
+
+# char's drive figures against the second run, each output and edge,
+# with both runs kept in figures.txt. A swap of rise and fall must fail.
+proc tests::char::drive_compare {corner folder middle} {
+    variable efpair
+    variable drive_delay_ps
+    variable drive_slew_ps
+    set char_folder [file join $tests::root build char $corner $efpair]
+    if {![file isdirectory $char_folder]} {
+        error "no $char_folder, which make char writes"
+    }
+    set char_result [call char::results::efpair $char_folder]
+    set measured [dict create]
+    foreach edge {rise fall} {
+        set rows [waveform [file join $folder $edge.txt]]
+        set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+        dict set measured [list A Y $edge] [edge_figures $rows 2 $middle]
+        dict set measured [list A Y_N $other] [edge_figures $rows 3 $middle]
+    }
+    set problems {}
+    set rows {}
+    dict for {key figures} $measured {
+        lassign $figures delay slew
+        lassign [dict get $char_result drive $key] char_delay char_slew
+        lappend rows [format "%-14s %8.4f %8.4f %8.4f %8.4f" [join $key -] $delay $char_delay $slew $char_slew]
+        if {abs($delay - $char_delay) > $drive_delay_ps || abs($slew - $char_slew) > $drive_slew_ps} {
+            lappend problems [format "%s: char gives %.4f ps and %.4f ps, the second run %.4f ps and %.4f ps" \
+                [join $key " "] $char_delay $char_slew $delay $slew]
+        }
+    }
+    tests::write_file [file join $folder figures.txt] \
+        "arc            delay_ps char_ps  slew_ps  char_ps\n[join $rows "\n"]\n"
+
+    # Rise and fall must lie further apart than the tolerance, so that a
+    # swapped edge or sense cannot pass
+    foreach output {Y Y_N} {
+        lassign [dict get $measured [list A $output rise]] rise_delay rise_slew
+        lassign [dict get $measured [list A $output fall]] fall_delay fall_slew
+        if {abs($rise_delay - $fall_delay) <= 2 * $drive_delay_ps
+            || abs($rise_slew - $fall_slew) <= 2 * $drive_slew_ps} {
+            lappend problems [format "%s rises in %.4f ps (slew %.4f ps) and falls in %.4f ps (slew %.4f ps), too close for a swap to fail" \
+                $output $rise_delay $rise_slew $fall_delay $fall_slew]
+        }
+    }
+    return [join $problems {; }]
+}
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+
+# A run folder as signoff leaves it, from the case files, with one
+# efpair_dc log changed line by line
+proc tests::char::datasheet_run {name {changes {}}} {
+    variable scratch
+    set run [file join $scratch $name]
+    file mkdir [file join $run spec]
+    file copy [input char_ds_values.csv] [file join $run spec values.csv]
+    foreach corner {tt slow} {
+        set folder [file join $run spec efpair_dc $corner]
+        file mkdir $folder
+        set lines {}
+        foreach line [split [string trim [tests::read_file [input char_ds_efpair_$corner.txt]]] "\n"] {
+            if {[regexp {^(\w+) = } $line -> key] && [dict exists $changes $corner $key]} {
+                set value [dict get $changes $corner $key]
+                if {$value eq ""} {
+                    continue
+                }
+                set line "$key = $value"
+            }
+            lappend lines $line
+        }
+        tests::write_file [file join $folder run.log] "[join $lines "\n"]\n"
+    }
+    call set char::datasheet::run $run
+    return $run
+}
+
+proc tests::char::datasheet_table {} {
+    return [attempt char::datasheet::efpair $tests::char::efpair efpair]
+}
+
+proc tests::char::datasheet_cases {} {
+    if {[catch {
+        tests::char::call source [file join $tests::root char datasheet.tcl]
+        tests::char::call char::config::load
+    } reason]} {
+        foreach name {char_ds_ef_table char_ds_ef_levels_swapped char_ds_ef_high_above
+            char_ds_ef_low_below char_ds_ef_missing char_ds_ef_garbled char_ds_ef_no_drive} {
+            tests::declare $name
+            tests::record $name "setup: $reason" 1
+        }
+        return
+    }
+
+    tests::check char_ds_ef_table {tests::char::datasheet_good}
+
+    tests::check char_ds_ef_levels_swapped {
+        tests::char::datasheet_run ds_levels_swapped {tt {y_high_v 2.110 y_low_v 2.360}}
+        tests::refused [tests::char::datasheet_table] "Y high 2.110 V and low 2.360 V at tt" "not two levels in order"
+    }
+
+    # Just past VCC at slow (3.135 V), and just under 0 V at tt
+    tests::check char_ds_ef_high_above {
+        tests::char::datasheet_run ds_high_above {slow {y_high_v 3.1351}}
+        tests::refused [tests::char::datasheet_table] "Y high 3.1351 V" "at slow"
+    }
+    tests::check char_ds_ef_low_below {
+        tests::char::datasheet_run ds_low_below {tt {y_low_v -0.0001}}
+        tests::refused [tests::char::datasheet_table] "low -0.0001 V at tt"
+    }
+
+    tests::check char_ds_ef_missing {
+        tests::char::datasheet_run ds_missing {slow {itail_ma ""}}
+        tests::refused [tests::char::datasheet_table] "efpair_dc printed no itail_ma at slow"
+    }
+    tests::check char_ds_ef_garbled {
+        tests::char::datasheet_run ds_garbled {tt {y_low_v abc}}
+        tests::refused [tests::char::datasheet_table] "y_low_v = 'abc' at tt" "not a number"
+    }
+
+    tests::check char_ds_ef_no_drive {
+        tests::char::datasheet_run ds_no_drive
+        set folder [tests::char::efpair_copy ds_no_drive_char]
+        file delete [file join $folder drive_rise deck.log]
+        set runs [file join $tests::char::scratch ds_no_drive_runs]
+        file mkdir [file join $runs tt] [file join $runs slow]
+        file rename $folder [file join $runs tt $tests::char::efpair]
+        tests::char::call set char::datasheet::char_run $runs
+        set outcome [tests::char::datasheet_table]
+        tests::char::call set char::datasheet::char_run [file join $tests::root build char]
+        tests::refused $outcome "no log" drive_rise/deck.log
+    }
+}
+
+# The table of the case files: levels below VCC, swing, follower current
+# and the drive rows of char's own decks
+proc tests::char::datasheet_good {} {
+    variable efpair
+    datasheet_run ds_table
+    lassign [datasheet_table] code rows
+    if {$code != 0} {
+        return "the table failed: $rows"
+    }
+    set expected [dict create \
+        "Y high and low, below VCC (V)" {{0.940 and 1.190} {1.000 and 1.249}} \
+        "Swing (mV)" {248 247} \
+        "Follower current (mA)" {2.51 2.47}]
+    foreach corner {tt slow} {
+        set result [call char::results::efpair [file join $tests::root build char $corner $efpair]]
+        lassign [dict get $result drive {A Y rise}] rise_delay rise_slew
+        lassign [dict get $result drive {A Y fall}] fall_delay fall_slew
+        dict lappend expected "A to Y into 30 fF, rise and fall (ps)" \
+            "[format %.2f $rise_delay] and [format %.2f $fall_delay]"
+        dict lappend expected "Y slew into 30 fF, rise and fall (ps)" \
+            "[format %.2f $rise_slew] and [format %.2f $fall_slew]"
+    }
+    set problems {}
+    set found {}
+    foreach row $rows {
+        set label [lindex $row 0]
+        if {[dict exists $expected $label]} {
+            lappend found $label
+            if {[lrange $row 1 end] ne [dict get $expected $label]} {
+                lappend problems "$label reads [lrange $row 1 end], expected [dict get $expected $label]"
+            }
+        }
+    }
+    foreach label [dict keys $expected] {
+        if {$label ni $found} {
+            lappend problems "no row $label"
+        }
+    }
+    return [join $problems {; }]
 }
