@@ -121,6 +121,15 @@ and B high and the other way round. As in a standard library's mux2, S has
 one arc for each of these states, carrying its when, and one arc without a
 when that holds the slower entry of the two.
 
+In the emitter-follower pair (sutrak_efpair_1) Y follows A and Y_N follows
+A_N, one Vbe lower. A and A_N are moved together, and the Liberty gives A
+one positive-unate arc to Y and one negative-unate arc to Y_N. A falling
+output is pulled down by its 2.5 mA sink alone, so its fall is slower than
+its rise, and the two edges are kept apart everywhere. Because the pair is
+made to drive a latch's clock pair (about 30 fF on CLK), each corner also
+has two decks that move A at the middle slew into 30 fF on each output.
+Their delay and slew are datasheet figures and are not in the Liberty.
+
 The grid and counts are listed below.
 
 .. list-table::
@@ -135,11 +144,13 @@ The grid and counts are listed below.
    * - Setup and hold
      - bisected 6 times in a window from -15 to 17 ps, whose ends must fail and pass
    * - Pin capacitance
-     - charge over the swing, over both edges and two states of the other pairs
+     - charge over the swing, over both edges and two states of the other pairs (the efpair has none)
    * - Static power
-     - every voltage source, in each state of D and CLK, or of A, B and S
+     - every voltage source, in each state of D and CLK, of A, B and S, or of the efpair's A
+   * - Drive into a clock pair (efpair)
+     - slew 6 ps, 30 fF on Y and Y_N, both edges
    * - Runs
-     - 1,662 ngspice transients and operating points, 1,380 for both latches and 282 for the mux, at both corners
+     - 1,716 ngspice transients and operating points, 1,380 for both latches, 282 for the mux and 54 for the efpair, at both corners
 
 The Liberty gives no internal power, because a CML cell draws its tail
 current whatever it does. A setup or hold limit may be negative, so the
@@ -158,6 +169,19 @@ side of the edge only. The small-signal analysis stands in again, and it
 lies within 3 % of the characteriser's figure on every mux input at both
 corners (the char_ac_mux cases of tests/char.tcl at the same commit).
 
+A follower's base draws about Ic/beta on both sides of an edge, so the
+efpair's charge over the edge loses nothing to a one-sided base current.
+Its A and A_N figures lie within 0.2 % of the small-signal figure at both
+corners (the char_ac_ef cases), and signoff's own charge over swing reads
+6 % above them at tt and 11 % above at slow, within its bound
+(``tclsh tests/run.tcl`` and ``signoff run signoff/sutrak.toml --only
+liberty,arcs,logic`` at commit c3b8f2a). The drive into 30 fF is simulated
+a second time by tests/char.tcl (char_ef_drive_tt and char_ef_drive_slow),
+from its own sources and loads at a tenth of the maximum step, with delay
+and slew read from the waveforms. Every delay agrees within 0.002 ps and
+every slew within 0.005 ps, against an allowed 0.03 ps, and the rise and
+fall figures lie far enough apart that swapped edges fail.
+
 
 3 Measured figures
 ==================
@@ -165,7 +189,9 @@ corners (the char_ac_mux cases of tests/char.tcl at the same commit).
 The figures come from the commit and run that the generated file names.
 Delays and constraints are the Liberty's middle grid point (slew 6 ps, load
 6 fF), and the highest divided clock is the fmax of the toggle bench, which
-is 0 GHz where the 2 GHz point already fails.
+is 0 GHz where the 2 GHz point already fails. The efpair's output levels and
+follower current are those that the bench efpair_dc prints, and its drive
+into 30 fF comes from the characteriser's drive decks of the same commit.
 
 .. include:: cells_tables.rst
 

@@ -33,11 +33,11 @@ description's nx key), chosen from the hold and toggle window study
 one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
 divide-by-2 stages and a mux that selects between them) passes the routed
-check. Both latches and sutrak_mux2_1 are characterised at tt and slow
-(lib/, verilog/). Every row, cell and fault that is not met or not built yet
-is on signoff/pending with its reason, and doc/cells.rst gives the measured
-figures. `make check` also runs symcheck, the mirror check over the .mag, on
-every cell, and every cell passes it.
+check. Both latches, sutrak_mux2_1 and sutrak_efpair_1 are characterised at
+tt and slow (lib/, verilog/). Every row, cell and fault that is not met or
+not built yet is on signoff/pending with its reason, and doc/cells.rst gives
+the measured figures. `make check` also runs symcheck, the mirror check over
+the .mag, on every cell, and every cell passes it.
 
 ## 3 Flow
 
@@ -50,10 +50,11 @@ make runs the synthesiser in four steps.
 | Device views | Magic, `SUTRAK_STEP=mags` | read-only build/mag/*.mag of every device |
 | Cells | Magic, `SUTRAK_STEP=cell`, one run per cell | build/mag/NAME.mag, build/gds/NAME.gds, build/lef/NAME.lef, build/lef/sutrak_cml.lef |
 
-`make char` extracts the latches and the mux with `signoff extract`, runs the
-characteriser (char/) and writes build/lib/ and build/verilog/, which are
-committed as lib/ and verilog/. `tclsh char/datasheet.tcl`, after a whole
-`make check`, writes the measured tables of doc/cells.rst.
+`make char` extracts the latches, the mux and the efpair with
+`signoff extract`, runs the characteriser (char/) and writes build/lib/ and
+build/verilog/, which are committed as lib/ and verilog/.
+`tclsh char/datasheet.tcl`, after a whole `make check`, writes the measured
+tables of doc/cells.rst.
 Schematics are netlisted by xschem into build/schematic/. They are drawn
 apart from the layout and never derived from it. `make block` places and
 routes block/demo.v with OpenROAD (block/flow.tcl) and writes its GDS with
