@@ -232,8 +232,8 @@ proc tests::char::names {} {
         char_ef_tiny_delay char_ef_swing_first char_ef_swing_last char_ef_range_first
         char_ef_range_last char_ef_balanced char_ef_drive_load char_ef_edges char_ef_drive_edges
         char_ef_liberty_missing char_ef_leakage_hand char_ef_verilog_arcs char_ef_verilog_no_arc
-        char_ef_verilog_other_pin char_ds_ef_table char_ds_ef_levels_swapped char_ds_ef_high_above
-        char_ds_ef_low_below char_ds_ef_missing char_ds_ef_garbled char_ds_ef_no_drive
+        char_ef_verilog_other_pin char_datasheet_ef_table char_datasheet_ef_levels_swapped char_datasheet_ef_high_above
+        char_datasheet_ef_low_below char_datasheet_ef_missing char_datasheet_ef_garbled char_datasheet_ef_no_drive
         char_ef_drive_tt char_ef_drive_slow
     }
     foreach corner $corners {
@@ -1605,12 +1605,12 @@ proc tests::char::datasheet_run {name {changes {}}} {
     variable scratch
     set run [file join $scratch $name]
     file mkdir [file join $run spec]
-    file copy [input char_ds_values.csv] [file join $run spec values.csv]
+    file copy [input char_datasheet_values.csv] [file join $run spec values.csv]
     foreach corner {tt slow} {
         set folder [file join $run spec efpair_dc $corner]
         file mkdir $folder
         set lines {}
-        foreach line [split [string trim [tests::read_file [input char_ds_efpair_$corner.txt]]] "\n"] {
+        foreach line [split [string trim [tests::read_file [input char_datasheet_efpair_$corner.txt]]] "\n"] {
             if {[regexp {^(\w+) = } $line -> key] && [dict exists $changes $corner $key]} {
                 set value [dict get $changes $corner $key]
                 if {$value eq ""} {
@@ -1635,45 +1635,45 @@ proc tests::char::datasheet_cases {} {
         tests::char::call source [file join $tests::root char datasheet.tcl]
         tests::char::call char::config::load
     } reason]} {
-        foreach name {char_ds_ef_table char_ds_ef_levels_swapped char_ds_ef_high_above
-            char_ds_ef_low_below char_ds_ef_missing char_ds_ef_garbled char_ds_ef_no_drive} {
+        foreach name {char_datasheet_ef_table char_datasheet_ef_levels_swapped char_datasheet_ef_high_above
+            char_datasheet_ef_low_below char_datasheet_ef_missing char_datasheet_ef_garbled char_datasheet_ef_no_drive} {
             tests::declare $name
             tests::record $name "setup: $reason" 1
         }
         return
     }
 
-    tests::check char_ds_ef_table {tests::char::datasheet_good}
+    tests::check char_datasheet_ef_table {tests::char::datasheet_good}
 
-    tests::check char_ds_ef_levels_swapped {
-        tests::char::datasheet_run ds_levels_swapped {tt {y_high_v 2.110 y_low_v 2.360}}
+    tests::check char_datasheet_ef_levels_swapped {
+        tests::char::datasheet_run datasheet_levels_swapped {tt {y_high_v 2.110 y_low_v 2.360}}
         tests::refused [tests::char::datasheet_table] "Y high 2.110 V and low 2.360 V at tt" "not two levels in order"
     }
 
     # Just past VCC at slow (3.135 V), and just under 0 V at tt
-    tests::check char_ds_ef_high_above {
-        tests::char::datasheet_run ds_high_above {slow {y_high_v 3.1351}}
+    tests::check char_datasheet_ef_high_above {
+        tests::char::datasheet_run datasheet_high_above {slow {y_high_v 3.1351}}
         tests::refused [tests::char::datasheet_table] "Y high 3.1351 V" "at slow"
     }
-    tests::check char_ds_ef_low_below {
-        tests::char::datasheet_run ds_low_below {tt {y_low_v -0.0001}}
+    tests::check char_datasheet_ef_low_below {
+        tests::char::datasheet_run datasheet_low_below {tt {y_low_v -0.0001}}
         tests::refused [tests::char::datasheet_table] "low -0.0001 V at tt"
     }
 
-    tests::check char_ds_ef_missing {
-        tests::char::datasheet_run ds_missing {slow {itail_ma ""}}
+    tests::check char_datasheet_ef_missing {
+        tests::char::datasheet_run datasheet_missing {slow {itail_ma ""}}
         tests::refused [tests::char::datasheet_table] "efpair_dc printed no itail_ma at slow"
     }
-    tests::check char_ds_ef_garbled {
-        tests::char::datasheet_run ds_garbled {tt {y_low_v abc}}
+    tests::check char_datasheet_ef_garbled {
+        tests::char::datasheet_run datasheet_garbled {tt {y_low_v abc}}
         tests::refused [tests::char::datasheet_table] "y_low_v = 'abc' at tt" "not a number"
     }
 
-    tests::check char_ds_ef_no_drive {
-        tests::char::datasheet_run ds_no_drive
-        set folder [tests::char::efpair_copy ds_no_drive_char]
+    tests::check char_datasheet_ef_no_drive {
+        tests::char::datasheet_run datasheet_no_drive
+        set folder [tests::char::efpair_copy datasheet_no_drive_char]
         file delete [file join $folder drive_rise deck.log]
-        set runs [file join $tests::char::scratch ds_no_drive_runs]
+        set runs [file join $tests::char::scratch datasheet_no_drive_runs]
         file mkdir [file join $runs tt] [file join $runs slow]
         file rename $folder [file join $runs tt $tests::char::efpair]
         tests::char::call set char::datasheet::char_run $runs
@@ -1687,7 +1687,7 @@ proc tests::char::datasheet_cases {} {
 # and the drive rows of char's own decks
 proc tests::char::datasheet_good {} {
     variable efpair
-    datasheet_run ds_table
+    datasheet_run datasheet_table
     lassign [datasheet_table] code rows
     if {$code != 0} {
         return "the table failed: $rows"
