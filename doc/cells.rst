@@ -174,8 +174,9 @@ efpair's charge over the edge loses nothing to a one-sided base current.
 Its A and A_N figures lie within 0.2 % of the small-signal figure at both
 corners (the char_ac_ef cases), and signoff's own charge over swing reads
 6 % above them at tt and 11 % above at slow, within its bound
-(``tclsh tests/run.tcl`` and ``signoff run signoff/sutrak.toml --only
-liberty,arcs,logic`` at commit c3b8f2a). The drive into 30 fF is simulated
+(tests/char.tcl alone, run through the head of tests/run.tcl, and
+``signoff run signoff/sutrak.toml --only liberty,arcs,logic`` at commit
+c3b8f2a). The drive into 30 fF is simulated
 a second time by tests/char.tcl (char_ef_drive_tt and char_ef_drive_slow),
 from its own sources and loads at a tenth of the maximum step, with delay
 and slew read from the waveforms. Every delay agrees within 0.002 ps and
