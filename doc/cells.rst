@@ -10,7 +10,9 @@ Both latches are transparent while CLK is high. The conventional latch swings
 250 mV. The PT latch swings 350 mV while transparent and holds
 pt·Vsw = 245 mV (pt 0.7). The mux gives Y = S ? B : A with a 250 mV swing,
 and every device of it has one emitter, the peak-fT density of the unit
-tail.
+tail. The emitter-follower pair (sutrak_efpair_1) shifts an A-level pair
+down by one Vbe to B level, where it can drive a latch's clock pair or a
+mux's select pair.
 
 The emitter counts of each device role were chosen from the hold and toggle
 window study, which doc/window.rst reports, and are given below.
@@ -90,6 +92,28 @@ The mux has the pins listed below.
      - output
      - A
      - VCC - Vsw and VCC
+   * - VBIAS, VCC, VEE
+     - as the latches'
+     -
+     -
+
+The follower pair has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Low and high
+   * - A, A_N
+     - input
+     - A
+     - VCC - 0.25 V and VCC
+   * - Y, Y_N
+     - output
+     - B
+     - one Vbe at 2.5 mA below the input (VCC - 1.18 V and VCC - 0.94 V at tt)
    * - VBIAS, VCC, VEE
      - as the latches'
      -
@@ -320,3 +344,46 @@ wire resistance, and the bench drives the inputs from ideal sources. The
 mismatch therefore leaves out the resistance of the collector wires to Y,
 and the 0.1 fF by which B's input capacitance exceeds A's (8.17 against
 8.07 fF at tt in the Liberty).
+
+
+6 Follower pair
+===============
+
+Each follower carries 2.5 mA, the unit tail current, from a sink that is a
+unit tail source, so the sink shares the VBIAS rail and the 0.5 V emitter
+drop of every other tail, and one emitter keeps each device at the peak-fT
+density. The pair is sized for the heaviest load of the first release, the
+four-emitter clock pair of a latch (about 30 fF on CLK). A falling output is
+pulled down by the sink alone, and a 6 ps edge into 30 fF needs about
+0.75 mA, well inside the 2.5 mA, so the fall is not limited by the sink.
+Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and
+1.93 and 2.11 ps at slow, with output slews near 6.2 ps, which is no slower
+than the input edge (``make char``, the efpair's drive decks).
+
+The sink sits under a stack of two devices only, so its collector carries a
+series rppd that drops V_S = 0.7 V at the stated current (library value
+v_s_mv). Without it the sink would take the missing Vbe and pass the 1.6 V
+limit when hot at the high supply. The table below gives the sink at that
+point and the output levels, from ``signoff run`` (efpair_dc, extracted
+cell) in the run named in section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, at 125 °C and 3.465 V
+     - Y high
+     - Y low
+     - Follower current
+     - Largest Vce (the sink's)
+EFROWS
+
+A description may give a follower a plain rppd pull-down instead (ef_sink
+"resistor"), sized to drop v_pd_mv (2.3 V) at the stated current. Its
+current then follows the supply, and no cell of the library uses it.
+
+tests/efpair.tcl compares the output high level at tt with A less a hand
+Vbe at the sink current. The hand figure starts from the kit model's Vbe at
+1 mA and 27 °C (studies/ipk/) and adds nf·Vt·ln(2.5), the high-injection
+term, the emitter-resistance drop and the self-heating shift, each from the
+model card (0.941 V in all). The simulation gives 0.940 V, within the 10 mV
+allowed, and the test refuses a doubled Vbe and a level of A plus Vbe.
