@@ -4,18 +4,19 @@ sutrak demo block
 
 The demo block is the routed block that signoff's routed check judges. It
 holds two divide-by-2 stages, one of two sutrak_latch_1 cells and one of two
-sutrak_ptlatch_1 cells, and a sutrak_mux2_1 that selects between their
-outputs, in two rows of the sutrak_cml site. OpenROAD places
+sutrak_ptlatch_1 cells, a sutrak_mux2_1 that selects between their
+outputs, and a sutrak_efpair_1 that shifts the select to B level, in two
+rows of the sutrak_cml site. OpenROAD places
 and routes block/demo.v with block/flow.tcl, KLayout writes its GDS from the
 DEF and the cells' own GDS with block/def2gds.py, and block/lengths.tcl
 reports the routed length of every differential pair.
 
 The figures below come from the run of ``.ci/run`` on a clean clone of
-commit c333751, whose ``make check`` builds the block with the default 4
+commit f81b8e3, whose ``make check`` builds the block with the default 4
 threads and then runs ``signoff run signoff/sutrak.toml``. The target writes
 build/block/demo.odb, demo.def, demo.gds and lengths.txt. A run of
 ``make block BLOCK_THREADS=2`` on the same flow and netlist wrote the same
-DEF. Runs with 1 and 8 threads were not made for this netlist.
+lengths report. Runs with 1 and 8 threads were not made for this netlist.
 
 
 1 Circuit
@@ -72,8 +73,9 @@ VBIAS. The latches are listed below.
      - PTOUT_N
 
 The mux, pick, takes OUT on its A inputs and PTOUT on its B inputs, so its
-output PICK follows the PT stage while SEL is high. SEL and SEL_N are
-B-level block inputs, like the clock.
+output PICK follows the PT stage while SELA is high. SELA and SELA_N are
+A-level block inputs, and the follower pair, shift, turns them into the
+B-level SEL and SEL_N that the mux's select pair needs.
 
 VBIAS is a block pin until sutrak_bias_1 exists. Fill cells are not in the
 netlist, because filler_placement adds them.
@@ -100,11 +102,11 @@ their Metal4 straps at the upper and lower die edges.
      - Metal3
      - left
      - y = 26.46 and 25.62
-   * - SEL, SEL_N
+   * - SELA, SELA_N
      - input
      - Metal3
      - left
-     - y = 24.78 and 23.94
+     - y = 23.10 and 22.26
    * - OUT, OUT_N
      - output
      - Metal3
@@ -164,8 +166,8 @@ below.
      - 2 of 200 sites
      - R0 at y = 0, MX at y = 26.46
    * - Cell area
-     - 3899.1 µm²
-     - 77 % of the core
+     - 4369.1 µm²
+     - 86 % of the core
    * - Routing tracks
      - x pitch 0.48 µm, y pitch 0.42 µm
      - Metal1 to Metal5, x offset 0.24 µm
@@ -176,8 +178,8 @@ a pitch, which puts every pin on a track. initialize_floorplan snaps the core
 to whole sites from the origin, so the core starts at the origin and the die
 is grown by the margins afterwards.
 
-The four latches take 268 sites, two in each row, and the mux 39, which
-leaves 93 of the 400 sites to fill cells. Detailed placement of the four
+The four latches take 268 sites, two in each row, the mux 39 and the
+follower pair 37, which leaves 56 of the 400 sites to fill cells. Detailed placement of the four
 latches alone failed at 160 sites a row, because it could not fit the second
 pair of latches beside those that global placement had left in the middle.
 
@@ -219,8 +221,9 @@ rails reach their straps through Via1 to Via3 stacks.
 ===========
 
 Global and detailed placement put a sutrak_ptlatch_1 and a sutrak_latch_1
-side by side in each row, where the two abut, and the mux beside them in row
-0. The two latches of each stage are stacked at the same x, one in each row. filler_placement closes every
+side by side in each row, where the two abut, the mux beside them in row 0
+and the follower pair above the mux in row 1. The two latches of each stage
+are stacked within one site of each other, one in each row. filler_placement closes every
 gap with sutrak_fill cells, so the rails, the tap row and the VBIAS track
 run the full width of both rows. The instances are counted by cell below.
 
@@ -233,27 +236,30 @@ run the full width of both rows. The instances are counted by cell below.
      - Placed
    * - sutrak_ptlatch_1
      - 2
-     - x = 5.76, ptmaster in row 0 and ptslave in row 1
+     - ptslave at x = 9.12 in row 0, ptmaster at x = 9.60 in row 1
    * - sutrak_latch_1
      - 2
-     - x = 37.92, master in row 0 and slave in row 1
+     - master at x = 41.28 in row 0, slave at x = 41.76 in row 1
    * - sutrak_mux2_1
      - 1
-     - x = 70.08, pick in row 0
+     - pick at x = 73.44 in row 0
+   * - sutrak_efpair_1
+     - 1
+     - shift at x = 73.92 in row 1
    * - sutrak_fill_8
-     - 9
+     - 6
      - both rows
    * - sutrak_fill_4
-     - 4
-     - both rows
-   * - sutrak_fill_2
-     - 2
-     - both rows
-   * - sutrak_fill_1
      - 1
-     - row 0
+     -
+   * - sutrak_fill_2
+     - 1
+     -
+   * - sutrak_fill_1
+     - 2
+     -
    * - Total
-     - 21
+     - 16
      -
 
 
@@ -278,25 +284,25 @@ The routing result is given below.
    * - Figure
      - Value
    * - Signal nets
-     - 14
+     - 16
    * - Wire length, Metal2
-     - 307 µm
+     - 324 µm
    * - Wire length, Metal3
-     - 662 µm
+     - 644 µm
    * - Wire length, Metal4
-     - 60 µm
+     - 104 µm
    * - Wire length, Metal1 and Metal5
      - 0 µm
    * - Total wire length
-     - 1029 µm
+     - 1072 µm
    * - Vias
-     - 67, of which 59 Via2 and 8 Via3
+     - 71, of which 59 Via2 and 12 Via3
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 3.1 s
+     - 4.0 s
 
 The pairs are routed as independent nets.
 
@@ -322,54 +328,59 @@ build/block/lengths.txt are listed below.
      - Difference (µm)
      - Ratio
    * - CLK
-     - 129.54
-     - 132.96
-     - 3.42
-     - 1.026
+     - 129.24
+     - 122.82
+     - 6.42
+     - 1.052
    * - MID
-     - 22.08
-     - 22.08
-     - 0.00
-     - 1.000
+     - 21.60
+     - 34.74
+     - 13.14
+     - 1.608
    * - OUT
-     - 76.92
-     - 96.54
-     - 19.62
-     - 1.255
+     - 74.04
+     - 90.60
+     - 16.56
+     - 1.224
    * - PICK
-     - 31.50
-     - 33.30
-     - 1.80
-     - 1.057
+     - 28.14
+     - 31.86
+     - 3.72
+     - 1.132
    * - PTMID
-     - 22.08
-     - 22.08
-     - 0.00
-     - 1.000
+     - 33.78
+     - 20.64
+     - 13.14
+     - 1.637
    * - PTOUT
-     - 113.94
-     - 129.18
-     - 15.24
-     - 1.134
+     - 99.36
+     - 114.12
+     - 14.76
+     - 1.149
    * - SEL
-     - 101.58
-     - 96.12
-     - 5.46
-     - 1.057
+     - 33.48
+     - 27.18
+     - 6.30
+     - 1.232
+   * - SELA
+     - 104.46
+     - 106.68
+     - 2.22
+     - 1.021
 
-The worst pair is OUT, whose two nets differ by 19.62 µm, and it also has
-the largest ratio, 1.255. OUT and PTOUT now run to the mux as well as to
-their own latches and the block's pins. The report's own tests are in block/test_lengths.tcl.
+The worst pair is OUT, whose two nets differ by 16.56 µm. PTMID has the
+largest ratio, 1.637. OUT and PTOUT run to the mux as well as to their own
+latches and the block's pins. The report's own tests are in block/test_lengths.tcl.
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 21
-instances and passed all nine of its items in 6.2 s. It found both latch
-cells, the mux and all four fill cells in use as now drawn, no violation in
-the kit's KLayout deck, and a layout that matches the block's netlist over
-the cells' schematics (59 devices). The block's timing,
+signoff's routed check reads the database and the GDS. It counted 16
+instances and passed all ten of its items in 6.8 s. It found both latch
+cells, the mux, the follower pair and all four fill cells in use as now
+drawn, no violation in the kit's KLayout deck, and a layout that matches the
+block's netlist over the cells' schematics (67 devices). The block's timing,
 antennas and density are not checked there. The check is part of the whole
 run, whose verdict is SIGNOFF OPEN on the arcs and spec items of the
 pending list.

@@ -375,7 +375,16 @@ cell) in the run named in section 3.
      - Y low
      - Follower current
      - Largest Vce (the sink's)
-EFROWS
+   * - tt
+     - 2.595 V (VCC - 0.870 V)
+     - 2.351 V (VCC - 1.114 V)
+     - 2.47 mA
+     - 1.419 V
+   * - slow
+     - 2.567 V (VCC - 0.898 V)
+     - 2.323 V (VCC - 1.142 V)
+     - 2.45 mA
+     - 1.316 V
 
 A description may give a follower a plain rppd pull-down instead (ef_sink
 "resistor"), sized to drop v_pd_mv (2.3 V) at the stated current. Its
