@@ -16,7 +16,7 @@ commit f81b8e3, whose ``make check`` builds the block with the default 4
 threads and then runs ``signoff run signoff/sutrak.toml``. The target writes
 build/block/demo.odb, demo.def, demo.gds and lengths.txt. A run of
 ``make block BLOCK_THREADS=2`` on the same flow and netlist wrote the same
-lengths report. Runs with 1 and 8 threads were not made for this netlist.
+DEF. Runs with 1 and 8 threads were not made for this netlist.
 
 
 1 Circuit
