@@ -55,18 +55,8 @@ proc char::results::latch {folder} {
         set path [file join $folder $job deck.log]
         set values [read_log $path]
         dict for {tag arc} $outputs {
-            set delays {}
-            set slews {}
-            for {set index 0} {$index < $count} {incr index} {
-                set delay [expr {[value $values $tag${index}_d $path] * 1e12}]
-                set slew [expr {[value $values $tag${index}_s $path] * 1e12}]
-                if {$delay <= 0 || $slew <= 0} {
-                    error "results: $path: $tag$index gives a delay of $delay ps and a slew of $slew ps"
-                }
-                lappend delays $delay
-                lappend slews $slew
-                lappend swings [value $values $tag${index}_w $path]
-            }
+            lassign [edge_tables $values $tag $path $count] delays slews seen
+            lappend swings {*}$seen
             dict set result delay $arc $delays
             dict set result slew $arc $slews
         }

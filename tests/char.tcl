@@ -949,21 +949,21 @@ proc tests::char::mux_view_cases {} {
 
     # Variants of the snippet, each with one arc or pin spoiled
     tests::check char_mux_verilog_no_plain {
-        tests::char::verilog_variant no_plain {timing_sense : non_unate;} \
+        tests::char::verilog_variant $tests::char::mux char_mux_arcs.lib no_plain {timing_sense : non_unate;} \
             "when : \"A & B\";\n        timing_sense : non_unate;" "no arc without a when from S to Y"
     }
     tests::check char_mux_verilog_two_plain {
-        tests::char::verilog_variant two_plain {when : "!A & B";} "" "two arcs without a when from S to Y"
+        tests::char::verilog_variant $tests::char::mux char_mux_arcs.lib two_plain {when : "!A & B";} "" "two arcs without a when from S to Y"
     }
     tests::check char_mux_verilog_garbled_when {
-        tests::char::verilog_variant garbled_when {when : "!A & B";} {when : "!A & B)";} "'!A & B)'"
+        tests::char::verilog_variant $tests::char::mux char_mux_arcs.lib garbled_when {when : "!A & B";} {when : "!A & B)";} "'!A & B)'"
     }
     tests::check char_mux_verilog_not_combinational {
-        tests::char::verilog_variant not_combinational {timing_type : combinational;} \
+        tests::char::verilog_variant $tests::char::mux char_mux_arcs.lib not_combinational {timing_type : combinational;} \
             {timing_type : rising_edge;} "from A to Y is not combinational"
     }
     tests::check char_mux_verilog_no_pin {
-        tests::char::verilog_variant no_pin {pin (Y_N)} {pin (Z)} "no pin Y_N"
+        tests::char::verilog_variant $tests::char::mux char_mux_arcs.lib no_pin {pin (Y_N)} {pin (Z)} "no pin Y_N"
     }
 
     # A single name is the least condition, a symbol outside the set fails
@@ -1106,22 +1106,21 @@ proc tests::char::verilog_arcs {} {
     return [join $missing {; }]
 }
 
-# The snippet with its first match of from replaced, written by the
+# A Liberty snippet with its first match of from replaced, written by the
 # Verilog writer, which must refuse it
-proc tests::char::verilog_variant {name from to expected} {
+proc tests::char::verilog_variant {cell snippet name from to expected} {
     variable scratch
-    variable mux
-    set text [tests::read_file [input char_mux_arcs.lib]]
+    set text [tests::read_file [input $snippet]]
     set at [string first $from $text]
     if {$at < 0} {
-        error "char_mux_arcs.lib has no '$from'"
+        error "$snippet has no '$from'"
     }
     set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-    set folder [file join $scratch verilog_mux_$name]
+    set folder [file join $scratch verilog_${cell}_$name]
     file mkdir $folder
     set library [file join $folder sutrak_tt.lib]
     tests::write_file $library $text
-    tests::refused [attempt char::verilog::write [file join $folder $mux.v] $mux $library] $expected
+    tests::refused [attempt char::verilog::write [file join $folder $cell.v] $cell $library] $expected
 }
 
 # ----------------------------------------------------------------------
@@ -1279,13 +1278,13 @@ proc tests::char::efpair_view_cases {} {
     tests::check char_ef_verilog_arcs {tests::char::efpair_verilog_arcs}
 
     tests::check char_ef_verilog_no_arc {
-        tests::char::efpair_variant no_arc {related_pin : "A";
+        tests::char::verilog_variant $tests::char::efpair char_ef_arcs.lib no_arc {related_pin : "A";
         timing_sense : negative_unate;} {related_pin : "A";
         when : "A";
         timing_sense : negative_unate;} "no arc without a when from A to Y_N"
     }
     tests::check char_ef_verilog_other_pin {
-        tests::char::efpair_variant other_pin {related_pin : "A";} {related_pin : "A_N";} \
+        tests::char::verilog_variant $tests::char::efpair char_ef_arcs.lib other_pin {related_pin : "A";} {related_pin : "A_N";} \
             "unknown arc from 'A_N' to Y"
     }
 }
@@ -1398,22 +1397,6 @@ proc tests::char::efpair_verilog_arcs {} {
         lappend missing "two paths, not $count"
     }
     return [join $missing {; }]
-}
-
-proc tests::char::efpair_variant {name from to expected} {
-    variable scratch
-    variable efpair
-    set text [tests::read_file [input char_ef_arcs.lib]]
-    set at [string first $from $text]
-    if {$at < 0} {
-        error "char_ef_arcs.lib has no '$from'"
-    }
-    set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-    set folder [file join $scratch verilog_ef_$name]
-    file mkdir $folder
-    set library [file join $folder sutrak_tt.lib]
-    tests::write_file $library $text
-    tests::refused [attempt char::verilog::write [file join $folder $efpair.v] $efpair $library] $expected
 }
 
 # ----------------------------------------------------------------------
