@@ -664,18 +664,11 @@ proc tests::char::ac_judge {corner folder cell status} {
     if {$problem eq "" && $status != 0} {
         set problem "ngspice exit $status: [tests::tail [file join $folder ngspice.err]]"
     }
+    set outcome {}
     if {$problem eq "" && [catch {ac_compare $corner $folder $cell} outcome]} {
         set problem $outcome
     }
-    if {$problem ne ""} {
-        foreach name $names {
-            tests::record $name $problem 1
-        }
-        return
-    }
-    foreach name $names reason $outcome {
-        tests::record $name $reason
-    }
+    tests::record_each $names $problem $outcome
 }
 
 # Reasons of the corner's cases in the order of their names, with the
@@ -1522,14 +1515,11 @@ proc tests::char::drive_judge {corner folder middle status} {
     if {$problem eq "" && $status != 0} {
         set problem "ngspice exit $status: [tests::tail [file join $folder ngspice.err]]"
     }
+    set outcome {}
     if {$problem eq "" && [catch {drive_compare $corner $folder $middle} outcome]} {
         set problem $outcome
     }
-    if {$problem ne ""} {
-        tests::record $name $problem 1
-        return
-    }
-    tests::record $name $outcome
+    tests::record_each [list $name] $problem [list $outcome]
 }
 
 # char's drive figures against the second run, each output and edge,

@@ -224,18 +224,11 @@ proc tests::efpair::hand_run {} {
 
 proc tests::efpair::judge_hand {folder out vdd temp names status} {
     set problem [tests::status_problem $status signoff]
+    set outcome {}
     if {$problem eq "" && [catch {compare_hand $folder $out $vdd $temp} outcome]} {
         set problem "$outcome ([tests::tail [file join $folder sim.out] 2])"
     }
-    if {$problem ne ""} {
-        foreach name $names {
-            tests::record $name $problem 1
-        }
-        return
-    }
-    foreach name $names reason $outcome {
-        tests::record $name $reason
-    }
+    tests::record_each $names $problem $outcome
 }
 
 # Reasons of the five cases, with the hand terms and the run's level

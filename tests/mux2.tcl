@@ -131,18 +131,11 @@ proc tests::mux2::cases {} {
 # compared whether or not the row is met
 proc tests::mux2::judge {folder out full names status} {
     set problem [tests::status_problem $status signoff]
+    set outcome {}
     if {$problem eq "" && [catch {compare $folder $out $full} outcome]} {
         set problem "$outcome ([tests::tail [file join $folder sim.out] 2])"
     }
-    if {$problem ne ""} {
-        foreach name $names {
-            tests::record $name $problem 1
-        }
-        return
-    }
-    foreach name $names reason $outcome {
-        tests::record $name $reason
-    }
+    tests::record_each $names $problem $outcome
 }
 
 # Reasons of the four cases, with the figures kept in figures.txt. A

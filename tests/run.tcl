@@ -179,6 +179,20 @@ proc tests::status_problem {status tool} {
     }
 }
 
+# A run that could not be judged breaks every case it serves. Otherwise
+# each case takes its own reason, in the order of the names.
+proc tests::record_each {names problem reasons} {
+    if {$problem ne ""} {
+        foreach name $names {
+            record $name $problem 1
+        }
+        return
+    }
+    foreach name $names reason $reasons {
+        record $name $reason
+    }
+}
+
 # Figures a bench printed as 'name = value', each a finite number. A log
 # that is missing, reports an ngspice error or lacks a figure is refused.
 # Tcl's word boundary is \y, since \b is a backspace.

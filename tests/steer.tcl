@@ -205,18 +205,11 @@ proc tests::steer::judge {folder names status} {
     if {$problem eq "" && $status != 0} {
         set problem "ngspice exit $status: [tests::tail [file join $folder ngspice.err]]"
     }
+    set outcome {}
     if {$problem eq "" && [catch {compare $folder} outcome]} {
         set problem $outcome
     }
-    if {$problem ne ""} {
-        foreach name $names {
-            tests::record $name $problem 1
-        }
-        return
-    }
-    foreach name $names reason $outcome {
-        tests::record $name $reason
-    }
+    tests::record_each $names $problem $outcome
 }
 
 # Reasons of the three cases, with the figures kept in figures.txt. A
