@@ -224,9 +224,15 @@ def spiceinit():
 
 def deck(point, simulation, attempt=0):
     bench, corner, ghz = SIMULATIONS[simulation]
+    return bench_deck(f"window {point.name} {simulation}", point.vsw_mv, bench, corner, ghz, attempt)
+
+
+# A toggle run takes steps per input period; the studies of PT ratio and
+# swing repeat their highest gated point at twice the count
+def bench_deck(title, vsw_mv, bench, corner, ghz, attempt=0, steps=100):
     hbt, res, cap, vdd, temp, scale = CORNERS[corner]
     lines = [
-        f"window {point.name} {simulation}, {corner} at {vdd} V, {temp} C",
+        f"{title}, {corner} at {vdd} V, {temp} C",
         f".lib cornerHBT.lib hbt_{hbt}",
         f".lib cornerRES.lib res_{res}",
         f".lib cornerCAP.lib cap_{cap}",
@@ -235,7 +241,7 @@ def deck(point, simulation, attempt=0):
         f".temp {temp}",
         f".param vdd         = {vdd}",
         f".param itail_scale = {scale}",
-        f".param swing       = {point.vsw_mv * 1e-3:g}",
+        f".param swing       = {vsw_mv * 1e-3:g}",
     ]
     if ghz:
         lines.append(f".param frequency   = {ghz}e9")
@@ -258,16 +264,16 @@ def deck(point, simulation, attempt=0):
             "",
         ]
 
-    # One transient of 10 settling and 30 counted cycles, 100 steps each
+    # One transient of 10 settling and 30 counted cycles
     else:
-        step = 1e-9 / ghz / 100
+        step = 1e-9 / ghz / steps
         cycles = divide.SETTLE + divide.COUNTED
         lines += [
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(qs) v(qs_n) v(clk) v(clk_n)",
-            f"tran {step:.6g} {cycles * 100 * step:.6g} 0 {step:.6g}",
+            f"tran {step:.6g} {cycles * steps * step:.6g} 0 {step:.6g}",
             "let out   = v(qs) - v(qs_n)",
             "let clock = v(clk) - v(clk_n)",
             f"wrdata toggle_{ghz}ghz.txt out clock",
@@ -354,12 +360,17 @@ def run_ngspice(folder):
 # The figures of one run, with the attempt that gave them. The log of a
 # failed attempt is kept beside the deck as ngspice_N.log.
 def simulate(point, simulation):
-    folder = point.folder / simulation
+    bench, _, ghz = SIMULATIONS[simulation]
+    return run_bench(point.folder / simulation, lambda attempt: deck(point, simulation, attempt),
+                     bench, ghz, point.vsw_mv)
+
+
+def run_bench(folder, make_deck, bench, ghz, vsw_mv):
     log = folder / "ngspice.log"
     for attempt in range(len(SOLVER)):
         if attempt:
             log.rename(folder / f"ngspice_{attempt}.log")
-            (folder / "run.sp").write_text(deck(point, simulation, attempt))
+            (folder / "run.sp").write_text(make_deck(attempt))
         code, text = run_ngspice(folder)
         if NO_OPERATING not in text:
             break
@@ -368,14 +379,13 @@ def simulate(point, simulation):
     if code != 0:
         raise StudyError(f"ngspice exited {code} in {folder}")
 
-    bench, _, ghz = SIMULATIONS[simulation]
     if bench == "hold":
         figures = hold_figures(text, log)
     else:
         errors = log_errors(text)
         if errors:
             raise StudyError(f"{log}: ngspice reported '{errors[0]}'")
-        figures = toggle_figures(folder / f"toggle_{ghz}ghz.txt", ghz, point.vsw_mv * 1e-3)
+        figures = toggle_figures(folder / f"toggle_{ghz}ghz.txt", ghz, vsw_mv * 1e-3)
     figures["attempt"] = attempt
     return figures
 
