@@ -76,6 +76,7 @@ include xschem/schematic.mk
 include block/block.mk
 include char/char.mk
 include studies/window/window.mk
+include studies/swing/swing.mk
 
 schematics: $(SCHEMATICS)
 
