@@ -306,7 +306,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {validator rules literals magic_npn divide window} {
+foreach part {validator rules literals magic_npn divide window swing} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -329,6 +329,7 @@ tests::char::cases
 tests::char_driver::cases
 tests::divide::cases
 tests::window::cases
+tests::swing::cases
 tests::symcheck::cases
 tests::steer::cases
 tests::mux2::cases

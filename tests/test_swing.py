@@ -107,6 +107,8 @@ def row(vsw_mv=250, delay=4.6, **changes):
     values = {"vsw_mv": vsw_mv, "meets_rows": 1, "steer_hot": "0.9600", "steer_hot_tt": "0.9650",
               "latch_rise_slow_ps": f"{delay:.4f}", "latch_fall_slow_ps": f"{delay - 0.01:.4f}"}
     values |= {column: f"{0.8 * vsw_mv:.1f}" for column in swing.EXCURSIONS}
+    values |= {run: 1 for run in swing.HOT_HALF}
+    values |= {f"{topology}_swing_{corner}": "0.9700" for topology in swing.SWINGS for corner in swing.CORNERS}
     return values | changes
 
 
@@ -129,8 +131,18 @@ def rule_limits():
             problems.append(f"{column} 149.9 mV passed at Vsw 250 mV")
         if f"no {column}" not in swing.shortfall(row(**{column: "-"})):
             problems.append(f"{column} absent passed")
+    for column in (f"{topology}_swing_{corner}" for topology in swing.SWINGS for corner in swing.CORNERS):
+        for inside in ("0.8500", "1.1500"):
+            if swing.shortfall(row(**{column: inside})):
+                problems.append(f"{column} {inside} refused")
+        for past in ("0.8499", "1.1501"):
+            if column not in swing.shortfall(row(**{column: past})):
+                problems.append(f"{column} {past} passed")
     if "divider rows not met" not in swing.shortfall(row(meets_rows=0)):
         problems.append("a pair that misses a divider row passed")
+    for run in swing.HOT_HALF:
+        if f"{run} fails" not in swing.shortfall(row(**{run: 0})):
+            problems.append(f"{run} failing passed")
     return "; ".join(problems)
 
 
@@ -268,18 +280,23 @@ def library_latch():
     return swing.disagreement(numbers(library_row(), reference), reference)
 
 
-# mux2_delay run by signoff at both corners on the library's extracted mux
+# Figures of a bench run by signoff on the library's extracted cells
+def signoff_figures(bench, corner, names):
+    out = scratch(f"swing_{bench}_{corner}")
+    done = subprocess.run(["signoff", "sim", "signoff/sutrak.toml", bench, "--corner", corner,
+                           "-j", "1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise window.StudyError(f"signoff sim {bench} --corner {corner} exited {done.returncode}")
+    return swing.bench_figures(out / "spec" / bench / corner / "run.log", names)
+
+
+# mux2_delay's A to Y at both corners
 def mux_reference():
     reference = {}
     for corner in swing.CORNERS:
-        out = scratch(f"swing_mux2_{corner}")
-        done = subprocess.run(["signoff", "sim", "signoff/sutrak.toml", "mux2_delay", "--corner", corner,
-                               "-j", "1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-        (out / "sim.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise window.StudyError(f"signoff sim mux2_delay --corner {corner} exited {done.returncode}")
-        figures = swing.bench_figures(out / "spec" / "mux2_delay" / corner / "run.log", ("a_rise_ps", "a_fall_ps"))
+        figures = signoff_figures("mux2_delay", corner, ("a_rise_ps", "a_fall_ps"))
         for edge in swing.EDGES:
             reference[f"mux_{edge}_{corner}_ps"] = figures[f"a_{edge}_ps"]
     return reference
@@ -297,6 +314,25 @@ def cached_mux_reference():
 def library_mux():
     reference = cached_mux_reference()
     return swing.disagreement(numbers(library_row(), reference), reference)
+
+
+# The swing ratio of latch_dc and mux2_dc. The study reads the smaller of
+# four settled levels in a transient, 115 ps after the state is set and
+# 95 ps after the edge, where the benches take one DC point, so they are
+# held to 3 %.
+SWING_TOLERANCE = 0.03
+
+
+def library_swing_ratio():
+    reference = {}
+    for topology, bench in (("latch", "latch_dc"), ("mux", "mux2_dc")):
+        for corner in swing.CORNERS:
+            reference[f"{topology}_swing_{corner}"] = signoff_figures(bench, corner, ("swing_ratio",))["swing_ratio"]
+    ours = numbers(library_row(), reference)
+    halved = {name: value / 2 for name, value in ours.items()}
+    if not swing.disagreement(halved, reference, SWING_TOLERANCE):
+        return "swing ratios halved passed"
+    return swing.disagreement(ours, reference, SWING_TOLERANCE)
 
 
 # The study's figures with rise and fall swapped, or every one doubled,
@@ -379,6 +415,10 @@ CASES_RUN = [
     ("swing_rule_garbled", lambda: refused("steer_hot as '0.9l00'", swing.shortfall, row(steer_hot="0.9l00"))),
     ("swing_rule_no_rows", lambda: refused("no meets_rows", swing.shortfall,
                                            {key: value for key, value in row().items() if key != "meets_rows"})),
+    ("swing_rule_no_hot_half", lambda: refused("no div2_hot_tt_half", swing.shortfall,
+                                               {key: value for key, value in row().items()
+                                                if key != "div2_hot_tt_half"})),
+    ("swing_rule_garbled_flag", lambda: refused("meets_rows as 'yes'", swing.shortfall, row(meets_rows="yes"))),
     ("swing_choose_orders", choose_orders),
     ("swing_choose_skips_failing", choose_skips_failing),
     ("swing_choose_none", choose_none),
@@ -393,6 +433,7 @@ CASES_RUN = [
     ("swing_table_point_missing", lambda: refused("no row of Vsw 200 mV", table_without_point)),
     ("swing_library_latch", library_latch),
     ("swing_library_mux", library_mux),
+    ("swing_library_swing_ratio", library_swing_ratio),
     ("swing_library_swapped", lambda: library_changed("swapped")),
     ("swing_library_doubled", lambda: library_changed("doubled")),
     ("swing_library_decks", library_decks),

@@ -6,6 +6,6 @@ SWING_JOBS ?= 3
 
 .PHONY: swing-study
 
-# Ten cells drawn and extracted and 820 ngspice runs, never part of check
+# Ten cells drawn and extracted and 830 ngspice runs, never part of check
 swing-study:
 	python3 studies/swing/swing.py --jobs $(SWING_JOBS)

@@ -30,6 +30,7 @@ from window import StudyError  # noqa: E402
 RUNS        = ROOT / "build" / "studies" / "swing"
 TABLE       = STUDY / "swing.csv"
 CONFIG      = ROOT / "signoff" / "sutrak.toml"
+LIMITS      = ROOT / "signoff" / "sutrak.limits.toml"
 LATCH       = ROOT / "cells" / "sutrak_latch_1.tcl"
 MUX         = ROOT / "cells" / "sutrak_mux2_1.tcl"
 JOBS        = 3
@@ -55,11 +56,17 @@ DELAY_BAND      = 0.02
 FIGURE_LINE = re.compile(r"^figure\s+(\w+)\s+(\S+)\s*$")
 DELAY_NAMES = ("delay_ps", "single_ps", "input_before", "input_after", "output_before", "output_after")
 
-# Excursions judged by the rule, each the smallest of its runs
+# The hot 2 GHz divide at half the step, on both model sets. The window
+# study saw a hot verdict turn at half the step, so the rule asks for both.
+HOT_HALF = {"div2_hot_half": "hot", "div2_hot_tt_half": "hot_tt"}
+HOT_GHZ  = 2
+
+# Figures judged by the rule
 EXCURSIONS = ("excursion_tt_mv", "excursion_slow_mv",
               f"div{pair.GATED}_tt_half_mv", f"div{pair.GATED}_slow_half_mv",
-              "div2_hot_mv", "div2_hot_tt_mv")
+              "div2_hot_mv", "div2_hot_tt_mv", *(f"{run}_mv" for run in HOT_HALF))
 STEERS = ("steer_hot", "steer_hot_tt")
+SWINGS = {"latch": "swing_latch", "mux": "swing_mux2"}
 
 
 # ----------------------------------------------------------------------
@@ -320,13 +327,16 @@ def delay_columns():
         columns += [f"latch_{edge}_{corner}_ps" for edge in EDGES]
         columns += [f"latch_q_{edge}_{corner}_ps" for edge in EDGES]
         columns += [f"mux_{edge}_{corner}_ps" for edge in EDGES]
+        columns += [f"{topology}_swing_{corner}" for topology in SWINGS]
     return columns
 
 
-# Table columns of one point's delay runs
-def delay_values(results):
+# Table columns of one point's delay runs. The swing is the smallest
+# settled output of the four levels that the two edges read, over Vsw.
+def delay_values(results, vsw_mv):
     values = {}
     for corner in CORNERS:
+        settled = {topology: [] for topology in SWINGS}
         for edge in EDGES:
             latch, mux = results.get(("latch", corner, edge)), results.get(("mux", corner, edge))
             if latch is None or mux is None:
@@ -334,7 +344,67 @@ def delay_values(results):
             values[f"latch_{edge}_{corner}_ps"] = f"{latch['delay_ps']:.4f}"
             values[f"latch_q_{edge}_{corner}_ps"] = f"{latch['single_ps']:.4f}"
             values[f"mux_{edge}_{corner}_ps"] = f"{mux['delay_ps']:.4f}"
+            for topology, figures in (("latch", latch), ("mux", mux)):
+                settled[topology] += [abs(figures["output_before"]), abs(figures["output_after"])]
+        for topology, levels in settled.items():
+            values[f"{topology}_swing_{corner}"] = f"{min(levels) / (vsw_mv * 1e-3):.4f}"
     return {column: values[column] for column in delay_columns()}
+
+
+# ----------------------------------------------------------------------
+# Hot divide at half the step
+# ----------------------------------------------------------------------
+
+def hot_deck(vsw_mv, run, attempt=0):
+    return window.bench_deck(f"swing vsw{vsw_mv} {run}", vsw_mv, "toggle", HOT_HALF[run], HOT_GHZ,
+                             attempt, pair.HALF_STEP)
+
+
+def prepare_hot(point, init):
+    base = RUNS / "hot_half" / f"vsw{point.vsw_mv}"
+    base.mkdir(parents=True, exist_ok=True)
+    (base / "latch.spice").write_text(window.given_netlist(point.netlists["latch"], point.latch_cell))
+    runs = {}
+    for run in HOT_HALF:
+        folder = base / run
+        folder.mkdir(exist_ok=True)
+        for old in folder.iterdir():
+            old.unlink()
+        (folder / ".spiceinit").write_text(init)
+        (folder / "toggle.inc").write_text((STUDIES / "window" / "toggle.inc").read_text())
+        (folder / "run.sp").write_text(hot_deck(point.vsw_mv, run))
+        runs[run] = folder
+    return runs
+
+
+def run_hot(folder, vsw_mv, run):
+    return window.run_bench(folder, lambda attempt: hot_deck(vsw_mv, run, attempt), "toggle", HOT_GHZ, vsw_mv)
+
+
+def hot_values(results):
+    values = {}
+    for run in HOT_HALF:
+        if run not in results:
+            raise StudyError(f"no result of {run}")
+        values[run] = int(results[run]["divides"])
+        values[f"{run}_mv"] = pair.millivolts(results[run]["smallest"])
+    return values
+
+
+HOT_COLUMNS = tuple(column for run in HOT_HALF for column in (run, f"{run}_mv"))
+
+
+# ----------------------------------------------------------------------
+# Swing rows
+# ----------------------------------------------------------------------
+
+# Bounds of the swing rows of the latch and the mux
+def swing_bounds():
+    try:
+        specs = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+        return {topology: (float(specs[row]["min"]), float(specs[row]["max"])) for topology, row in SWINGS.items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as problem:
+        raise StudyError(f"{LIMITS} gives no bounds of {' and '.join(SWINGS.values())}: {problem}") from None
 
 
 # ----------------------------------------------------------------------
@@ -358,18 +428,27 @@ def number(values, column):
     return value
 
 
+def flag(values, column):
+    if column not in values:
+        raise StudyError(f"Vsw {values.get('vsw_mv', '?')} mV has no {column}")
+    if str(values[column]) not in ("0", "1"):
+        raise StudyError(f"Vsw {values.get('vsw_mv', '?')} mV gives {column} as '{values[column]}'")
+    return int(values[column])
+
+
 # Why a point does not qualify, or "". A point qualifies when its latch
-# pair meets every divider row, both hot steers clear the row's bound by
-# STEER_MARGIN, and every judged excursion reaches EXCURSION_SHARE of
-# the stated swing.
-def shortfall(values):
-    if "meets_rows" not in values:
-        raise StudyError(f"Vsw {values.get('vsw_mv', '?')} mV has no meets_rows")
-    if values["meets_rows"] not in (0, 1, "0", "1"):
-        raise StudyError(f"Vsw {values.get('vsw_mv', '?')} mV gives meets_rows as '{values['meets_rows']}'")
+# pair meets every divider row and divides at the hot point at half the
+# step too, both hot steers clear the row's bound by STEER_MARGIN, every
+# judged excursion reaches EXCURSION_SHARE of the stated swing, and both
+# cells keep their swing rows' bounds.
+def shortfall(values, bounds=None):
+    bounds = bounds or swing_bounds()
     reasons = []
-    if int(values["meets_rows"]) != 1:
+    if flag(values, "meets_rows") != 1:
         reasons.append("divider rows not met")
+    for run in HOT_HALF:
+        if flag(values, run) != 1:
+            reasons.append(f"{run} fails")
     floor = window.STEER_MIN + STEER_MARGIN
     for column in STEERS:
         steer = number(values, column)
@@ -383,6 +462,12 @@ def shortfall(values):
         excursion = number(values, column)
         if excursion < EXCURSION_SHARE * vsw_mv:
             reasons.append(f"{column} {excursion:.1f} under {EXCURSION_SHARE * vsw_mv:.1f}")
+    for topology, (low, high) in bounds.items():
+        for corner in CORNERS:
+            column = f"{topology}_swing_{corner}"
+            ratio = number(values, column)
+            if not low <= round(ratio, 4) <= high:
+                reasons.append(f"{column} {ratio:.4f} outside {low:g} to {high:g}")
     return "; ".join(reasons)
 
 
@@ -403,7 +488,8 @@ def choose(rows):
     if extra:
         raise StudyError(f"the table has rows of Vsw {', '.join(map(str, extra))} mV outside the sweep")
 
-    judged = {vsw_mv: shortfall(values) for vsw_mv, values in by_swing.items()}
+    bounds = swing_bounds()
+    judged = {vsw_mv: shortfall(values, bounds) for vsw_mv, values in by_swing.items()}
     worst = {vsw_mv: latch_worst(values) for vsw_mv, values in by_swing.items()}
     qualifying = [vsw_mv for vsw_mv in SWINGS_MV if not judged[vsw_mv]]
     chosen = None
@@ -420,7 +506,7 @@ def choose(rows):
     return decided, chosen
 
 
-COLUMNS = ("vsw_mv", *delay_columns(), *pair.FIGURES, "latch_worst_slow_ps", "rule", "chosen")
+COLUMNS = ("vsw_mv", *delay_columns(), *pair.FIGURES, *HOT_COLUMNS, "latch_worst_slow_ps", "rule", "chosen")
 
 
 # ----------------------------------------------------------------------
@@ -536,7 +622,7 @@ def disagreement(ours, theirs, tolerance=LIBRARY_TOLERANCE):
             raise StudyError(f"no {name} to compare")
         apart = abs(ours[name] - theirs[name]) / abs(theirs[name])
         if apart > tolerance:
-            problems.append(f"{name} {ours[name]:.4f} against {theirs[name]:.4f} ps ({apart:.2%} apart)")
+            problems.append(f"{name} {ours[name]:.4f} against {theirs[name]:.4f} ({apart:.2%} apart)")
     return "; ".join(problems)
 
 
@@ -549,24 +635,27 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure_delays(points, jobs, init):
+# Delay runs and the hot runs at half the step, one pool
+def measure_own(points, jobs, init):
     fixture, vbe = library_bench()
     tasks = {}
     for point in points:
-        for key, folder in prepare_delays(point, init, fixture, vbe).items():
-            tasks[(point.vsw_mv, *key)] = folder
+        for (topology, corner, edge), folder in prepare_delays(point, init, fixture, vbe).items():
+            tasks[(point.vsw_mv, topology, corner, edge)] = (run_delay, folder, edge, point.vsw_mv)
+        for run, folder in prepare_hot(point, init).items():
+            tasks[(point.vsw_mv, run)] = (run_hot, folder, point.vsw_mv, run)
     results = {point.vsw_mv: {} for point in points}
     problems = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        running = {pool.submit(run_delay, folder, key[3], key[0]): key for key, folder in tasks.items()}
+        running = {pool.submit(*task): key for key, task in tasks.items()}
         for future in concurrent.futures.as_completed(running):
-            vsw_mv, topology, corner, edge = running[future]
+            key = running[future]
             try:
-                results[vsw_mv][(topology, corner, edge)] = future.result()
+                results[key[0]][key[1:] if len(key) > 2 else key[1]] = future.result()
             except StudyError as problem:
-                problems.append(f"Vsw {vsw_mv} mV {topology} {corner} {edge}: {problem}")
+                problems.append(f"Vsw {key[0]} mV {' '.join(key[1:])}: {problem}")
     if problems:
-        raise StudyError(f"{len(problems)} of {len(tasks)} delay runs failed:\n  " + "\n  ".join(problems))
+        raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems))
     return results, len(tasks)
 
 
@@ -582,16 +671,17 @@ def draw(points, jobs):
 
 def measure(points, jobs):
     init = window.spiceinit()
-    delays, delay_count = measure_delays(points, jobs, init)
+    own, own_count = measure_own(points, jobs, init)
     pairs = [pair.Pair(f"vsw{point.vsw_mv}", point.netlists["latch"], point.latch_cell, point.vsw_mv,
                        RUNS / "pairs" / f"vsw{point.vsw_mv}") for point in points]
     divided, pair_count, _ = pair.measure(pairs, jobs, "swing.py")
     rows = []
     for point in points:
-        values = {"vsw_mv": point.vsw_mv} | delay_values(delays[point.vsw_mv])
+        values = {"vsw_mv": point.vsw_mv} | delay_values(own[point.vsw_mv], point.vsw_mv)
         values |= {column: divided[f"vsw{point.vsw_mv}"][column] for column in pair.FIGURES}
+        values |= hot_values(own[point.vsw_mv])
         rows.append(values)
-    return rows, delay_count, pair_count
+    return rows, own_count, pair_count
 
 
 # ----------------------------------------------------------------------
@@ -661,7 +751,7 @@ def main(arguments):
         comment = provenance(arguments, table)
         points = sweep_points(swings)
         draw(points, options.jobs)
-        rows, delay_count, pair_count = measure(points, options.jobs)
+        rows, own_count, pair_count = measure(points, options.jobs)
         chosen = None
         if options.swings:
             for values in rows:
@@ -676,7 +766,7 @@ def main(arguments):
     write_table(table, comment, rows)
     wall, cpu = time.monotonic() - started, children_seconds() - cpu
     print(f"swing.py: {len(points)} points, {len(points) * 2} cells drawn and extracted, "
-          f"{delay_count + pair_count} ngspice runs ({delay_count} delay, {pair_count} divider), "
+          f"{own_count + pair_count} ngspice runs ({own_count} delay and hot half-step, {pair_count} latch pair), "
           f"{options.jobs} at once; wall {wall / 60:.1f} min, CPU {cpu / 60:.1f} min; wrote {table}")
     if not options.swings:
         print(f"swing.py: chosen Vsw {chosen} mV" if chosen else "swing.py: no swing meets the rule")
