@@ -98,6 +98,39 @@ def delay_window():
     return "; ".join(problems)
 
 
+# Results of one point's delay runs, every settled level at 0.24 V but
+# one of the latch's at tt
+def delay_results(edge, side, level):
+    results = {}
+    for topology in swing.SWINGS:
+        for corner in swing.CORNERS:
+            for each in swing.EDGES:
+                sense = 1 if each == "rise" else -1
+                figures = {"delay_ps": 4.5, "single_ps": 4.8,
+                           "output_before": -sense * 0.24, "output_after": sense * 0.24}
+                if (topology, corner, each) == ("latch", "tt", edge):
+                    figures[f"output_{side}"] = sense * level * (1 if side == "after" else -1)
+                results[(topology, corner, each)] = figures
+    return results
+
+
+# The smallest level sets the swing, whichever edge and side it is on
+def smallest_level():
+    problems = []
+    for edge in swing.EDGES:
+        for side in ("before", "after"):
+            values = swing.delay_values(delay_results(edge, side, 0.2), 250)
+            if values["latch_swing_tt"] != "0.8000" or values["mux_swing_tt"] != "0.9600":
+                problems.append(f"0.2 V {side} the {edge} gave {values['latch_swing_tt']} and {values['mux_swing_tt']}")
+    return "; ".join(problems)
+
+
+def delay_run_missing():
+    results = delay_results("rise", "after", 0.24)
+    del results[("mux", "slow", "fall")]
+    return swing.delay_values(results, 250)
+
+
 # ----------------------------------------------------------------------
 # Choice rule
 # ----------------------------------------------------------------------
@@ -132,10 +165,10 @@ def rule_limits():
         if f"no {column}" not in swing.shortfall(row(**{column: "-"})):
             problems.append(f"{column} absent passed")
     for column in (f"{topology}_swing_{corner}" for topology in swing.SWINGS for corner in swing.CORNERS):
-        for inside in ("0.8500", "1.1500"):
+        for inside in ("0.9000", "1.1000"):
             if swing.shortfall(row(**{column: inside})):
                 problems.append(f"{column} {inside} refused")
-        for past in ("0.8499", "1.1501"):
+        for past in ("0.8999", "1.1001"):
             if column not in swing.shortfall(row(**{column: past})):
                 problems.append(f"{column} {past} passed")
     if "divider rows not met" not in swing.shortfall(row(meets_rows=0)):
@@ -411,6 +444,10 @@ CASES_RUN = [
     ("swing_log_fall_as_rise", lambda: refused("no rise", swing.delay_figures, log("swing_log_fall.txt"), "rise", 250)),
     ("swing_log_half_swing", half_swing),
     ("swing_log_delay_window", delay_window),
+    ("swing_log_smallest_level", smallest_level),
+    ("swing_log_run_missing", lambda: refused("no mux fall run at slow", delay_run_missing)),
+    ("swing_hot_missing", lambda: refused("no result of div2_hot_tt_half", swing.hot_values,
+                                          {"div2_hot_half": {"divides": 1, "smallest": 0.2}})),
     ("swing_rule_limits", rule_limits),
     ("swing_rule_garbled", lambda: refused("steer_hot as '0.9l00'", swing.shortfall, row(steer_hot="0.9l00"))),
     ("swing_rule_no_rows", lambda: refused("no meets_rows", swing.shortfall,

@@ -6,6 +6,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import re
 import resource
 import shlex
@@ -48,8 +49,10 @@ STOP_PS     = 250
 SETTLED_PS  = 5
 STEP_PS     = 0.5
 
-# Choice rule
-STEER_MARGIN    = 0.05
+# Choice rule. The margin is kept inside the bounds of the hold_hot and
+# swing rows, and an excursion must reach EXCURSION_SHARE of the swing
+# where the divide rule asks for half.
+ROW_MARGIN      = 0.05
 EXCURSION_SHARE = 0.6
 DELAY_BAND      = 0.02
 
@@ -438,9 +441,9 @@ def flag(values, column):
 
 # Why a point does not qualify, or "". A point qualifies when its latch
 # pair meets every divider row and divides at the hot point at half the
-# step too, both hot steers clear the row's bound by STEER_MARGIN, every
-# judged excursion reaches EXCURSION_SHARE of the stated swing, and both
-# cells keep their swing rows' bounds.
+# step too, both hot steers and every swing ratio stay ROW_MARGIN inside
+# their rows' bounds, and every judged excursion reaches EXCURSION_SHARE
+# of the stated swing.
 def shortfall(values, bounds=None):
     bounds = bounds or swing_bounds()
     reasons = []
@@ -449,7 +452,7 @@ def shortfall(values, bounds=None):
     for run in HOT_HALF:
         if flag(values, run) != 1:
             reasons.append(f"{run} fails")
-    floor = window.STEER_MIN + STEER_MARGIN
+    floor = window.STEER_MIN + ROW_MARGIN
     for column in STEERS:
         steer = number(values, column)
         if round(steer, 4) < round(floor, 4):
@@ -463,6 +466,7 @@ def shortfall(values, bounds=None):
         if excursion < EXCURSION_SHARE * vsw_mv:
             reasons.append(f"{column} {excursion:.1f} under {EXCURSION_SHARE * vsw_mv:.1f}")
     for topology, (low, high) in bounds.items():
+        low, high = round(low + ROW_MARGIN, 4), round(high - ROW_MARGIN, 4)
         for corner in CORNERS:
             column = f"{topology}_swing_{corner}"
             ratio = number(values, column)
@@ -767,7 +771,8 @@ def main(arguments):
     wall, cpu = time.monotonic() - started, children_seconds() - cpu
     print(f"swing.py: {len(points)} points, {len(points) * 2} cells drawn and extracted, "
           f"{own_count + pair_count} ngspice runs ({own_count} delay and hot half-step, {pair_count} latch pair), "
-          f"{options.jobs} at once; wall {wall / 60:.1f} min, CPU {cpu / 60:.1f} min; wrote {table}")
+          f"{options.jobs} at once on {os.cpu_count()} cores; wall {wall / 60:.1f} min, CPU {cpu / 60:.1f} min; "
+          f"wrote {table}")
     if not options.swings:
         print(f"swing.py: chosen Vsw {chosen} mV" if chosen else "swing.py: no swing meets the rule")
     return 0
