@@ -724,10 +724,10 @@ def read_table(path):
     if missing:
         raise StudyError(f"{path} has no column {', '.join(missing)}")
     rows = []
-    for number_, line in enumerate(lines[2:], start=3):
+    for line_number, line in enumerate(lines[2:], start=3):
         words = line.split(",")
         if len(words) != len(header):
-            raise StudyError(f"{path} line {number_} has {len(words)} fields, not {len(header)}")
+            raise StudyError(f"{path} line {line_number} has {len(words)} fields, not {len(header)}")
         rows.append(dict(zip(header, words)))
     return rows
 
