@@ -391,7 +391,8 @@ doubled. The differential D to Q lies between the two single-ended crossings
 at every point (4.387 < 4.586 < 4.864 ps at 250 mV, tt), and it is read by
 the same measurement code as the mux's A to Y, which matches mux2_delay.
 The test also runs the current decks on the library's extracted cells at tt
-and compares them with the same figures.
+and compares them with the same figures. Every case of tests/test_swing.py
+passed in ``tclsh tests/run.tcl`` at commit 090d439 (42 cases).
 
 The other cases of tests/test_swing.py cover the delay log (a missing,
 garbled or doubled figure, a missing crossing with and without ngspice's
