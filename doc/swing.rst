@@ -47,8 +47,9 @@ replaced (compared with diff after the run of Section 3).
 2 Benches
 =========
 
-Every bench feeds VBIAS from the reference branch of the signoff fixture,
-which swing.py reads from the signoff configuration. Data inputs are at
+Every bench feeds VBIAS from the reference branch of the signoff fixture.
+The delay decks read it from the signoff configuration, and the latch pair
+benches carry the same lines. Data inputs are at
 level A and swing the point's own Vsw below VCC. The clock and select pairs
 are at level B, high at VCC - 0.87 V as in the signoff levels, and also swing
 the point's own Vsw, because the follower pair that drives them passes the
@@ -92,8 +93,8 @@ The delay decks follow benches/mux2_delay.sp. Every differential pair is
 balanced until 20 ps, so that the operating point stands for the average
 heating of a toggling cell, and the state is set at 30 ps. The moving input
 ramps from 0 to 100 % in 10 ps from 150 ps, which is the 6 ps slew (20 to
-80 %) of the tables' middle entry, each output carries 6 fF, and the run stops at
-250 ps with a largest step of 0.5 ps. The delay is taken from the input's
+80 %) of the tables' middle entry, each output carries 6 fF, and the run
+stops at 250 ps with a largest step of 0.5 ps. The delay is taken from the input's
 differential zero crossing to the output's. The same run gives the true
 output's crossing of its own middle level, which is the characteriser's
 measure, and the settled differential output 5 ps before the edge and
@@ -243,8 +244,8 @@ changed, run by ``ngspice -b run.sp`` at commit f46f0a1.
 At 150 mV the latch pair no longer holds at the hot point (steer 0.76 on
 typical models) and fails at 48 and 50 GHz at slow, so it meets none of the
 divider rows. From 200 mV up every row holds. fmax peaks at 200 mV (70 GHz
-at tt) and falls towards 350 mV, where the latching pair's hysteresis slows
-the loop. No point reaches the 100 GHz of the latch_fmax stretch row.
+at tt) and falls towards 350 mV as the load resistor grows. No point reaches
+the 100 GHz of the latch_fmax stretch row.
 
 
 5 Choice rule
@@ -274,16 +275,18 @@ its latch loops (the dividers and the mux-latch). The rule asks for margin
 rather than the bare row bounds because the hold and toggle window study
 found the hold and the 2 GHz divide closest to failing at the hot point,
 because the design review of the sutrak plan (second round, row 33) found
-verdicts near the half-swing floor that turn on the time step, and because the swing ratio here is read in a transient rather than at
-the DC point of the swing rows, which reads up to 1.8 % higher (Section 6).
-The swing rows are gated at tt and at slow only, while mux2_dc reads 4 %
-less swing at 125 °C and 3.135 V than at the tt corner (0.928 against 0.967,
-``signoff sim signoff/sutrak.toml mux2_dc --corner tt`` at commit a6cb9ef).
-A margin of 0.05 covers both, and the hot steer takes the same margin.
+verdicts near the half-swing floor that turn on the time step, and because
+the swing ratio here is read in a transient rather than at the DC point of
+the swing rows, which reads up to 1.8 % higher (Section 6). The swing rows
+are gated at tt and at slow only, while mux2_dc reads 4 % less swing at
+125 °C and 3.135 V than at the tt corner (0.928 against 0.967, ``signoff sim
+signoff/sutrak.toml mux2_dc --corner tt`` at commit a6cb9ef). A margin of
+0.05 covers both, and the hot steer takes the same margin.
 
 The rule chooses 250 mV, so the library keeps its swing. 200 mV would be
 9.3 % faster in the latch and 3.5 % faster in the mux at slow, and it meets
-every other condition with room, but the mux's swing at slow is 0.868, 0.018
+every other condition (steer 0.9318, smallest excursion 142.5 mV against
+120 mV), but the mux's swing at slow is 0.868, 0.018
 above the swing row's 0.85 and 0.032 short of the rule's 0.90. The margins
 of 250 mV against the rows and the rule are given below.
 
@@ -325,12 +328,14 @@ of 250 mV against the rows and the rule are given below.
 
 The closest margin of 250 mV to the rule is the smallest excursion at slow,
 28.8 mV above 0.6 Vsw and 53.8 mV above the row's floor. Of the ratios, the
-mux's swing at tt is closest, 0.060 above the rule's 0.90. 300 mV qualifies too, but it is
-8.3 % slower in the latch at slow, and 350 mV misses the excursion margin at
-50 GHz at slow (196.0 mV against 210 mV).
+mux's swing at tt is closest, 0.060 above the rule's 0.90. 300 mV qualifies
+too, but it is 8.3 % slower in the latch at slow, and 350 mV misses the
+excursion margin at 50 GHz at slow (196.0 mV against 210 mV).
 
-A mux whose select pair switches fully on 200 mV would move the choice to
-200 mV. The select pair's emitter count was not swept here.
+The choice turns on the swing margin. The run at commit f46f0a1 held the swing
+ratios to the rows' bare bounds and chose 200 mV with the same figures. A
+mux whose select pair switches fully on 200 mV would also move the choice
+to 200 mV. The select pair's emitter count was not swept here.
 
 
 6 Checks
@@ -384,7 +389,10 @@ a6cb9ef rebuilds unchanged. The mux's are a_rise_ps and a_fall_ps of
 ratios are those of latch_dc and mux2_dc, run the same way on the extracted
 cells of that build. The remaining difference of the latch comes from its
 clock pair, which the characteriser holds high from the start while the
-study balances it for the operating point. The single-ended rise of Q is
+study balances it for the operating point. The study's own 250 mV rise deck
+with CLK held high from the start gives 4.8744 ps at tt, equal to the
+Liberty (``ngspice -b run.sp`` at commit 6f4929a, CLK and CLK_N changed
+only), and moves the differential D to Q by 0.2 %. The single-ended rise of Q is
 0.48 ps slower than its fall, so a swapped edge fails the comparison, and
 the test also refuses the study's figures with rise and fall swapped or
 doubled. The differential D to Q lies between the two single-ended crossings
@@ -415,8 +423,8 @@ and chosen columns again.
 
 The study sweeps the swing at the unit tail with the library's emitter
 counts. The vce rows, the PT latch, the follower pair and the driver were
-not run at other swings. At 350 mV the off-side upper device's
+not run at other swings. At 350 mV the on-side upper device's
 base-collector junction is closest to forward bias, and a smaller swing
-lowers every upper pair's Vce. The swing ratio is read from the delay
+lowers the largest Vce of an upper pair (Vbe + Vsw, off). The swing ratio is read from the delay
 runs, not from the DC swing benches. The latch pair's divider figures use
 the benches' fixed 200 mV sine clock at every point.
