@@ -77,6 +77,7 @@ include block/block.mk
 include char/char.mk
 include studies/window/window.mk
 include studies/wiring/wiring.mk
+include studies/swing/swing.mk
 
 schematics: $(SCHEMATICS)
 

@@ -306,7 +306,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {python validator rules literals magic_npn divide window wiring} {
+foreach part {python validator rules literals magic_npn divide window wiring swing} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -330,6 +330,7 @@ tests::char_driver::cases
 tests::divide::cases
 tests::window::cases
 tests::wiring::cases
+tests::swing::cases
 tests::symcheck::cases
 tests::steer::cases
 tests::mux2::cases
