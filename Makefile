@@ -28,7 +28,7 @@ SCHEMATICS  := $(CELLS:%=build/schematic/%.spice)
 .PHONY: all cells schematics lef check test symcheck signoff clean
 .DELETE_ON_ERROR:
 
-all: cells schematics lef
+all: cells schematics lef signoff/levels.toml
 
 # ----------------------------------------------------------------------
 # Devices: list, KLayout PCells and rppd finishing, read-only .mag

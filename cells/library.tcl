@@ -15,6 +15,10 @@ dict create \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \
+    b_offset_mv      870 \
+    ef_shift_mv      940 \
+    c_high_mv        1200 \
+    output_margin    0.15 \
     switch_finger_um 4 \
     switch_ohm_um    650 \
     switch_share     0.04 \

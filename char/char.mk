@@ -16,7 +16,13 @@ char: $(LIBS) $(MODELS)
 build/extracted/%.spice: build/mag/%.mag build/schematic/%.spice
 	$(SIGNOFF) extract signoff/sutrak.toml $*
 
-build/char/runs.mk: $(EXTRACTED) $(CHARACTERISER) signoff/sutrak.toml signoff/sutrak.limits.toml
+# The levels file is committed, and rewritten here whenever a description,
+# the library or the signoff files change
+signoff/levels.toml: char/levels.tcl char/config.tcl sutrak/validate.tcl cells/library.tcl $(DESCRIPTIONS) \
+                     signoff/sutrak.toml signoff/sutrak.limits.toml
+	tclsh char/levels.tcl $@
+
+build/char/runs.mk: $(EXTRACTED) $(CHARACTERISER) signoff/sutrak.toml signoff/sutrak.limits.toml signoff/levels.toml
 	tclsh char/char.tcl decks
 
 build/char/done: build/char/runs.mk

@@ -20,17 +20,69 @@ proc char::config::read_toml {path} {
     return [json::json2dict $text]
 }
 
+# The project's file and every file it includes, as one configuration.
+# Entries of the same name merge, as signoff merges them, and a key set
+# twice is refused.
 proc char::config::load {} {
     variable root
     variable settings
-    variable limits
     set settings [read_toml [file join $root signoff sutrak.toml]]
-    set limits [read_toml [file join $root [dict get $settings include]]]
-    foreach key {corner} {
-        if {![dict exists $limits $key]} {
-            error "config: the limits file has no $key"
+    set includes [expr {[dict exists $settings include] ? [dict get $settings include] : {}}]
+    dict unset settings include
+    foreach path $includes {
+        set settings [merge $settings [read_toml [file join $root $path]] $path]
+    }
+    foreach key {corner cell} {
+        if {![dict exists $settings $key]} {
+            error "config: the signoff files have no $key"
         }
     }
+}
+
+proc char::config::merge {settings added path} {
+    set listed {corner cell bench spec fault rebuilt goal}
+    dict for {key value} $added {
+        if {$key eq "include"} {
+            error "config: $path includes another file, which is not read here"
+        }
+        if {$key ni $listed} {
+            if {[dict exists $settings $key]} {
+                error "config: $path sets $key again"
+            }
+            dict set settings $key $value
+            continue
+        }
+        set entries [expr {[dict exists $settings $key] ? [dict get $settings $key] : {}}]
+        foreach entry $value {
+            set name [dict get $entry name]
+            set index [lsearch -exact [lmap old $entries {dict get $old name}] $name]
+            if {$index < 0} {
+                lappend entries $entry
+                continue
+            }
+            set old [lindex $entries $index]
+            dict for {field content} $entry {
+                if {$field eq "name"} {
+                    continue
+                }
+                if {$field eq "params" && [dict exists $old params]} {
+                    dict for {param number} $content {
+                        if {[dict exists $old params $param]} {
+                            error "config: $path sets param $param of $key $name again"
+                        }
+                        dict set old params $param $number
+                    }
+                } elseif {[dict exists $old $field]} {
+                    error "config: $path sets $field of $key $name again"
+                } else {
+                    dict set old $field $content
+                }
+            }
+            lset entries $index $old
+        }
+        dict set settings $key $entries
+    }
+    return $settings
 }
 
 # ----------------------------------------------------------------------
@@ -38,17 +90,17 @@ proc char::config::load {} {
 # ----------------------------------------------------------------------
 
 proc char::config::corners {} {
-    variable limits
+    variable settings
     set names {}
-    foreach corner [dict get $limits corner] {
+    foreach corner [dict get $settings corner] {
         lappend names [dict get $corner name]
     }
     return $names
 }
 
 proc char::config::corner {name} {
-    variable limits
-    foreach corner [dict get $limits corner] {
+    variable settings
+    foreach corner [dict get $settings corner] {
         if {[dict get $corner name] ne $name} {
             continue
         }

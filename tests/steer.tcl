@@ -36,18 +36,18 @@ proc tests::steer::point {} {
         $tool eval char::config::load
         set settings [$tool eval [list char::config::corner $corner]]
         set models [$tool eval [list char::config::model_lines $corner]]
-        set limits [$tool eval {set char::config::limits}]
+        set configuration [$tool eval {set char::config::settings}]
     } finally {
         interp delete $tool
     }
     set at ""
-    foreach entry [dict get $limits spec] {
+    foreach entry [dict get $configuration spec] {
         if {[dict get $entry name] eq $row && [dict exists $entry at]} {
             set at [dict get $entry at]
         }
     }
     if {$at eq ""} {
-        error "the limits file has no row $row with an at"
+        error "the signoff files have no row $row with an at"
     }
     set params [dict get $settings params]
     dict for {name value} $at {
