@@ -14,12 +14,16 @@ from pathlib import Path
 POINTS_GHZ    = range(2, 151, 2)
 SETTLE        = 10
 COUNTED       = 30
-STATED_SWING  = 0.25
 LAST_GATED    = 50
 PATTERN       = re.compile(r"toggle_(\d+)ghz\.txt")
+CELL          = re.compile(r"[a-z][a-z0-9_]*")
 
 
 class WaveformError(Exception):
+    pass
+
+
+class SwingError(Exception):
     pass
 
 
@@ -68,6 +72,33 @@ def read_waveform(path):
 
 
 # ----------------------------------------------------------------------
+# Stated swing
+# ----------------------------------------------------------------------
+
+# signoff gives each corner parameter to a post script as SIGNOFF_<NAME>,
+# and signoff/levels.toml sets vsw_<cell> from the cell's description
+def swing_variable(cell):
+    return f"SIGNOFF_VSW_{cell.upper()}"
+
+
+def stated_swing(cell, environment=None):
+    environment = os.environ if environment is None else environment
+    if not CELL.fullmatch(cell or ""):
+        raise SwingError(f"'{cell}' is not a cell name")
+    variable = swing_variable(cell)
+    if variable not in environment:
+        raise SwingError(f"the run sets no {variable}, the stated swing of {cell}")
+    text = environment[variable]
+    try:
+        swing = float(text)
+    except ValueError:
+        swing = math.nan
+    if not math.isfinite(swing) or swing <= 0:
+        raise SwingError(f"{variable} is '{text}', not a swing in V")
+    return swing
+
+
+# ----------------------------------------------------------------------
 # Zero crossings and the divide rule
 # ----------------------------------------------------------------------
 
@@ -83,7 +114,7 @@ def crossings(times, values, rising_only=False):
     return found
 
 
-def judge(times, outs, clocks, ghz, swing=STATED_SWING):
+def judge(times, outs, clocks, ghz, swing):
     period = 1e-9 / ghz
     end_of_run = (SETTLE + COUNTED) * period
     if times[0] > period / 100 or times[-1] < end_of_run - period / 100:
@@ -143,7 +174,7 @@ def fmax_ghz(verdicts):
     return highest
 
 
-def judge_folder(folder, swing=STATED_SWING, points=POINTS_GHZ):
+def judge_folder(folder, swing, points=POINTS_GHZ):
     folder = Path(folder)
     if not folder.is_dir():
         raise WaveformError(f"no run folder {folder}")
@@ -187,7 +218,7 @@ def print_excursion(verdict):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Judge the toggle waveforms of one run folder.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--swing", type=float, default=STATED_SWING, help="stated swing in V")
+    parser.add_argument("--cell", required=True, help="cell whose stated swing the run gives")
     parser.add_argument("--points", type=point_list,
                         help="judge only these GHz, with commas between them, and count every one")
     options = parser.parse_args(arguments)
@@ -196,12 +227,14 @@ def main(arguments=None):
         return 2
 
     try:
-        verdicts = judge_folder(options.folder, options.swing, options.points or POINTS_GHZ)
-    except WaveformError as problem:
+        swing = stated_swing(options.cell)
+        verdicts = judge_folder(options.folder, swing, options.points or POINTS_GHZ)
+    except (SwingError, WaveformError) as problem:
         print(f"divide.py: {problem}", file=sys.stderr)
         return 1
     write_table(options.folder, verdicts)
 
+    print(f"stated swing of {options.cell}: {swing * 1e3:g} mV")
     for verdict in verdicts:
         said = "divides" if verdict.divides else f"does not divide: {verdict.reason}"
         print(f"{verdict.ghz:3d} GHz {said}")

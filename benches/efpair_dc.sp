@@ -27,12 +27,14 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 * A state is 1 for A high
 .param a_state = 1
 
-Va     A      0      {vdd - 0.25 * (1 - a_state)}
-Van    A_N    0      {vdd - 0.25 * a_state}
+Va     A      0      {vdd - vsw_input * (1 - a_state)}
+Van    A_N    0      {vdd - vsw_input * a_state}
 
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
+
+.csparam vsw = {vsw_sutrak_efpair_1}
 
 .control
 save v(y) v(y_n) v(vcc) v(vbias)
@@ -93,13 +95,13 @@ end
 * The worse state is the one further from the stated swing, so a swing
 * too large in one state is not hidden by the other
 let swing = swings[0]
-if abs(swings[1] - 0.25) gt abs(swings[0] - 0.25)
+if abs(swings[1] - vsw) gt abs(swings[0] - vsw)
   let swing = swings[1]
 end
 
 * Figures. The lowest high and the highest low of the two outputs are
 * the levels that the logic check meets.
-let swing_ratio    = swing / 0.25
+let swing_ratio    = swing / vsw
 let y_high_v       = vecmin(highs)
 let y_low_v        = vecmax(lows)
 let y_high_below_v = held[1] - y_high_v

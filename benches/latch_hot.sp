@@ -33,10 +33,10 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 * Only the clock swing follows itail_scale, since a clock in use comes
 * from a stage on the same bias.
 .param data_high  = {vdd}
-.param data_low   = {vdd - 0.25}
-.param data_even  = {vdd - 0.125}
+.param data_low   = {vdd - vsw_input}
+.param data_even  = {vdd - vsw_input / 2}
 .param clock_high = {vdd - 0.87}
-.param clock_low  = {vdd - 0.87 - 0.25 * itail_scale}
+.param clock_low  = {vdd - 0.87 - vsw_input * itail_scale}
 
 Vd     D      0      pwl(0 {data_even}  50p {data_even}  60p {data_high}  450p {data_high}  460p {data_low})
 Vdn    D_N    0      pwl(0 {data_even}  50p {data_even}  60p {data_low}   450p {data_low}   460p {data_high})
@@ -70,13 +70,13 @@ XRloophelp LOOP_BIAS  VEE        VEE        rppd w=0.5e-6 l=26e-6 b=0
 * 200 mV peak about the middle of the B levels, scaled by itail_scale,
 * starting at its peak with the slave holding a 1
 .param frequency       = 2e9
-.param clock_middle    = {vdd - 0.995}
+.param clock_middle    = {vdd - (0.87 + vsw_input / 2)}
 .param clock_amplitude = {0.2 * itail_scale}
 
 Vsine  SINE   0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 90)
 Vsinen SINE_N 0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
 
-.ic v(QS)={vdd} v(QS_N)={vdd - 0.25} v(QM)={vdd - 0.25} v(QM_N)={vdd}
+.ic v(QS)={vdd} v(QS_N)={vdd - vsw_sutrak_latch_1} v(QM)={vdd - vsw_sutrak_latch_1} v(QM_N)={vdd}
 
 * ----------------------------------------------------------------------
 * Transient

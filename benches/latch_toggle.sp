@@ -38,13 +38,13 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 * clock comes from a stage on the same bias, so the amplitude follows
 * itail_scale.
 .param frequency       = 2e9
-.param clock_middle    = {vdd - 0.995}
+.param clock_middle    = {vdd - (0.87 + vsw_input / 2)}
 .param clock_amplitude = {0.2 * itail_scale}
 
 Vclk   CLK    0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 90)
 Vclkn  CLK_N  0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
 
-.ic v(QS)={vdd} v(QS_N)={vdd - 0.25} v(QM)={vdd - 0.25} v(QM_N)={vdd}
+.ic v(QS)={vdd} v(QS_N)={vdd - vsw_sutrak_latch_1} v(QM)={vdd - vsw_sutrak_latch_1} v(QM_N)={vdd}
 
 * ----------------------------------------------------------------------
 * Frequency sweep

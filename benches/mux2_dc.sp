@@ -29,16 +29,18 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 .param b_state = 1
 .param s_state = 1
 
-Va     A      0      {vdd - 0.25 * (1 - a_state)}
-Van    A_N    0      {vdd - 0.25 * a_state}
-Vb     B      0      {vdd - 0.25 * (1 - b_state)}
-Vbn    B_N    0      {vdd - 0.25 * b_state}
-Vs     S      0      {vdd - 1.12 + 0.25 * s_state}
-Vsn    S_N    0      {vdd - 0.87 - 0.25 * s_state}
+Va     A      0      {vdd - vsw_input * (1 - a_state)}
+Van    A_N    0      {vdd - vsw_input * a_state}
+Vb     B      0      {vdd - vsw_input * (1 - b_state)}
+Vbn    B_N    0      {vdd - vsw_input * b_state}
+Vs     S      0      {vdd - (0.87 + vsw_input) + vsw_input * s_state}
+Vsn    S_N    0      {vdd - 0.87 - vsw_input * s_state}
 
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
+
+.csparam vsw = {vsw_sutrak_mux2_1}
 
 .control
 save v(y) v(y_n) v(vbias)
@@ -105,7 +107,7 @@ foreach select 1 0
 end
 
 * Figures
-let swing_ratio = swing / 0.25
+let swing_ratio = swing / vsw
 let itail_ma    = tail[0] * 1e3
 let vbias_v     = tail[1]
 let vbe_tail_v  = tail[2]

@@ -48,12 +48,12 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 .param b_first   = {first}
 .param b_second  = {select * rising + (1 - select) * first}
 
-Va     A      0      pwl(0 {vdd - 0.125} 20p {vdd - 0.125} 30p {vdd - 0.25 * (1 - a_first)} {edge} {vdd - 0.25 * (1 - a_first)} {edge + ramp} {vdd - 0.25 * (1 - a_second)})
-Van    A_N    0      pwl(0 {vdd - 0.125} 20p {vdd - 0.125} 30p {vdd - 0.25 * a_first}       {edge} {vdd - 0.25 * a_first}       {edge + ramp} {vdd - 0.25 * a_second})
-Vb     B      0      pwl(0 {vdd - 0.125} 20p {vdd - 0.125} 30p {vdd - 0.25 * (1 - b_first)} {edge} {vdd - 0.25 * (1 - b_first)} {edge + ramp} {vdd - 0.25 * (1 - b_second)})
-Vbn    B_N    0      pwl(0 {vdd - 0.125} 20p {vdd - 0.125} 30p {vdd - 0.25 * b_first}       {edge} {vdd - 0.25 * b_first}       {edge + ramp} {vdd - 0.25 * b_second})
-Vs     S      0      pwl(0 {vdd - 0.995} 20p {vdd - 0.995} 30p {vdd - 1.12 + 0.25 * select})
-Vsn    S_N    0      pwl(0 {vdd - 0.995} 20p {vdd - 0.995} 30p {vdd - 0.87 - 0.25 * select})
+Va     A      0      pwl(0 {vdd - vsw_input / 2} 20p {vdd - vsw_input / 2} 30p {vdd - vsw_input * (1 - a_first)} {edge} {vdd - vsw_input * (1 - a_first)} {edge + ramp} {vdd - vsw_input * (1 - a_second)})
+Van    A_N    0      pwl(0 {vdd - vsw_input / 2} 20p {vdd - vsw_input / 2} 30p {vdd - vsw_input * a_first}       {edge} {vdd - vsw_input * a_first}       {edge + ramp} {vdd - vsw_input * a_second})
+Vb     B      0      pwl(0 {vdd - vsw_input / 2} 20p {vdd - vsw_input / 2} 30p {vdd - vsw_input * (1 - b_first)} {edge} {vdd - vsw_input * (1 - b_first)} {edge + ramp} {vdd - vsw_input * (1 - b_second)})
+Vbn    B_N    0      pwl(0 {vdd - vsw_input / 2} 20p {vdd - vsw_input / 2} 30p {vdd - vsw_input * b_first}       {edge} {vdd - vsw_input * b_first}       {edge + ramp} {vdd - vsw_input * b_second})
+Vs     S      0      pwl(0 {vdd - (0.87 + vsw_input / 2)} 20p {vdd - (0.87 + vsw_input / 2)} 30p {vdd - (0.87 + vsw_input) + vsw_input * select})
+Vsn    S_N    0      pwl(0 {vdd - (0.87 + vsw_input / 2)} 20p {vdd - (0.87 + vsw_input / 2)} 30p {vdd - 0.87 - vsw_input * select})
 
 * The control block reads the step through .csparam, so a run can set
 * it with the other parameters

@@ -11,8 +11,8 @@ Vcc    VCC    0      {vdd}
 Vee    VEE    0      0
 
 * Off-chip terminations, Vsw/I to VCC as in the cell's fixture
-Rload  VCC    Y      50
-Rloadn VCC    Y_N    50
+Rload  VCC    Y      {rterm_sutrak_ocdrv_1}
+Rloadn VCC    Y_N    {rterm_sutrak_ocdrv_1}
 
 * Reference branch of the [library] fixture. signoff leaves a bench's
 * VBIAS open, so it is repeated here.
@@ -31,13 +31,15 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 * A state is 1 for A high
 .param a_state = 1
 
-Va     A      0      {vdd - 0.25 * (1 - a_state)}
-Van    A_N    0      {vdd - 0.25 * a_state}
+Va     A      0      {vdd - vsw_input * (1 - a_state)}
+Van    A_N    0      {vdd - vsw_input * a_state}
 Ven    EN     0      1.2
 
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
+
+.csparam vsw = {vsw_sutrak_ocdrv_1}
 
 .control
 * Every entry of a vector is set before it is read, since vector(N)
@@ -106,13 +108,13 @@ end
 * The worse state is the one further from the stated swing, so a swing
 * too large in one state is not hidden by the other
 let swing = swings[0]
-if abs(swings[1] - 0.25) gt abs(swings[0] - 0.25)
+if abs(swings[1] - vsw) gt abs(swings[0] - vsw)
   let swing = swings[1]
 end
 
 * The lowest high and the highest low of the two outputs, whichever
 * output carries them
-let swing_ratio    = swing / 0.25
+let swing_ratio    = swing / vsw
 let y_high_v       = vecmin(highs)
 let y_low_v        = vecmax(lows)
 let y_high_below_v = held[1] - y_high_v

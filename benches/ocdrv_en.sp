@@ -11,8 +11,8 @@ Vcc    VCC    0      {vdd}
 Vee    VEE    0      0
 
 * Off-chip terminations, Vsw/I to VCC as in the cell's fixture
-Rload  VCC    Y      50
-Rloadn VCC    Y_N    50
+Rload  VCC    Y      {rterm_sutrak_ocdrv_1}
+Rloadn VCC    Y_N    {rterm_sutrak_ocdrv_1}
 
 * Reference branch of the [library] fixture. signoff leaves a bench's
 * VBIAS open, so it is repeated here.
@@ -67,7 +67,7 @@ XU15   COL    VBIAS  VEE    unit_tail
 .param en_fall = 20p
 
 Va     A      0      {vdd}
-Van    A_N    0      {vdd - 0.25}
+Van    A_N    0      {vdd - vsw_input}
 Ven    EN     0      pulse(0 1.2 0.1n {en_rise} {en_fall} {3.5n - en_rise} 1)
 
 * ----------------------------------------------------------------------

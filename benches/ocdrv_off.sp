@@ -35,8 +35,8 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 .param y_ac    = 0
 .param yn_ac   = 0
 
-Va     A      0      {vdd - 0.25 * (1 - a_state)}
-Van    A_N    0      {vdd - 0.25 * a_state}
+Va     A      0      {vdd - vsw_input * (1 - a_state)}
+Van    A_N    0      {vdd - vsw_input * a_state}
 Ven    EN     0      0
 Vy     Y      0      dc {vdd - y_drop}  ac {y_ac}
 Vyn    Y_N    0      dc {vdd - yn_drop} ac {yn_ac}
@@ -44,6 +44,8 @@ Vyn    Y_N    0      dc {vdd - yn_drop} ac {yn_ac}
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
+
+.csparam vsw = {vsw_sutrak_ocdrv_1}
 
 .control
 * Every entry of a vector is set before it is read, since vector(N)
@@ -109,11 +111,12 @@ foreach astate 1 0
   end
 end
 
-* Capacitance at each pin (0 for Y, 1 for Y_N), held at VCC - 0.125 V,
-* the middle of the stated swing, from the pin current's imaginary part
-* at 1 GHz. Both pins sit there, and the other pin has no AC drive.
-alterparam y_drop  = 0.125
-alterparam yn_drop = 0.125
+* Capacitance at each pin (0 for Y, 1 for Y_N), held at the middle of
+* the stated swing below VCC, from the pin current's imaginary part at
+* 1 GHz. Both pins sit there, and the other pin has no AC drive.
+let middle = vsw / 2
+alterparam y_drop  = $&middle
+alterparam yn_drop = $&middle
 foreach astate 1 0
   foreach pin 0 1
     alterparam a_state = $astate

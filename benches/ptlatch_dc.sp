@@ -32,14 +32,14 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 .param clock_first  = 1
 .param clock_second = 1
 
-.param d_first      = {vdd - 0.25 * (1 - data_first)}
-.param d_second     = {vdd - 0.25 * (1 - data_second)}
-.param dn_first     = {vdd - 0.25 * data_first}
-.param dn_second    = {vdd - 0.25 * data_second}
-.param clk_first    = {vdd - 1.12 + 0.25 * clock_first}
-.param clk_second   = {vdd - 1.12 + 0.25 * clock_second}
-.param clkn_first   = {vdd - 0.87 - 0.25 * clock_first}
-.param clkn_second  = {vdd - 0.87 - 0.25 * clock_second}
+.param d_first      = {vdd - vsw_input * (1 - data_first)}
+.param d_second     = {vdd - vsw_input * (1 - data_second)}
+.param dn_first     = {vdd - vsw_input * data_first}
+.param dn_second    = {vdd - vsw_input * data_second}
+.param clk_first    = {vdd - (0.87 + vsw_input) + vsw_input * clock_first}
+.param clk_second   = {vdd - (0.87 + vsw_input) + vsw_input * clock_second}
+.param clkn_first   = {vdd - 0.87 - vsw_input * clock_first}
+.param clkn_second  = {vdd - 0.87 - vsw_input * clock_second}
 
 Vd     D      0      pwl(0 {d_first}    300p {d_first}    310p {d_second})
 Vdn    D_N    0      pwl(0 {dn_first}   300p {dn_first}   310p {dn_second})
@@ -49,6 +49,9 @@ Vclkn  CLK_N  0      pwl(0 {clkn_first} 100p {clkn_first} 110p {clkn_second})
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
+
+.csparam vsw = {vsw_sutrak_ptlatch_1}
+.csparam pt  = {pt_sutrak_ptlatch_1}
 
 .control
 save v(q) v(q_n) v(vbias)
@@ -129,9 +132,9 @@ foreach data 1 0
   destroy all
 end
 
-* Figures, the hold over pt x Vsw (0.7 x 350 mV)
-let hold_ratio  = hold / (0.7 * 0.35)
-let swing_ratio = swing / 0.35
+* Figures, the hold over pt x Vsw
+let hold_ratio  = hold / (pt * vsw)
+let swing_ratio = swing / vsw
 let itail_ma    = tail[0] * 1e3
 let vbias_v     = tail[1]
 let vbe_tail_v  = tail[2]

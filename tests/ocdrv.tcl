@@ -8,7 +8,7 @@ namespace eval tests::ocdrv {
     variable charge     tests/cases/ocdrv_cout_charge.sp
     variable emitter    tests/cases/ocdrv_step_emitter.sp
 
-    # The charge over the 250 mV swing and the small-signal figure at
+    # The charge over the stated swing and the small-signal figure at
     # its middle agreed to 0.1 %, and the emitter and collector steps
     # to 0.3 %, at tt on the schematic
     variable cout_tolerance  0.03

@@ -24,6 +24,11 @@ PDK_ROOT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 RZ_SPEC   = 35e-6
 W_OFFSET  = 0.012e-6
 
+# Stated swing of the synthetic waveforms, given to divide.py as the run's
+# parameter of CELL
+SWING     = 0.25
+CELL      = "sutrak_latch_1"
+
 
 class CannotRun(Exception):
     pass
@@ -43,7 +48,7 @@ def synthetic(ghz, amplitudes=None, shape=None, steps=100, cycles=40, clock_ghz=
     for step in range(steps * cycles + 1):
         moment = step * period / steps
         lobe = round(moment / period)
-        amplitude = (amplitudes or {}).get(lobe, divide.STATED_SWING)
+        amplitude = (amplitudes or {}).get(lobe, SWING)
         out = -amplitude * math.cos(math.pi * moment / period)
         if shape:
             out = shape(moment, out)
@@ -60,7 +65,7 @@ def write_waveform(path, rows):
 
 def verdict_of(rows, ghz):
     times, outs, clocks = zip(*rows)
-    return divide.judge(list(times), list(outs), list(clocks), ghz)
+    return divide.judge(list(times), list(outs), list(clocks), ghz, SWING)
 
 
 # A dip of depth V towards and through zero
@@ -79,9 +84,13 @@ def scratch(name):
     return folder
 
 
-def run_divide(folder, *options):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder), *options],
-                          capture_output=True, text=True, timeout=300)
+# swing None leaves the run's parameter out
+def run_divide(folder, *options, swing=SWING):
+    environment = {name: value for name, value in os.environ.items() if name != divide.swing_variable(CELL)}
+    if swing is not None:
+        environment[divide.swing_variable(CELL)] = str(swing)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder), "--cell", CELL, *options],
+                          capture_output=True, text=True, timeout=300, env=environment)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     return done.returncode, figures, done.stderr.strip()
 
@@ -147,8 +156,8 @@ def wrong_clock_fails():
     return "a 20 GHz clock in a 10 GHz file was judged"
 
 
-def expect_refusal(folder, words, *options):
-    code, figures, message = run_divide(folder, *options)
+def expect_refusal(folder, words, *options, swing=SWING):
+    code, figures, message = run_divide(folder, *options, swing=swing)
     if code == 0:
         return "divide.py exited 0"
     if figures:
@@ -313,6 +322,50 @@ def point_list_garbled_fails():
 
 
 # ----------------------------------------------------------------------
+# Stated swing from the run
+# ----------------------------------------------------------------------
+
+def swing_missing_fails():
+    folder = scratch("divide_swing_missing")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2))
+    return expect_refusal(folder, "sets no SIGNOFF_VSW_SUTRAK_LATCH_1", "--points", "2", swing=None)
+
+
+def swing_garbled_fails():
+    folder = scratch("divide_swing_garbled")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2))
+    wrong = []
+    for text in ("", "0.2x5", "250 mV", "nan", "inf", "0", "-0.25"):
+        reason = expect_refusal(folder, "not a swing in V", "--points", "2", swing=text)
+        if reason:
+            wrong.append(f"'{text}': {reason}")
+    return "; ".join(wrong)
+
+
+# Every lobe at 150 mV divides for a 250 mV swing and fails for 350 mV,
+# whose half is 175 mV, in either order of the runs
+def swings_give_verdicts():
+    folder = scratch("divide_swing_two")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2, amplitudes={lobe: 0.15 for lobe in range(41)}))
+    expected = {0.25: "0", 0.35: "1"}
+    wrong = []
+    for order in ((0.25, 0.35), (0.35, 0.25)):
+        for swing in order:
+            code, figures, message = run_divide(folder, "--points", "2", swing=swing)
+            if code != 0 or figures.get("failures") != expected[swing] or figures.get("excursion_2ghz_mv") != "150.00":
+                wrong.append(f"swing {swing} gave exit {code} and {figures} {message}")
+    return "; ".join(wrong)
+
+
+def swing_without_cell_fails():
+    folder = scratch("divide_swing_no_cell")
+    write_waveform(folder / "toggle_2ghz.txt", synthetic(2))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder), "--points", "2"],
+                          capture_output=True, text=True, timeout=300)
+    return "" if done.returncode != 0 and "--cell" in done.stderr else f"exit {done.returncode}: {done.stdout}"
+
+
+# ----------------------------------------------------------------------
 # Cross-checks against the kit and a second run
 # ----------------------------------------------------------------------
 
@@ -435,7 +488,7 @@ def tail_by_hand(bench):
 # Rerun the top of the lowest dividing band at half the step, from
 # signoff's own deck. The excursion there moved by 3 to 5 % between 1/100,
 # 1/200 and 1/400 of a period (latch, tt), so 10 % is allowed.
-def toggle_at_half_step(bench):
+def toggle_at_half_step(bench, cell):
     folder, _ = simulate(bench)
     table = folder / "divide.csv"
     if not table.is_file():
@@ -472,8 +525,8 @@ def toggle_at_half_step(bench):
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|Timestep too small|aborted", text):
         raise CannotRun(f"ngspice failed in {rerun}")
 
-    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge)
-    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge)
+    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge, stated_swing(cell))
+    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge, stated_swing(cell))
     if not fine.divides:
         return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine.reason}"
     if abs(fine.smallest / coarse.smallest - 1) > 0.10:
@@ -528,6 +581,10 @@ RULE = [
     ("divide_point_garbled_file", point_garbled_file_fails),
     ("divide_point_outside", point_outside_list_fails),
     ("divide_point_garbled_list", point_list_garbled_fails),
+    ("divide_swing_missing", swing_missing_fails),
+    ("divide_swing_garbled", swing_garbled_fails),
+    ("divide_swing_two", swings_give_verdicts),
+    ("divide_swing_no_cell", swing_without_cell_fails),
 ]
 
 CROSS = [
@@ -535,7 +592,7 @@ CROSS = [
     ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc", "sutrak_ptlatch_1")),
     ("latch_tail_by_hand", lambda: tail_by_hand("latch_dc")),
     ("ptlatch_tail_by_hand", lambda: tail_by_hand("ptlatch_dc")),
-    ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle")),
+    ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle", "sutrak_latch_1")),
 ]
 
 

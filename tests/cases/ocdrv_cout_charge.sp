@@ -19,18 +19,22 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 .param a_state = 1
 .param pin     = 0
 
-Va     A      0      {vdd - 0.25 * (1 - a_state)}
-Van    A_N    0      {vdd - 0.25 * a_state}
+Va     A      0      {vdd - vsw_input * (1 - a_state)}
+Van    A_N    0      {vdd - vsw_input * a_state}
 
-* The stepped pin rises from VCC - 0.25 V to VCC over 50 ps at 0.2 ns
-* and falls back at 1.2 ns, through 10 ohms. The other pin stays at
-* VCC - 0.125 V.
-Vdy    ydrive 0      pulse({vdd - 0.125 - 0.125 * (1 - pin)} {vdd - 0.125 + 0.125 * (1 - pin)} 0.2n 50p 50p 950p 10)
-Vdyn   ndrive 0      pulse({vdd - 0.125 - 0.125 * pin} {vdd - 0.125 + 0.125 * pin} 0.2n 50p 50p 950p 10)
+* The stepped pin rises by the driver's stated swing to VCC over 50 ps at
+* 0.2 ns and falls back at 1.2 ns, through 10 ohms. The other pin stays at
+* the middle of the swing.
+.param half = {vsw_sutrak_ocdrv_1 / 2}
+
+Vdy    ydrive 0      pulse({vdd - half - half * (1 - pin)} {vdd - half + half * (1 - pin)} 0.2n 50p 50p 950p 10)
+Vdyn   ndrive 0      pulse({vdd - half - half * pin} {vdd - half + half * pin} 0.2n 50p 50p 950p 10)
 Ry     ydrive yfed   10
 Ryn    ndrive nfed   10
 Vsy    yfed   Y      0
 Vsyn   nfed   Y_N    0
+
+.csparam vsw = {vsw_sutrak_ocdrv_1}
 
 .control
 let charge = vector(8)
@@ -52,8 +56,8 @@ foreach astate 1 0
     meas tran still_high find into at=1.19n
     meas tran q_up   integ into from=0.2n to=1.2n
     meas tran q_down integ into from=1.2n to=2.2n
-    let charge[index]     = (q_up - still_low * 1n) / 0.25
-    let charge[index + 1] = -(q_down - still_high * 1n) / 0.25
+    let charge[index]     = (q_up - still_low * 1n) / vsw
+    let charge[index + 1] = -(q_down - still_high * 1n) / vsw
     let index = index + 2
     destroy all
   end

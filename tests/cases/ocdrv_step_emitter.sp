@@ -72,7 +72,7 @@ XRu15b rb     VEE    VEE    rppd   w=0.5e-6 l=0.51e-6 b=0
 
 * EN rises at 0.4 ns and falls at 4 ns, with 20 ps edges
 Va     A      0      {vdd}
-Van    A_N    0      {vdd - 0.25}
+Van    A_N    0      {vdd - vsw_input}
 Ven    EN     0      pulse(0 1.2 0.4n 20p 20p 3.58n 10n)
 
 .control
