@@ -306,7 +306,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {validator rules literals magic_npn divide window} {
+foreach part {validator rules literals magic_npn divide window levels} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -328,6 +328,7 @@ tests::block_lengths::cases
 tests::char::cases
 tests::char_driver::cases
 tests::divide::cases
+tests::levels::cases
 tests::window::cases
 tests::symcheck::cases
 tests::steer::cases
