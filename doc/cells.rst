@@ -43,8 +43,11 @@ window study, which doc/window.rst reports, and are given below.
 1 Pins and levels
 =================
 
-Both latches have the pins listed below. The levels are those of the
-signoff configuration, at a supply VCC.
+Both latches have the pins listed below. The levels are those of
+signoff/levels.toml at a supply VCC, which char/levels.tcl writes from the
+cell descriptions and cells/library.tcl. Every input is driven with the
+smallest swing that a cell with on-chip outputs states (now 250 mV), and
+an output's levels follow its own description.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +281,10 @@ The figure steer, (Vq - Vqn)/(2 VCC - Vq - Vqn), is read at the pins 300 ps
 after the flip. A latch that holds reads close to 1, and one that loses its
 state reads negative. The divider is driven by a 2 GHz sine at B level
 (200 mV single-ended, 170 mV once scaled) for 40 input periods, and
-``benches/divide.py --points 2`` judges the last 30 by the divide rule of
-the toggle benches. The output must cross zero exactly once per input cycle,
-and every excursion must reach half of the stated swing (250 mV for the
+``benches/divide.py --points 2 --cell CELL`` judges the last 30 by the
+divide rule of the toggle benches. The output must cross zero exactly once
+per input cycle, and every excursion must reach half of the stated swing,
+which divide.py reads from the run's vsw_CELL parameter (250 mV for the
 conventional latch, 350 mV for the PT latch). The figure failures is 1 when
 the output is not fin/2, and excursion_2ghz_mv is the smallest excursion.
 

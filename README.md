@@ -13,7 +13,7 @@ Two commands are run from the project root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every device, cell, schematic netlist and LEF into build/ |
+| `make` | builds every device, cell, schematic netlist and LEF into build/, and rewrites signoff/levels.toml from the descriptions |
 | `make check` | builds, runs the project's tests (`tclsh tests/run.tcl`) and then `signoff run signoff/sutrak.toml` |
 
 sign-off needs the machine's `signoff` command, with Magic 8.3, KLayout,
@@ -25,8 +25,8 @@ Debian packages it needs and runs `make check`.
 
 ## 2 State
 
-Nine cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (PT
-ratio 0.7 and a 350 mV swing), the 2:1 mux sutrak_mux2_1, the
+Nine cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (a PT
+ratio below 1 and a swing of its own), the 2:1 mux sutrak_mux2_1, the
 emitter-follower pair sutrak_efpair_1, the open-collector driver
 sutrak_ocdrv_1 (three-state, enabled by a 1.2 V CMOS EN) and the fill cells
 sutrak_fill_1, _2, _4 and _8. Each latch role has its own emitter count (the
@@ -68,7 +68,45 @@ before signoff run. `make window-study` runs the hold and toggle window
 study on schematic latches (about 2,000 ngspice runs, never part of
 `make check`), and `make window-plot` draws its map into build/.
 
-## 4 Folders
+## 4 Stated swing and levels
+
+A cell's single-ended swing Vsw (swing_mv) and PT ratio (pt) are stated in
+its description and nowhere else. char/levels.tcl reads the descriptions of
+the [library] cells that have logic, with the library-wide values of
+cells/library.tcl, and writes signoff/levels.toml, which
+signoff/sutrak.toml includes. The file holds the levels of every logic
+cell, the driver's fixture with its off-chip termination, and the
+parameters below, which signoff gives to every deck as `.param` lines and
+to every post script as SIGNOFF_NAME in upper case.
+
+| Parameter | Meaning |
+|---|---|
+| vsw_CELL | stated swing of CELL, in V |
+| pt_CELL | PT ratio of a latch |
+| vsw_input | swing of every A- and B-level input, in V, the smallest stated swing among the cells whose outputs stay on the chip |
+| rterm_CELL | the driver's termination Vsw/I, in ohms |
+
+The levels are built from these swings as given below. The offset, shift,
+C level and margin are the library values b_offset_mv, ef_shift_mv,
+c_high_mv and output_margin.
+
+| Pin | Low | High |
+|---|---|---|
+| A-level input (data) | VCC - vsw_input | VCC |
+| B-level input (clock, select) | VCC - b_offset - vsw_input | VCC - b_offset |
+| C-level input (EN) | 0 V | c_high |
+| A-level output | VCC - (1 - output_margin)·pt·Vsw | VCC - output_margin·Vsw |
+| follower output (B level) | VCC - ef_shift - (1 - output_margin)·Vsw | VCC - ef_shift - output_margin·Vsw |
+
+The benches take every swing, half swing and PT ratio from these
+parameters, and benches/divide.py takes the stated swing of the cell that
+its --cell option names from the run. make rewrites signoff/levels.toml
+whenever a description, cells/library.tcl, the generator or the signoff
+files change, so a re-chosen cell needs no other edit. The test
+levels_committed fails while the file differs from what the generator
+writes.
+
+## 5 Folders
 
 The repository is laid out as below.
 
@@ -79,16 +117,16 @@ The repository is laid out as below.
 | xschem/ | schematics and symbols, with the kit's xschemrc |
 | lef/ | committed LEF, held to the rebuilt ones by signoff |
 | benches/ | signoff benches of the specification and the project's own rows |
-| char/ | characteriser, Liberty, Verilog and datasheet writers |
+| char/ | characteriser, Liberty, Verilog and datasheet writers, and the levels writer |
 | symcheck/ | the mirror check over the .mag (KLayout Python), run by `make symcheck`, and the skew run of the complement-shift fault |
 | lib/, verilog/ | committed Liberty and Verilog, held to the rebuilt ones by signoff |
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
-| signoff/ | sutrak.toml, the copy of the locked limits, pending |
+| signoff/ | sutrak.toml, the copy of the locked limits, the generated levels.toml, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
 | studies/ | the I_pk, hot-probe and window studies with their results |
 | doc/ | template, cells, window study, demo block and design review datasheets |
 
-## 5 Deviations
+## 6 Deviations
 
 npn13G2 devices come from the kit's KLayout PCell, written to GDS without
 PCell context and read into Magic read-only, because Magic's own npn13g2
