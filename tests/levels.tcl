@@ -224,6 +224,44 @@ proc tests::levels::cases {} {
         }
         join $problems "; "
     }
+    # Entries of the same name merge across the included files
+    tests::check levels_config_merge {
+        set first {corner {{name tt vdd 3.3 params {itail_scale 1.0}} {name slow vdd 3.135}} kind cells}
+        set second {corner {{name tt params {vsw_input 0.25}}} cell {{name one levels {}}}}
+        lassign [tests::levels::attempt char::config::merge $first $second second.toml] code merged
+        if {$code != 0} {
+            string cat "the merge failed: $merged"
+        } else {
+            set wanted {corner {{name tt vdd 3.3 params {itail_scale 1.0 vsw_input 0.25}} {name slow vdd 3.135}}
+                        kind cells cell {{name one levels {}}}}
+            set problems {}
+            foreach key {corner kind cell} {
+                if {[dict get $merged $key] ne [dict get $wanted $key]} {
+                    lappend problems "$key reads [dict get $merged $key]"
+                }
+            }
+            join $problems "; "
+        }
+    }
+    tests::check levels_config_param_twice {
+        tests::refused [tests::levels::attempt char::config::merge \
+            {corner {{name tt params {vsw_input 0.25}}}} {corner {{name tt params {vsw_input 0.3}}}} second.toml] \
+            "second.toml sets param vsw_input of corner tt again"
+    }
+    tests::check levels_config_field_twice {
+        tests::refused [tests::levels::attempt char::config::merge \
+            {cell {{name one levels {D {0 1}}}}} {cell {{name one levels {D {0 2}}}}} second.toml] \
+            "second.toml sets levels of cell one again"
+    }
+    tests::check levels_config_table_twice {
+        tests::refused [tests::levels::attempt char::config::merge {kind cells} {kind models} second.toml] \
+            "second.toml sets kind again"
+    }
+    tests::check levels_config_nested {
+        tests::refused [tests::levels::attempt char::config::merge {kind cells} {include other.toml} second.toml] \
+            "second.toml includes another file"
+    }
+
     tests::check levels_input_none {
         tests::refused [tests::levels::attempt char::levels::input_swing {one {topology driver swing_mv 250}}] \
             "no logic cell drives an input"
