@@ -99,12 +99,16 @@ c_high_mv and output_margin.
 | follower output (B level) | VCC - ef_shift - (1 - output_margin)·Vsw | VCC - ef_shift - output_margin·Vsw |
 
 The benches take every swing, half swing and PT ratio from these
-parameters, and benches/divide.py takes the stated swing of the cell that
-its --cell option names from the run. make rewrites signoff/levels.toml
+parameters, and benches/divide.py reads the stated swing of the cell named
+by its --cell option from the run (SIGNOFF_VSW_CELL). The benches still
+write the B-level offset and the EN level as numbers, so a change of
+b_offset_mv or c_high_mv must be carried into benches/ as well. make rewrites signoff/levels.toml
 whenever a description, cells/library.tcl, the generator or the signoff
-files change, so a re-chosen cell needs no other edit. The test
-levels_committed fails while the file differs from what the generator
-writes.
+files change, so the levels, benches and post scripts follow a re-chosen
+description with no other edit. The cell's schematic in xschem/ is drawn
+apart from the description and must be redrawn to the new resistor
+values, or lvs fails. The test levels_committed fails while the committed
+file differs from what the generator writes.
 
 ## 5 Folders
 
