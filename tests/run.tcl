@@ -306,7 +306,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {python validator rules literals magic_npn divide window wiring swing} {
+foreach part {python validator rules literals magic_npn divide window wiring swing levels} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -328,6 +328,7 @@ tests::block_lengths::cases
 tests::char::cases
 tests::char_driver::cases
 tests::divide::cases
+tests::levels::cases
 tests::window::cases
 tests::wiring::cases
 tests::swing::cases
