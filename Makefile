@@ -75,9 +75,25 @@ lef: $(LEFS)
 include xschem/schematic.mk
 include block/block.mk
 include char/char.mk
-include studies/window/window.mk
 
 schematics: $(SCHEMATICS)
+
+# ----------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------
+
+# The study plotters need Debian's matplotlib, which the pyenv python3 on
+# PATH does not have
+PLOT_PYTHON := /usr/bin/python3
+
+.PHONY: plot-python
+
+plot-python:
+	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; }
+
+include studies/window/window.mk
+include studies/pt/pt.mk
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -168,6 +168,11 @@ def measure(pairs, jobs, label):
                 print(f"{label}: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
     if problems:
         raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems[:20]))
+    for pair in pairs:
+        for run, result in sorted(results[pair.name].items()):
+            if result["attempt"]:
+                print(f"{label}: {pair.name} {run} found its operating point only with "
+                      f"'{window.SOLVER[result['attempt']]}'", file=sys.stderr)
     measured = {}
     for pair in pairs:
         values = figures(results[pair.name])

@@ -12,6 +12,6 @@ window-study:
 
 window-plot: build/studies/window/window.svg
 
-build/studies/window/window.svg: studies/window/window.csv studies/window/plot.py
+build/studies/window/window.svg: studies/window/window.csv studies/window/plot.py | plot-python
 	@mkdir -p $(@D)
-	python3 studies/window/plot.py studies/window/window.csv $@
+	$(PLOT_PYTHON) studies/window/plot.py studies/window/window.csv $@

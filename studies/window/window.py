@@ -431,15 +431,15 @@ def row(point, figures):
     return values
 
 
-def provenance(arguments):
-    command = "python3 studies/window/window.py" + "".join(f" {shlex.quote(word)}" for word in arguments)
+def provenance(arguments, script="studies/window/window.py", table=TABLE):
+    command = f"python3 {script}" + "".join(f" {shlex.quote(word)}" for word in arguments)
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True)
     if head.returncode != 0 or changes.returncode != 0:
         raise StudyError("git cannot name the commit of this run")
     changed = [line[3:] for line in changes.stdout.splitlines()
-               if line[3:] != str(TABLE.relative_to(ROOT))]
+               if line[3:] != str(table.relative_to(ROOT))]
     commit = head.stdout.strip() + (" with uncommitted changes" if changed else "")
     return f"# made by: {command}, at commit {commit}"
 
