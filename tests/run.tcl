@@ -240,6 +240,50 @@ proc tests::bench_figures {path names} {
 }
 
 # ----------------------------------------------------------------------
+# Python case files
+# ----------------------------------------------------------------------
+
+# A case file lists its names with --list and, run without arguments,
+# prints 'pass NAME' or 'FAIL NAME: reason' for each. It runs as one job.
+proc tests::python_cases {group script} {
+    if {[catch {exec python3 $script --list} names]} {
+        declare $group
+        record $group "[file tail $script] could not list its cases: $names" 1
+        return
+    }
+    foreach name $names {
+        declare $name
+    }
+    set folder [scratch $group]
+    job $group $folder $group [list python3 $script] \
+        [list tests::python_judge $folder $group [file tail $script] $names]
+}
+
+proc tests::python_judge {folder group script names status} {
+    set seen [dict create]
+    set log [file join $folder $group.out]
+    if {[file readable $log]} {
+        foreach line [split [read_file $log] "\n"] {
+            if {[regexp {^pass (\S+)$} $line -> name]} {
+                dict set seen $name ""
+            } elseif {[regexp {^FAIL (\S+): (.*)$} $line -> name reason]} {
+                dict set seen $name $reason
+            }
+        }
+    }
+    set problem [status_problem $status python3]
+    foreach name $names {
+        if {[dict exists $seen $name]} {
+            record $name [dict get $seen $name]
+        } elseif {$problem ne ""} {
+            record $name $problem 1
+        } else {
+            record $name "$script gave no result (exit $status): [tail [file join $folder $group.err]]" 1
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
 # Listed misses and the summary
 # ----------------------------------------------------------------------
 
@@ -306,7 +350,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {validator rules literals magic_npn divide window} {
+foreach part {validator rules literals magic_npn divide window pt} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -329,6 +373,7 @@ tests::char::cases
 tests::char_driver::cases
 tests::divide::cases
 tests::window::cases
+tests::pt::cases
 tests::symcheck::cases
 tests::steer::cases
 tests::mux2::cases

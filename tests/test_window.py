@@ -16,10 +16,11 @@ sys.path.insert(0, str(ROOT / "studies" / "window"))
 import plot  # noqa: E402
 import window  # noqa: E402
 
-CASES     = ROOT / "tests" / "cases"
-SCRATCH   = ROOT / "build" / "tests"
-SCHEMATIC = ROOT / "build" / "schematic"
-PLOT      = ROOT / "studies" / "window" / "plot.py"
+CASES       = ROOT / "tests" / "cases"
+SCRATCH     = ROOT / "build" / "tests"
+SCHEMATIC   = ROOT / "build" / "schematic"
+PLOT        = ROOT / "studies" / "window" / "plot.py"
+PLOT_PYTHON = "/usr/bin/python3"
 
 
 def scratch(name):
@@ -283,8 +284,8 @@ def retry_other_error():
 
 def draw_table(name):
     output = scratch(f"window_plot_{name}") / "window.svg"
-    done = subprocess.run([sys.executable, str(PLOT), str(CASES / f"window_table_{name}.csv"), str(output)],
-                          capture_output=True, text=True, timeout=60)
+    done = subprocess.run([PLOT_PYTHON, str(PLOT), str(CASES / f"window_table_{name}.csv"), str(output)],
+                          capture_output=True, text=True, timeout=120)
     return done.returncode, output, done.stderr.strip()
 
 
@@ -293,21 +294,27 @@ def plot_good():
     if code != 0:
         return f"plot.py exited {code}: {message}"
     text = output.read_text()
-    inside = text.count(f"fill='{plot.INSIDE}' stroke='#999999'")
-    if inside != 2:
-        return f"{inside} cells marked inside the window, not 1 and the legend's"
-    return "" if text.startswith("<svg") and "test table" in text else "no SVG naming its run"
+    if "<svg" not in text or "test table" not in text:
+        return "no SVG naming its run"
+    _, points = plot.read_table(CASES / "window_table_good.csv")
+    inside = [key for key, shown in plot.panels(points)[0][0]["cells"].items() if shown["inside"]]
+    return "" if inside == [(1, 2)] else f"cells {inside} marked inside the window, not (1, 2)"
 
 
 # Each cell shows the smaller steer: wcs at hold 1 clock 2, typical at
 # hold 2 clock 2
 def plot_weaker_steer():
+    _, points = plot.read_table(CASES / "window_table_good.csv")
+    cells = plot.panels(points)[0][0]["cells"]
+    shown = [cells[key]["steer"] for key in ((1, 2), (2, 2))]
+    if shown != ["0.851", "0.910"]:
+        return f"the cells show {shown}, not 0.851 and 0.910"
     code, output, message = draw_table("good")
     if code != 0:
         return f"plot.py exited {code}: {message}"
     text = output.read_text()
-    shown = [number for number in ("0.851", "0.900", "0.910", "0.930") if f">{number}</text>" in text]
-    return "" if shown == ["0.851", "0.910"] else f"the cells show {shown}, not 0.851 and 0.910"
+    drawn = [number for number in ("0.851", "0.900", "0.910", "0.930") if f">{number}</text>" in text]
+    return "" if drawn == ["0.851", "0.910"] else f"the SVG shows {drawn}, not 0.851 and 0.910"
 
 
 def plot_refused(name, words):
@@ -315,7 +322,7 @@ def plot_refused(name, words):
     if code == 0:
         return "plot.py exited 0"
     if output.exists():
-        return "plot.py wrote an SVG although it failed"
+        return "plot.py left an SVG although it failed"
     return "" if words in message else f"the message '{message}' does not say '{words}'"
 
 

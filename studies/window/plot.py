@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# plot.py   SVG map of the hold and toggle window
+# plot.py   map of the hold and toggle window
 # ----------------------------------------------------------------------
 
 import sys
 from pathlib import Path
-from xml.sax.saxutils import escape
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -14,13 +13,10 @@ from window import DIVIDES, STEER_MIN, STEERS, StudyError, in_window  # noqa: E4
 STEER_COLUMNS = tuple(STEERS.values())
 NEEDED  = ("vsw_mv", "pt", "hold_nx", "clock_nx", *STEER_COLUMNS, *DIVIDES, "window")
 
-CELL    = 64
-MARGIN  = 56
-GAP     = 40
-TITLE   = 28
-FONT    = "font-family='Helvetica, Arial, sans-serif'"
 INSIDE  = "#cfe8c8"
 PASS    = "#2f5f8a"
+EDGE    = "#999999"
+TITLE   = "Hold and toggle window, schematic latch pairs at the unit tail"
 
 # Marker of each figure: column, label, meaning, place in the cell. The
 # top row holds the hot point, lower case at typical models.
@@ -33,6 +29,12 @@ MARKERS = (
     ("div2_slow",     "S", "2 GHz slow",         1, 1),
     ("div50_slow",    "F", "50 GHz slow",        2, 1),
 )
+
+# Marker size and places within a unit cell
+MARK      = 0.19
+MARK_LEFT = 0.07
+MARK_STEP = 0.22
+MARK_ROWS = (0.40, 0.14)
 
 
 # ----------------------------------------------------------------------
@@ -90,13 +92,8 @@ def read_table(path):
 
 
 # ----------------------------------------------------------------------
-# Drawing
+# Panels
 # ----------------------------------------------------------------------
-
-def text(x, y, words, size=12, anchor="middle", weight="normal", fill="black"):
-    return (f"<text x='{x:.1f}' y='{y:.1f}' {FONT} font-size='{size}' text-anchor='{anchor}' "
-            f"font-weight='{weight}' fill='{fill}'>{escape(str(words))}</text>")
-
 
 def passes(point, column):
     if column in STEER_COLUMNS:
@@ -104,99 +101,109 @@ def passes(point, column):
     return point[column] == 1
 
 
-def marks(x, y, point):
-    shapes = []
-    for column_name, label, _, column, row in MARKERS:
-        ok = passes(point, column_name)
-        left = x + 5 + column * 14
-        top = y + 22 + row * 16
-        fill = PASS if ok else "white"
-        colour = "white" if ok else "#555555"
-        shapes.append(f"<rect x='{left}' y='{top}' width='12' height='12' fill='{fill}' "
-                      f"stroke='{PASS}' stroke-width='1'/>")
-        shapes.append(text(left + 6, top + 10, label, 9, weight="bold", fill=colour))
-    return shapes
+# Shading, the smaller steer and the markers of one point
+def cell(point):
+    weakest = min(point[column] for column in STEER_COLUMNS)
+    marks = [(label, passes(point, column), place, row) for column, label, _, place, row in MARKERS]
+    return {"inside": bool(point["window"]), "steer": f"{weakest:.3f}", "marks": marks}
 
 
-def panel(x, y, vsw_mv, pt, holds, clocks, points):
-    shapes = [text(x + CELL * len(clocks) / 2, y - 10, f"Vsw {vsw_mv} mV, pt {pt:g}", 13, weight="bold")]
-    for row, hold_nx in enumerate(reversed(holds)):
-        for column, clock_nx in enumerate(clocks):
-            point = points.get((vsw_mv, pt, hold_nx, clock_nx))
-            if point is None:
-                raise StudyError(f"no point at Vsw {vsw_mv} mV, pt {pt:g}, hold Nx {hold_nx}, clock Nx {clock_nx}")
-            left, top = x + column * CELL, y + row * CELL
-            fill = INSIDE if point["window"] else "white"
-            shapes.append(f"<rect x='{left}' y='{top}' width='{CELL}' height='{CELL}' fill='{fill}' "
-                          f"stroke='#999999' stroke-width='0.6'/>")
-            weakest = min(point[column] for column in STEER_COLUMNS)
-            shapes.append(text(left + CELL / 2, top + 14, f"{weakest:.3f}", 10))
-            shapes += marks(left, top, point)
-
-    # Axes
-    for column, clock_nx in enumerate(clocks):
-        shapes.append(text(x + (column + 0.5) * CELL, y + len(holds) * CELL + 14, clock_nx, 11))
-    for row, hold_nx in enumerate(reversed(holds)):
-        shapes.append(text(x - 8, y + (row + 0.5) * CELL + 4, hold_nx, 11, "end"))
-    shapes.append(text(x + CELL * len(clocks) / 2, y + len(holds) * CELL + 30, "clock pair Nx", 11))
-    shapes.append(f"<text x='{x - 26}' y='{y + CELL * len(holds) / 2}' {FONT} font-size='11' "
-                  f"text-anchor='middle' transform='rotate(-90 {x - 26} {y + CELL * len(holds) / 2})'>"
-                  f"latching pair Nx</text>")
-    return shapes
-
-
-def draw(run, points):
+# One panel per swing and PT ratio, rows in swing order and the highest
+# ratio first, each a grid of cells keyed by latching and clock Nx
+def panels(points):
     swings = sorted({key[0] for key in points})
     ratios = sorted({key[1] for key in points}, reverse=True)
     holds = sorted({key[2] for key in points})
     clocks = sorted({key[3] for key in points})
+    found = []
+    for vsw_mv in swings:
+        row = []
+        for pt in ratios:
+            cells = {}
+            for hold_nx in holds:
+                for clock_nx in clocks:
+                    point = points.get((vsw_mv, pt, hold_nx, clock_nx))
+                    if point is None:
+                        raise StudyError(f"no point at Vsw {vsw_mv} mV, pt {pt:g}, hold Nx {hold_nx}, "
+                                         f"clock Nx {clock_nx}")
+                    cells[hold_nx, clock_nx] = cell(point)
+            row.append({"vsw_mv": vsw_mv, "pt": pt, "holds": holds, "clocks": clocks, "cells": cells})
+        found.append(row)
+    return found
 
-    width_of_panel = CELL * len(clocks)
-    height_of_panel = CELL * len(holds)
-    width = MARGIN + len(ratios) * (width_of_panel + MARGIN) + GAP
-    top = TITLE + 30
-    height = top + len(swings) * (height_of_panel + TITLE + GAP + 20) + 50
 
-    shapes = [text(MARGIN - 20, 24, "Hold and toggle window, schematic latch pairs at the unit tail", 15,
-                   "start", "bold")]
-    for row, vsw_mv in enumerate(swings):
-        for column, pt in enumerate(ratios):
-            x = MARGIN + column * (width_of_panel + MARGIN)
-            y = top + row * (height_of_panel + TITLE + GAP + 20)
-            shapes += panel(x, y, vsw_mv, pt, holds, clocks, points)
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+def draw_panel(axes, panel, patches):
+    holds, clocks = panel["holds"], panel["clocks"]
+    for (hold_nx, clock_nx), shown in panel["cells"].items():
+        x, y = clocks.index(clock_nx), holds.index(hold_nx)
+        axes.add_patch(patches.Rectangle((x, y), 1, 1, facecolor=INSIDE if shown["inside"] else "white",
+                                         edgecolor=EDGE, linewidth=0.6))
+        axes.text(x + 0.5, y + 0.8, shown["steer"], ha="center", va="center", fontsize=8)
+        for label, passed, place, row in shown["marks"]:
+            left, bottom = x + MARK_LEFT + place * MARK_STEP, y + MARK_ROWS[row]
+            axes.add_patch(patches.Rectangle((left, bottom), MARK, MARK, facecolor=PASS if passed else "white",
+                                             edgecolor=PASS, linewidth=0.8))
+            axes.text(left + MARK / 2, bottom + MARK / 2, label, ha="center", va="center", fontsize=6,
+                      fontweight="bold", color="white" if passed else "#555555")
+
+    axes.set_xlim(0, len(clocks))
+    axes.set_ylim(0, len(holds))
+    axes.set_aspect("equal")
+    axes.set_xticks([index + 0.5 for index in range(len(clocks))], [str(nx) for nx in clocks])
+    axes.set_yticks([index + 0.5 for index in range(len(holds))], [str(nx) for nx in holds])
+    axes.tick_params(length=0, labelsize=8)
+    axes.set_xlabel("clock pair Nx", fontsize=8)
+    axes.set_ylabel("latching pair Nx", fontsize=8)
+    axes.set_title(f"Vsw {panel['vsw_mv']} mV, pt {panel['pt']:g}", fontsize=10, fontweight="bold")
+
+
+def draw(run, points, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    matplotlib.rcParams["svg.fonttype"] = "none"
+    matplotlib.rcParams["svg.hashsalt"] = "sutrak"
+    import matplotlib.patches as patches
+    import matplotlib.pyplot as pyplot
+
+    grid = panels(points)
+    rows, columns = len(grid), len(grid[0])
+    figure, axes = pyplot.subplots(rows, columns, figsize=(3.4 * columns, 4.0 * rows + 1.2), squeeze=False)
+    for row, panels_of_swing in enumerate(grid):
+        for column, panel in enumerate(panels_of_swing):
+            draw_panel(axes[row][column], panel, patches)
 
     # Legend and the run
-    legend = height - 56
-    shapes.append(f"<rect x='{MARGIN}' y='{legend - 11}' width='16' height='12' fill='{INSIDE}' "
-                  f"stroke='#999999' stroke-width='0.6'/>")
-    shapes.append(text(MARGIN + 22, legend, "inside the window", 11, "start"))
-    for index, (_, label, meaning, _, _) in enumerate(MARKERS):
-        left = MARGIN + 150 + index * 150
-        shapes.append(f"<rect x='{left}' y='{legend - 11}' width='16' height='12' fill='{PASS}'/>")
-        shapes.append(text(left + 8, legend - 1, label, 9, weight="bold", fill="white"))
-        shapes.append(text(left + 22, legend, meaning, 11, "start"))
-    shapes.append(text(MARGIN, legend + 20, f"Filled marker: passes. Number: the smaller held steer at 125 C, "
-                       f"3.135 V, itail_scale 0.85, wcs or typical (the window needs {STEER_MIN} at both "
-                       f"and all five divides).", 11, "start"))
-    shapes.append(text(MARGIN, legend + 40, run, 10, "start"))
-
-    return "\n".join([f"<svg xmlns='http://www.w3.org/2000/svg' width='{width}' height='{height}' "
-                      f"viewBox='0 0 {width} {height}'>",
-                      f"<rect width='{width}' height='{height}' fill='white'/>", *shapes, "</svg>", ""])
+    handles = [patches.Patch(facecolor=INSIDE, edgecolor=EDGE, label="inside the window")]
+    handles += [patches.Patch(facecolor=PASS, label=f"{label}  {meaning}") for _, label, meaning, _, _ in MARKERS]
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=8, frameon=False,
+                  bbox_to_anchor=(0.5, 0.045))
+    figure.text(0.5, 0.025, f"Filled marker: passes. Number: the smaller held steer at 125 C, 3.135 V, "
+                f"itail_scale 0.85, wcs or typical (the window needs {STEER_MIN} at both and all five divides).",
+                ha="center", fontsize=8)
+    figure.text(0.5, 0.005, run, ha="center", fontsize=7)
+    figure.suptitle(TITLE, fontsize=13, fontweight="bold")
+    figure.tight_layout(rect=(0, 0.08, 1, 0.97))
+    figure.savefig(output, metadata={"Date": None} if str(output).endswith(".svg") else None)
+    pyplot.close(figure)
 
 
 def main(arguments):
     if len(arguments) != 2:
         print("usage: plot.py TABLE.csv OUTPUT.svg", file=sys.stderr)
         return 2
+    output = Path(arguments[1])
     try:
         run, points = read_table(arguments[0])
-        picture = draw(run, points)
-    except StudyError as problem:
+        draw(run, points, output)
+    except (StudyError, ImportError) as problem:
+        output.unlink(missing_ok=True)
         print(f"plot.py: {problem}", file=sys.stderr)
         return 1
-    Path(arguments[1]).write_text(picture)
-    print(f"plot.py: wrote {arguments[1]}")
+    print(f"plot.py: wrote {output}")
     return 0
 
 

@@ -67,6 +67,11 @@ KLayout (block/def2gds.py) into build/block/, and `make check` builds it
 before signoff run. `make window-study` runs the hold and toggle window
 study on schematic latches (about 2,000 ngspice runs, never part of
 `make check`), and `make window-plot` draws its map into build/.
+`make pt-study` runs the PT-ratio study on latch pairs that the synthesiser
+draws and signoff extracts (3,744 ngspice runs, also outside `make check`),
+and `make pt-plot` draws fmax(pt)/fmax(1) into build/. Both plots use
+Debian's python3-matplotlib, which the plot targets install when it is
+missing.
 
 ## 4 Folders
 
@@ -85,8 +90,8 @@ The repository is laid out as below.
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
-| studies/ | the I_pk, hot-probe and window studies with their results |
-| doc/ | template, cells, window study, demo block and design review datasheets |
+| studies/ | the I_pk, hot-probe, window and PT-ratio studies with their results, and the study cell and latch pair code they share |
+| doc/ | template, cells, window study, PT-ratio study, demo block and design review datasheets |
 
 ## 5 Deviations
 
