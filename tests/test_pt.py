@@ -472,6 +472,18 @@ def table_rows():
     return differences(rows[0], {"fmax_ratio_tt": "0.500", "fmax_ratio_slow": "0.500", "pt": "0.6"})
 
 
+# The half-step check takes the last dividing and the first failing
+# point, and only one where the sweep fails at once or never fails
+def edges():
+    table = [{"point": "low", "vsw_mv": "250", "fmax_tt_ghz": "0", "fmax_slow_ghz": "150"},
+             {"point": "mid", "vsw_mv": "350", "fmax_tt_ghz": "68", "fmax_slow_ghz": "54"}]
+    got = pt.edge_runs(table)
+    want = [("low", 250, "tt", 2, 0), ("low", 250, "slow", 150, 1),
+            ("mid", 350, "tt", 68, 1), ("mid", 350, "tt", 70, 0),
+            ("mid", 350, "slow", 54, 1), ("mid", 350, "slow", 56, 0)]
+    return "" if got == want else f"runs {got}"
+
+
 # ----------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------
@@ -580,6 +592,10 @@ CASES_RUN = [
     ("pt_ratio_no_reference", lambda: ratio_refused("no measured pt-1 point", (68, 54), (54, 60), False)),
     ("pt_ratio_other_group", ratio_other_group),
     ("pt_rows", table_rows),
+    ("pt_edges", edges),
+    ("pt_edges_no_column", lambda: refused("no column fmax_ratio_slow", pt.read_table,
+                                           CASES / "pt_table_no_ratio.csv")),
+    ("pt_edges_no_run", lambda: refused("not a table of this study", pt.read_table, CASES / "pt_table_no_run.csv")),
     ("pt_plot_good", plot_good),
     ("pt_plot_curves", plot_curves),
     ("pt_plot_no_column", lambda: plot_refused("no_ratio", "no column fmax_ratio_slow")),

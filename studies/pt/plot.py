@@ -120,7 +120,8 @@ def draw(run, rows, output):
                        label=f"{itail_ua / 1000:g} mA, {vsw_mv} mV (fmax(1) {conventional} GHz)")
             for values in points:
                 place.plot(values["pt"], values[f"fmax_ratio_{corner}"], "o", color=colour, markersize=6,
-                           markerfacecolor=colour if values["meets_rows"] else "white")
+                           markerfacecolor=colour if values["meets_rows"] else "white",
+                           zorder=4 if values["meets_rows"] else 3)
         place.axhline(1, color="#999999", linewidth=0.8)
         place.set_title(title, fontsize=11)
         place.set_xlabel("PT ratio R_L1/(R_L1 + R_L2)")

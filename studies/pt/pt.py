@@ -4,10 +4,13 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
+import csv
 import fnmatch
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -20,6 +23,7 @@ ROOT  = STUDY.parent.parent
 sys.path.insert(0, str(STUDY.parent))
 
 import pair  # noqa: E402
+import divide  # noqa: E402
 import synth  # noqa: E402
 import window  # noqa: E402
 from window import StudyError  # noqa: E402
@@ -145,6 +149,75 @@ def write_table(path, comment, table):
 
 
 # ----------------------------------------------------------------------
+# Half-step check of the fmax edges
+# ----------------------------------------------------------------------
+
+# The last dividing point and the first failing one of each sweep, with
+# the verdict that the table gives each
+def edge_runs(table):
+    runs = []
+    for values in table:
+        for corner in ("tt", "slow"):
+            fmax = int(values[f"fmax_{corner}_ghz"])
+            for ghz in (fmax, fmax + 2):
+                if ghz in divide.POINTS_GHZ:
+                    runs.append((values["point"], int(values["vsw_mv"]), corner, ghz, int(ghz == fmax)))
+    return runs
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# made by:"):
+        raise StudyError(f"{path} is not a table of this study")
+    table = list(csv.DictReader(lines[1:]))
+    missing = [column for column in COLUMNS if column not in table[0]]
+    if missing:
+        raise StudyError(f"{path} has no column {', '.join(missing)}")
+    return lines[0], table
+
+
+def edge_run(run):
+    name, vsw_mv, corner, ghz, _ = run
+    folder = RUNS / "edges" / name / f"{corner}_{ghz}"
+    folder.mkdir(parents=True)
+    shutil.copy(STUDY.parent / "window" / "toggle.inc", folder)
+    (folder / ".spiceinit").write_text(window.spiceinit())
+
+    def deck(attempt):
+        return window.bench_deck(f"pt edge {name} {corner}_{ghz}", vsw_mv, "toggle", corner, ghz, attempt,
+                                 pair.HALF_STEP)
+
+    (folder / "run.sp").write_text(deck(0))
+    return window.run_bench(folder, deck, "toggle", ghz, vsw_mv)
+
+
+def check_edges(table_path, jobs, comment):
+    made_by, table = read_table(table_path)
+    runs = edge_runs(table)
+    shutil.rmtree(RUNS / "edges", ignore_errors=True)
+    for values in table:
+        netlist = RUNS / "cells" / "extracted" / f"{values['point']}.spice"
+        folder = RUNS / "edges" / values["point"]
+        folder.mkdir(parents=True)
+        (folder / "latch.spice").write_text(window.given_netlist(netlist, values["point"]))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(edge_run, runs))
+
+    lines = [f"{comment}, from the table {made_by.removeprefix('# made by: ')}",
+             "point,corner,ghz,table_divides,half_step_divides,half_step_mv"]
+    disagree = []
+    for run, result in zip(runs, results):
+        name, _, corner, ghz, expected = run
+        smallest = "-" if result["smallest"] is None else f"{result['smallest'] * 1e3:.1f}"
+        lines.append(f"{name},{corner},{ghz},{expected},{result['divides']},{smallest}")
+        if result["divides"] != expected:
+            disagree.append(f"{name} {corner} {ghz} GHz: {result['reason'] or 'divides'}")
+    (RUNS / "edges.csv").write_text("\n".join(lines) + "\n")
+    return len(runs), disagree
+
+
+# ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
 
@@ -157,8 +230,23 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="PT-ratio study on extracted latch pairs.")
     parser.add_argument("--jobs", type=int, default=JOBS, help="tool and ngspice runs at once")
     parser.add_argument("--points", nargs="+", default=[], help="point names or patterns")
-    parser.add_argument("--table", type=Path, help="CSV to write")
+    parser.add_argument("--table", type=Path, help="CSV to write, or to read with --edges")
+    parser.add_argument("--edges", action="store_true",
+                        help="rerun each fmax edge of the table at half the step")
     options = parser.parse_args(arguments)
+
+    if options.edges:
+        try:
+            comment = window.provenance(arguments, "studies/pt/pt.py", TABLE)
+            count, disagree = check_edges(options.table or TABLE, options.jobs, comment)
+        except (StudyError, OSError) as problem:
+            print(f"pt.py: {problem}", file=sys.stderr)
+            return 1
+        print(f"pt.py: {count - len(disagree)} of {count} edge verdicts hold at half the step; "
+              f"wrote {RUNS / 'edges.csv'}")
+        for line in disagree:
+            print(f"pt.py: {line}")
+        return 0
 
     try:
         if options.jobs < 1:
