@@ -369,7 +369,8 @@ def stand_in_refused(words, run, log, waveform=None):
 
 # Every run of a measure passes through simulate, replaced here
 def measured_with(broken=None):
-    latch = pair.Pair("measured", SCHEMATIC / "sutrak_latch_1.spice", "sutrak_latch_1", 250, SCRATCH / "pt_measure")
+    latch = pair.Pair("measured", SCHEMATIC / "sutrak_latch_1.spice", "sutrak_latch_1", 250,
+                      SCRATCH / "pt_measure")
     results = passing()
 
     def fake(_, run):
@@ -595,7 +596,8 @@ CASES_RUN = [
     ("pt_edges", edges),
     ("pt_edges_no_column", lambda: refused("no column fmax_ratio_slow", pt.read_table,
                                            CASES / "pt_table_no_ratio.csv")),
-    ("pt_edges_no_run", lambda: refused("not a table of this study", pt.read_table, CASES / "pt_table_no_run.csv")),
+    ("pt_edges_no_run", lambda: refused("not a table of this study", pt.read_table,
+                                        CASES / "pt_table_no_run.csv")),
     ("pt_plot_good", plot_good),
     ("pt_plot_curves", plot_curves),
     ("pt_plot_no_column", lambda: plot_refused("no_ratio", "no column fmax_ratio_slow")),

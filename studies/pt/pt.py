@@ -100,7 +100,8 @@ def sweep_points(patterns, library):
 
     # Every ratio needs the pt-1 point of its current and swing
     groups = {(point.itail_ua, point.vsw_mv) for point in chosen}
-    return [point for point in every if point in chosen or (point.pt == 1 and (point.itail_ua, point.vsw_mv) in groups)]
+    return [point for point in every
+            if point in chosen or (point.pt == 1 and (point.itail_ua, point.vsw_mv) in groups)]
 
 
 def descriptions(points):
