@@ -306,7 +306,7 @@ proc tests::report {} {
 # Main
 # ----------------------------------------------------------------------
 
-foreach part {python validator rules literals magic_npn divide window wiring swing levels} {
+foreach part {python validator rules literals magic_npn divide window wiring swing levels pt} {
     source [file join $tests::home $part.tcl]
 }
 source [file join $tests::root block test_lengths.tcl]
@@ -332,6 +332,7 @@ tests::levels::cases
 tests::window::cases
 tests::wiring::cases
 tests::swing::cases
+tests::pt::cases
 tests::symcheck::cases
 tests::steer::cases
 tests::mux2::cases
