@@ -379,8 +379,9 @@ half the step too, except at pt_i2500_vsw350_pt050 at tt.
      - tt sweep from 44 GHz, slow sweep from 38 GHz, hot 2 GHz divide on typical models
 
 At 2500 µA the PT latch holds its state at the hot point from pt 0.7 at
-250 mV and from pt 0.5 at 350 mV, but no PT point divides up to 50 GHz at
-slow. At 1250 µA no point of any PT ratio divides at 50 GHz at slow, so the
+250 mV and from pt 0.5 at 350 mV. The only PT point that divides up to
+50 GHz at slow is pt 0.9 at 250 mV, and it toggles more than once at the hot
+2 GHz point on typical models. At 1250 µA no point of any PT ratio divides at 50 GHz at slow, so the
 lower current cannot meet ptlatch_divides at this sizing, while the hot rows
 hold from pt 0.7 at 250 mV and from pt 0.6 at 350 mV.
 
@@ -397,3 +398,135 @@ extracted cells the same two points reach 46 and 38 GHz against 56 and
 46 GHz. The drawn PT latch therefore loses about a third of its schematic
 fmax at both corners, where the conventional latch loses 15 % at tt and 21 %
 at slow.
+
+
+5 The library's PT latch
+========================
+
+No point under pt 1 meets every divider row, so sutrak_ptlatch_1 is not
+re-chosen. It keeps pt 0.7, Vsw 350 mV, a 2500 µA tail and three latching
+and four clock emitters, and ptlatch_divides stays on the pending list of the
+signoff configuration with the study's reason. At its own point the study
+gives 58 GHz at tt and 46 GHz at slow and fails 48 and 50 GHz at slow, as
+ptlatch_toggle does. The closest point, pt 0.9 at 250 mV and 2500 µA,
+divides at every gated point of both sweeps but fails the hot 2 GHz divide
+on typical models, so moving to it would trade ptlatch_divides for
+divides_hot_ptlatch.
+
+
+6 Wiring share
+==============
+
+The wiring share of the library's two latches was measured on the capacitance
+of Q, Q_N and the emitter nodes of the tracking pair (TRACK) and the latching
+pair (HOLD). A 1 A AC current is driven into one node at a time at 1 GHz, at
+tt, with the latch transparent and D high on the fixture's VBIAS, and the
+node's capacitance is Im(I/V)/ω. The devices' share is read on the xschem
+schematic, and the total on the netlist that ``signoff extract`` writes, so
+the wiring is their difference. The drawn column sums the extracted
+capacitors on the net, each coupling capacitor counted whole. The figures
+below come from ``make wiring-share`` (``python3 studies/wiring/wiring.py
+sutrak_latch_1 sutrak_ptlatch_1``) at commit 0290e2b, written to
+studies/wiring/wiring.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Devices (fF)
+     - Wiring (fF)
+     - Total (fF)
+     - Wiring share
+     - Drawn (fF)
+   * - sutrak_latch_1
+     - Q
+     - 21.78
+     - 8.25
+     - 30.02
+     - 27.5 %
+     - 8.43
+   * - sutrak_latch_1
+     - Q_N
+     - 22.00
+     - 7.00
+     - 29.00
+     - 24.1 %
+     - 8.46
+   * - sutrak_latch_1
+     - TRACK
+     - 7.20
+     - 0.27
+     - 7.46
+     - 3.6 %
+     - 3.83
+   * - sutrak_latch_1
+     - HOLD
+     - 25.19
+     - 5.60
+     - 30.79
+     - 18.2 %
+     - 5.61
+   * - sutrak_ptlatch_1
+     - Q
+     - 18.28
+     - 8.61
+     - 26.89
+     - 32.0 %
+     - 8.46
+   * - sutrak_ptlatch_1
+     - Q_N
+     - 18.41
+     - 7.35
+     - 25.76
+     - 28.5 %
+     - 8.49
+   * - sutrak_ptlatch_1
+     - TRACK
+     - 3.53
+     - -0.83
+     - 2.70
+     - -30.8 %
+     - 3.83
+   * - sutrak_ptlatch_1
+     - HOLD
+     - 24.61
+     - 5.60
+     - 30.21
+     - 18.5 %
+     - 5.61
+
+On HOLD, the off side's emitter node in this state, the probed wiring equals
+the drawn sum within 0.2 %, and tests/test_wiring.py repeats that comparison
+on sutrak_latch_1 and refuses it doubled, halved or with its sense swapped.
+TRACK carries the conducting tracking device's emitter, whose collector
+(Q_N) follows it with a gain of several, so the 3.83 fF drawn on it, much of
+it coupling to Q_N and D, counts at (1 - gain) and the probe reads little or
+even negative wiring. Q and Q_N read up to 1.5 fF below their drawn sums for
+the same reason. The wiring is therefore a quarter to a third of the output
+nodes' capacitance.
+
+The same sizes divide as listed below on the schematic and on the
+extraction, with the divider runs of Section 2 (studies/wiring/speeds.csv,
+from the same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic fmax, tt / slow
+     - Extracted fmax, tt / slow
+     - Extracted failures to 50 GHz, tt / slow
+   * - sutrak_latch_1
+     - 82 / 62 GHz
+     - 68 / 54 GHz
+     - 0 / 0
+   * - sutrak_ptlatch_1
+     - 72 / 56 GHz
+     - 58 / 46 GHz
+     - 0 / 2
+
+The wiring costs the conventional latch 17 % of its fmax at tt and 13 % at
+slow, and the PT latch 19 % and 18 %. On the schematic the PT latch divides
+at every gated point at slow, so its two failures at slow come from the
+wiring.
