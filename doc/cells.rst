@@ -40,6 +40,27 @@ window study, which doc/window.rst reports, and are given below.
      - 1
 
 
+Every A-level signal of the library swings Vsw = 250 mV below VCC, set by
+R_L = 100 Ω on the 2.5 mA unit tail, and B-level signals swing the same
+amount below VCC - 0.87 V. The value was re-chosen by the swing study
+(doc/swing.rst), which swept Vsw from 150 to 350 mV in 50 mV steps on
+latches and muxes that the synthesiser drew and signoff extracted at each
+point with the library's emitter counts. The study takes the lowest latch
+D to Q at slow among the swings whose latch pair meets every divider and hot
+row, whose hot steers and swing ratios stay 0.05 inside their rows, and
+whose divide excursions all reach 0.6·Vsw. 250 mV is that swing, with a hot
+steer of 0.968 and a smallest 50 GHz excursion at slow of 178.8 mV. At
+200 mV the latch is 9.3 % faster (4.16 against 4.59 ps at tt) and every
+divider and hot row holds, but the mux's one-emitter select pair no longer
+steers the whole tail on a 200 mV select, so its swing at slow falls to
+0.868 of Vsw, 0.018 above the row's floor. Note that the 0.05 margins were
+set after a first run with the rows' bare bounds, which chose 200 mV. At
+150 mV the latch pair loses its hot hold (steer 0.78 and 0.76) and two gated points
+at slow, and at 350 mV the 50 GHz excursion at slow falls inside the
+margin. The figures come from ``python3 studies/swing/swing.py --jobs 3``
+at commit 6f4929a.
+
+
 1 Pins and levels
 =================
 

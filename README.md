@@ -71,7 +71,14 @@ study on schematic latches (about 2,000 ngspice runs, never part of
 draws and signoff extracts (3,744 ngspice runs, also outside `make check`),
 and `make pt-plot` draws fmax(pt)/fmax(1) into build/. Both plots use
 Debian's python3-matplotlib, which the plot targets install when it is
-missing.
+missing. `make swing-study` runs the swing study over Vsw from 150 to
+350 mV on drawn and extracted latches and muxes (830 ngspice runs), and
+`make wiring-share` splits the node capacitance of both library latches into
+devices and wiring and runs their divider on the schematic and the
+extraction (about 630 runs). None of the studies is part of `make check`.
+The PT ratio study found no point under pt 1 that meets every divider row
+(doc/pt.rst), so sutrak_ptlatch_1 keeps its window-study point, and the
+swing study kept Vsw at 250 mV (doc/swing.rst).
 
 ## 4 Stated swing and levels
 
@@ -132,8 +139,8 @@ The repository is laid out as below.
 | block/ | the demo block's netlist, OpenROAD flow, GDS writer and pair-length report |
 | signoff/ | sutrak.toml, the copy of the locked limits, the generated levels.toml, pending |
 | tests/ | the test runner, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (planted patches) |
-| studies/ | the I_pk, hot-probe, window and PT-ratio studies with their results, and the study cell and latch pair code they share |
-| doc/ | template, cells, window study, PT-ratio study, demo block and design review datasheets |
+| studies/ | the I_pk, hot-probe, window, PT-ratio, swing and wiring-share studies with their results, and the study cell and latch pair code they share |
+| doc/ | template, cells, window, PT-ratio and swing study, demo block and design review datasheets |
 
 ## 6 Deviations
 
