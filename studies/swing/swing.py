@@ -31,6 +31,7 @@ from window import StudyError  # noqa: E402
 RUNS        = ROOT / "build" / "studies" / "swing"
 TABLE       = STUDY / "swing.csv"
 CONFIG      = ROOT / "signoff" / "sutrak.toml"
+LEVELS      = ROOT / "signoff" / "levels.toml"
 LIMITS      = ROOT / "signoff" / "sutrak.limits.toml"
 LATCH       = ROOT / "cells" / "sutrak_latch_1.tcl"
 MUX         = ROOT / "cells" / "sutrak_mux2_1.tcl"
@@ -154,12 +155,12 @@ def library_swing():
 # configuration, so that the decks feed a cell as signoff does
 def library_bench():
     try:
-        settings = tomllib.loads(CONFIG.read_text())
-        fixture = settings["library"]["fixture"]
-        levels = next(cell["levels"] for cell in settings["cell"] if cell["name"] == "sutrak_latch_1")
+        fixture = tomllib.loads(CONFIG.read_text())["library"]["fixture"]
+        generated = tomllib.loads(LEVELS.read_text())
+        levels = next(cell["levels"] for cell in generated["cell"] if cell["name"] == "sutrak_latch_1")
         high = levels["CLK"][1]
     except (OSError, tomllib.TOMLDecodeError, KeyError, StopIteration) as problem:
-        raise StudyError(f"{CONFIG} gives no fixture or clock level: {problem}") from None
+        raise StudyError(f"{CONFIG} and {LEVELS} give no fixture or clock level: {problem}") from None
     match = re.fullmatch(r"\s*vdd\s*-\s*([0-9.]+)\s*", high)
     if not match:
         raise StudyError(f"{CONFIG} gives the clock's high level as '{high}', not vdd less a number")
