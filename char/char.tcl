@@ -61,6 +61,13 @@ proc char::latch_jobs {cell corner} {
     }
     dict set jobs capacitance [char::decks::capacitance $cell $corner]
     dict set jobs leakage [char::decks::leakage $cell $corner]
+
+    # D to Q at the table's middle point and into a latch of its own kind,
+    # for the datasheet
+    foreach edge {rise fall} {
+        dict set jobs drive_$edge [char::decks::drive $cell $corner $edge [lindex $char::decks::loads_ff 1]]
+        dict set jobs into_$edge [char::decks::drive $cell $corner $edge $cell]
+    }
     return $jobs
 }
 
@@ -85,8 +92,8 @@ proc char::mux_jobs {cell corner} {
     return $jobs
 }
 
-# A to Y and Y_N on the grid, and into a latch's clock pair for the
-# datasheet
+# A to Y and Y_N on the grid, and into 30 fF and a latch's clock pair
+# for the datasheet
 proc char::efpair_jobs {cell corner} {
     set jobs [dict create]
     foreach edge {rise fall} {
@@ -94,6 +101,7 @@ proc char::efpair_jobs {cell corner} {
     }
     foreach edge {rise fall} {
         dict set jobs drive_$edge [char::decks::efpair_drive $cell $corner $edge]
+        dict set jobs into_$edge [char::decks::drive $cell $corner $edge $char::decks::clock_receiver]
     }
     dict set jobs capacitance [char::decks::efpair_capacitance $cell $corner]
     dict set jobs leakage [char::decks::efpair_leakage $cell $corner]

@@ -13,6 +13,7 @@ namespace eval char::decks {
     variable settle_ps      100
     variable drive_slew_ps  6
     variable drive_load_ff  30
+    variable clock_receiver sutrak_latch_1
 
     # Driver enable: CMOS slews on EN, a long hold and a coarser step
     variable enable_slews_ps  {20 60 180}
@@ -398,6 +399,102 @@ proc char::decks::leakage {cell corner} {
 }
 
 # ----------------------------------------------------------------------
+# Drive into a lumped load and into the cell driven
+# ----------------------------------------------------------------------
+
+# Pair that a topology moves, its other pairs with their points, and the
+# pair of a latch that its outputs are made to drive
+proc char::decks::drive_pins {cell} {
+    switch -- [char::topology $cell] {
+        efpair  { return {A {} CLK} }
+        latch   { return {D {CLK {0 1}} D} }
+        default { error "decks: $cell has no drive decks" }
+    }
+}
+
+# One edge at the middle slew from a balanced operating point, as in the
+# delay decks. load is a capacitance in fF on each output, or the name of
+# the latch driven, whose pair then sits on the outputs in place of the
+# capacitors. Besides each output's edge, the delay to the crossing of
+# the pair is measured. For the datasheet only.
+proc char::decks::drive {cell corner edge load} {
+    variable drive_slew_ps
+    variable edge_ps
+    variable settle_ps
+    set vdd [dict get [char::config::corner $corner] vdd]
+    lassign [drive_pins $cell] pin others driven
+    lassign [char::config::levels $cell $pin $vdd] low high
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    set stop [expr {$edge_ps + $settle_ps}]
+    set held [list 0 0.5 20 0.5 30 $start]
+    set sources [pair $pin $low $high $held]
+    dict for {other points} $others {
+        lappend sources {*}[pair $other {*}[char::config::levels $cell $other $vdd] $points]
+    }
+    lassign [outputs $cell] true complement
+    if {[string is double -strict $load]} {
+        set title "$pin $edge to $true and $complement into $load fF"
+        set farads ${load}e-15
+    } else {
+        set title "$pin $edge to $true and $complement into $driven and ${driven}_N of $load"
+        lappend sources {*}[receiver $cell $load $driven $true $complement $vdd]
+        set farads 0
+    }
+
+    set lines [frame $cell $corner $title $sources]
+    lappend lines ".control"
+    set moved [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $drive_slew_ps]}] [expr {1 - $start}]]]
+    lappend lines {*}[alter_pair $pin $low $high $moved]
+    lappend lines {*}[load $farads]
+    lappend lines [transient $stop]
+    set input [string tolower $pin]
+    set middle [expr {($low + $high) / 2}]
+    set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
+    lassign [string tolower [list $true $complement]] output output_n
+    lappend lines {*}[measure_edge y0 $input $middle $edge $output $edge $edge_ps $stop]
+    lappend lines {*}[measure_edge n0 $input $middle $edge $output_n $opposite $edge_ps $stop]
+    lappend lines {*}[measure_cross x0 $input $middle $edge $output $output_n $edge $edge_ps]
+    lappend lines ".endc" ".end"
+    return [dict create lines $lines runs 1]
+}
+
+# The latch driven, its pair on the driver's outputs and its other pair
+# on sources of its own: D high while its clock is driven, and CLK high
+# from the start while its D is driven, so that it is transparent
+proc char::decks::receiver {cell latch driven true complement vdd} {
+    if {[char::topology $latch] ne "latch"} {
+        error "decks: $latch is no latch"
+    }
+    set lines {}
+    if {$latch ne $cell} {
+        set netlist [file join $char::config::root build extracted $latch.spice]
+        if {![file readable $netlist]} {
+            error "decks: no extracted netlist $netlist; run signoff extract first"
+        }
+        lappend lines ".include $netlist"
+    }
+    set nodes [dict create $driven $true ${driven}_N $complement VBIAS VBIAS VCC VCC VEE VEE]
+    set ports {}
+    foreach port [char::config::cell $latch ports] {
+        lappend ports [expr {[dict exists $nodes $port] ? [dict get $nodes $port] : "r_$port"}]
+    }
+    lappend lines "Xload [join $ports] $latch"
+    set other [expr {$driven eq "CLK" ? "D" : "CLK"}]
+    set points [expr {$other eq "D" ? {0 0.5 20 0.5 30 1} : {0 1}}]
+    lappend lines {*}[pair r_$other {*}[char::config::levels $latch $other $vdd] $points]
+    return $lines
+}
+
+# Delay from the input's middle level to the crossing of the output pair
+proc char::decks::measure_cross {tag input middle input_edge true complement edge from} {
+    set after [ps [expr {$from - 20}]]
+    return [list \
+        "let ${tag}_v = v($true) - v($complement)" \
+        "meas tran ${tag}_d trig v($input) val=$middle $input_edge=1 td=$after targ ${tag}_v val=0 $edge=1 td=$after" \
+        "print ${tag}_d"]
+}
+
+# ----------------------------------------------------------------------
 # Pairs: levels and sources
 # ----------------------------------------------------------------------
 
@@ -439,19 +536,12 @@ proc char::decks::middle {levels pin} {
 
 # The moved pair steps from its middle, and every other pair is held at
 # its state of held. Every pair is balanced at the operating point, as in
-# the latch decks. grid gives slews and loads other than the table's, and
-# extra holds more source lines.
-proc char::decks::pair_data {cell corner levels pin edge held title {grid {}} {extra {}}} {
+# the latch decks. extra holds more source lines.
+proc char::decks::pair_data {cell corner levels pin edge held title {extra {}}} {
     variable slews_ps
     variable loads_ff
     variable edge_ps
     variable settle_ps
-    if {$grid ne ""} {
-        lassign $grid slews loads
-    } else {
-        set slews $slews_ps
-        set loads $loads_ff
-    }
     set start [expr {$edge eq "rise" ? 0 : 1}]
     set stop [expr {$edge_ps + $settle_ps}]
     set moving [list 0 0.5 20 0.5 30 $start]
@@ -472,8 +562,8 @@ proc char::decks::pair_data {cell corner levels pin edge held title {grid {}} {e
     set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
     lassign [string tolower [outputs $cell]] output output_n
     set index 0
-    foreach slew $slews {
-        foreach load $loads {
+    foreach slew $slews_ps {
+        foreach load $loads_ff {
             set moved [concat $moving [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
             lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] $moved]
             lappend lines {*}[load ${load}e-15]
@@ -665,10 +755,8 @@ proc char::decks::efpair_data {cell corner edge} {
 # One edge at the middle slew into the load of a latch's clock pair,
 # for the datasheet only
 proc char::decks::efpair_drive {cell corner edge} {
-    variable drive_slew_ps
     variable drive_load_ff
-    return [pair_data $cell $corner [efpair_levels $cell $corner] A $edge {} \
-        "A $edge to Y and Y_N into $drive_load_ff fF" [list $drive_slew_ps $drive_load_ff]]
+    return [drive $cell $corner $edge $drive_load_ff]
 }
 
 proc char::decks::efpair_capacitance {cell corner} {
@@ -710,7 +798,7 @@ proc char::decks::alter_enable {low high points} {
 proc char::decks::driver_data {cell corner edge} {
     lassign [enable_levels $cell $corner] low high
     return [pair_data $cell $corner [pair_levels $cell $corner {A}] A $edge {} \
-        "A $edge to Y and Y_N, EN high" {} [list [enable_source $low $high {0 1}]]]
+        "A $edge to Y and Y_N, EN high" [list [enable_source $low $high {0 1}]]]
 }
 
 # Largest excursion of an output that must stay put between two times

@@ -283,6 +283,33 @@ proc char::results::efpair {folder} {
     return $result
 }
 
+# ----------------------------------------------------------------------
+# Drive into a lumped load and into the cell driven
+# ----------------------------------------------------------------------
+
+# Figures in ps by deck (drive for the lumped load, into for the cell
+# driven) and input edge: each output's delay and slew (y for the true
+# output, n for the complement) and the delay to the pair's crossing (x)
+proc char::results::drive {folder} {
+    set result [dict create]
+    foreach deck {drive into} {
+        foreach edge {rise fall} {
+            set path [file join $folder ${deck}_$edge deck.log]
+            set values [read_log $path]
+            foreach tag {y n} {
+                lassign [edge_tables $values $tag $path 1] delays slews
+                dict set result $deck $edge $tag [concat $delays $slews]
+            }
+            set cross [expr {[value $values x0_d $path] * 1e12}]
+            if {$cross <= 0} {
+                error "results: $path: the pair crosses $cross ps after the input"
+            }
+            dict set result $deck $edge x $cross
+        }
+    }
+    return $result
+}
+
 # Entry by entry, the larger delay of two tables with the slew of the
 # same table
 proc char::results::slower {first second} {

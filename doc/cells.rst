@@ -185,6 +185,21 @@ made to drive a latch's clock pair (about 30 fF on CLK), each corner also
 has two decks that move A at the middle slew into 30 fF on each output.
 Their delay and slew are datasheet figures and are not in the Liberty.
 
+A lumped load stands for a real input only where it gives the same
+differential crossing, and an input's charge is neither linear nor the
+same on both edges. The datasheet therefore also gives each cell's drive
+into the extracted cell that it is made to drive. The efpair's Y and Y_N
+drive CLK and CLK_N of an extracted sutrak_latch_1 whose D is held high,
+and each latch's Q and Q_N drive D and D_N of a latch of its own kind held
+transparent (CLK high from the start). The Q and Q_N of the latch driven
+carry only their extracted wiring. These decks move the driver's input at
+the middle slew from a balanced operating point, as every delay deck does,
+and measure each output single-ended and the delay to the crossing of Y
+and Y_N (or Q and Q_N). The latches have a pair of lumped decks at the
+Liberty's middle point (slew 6 ps, 6 fF) with the same measurements, which
+repeat the Liberty's D to Q figures, and the efpair's 30 fF decks measure
+the crossing too. All of these are datasheet figures only.
+
 The driver's decks load Y and Y_N with the 50 ohm terminations of its
 fixture besides the table's load. Y follows A and Y_N follows A_N while EN
 is high. The enable and disable arcs run from EN's middle (0.6 V) to the
@@ -212,9 +227,11 @@ The grid and counts are listed below.
    * - Static power
      - every voltage source, in each state of D and CLK, of A, B and S, or of the efpair's A
    * - Drive into a clock pair (efpair)
-     - slew 6 ps, 30 fF on Y and Y_N, both edges
+     - slew 6 ps, 30 fF on Y and Y_N and CLK and CLK_N of sutrak_latch_1, both edges
+   * - Drive into a latch's D (latches)
+     - slew 6 ps, 6 fF on Q and Q_N and D and D_N of a transparent latch of the same kind, both edges
    * - Runs
-     - 1,826 ngspice transients and operating points, 1,380 for both latches, 282 for the mux, 54 for the efpair and 110 for the driver, at both corners
+     - 1,846 ngspice transients and operating points, 1,396 for both latches, 282 for the mux, 58 for the efpair and 110 for the driver, at both corners
 
 The Liberty gives no internal power, because a CML cell draws its tail
 current whatever it does. A setup or hold limit may be negative, so the
@@ -247,6 +264,19 @@ and slew read from the waveforms. Every delay agrees within 0.002 ps and
 every slew within 0.005 ps, against an allowed 0.03 ps, and the rise and
 fall figures lie far enough apart that swapped edges fail.
 
+The drive into the latch's clock pair is simulated a second time by
+tests/drive.tcl (drive_second_tt and drive_second_slow) from a deck written
+apart, with the efpair and the latch instantiated by hand, at a tenth of the
+maximum step, and Y's delay and the crossing read from the waveforms.
+Every figure agrees within 0.01 ps against an allowed 0.03 ps (figures.txt
+in build/tests/drive/second_tt and second_slow). The comparison refuses a
+doubled or halved figure, rise and fall swapped, a figure moved by 1.1
+times the allowance and a log that is missing, garbled or lacks the
+crossing (cases drive_doubled to drive_no_crossing). The crossing comes
+almost as early on either edge, so only Y's single-ended figures can show
+swapped edges, and they lie 0.8 ps apart at tt. drive_lumped_liberty holds
+the latches' lumped decks to the Liberty's middle point within 0.001 ps.
+
 
 3 Measured figures
 ==================
@@ -256,7 +286,14 @@ Delays and constraints are the Liberty's middle grid point (slew 6 ps, load
 6 fF), and the highest divided clock is the fmax of the toggle bench, which
 is 0 GHz where the 2 GHz point already fails. The efpair's output levels and
 follower current are those that the bench efpair_dc prints, and its drive
-into 30 fF comes from the characteriser's drive decks of the same commit.
+into 30 fF comes from the characteriser's drive decks of the same commit,
+as does every cell's drive into the cell that it drives.
+
+Into a transparent latch of its own kind, a latch's Q rises 8.8 %
+(sutrak_latch_1) and 10.8 % (sutrak_ptlatch_1) later than into 6 fF at tt,
+its fall moves by less than 2 %, and the crossing of Q and Q_N comes 3 to
+5 % later at both corners. The D pins draw their base current on one side
+of the edge only, which a lumped capacitor leaves out.
 
 .. include:: cells_tables.rst
 
@@ -399,6 +436,14 @@ pulled down by the sink alone, and a 6 ps edge into 30 fF needs about
 Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and
 1.93 and 2.11 ps at slow, with output slews near 6.2 ps, which is no slower
 than the input edge (``make char``, the efpair's drive decks).
+
+Into the clock pair of an extracted sutrak_latch_1 the same edges differ
+from the 30 fF figures. At tt Y rises in 1.84 ps (+16.9 %) and falls in
+1.03 ps (-40.8 %), and Y and Y_N cross 1.41 and 1.38 ps after A, 15 to 17 %
+earlier than into 30 fF. At slow the rise is 21.9 % slower, the fall
+31.8 % faster and the crossing 9 to 10 % earlier. The 30 fF figure is
+therefore pessimistic for the crossing, on which the latch switches, and
+optimistic for Y's rise alone. The tables of section 3 give every figure.
 
 The sink sits under a stack of two devices only, so its collector carries a
 series rppd that drops V_S = 0.7 V at the stated current (library value

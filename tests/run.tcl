@@ -312,6 +312,7 @@ foreach part {validator rules literals magic_npn divide window} {
 source [file join $tests::root block test_lengths.tcl]
 source [file join $tests::home char.tcl]
 source [file join $tests::home char_driver.tcl]
+source [file join $tests::home drive.tcl]
 source [file join $tests::home symcheck.tcl]
 source [file join $tests::home steer.tcl]
 source [file join $tests::home mux2.tcl]
@@ -327,6 +328,7 @@ tests::literals::cases
 tests::block_lengths::cases
 tests::char::cases
 tests::char_driver::cases
+tests::drive::cases
 tests::divide::cases
 tests::window::cases
 tests::symcheck::cases
