@@ -3,13 +3,16 @@
 # test_divide.py   divide rule and latch bench cross-checks
 # ----------------------------------------------------------------------
 
+import csv
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -313,18 +316,73 @@ def point_list_garbled_fails():
 
 
 # ----------------------------------------------------------------------
+# Half-step verdicts, judged by each bench's own post command
+# ----------------------------------------------------------------------
+
+# Two folders of one 50 GHz waveform each, where the 20th lobe of the
+# first and the second run has the given amplitude in V (None: clean)
+def steps_of(name, bench, coarse_lobe, fine_lobe):
+    ghz = divide.LAST_GATED
+    folders = []
+    for step, lobe in (("coarse", coarse_lobe), ("fine", fine_lobe)):
+        folder = scratch(f"divide_steps_{name}_{step}")
+        amplitudes = None if lobe is None else {20: lobe}
+        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz, amplitudes=amplitudes))
+        folders.append(folder)
+    return steps_agree(bench, *folders, ghz)
+
+
+def expect_steps_fail(name, bench, coarse_lobe, fine_lobe, words):
+    reason = steps_of(name, bench, coarse_lobe, fine_lobe)
+    if not reason:
+        return "the two steps were taken as agreeing"
+    return "" if words in reason else f"the reason '{reason}' does not say '{words}'"
+
+
+def expect_cannot_run(action, words):
+    try:
+        action()
+    except CannotRun as problem:
+        return "" if words in str(problem) else f"the refusal '{problem}' does not say '{words}'"
+    return "the check ran"
+
+
+def steps_missing_waveform():
+    folders = [scratch(f"divide_steps_missing_{step}") for step in ("coarse", "fine")]
+    write_waveform(folders[0] / f"toggle_{divide.LAST_GATED}ghz.txt", synthetic(divide.LAST_GATED))
+    return expect_cannot_run(lambda: steps_agree("latch_toggle", *folders, divide.LAST_GATED), "failed on")
+
+
+def steps_garbled_waveform():
+    folders = [scratch(f"divide_steps_garbled_{step}") for step in ("coarse", "fine")]
+    write_waveform(folders[0] / f"toggle_{divide.LAST_GATED}ghz.txt", synthetic(divide.LAST_GATED))
+    shutil.copy(CASES / "divide_garbled.txt", folders[1] / f"toggle_{divide.LAST_GATED}ghz.txt")
+    return expect_cannot_run(lambda: steps_agree("latch_toggle", *folders, divide.LAST_GATED), "failed on")
+
+
+# ----------------------------------------------------------------------
 # Cross-checks against the kit and a second run
 # ----------------------------------------------------------------------
 
-def simulate(bench):
+# Each bench and corner is simulated once, into a folder of its own,
+# since signoff sim empties its folder first
+SIMULATED = {}
+
+
+def simulate(bench, corner="tt"):
+    if (bench, corner) in SIMULATED:
+        return SIMULATED[bench, corner]
     started = time.time()
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
+    out = ROOT / "build" / "signoff" / f"sutrak.sim.{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)], cwd=ROOT,
                           capture_output=True, text=True, timeout=1800,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
-    folder = ROOT / "build" / "signoff" / f"sutrak.sim.{bench}" / "spec" / bench / "tt"
+    folder = out / "spec" / bench / corner
     log = folder / "run.log"
     if not log.is_file() or log.stat().st_mtime < started:
-        raise CannotRun(f"signoff sim {bench} wrote no run.log: {done.stdout.strip()} {done.stderr.strip()}")
+        raise CannotRun(f"signoff sim {bench} at {corner} wrote no run.log: "
+                        f"{done.stdout.strip()} {done.stderr.strip()}")
+    SIMULATED[bench, corner] = folder, done
     return folder, done
 
 
@@ -452,10 +510,26 @@ def toggle_at_half_step(bench):
     while verdicts.get(edge + 2):
         edge += 2
 
-    rerun = scratch(f"divide_half_step_{bench}")
+    rerun = at_half_step(folder, bench, edge, f"divide_half_step_{bench}")
+    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge)
+    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge)
+    if not fine.divides:
+        return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine.reason}"
+    if abs(fine.smallest / coarse.smallest - 1) > 0.10:
+        return (f"{edge} GHz smallest excursion {coarse.smallest * 1e3:.1f} mV at 1/100 and "
+                f"{fine.smallest * 1e3:.1f} mV at 1/200 of a period")
+    shift = phase_shift(folder, rerun, edge)
+    if shift > 0.02:
+        return f"{edge} GHz output edges moved by {shift:.3f} of an input period"
+    return ""
+
+
+# One point of signoff's deck of a bench again, at 1/200 of a period
+def at_half_step(folder, bench, ghz, name):
+    rerun = scratch(name)
     deck = (folder / "run.sp").read_text()
-    changes = [(r"(?m)^let ghz = 2$", f"let ghz = {edge}"),
-               (r"(?m)^while ghz le 150$", f"while ghz le {edge}"),
+    changes = [(r"(?m)^let ghz = 2$", f"let ghz = {ghz}"),
+               (r"(?m)^while ghz le 150$", f"while ghz le {ghz}"),
                (r"(?m)^let step   = period / 100$", "let step   = period / 200")]
     for pattern, replacement in changes:
         deck, count = re.subn(pattern, replacement, deck)
@@ -471,18 +545,85 @@ def toggle_at_half_step(bench):
     text = (rerun / "run.log").read_text()
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|Timestep too small|aborted", text):
         raise CannotRun(f"ngspice failed in {rerun}")
+    return rerun
 
-    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge)
-    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge)
-    if not fine.divides:
-        return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine.reason}"
-    if abs(fine.smallest / coarse.smallest - 1) > 0.10:
-        return (f"{edge} GHz smallest excursion {coarse.smallest * 1e3:.1f} mV at 1/100 and "
-                f"{fine.smallest * 1e3:.1f} mV at 1/200 of a period")
-    shift = phase_shift(folder, rerun, edge)
-    if shift > 0.02:
-        return f"{edge} GHz output edges moved by {shift:.3f} of an input period"
+
+# The post command of a bench in the signoff configuration, which carries
+# the bench's stated swing
+def post_command(bench):
+    with open(ROOT / CONFIG, "rb") as handle:
+        benches = [entry for entry in tomllib.load(handle).get("bench", []) if entry.get("name") == bench]
+    if len(benches) != 1 or "post" not in benches[0]:
+        raise CannotRun(f"{CONFIG} has {len(benches)} benches named {bench}, or no post command for it")
+    return shlex.split(benches[0]["post"])
+
+
+# Verdict, smallest excursion in mV (None without one) and printed
+# reason of one point, judged by the bench's own post command in a folder
+# that holds that point's waveform alone
+def judged_by_post(bench, folder, ghz):
+    done = subprocess.run([*post_command(bench), str(folder), "--points", str(ghz)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    if done.returncode != 0 or figures.get("failures") not in ("0", "1"):
+        raise CannotRun(f"the post command of {bench} failed on {folder}: {done.stderr.strip()}")
+    said = re.search(rf"(?m)^\s*{ghz} GHz (.*)$", done.stdout)
+    excursion = figures.get(f"excursion_{ghz}ghz_mv")
+    return figures["failures"] == "0", None if excursion is None else float(excursion), said and said[1]
+
+
+# The highest gated point of a bench again at half the step, from
+# signoff's own deck
+def last_gated_at_half_step(bench, corner):
+    ghz = divide.LAST_GATED
+    folder, _ = simulate(bench, corner)
+    waveform = folder / f"toggle_{ghz}ghz.txt"
+    if not waveform.is_file():
+        raise CannotRun(f"signoff sim {bench} at {corner} wrote no {waveform.name}")
+    coarse_folder = scratch(f"divide_{bench}_{ghz}ghz_{corner}_coarse")
+    shutil.copy(waveform, coarse_folder)
+    coarse = judged_by_post(bench, coarse_folder, ghz)
+    signoff_own = signoff_verdict(folder, ghz)
+    if signoff_own[0] != coarse[0] or (coarse[1] is not None and abs(signoff_own[1] - coarse[1]) > 0.01):
+        return f"signoff's divide.csv gives {signoff_own} at {ghz} GHz, the post command {coarse[:2]}"
+    rerun = at_half_step(folder, bench, ghz, f"divide_{bench}_{ghz}ghz_{corner}_fine")
+    return steps_agree(bench, coarse_folder, rerun, ghz)
+
+
+# The verdict of one point at 1/100 and 1/200 of a period must be the
+# same, and the point must divide at both. The smallest excursions of
+# both runs go side by side into excursions.txt of the second folder.
+def steps_agree(bench, coarse_folder, fine_folder, ghz):
+    coarse = judged_by_post(bench, coarse_folder, ghz)
+    fine = judged_by_post(bench, fine_folder, ghz)
+    lines = ["step,divides,smallest_excursion_mv"]
+    for share, (divides, excursion, _) in (("1/100", coarse), ("1/200", fine)):
+        lines.append(f"{share},{int(divides)},{'' if excursion is None else f'{excursion:.2f}'}")
+    (Path(fine_folder) / "excursions.txt").write_text("\n".join(lines) + "\n")
+
+    def shown(excursion):
+        return "none" if excursion is None else f"{excursion:.2f} mV"
+    side_by_side = (f"smallest excursion {shown(coarse[1])} at 1/100 and {shown(fine[1])} at 1/200 "
+                    f"of a period")
+    print(f"{bench}, {ghz} GHz in {Path(fine_folder).name}: {side_by_side}", flush=True)
+    if coarse[0] != fine[0]:
+        return f"the verdicts at {ghz} GHz differ ({side_by_side}; {coarse[2] or fine[2]})"
+    if not coarse[0]:
+        return f"{ghz} GHz does not divide at either step ({side_by_side}; {coarse[2]})"
     return ""
+
+
+# Verdict and smallest excursion in mV of one point in signoff's divide.csv
+def signoff_verdict(folder, ghz):
+    table = folder / "divide.csv"
+    if not table.is_file():
+        raise CannotRun(f"signoff wrote no {table}")
+    for row in csv.DictReader(table.read_text().splitlines()):
+        if row["ghz"] == str(ghz):
+            excursion = row["smallest_excursion_mv"]
+            return row["divides"] == "1", float(excursion) if excursion else None
+    raise CannotRun(f"{table} has no row for {ghz} GHz")
 
 
 # Largest difference of the output's crossing times between two runs
@@ -528,6 +669,15 @@ RULE = [
     ("divide_point_garbled_file", point_garbled_file_fails),
     ("divide_point_outside", point_outside_list_fails),
     ("divide_point_garbled_list", point_list_garbled_fails),
+    ("divide_steps_agree", lambda: steps_of("agree", "latch_toggle", None, None)),
+    ("divide_steps_fine_fails", lambda: expect_steps_fail("fine", "latch_toggle", None, 0.1245, "differ")),
+    ("divide_steps_coarse_fails", lambda: expect_steps_fail("coarse", "latch_toggle", 0.1245, None, "differ")),
+    ("divide_steps_both_fail", lambda: expect_steps_fail("both", "latch_toggle", 0.1245, 0.1245, "either step")),
+    ("divide_steps_pt_under", lambda: expect_steps_fail("pt_under", "ptlatch_toggle", 0.1745, 0.1745, "either step")),
+    ("divide_steps_pt_over", lambda: steps_of("pt_over", "ptlatch_toggle", 0.1755, 0.1755)),
+    ("divide_steps_missing", steps_missing_waveform),
+    ("divide_steps_garbled", steps_garbled_waveform),
+    ("divide_steps_no_bench", lambda: expect_cannot_run(lambda: post_command("no_such_bench"), "no_such_bench")),
 ]
 
 CROSS = [
@@ -537,6 +687,10 @@ CROSS = [
     ("ptlatch_tail_by_hand", lambda: tail_by_hand("ptlatch_dc")),
     ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle")),
 ]
+for bench in ("latch_toggle", "ptlatch_toggle"):
+    for corner in ("tt", "slow"):
+        CROSS.append((f"{bench}_{divide.LAST_GATED}ghz_half_step_{corner}",
+                      lambda bench=bench, corner=corner: last_gated_at_half_step(bench, corner)))
 
 
 def main(arguments):
