@@ -426,16 +426,21 @@ time steps. Its run at commit 30a8d2e gave the results below.
 The spread over the time steps, about 0.6 fs, is the resolution, and the
 fault moves the skew by at most 0.1 fs. The skew cannot catch the shift,
 because the extracted netlist holds no device positions and a 5 nm move
-changes no wire by a measurable capacitance.
+changes no wire by a measurable capacitance. A run at commit e88fa13, on
+the latch with three latching and four clock emitters, gave 799.8 to
+802.8 fs after D rising and -807.4 to -810.8 fs after D falling, clean and
+faulted alike within 0.1 fs, against a spread of 3.4 fs over the steps.
+The skew half of the catch is therefore an open row of the pending list
+(row 35).
 
 
 4 Third round, the driver
-========================
+=========================
 
 The third round checked the first release as landed and read the plan for
 the cells not built yet. Its two findings on the driver are listed below.
-Its other findings concern the PT study and the composite cells, and are
-carried with them.
+Its findings on the latches, the efpair and the planted faults are in
+section 5, and those on the composite cells are carried with those cells.
 
 .. list-table::
    :header-rows: 1
@@ -471,3 +476,106 @@ carried with them.
      - vce_ocdrv over the EN sweep, worst 1.594 V at tt, 125 °C and
        3.465 V, and ocdrv_en_vce with 20 ps edges and with edges as slow as
        the driver's own (1.543 and 1.522 V at tt), at commit 37ff27b
+
+
+5 Third round, the first release
+================================
+
+The third round took the latches, the mux and the efpair as landed against
+decks written apart from the project's benches, with loads and sizes that
+the benches do not use. Its findings on them and on the planted faults are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The slow edge points of the divider benches sit within a few
+       millivolts of the half-swing floor. The latch passes 54 GHz by
+       3.2 mV, and the PT latch fails 48 GHz by 3.4 mV at 100 steps a
+       period and by 1.2 mV at 200, so a verdict can turn on the time step.
+     - minor
+     - The verdict at the highest gated point, 50 GHz, is repeated at half
+       the step for both latch pairs at tt and slow. Both runs are judged
+       by the bench's own post command with its stated swing, must divide,
+       and report their smallest excursions side by side (Section 8.1).
+     - latch_toggle_50ghz_half_step_tt and _slow and
+       ptlatch_toggle_50ghz_half_step_tt and _slow in
+       tests/test_divide.py, with the divide_steps cases of the
+       comparison, at commit b811d38. Both steps agree at every point
+       (table below). The PT latch's slow point fails at both, so its case
+       is a listed miss while ptlatch_divides is pending
+   * - 34
+     - Into a real latch's clock pins the efpair's single-ended delays
+       differ from its 30 fF figures by +19 % (rise) and -43 % (fall), and
+       the differential crossing comes 15 % earlier. A latch's D to Q into
+       a transparent latch's D is 8.7 % above the 6 fF point.
+     - minor
+     - The datasheet gives each cell's drive into the extracted cell that
+       it is made to drive, beside the lumped figures, single-ended and at
+       the crossing of the pair. The characteriser's decks take their
+       operating point balanced, then set the state and measure within
+       250 ps (Section 8.1).
+     - the drive tables of doc/cells_tables.rst. At tt the efpair's Y
+       rises 16.9 % later and falls 40.8 % earlier than into 30 fF, and
+       the crossing comes 15.1 % earlier (A rising). sutrak_latch_1 into
+       its own D is 8.8 % above the 6 fF point on the rise and 3.3 % at the
+       crossing. drive_second_tt and drive_second_slow (tests/drive.tcl)
+       repeat the efpair's figures from a deck written apart within
+       0.01 ps, and drive_doubled, drive_halved, drive_swapped,
+       drive_missing_log and drive_garbled_log must fail
+   * - 35
+     - The complement-shift fault moves the true-complement skew by at
+       most 0.1 fs against a 0.6 fs resolution, so the skew half of the
+       brief's catch cannot be met, and this stood only in a document
+       paragraph.
+     - serious
+     - The skew half is an unmet project row,
+       library:fault:complement_shift/skew, on signoff/pending with its
+       measured figures, which CI prints (Section 6.4). symcheck's rule 1
+       still catches the shift.
+     - signoff/pending at commit 096d0ad, with the figures of
+       ``sh symcheck/skew.sh`` at commit e88fa13 (at most 0.1 fs against
+       3.4 fs on the sized latch). signoff run accepts the row, as it
+       leaves rows of other names to the project
+
+The half-step cases of row 33 gave the smallest excursions below
+(``tclsh tests/run.tcl`` at commit 096d0ad). Half the stated swing is
+125 mV for the latch and 175 mV for the PT latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - 1/100 of a period
+     - 1/200 of a period
+     - Verdict at both steps
+   * - latch_toggle, tt
+     - 225.23 mV
+     - 226.30 mV
+     - divides
+   * - latch_toggle, slow
+     - 178.82 mV
+     - 181.75 mV
+     - divides
+   * - ptlatch_toggle, tt
+     - 215.94 mV
+     - 217.15 mV
+     - divides
+   * - ptlatch_toggle, slow
+     - 149.17 mV
+     - 152.87 mV
+     - fails (listed miss)
+
+The drive figures of row 34 come from ``make char`` and
+``tclsh char/datasheet.tcl`` at commit 6f56048, on the signoff run of commit
+1d6e76c, whose cells and benches are those of 6f56048. Into the clock pair
+the fall is faster and the rise slower than into 30 fF at both corners, so
+the lumped figure is pessimistic at the crossing, on which the latch
+switches.
