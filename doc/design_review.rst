@@ -3,10 +3,11 @@ sutrak design review
 ====================
 
 The design review of the plan took the sutrak plan against the customer's
-requirements in two rounds. The first worked concrete cases through the plan
+requirements in three rounds. The first worked concrete cases through the plan
 by hand calculation and short ngspice checks. The second took two cases sent
 in after the first round, with short ngspice runs on schematic latches and on
-the drawn sutrak_latch_1 as extracted by signoff. Each finding was fixed in
+the drawn sutrak_latch_1 as extracted by signoff. The third checked the first
+release as landed with decks written apart from the project's benches. Each finding was fixed in
 the plan, and section numbers in the tables refer to the sutrak architecture.
 
 The figures in the failing cases are the review's own. Rows 16 to 18 and 26
@@ -483,8 +484,8 @@ section 5, and those on the composite cells are carried with those cells.
 
 The third round took the latches, the mux and the efpair as landed against
 decks written apart from the project's benches, with loads and sizes that
-the benches do not use. Its findings on them and on the planted faults are
-listed below.
+the benches do not use, and probed the latch's speed on schematics. Its
+findings on them and on the planted faults are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +496,42 @@ listed below.
      - Severity
      - Fix
      - Covered by
+   * - 31
+     - Sized for the hot 2 GHz divide (three latching, four clock emitters),
+       the extracted latch pair divides up to 68 GHz at tt and 54 GHz at
+       slow, against 110 GHz unsized. The same sizes on a schematic reach
+       82 and 68 GHz, so wiring costs about a fifth, and no sizing of this
+       topology reached 100 GHz with the benches' 200 mV clock while
+       keeping the hot 2 GHz divide.
+     - serious (goal)
+     - No gate changes. The PT-ratio and swing studies report fmax on
+       extracted cells at each point, and the wiring share of the output
+       and emitter nodes is measured on the extracted netlist (Sections 2.1
+       and 8.2).
+     - ``make wiring-share`` at commit 0290e2b (doc/pt.rst, Section 6).
+       The xschem schematic of sutrak_latch_1 divides to 82 and 62 GHz and
+       its extraction to 68 and 54 GHz, so wiring costs 17 % at tt and 13 %
+       at slow. Wiring is 8.25 of 30.02 fF on Q, 7.00 of 29.00 fF on Q_N
+       and 5.60 of 30.79 fF on the latching pair's emitters. The swing
+       study (``make swing-study`` at commit 6f4929a) gives 62 to 70 GHz at
+       tt at every Vsw from 150 to 350 mV, so latch_fmax stays a missed
+       stretch row on the pending list
+   * - 32
+     - At 2.5 mA a PT latch with the conventional latch's held swing
+       divided no faster on the schematic, and pt 0.5 at 350 mV failed the
+       hot point. The landed PT latch (pt 0.7, 350 mV) reaches 58 and
+       46 GHz against 68 and 54 GHz and fails ptlatch_divides at 48 and
+       50 GHz at slow.
+     - serious
+     - The PT-ratio study sweeps pt from 0.5 to 1.0 at 2.5 and 1.25 mA and
+       250 and 350 mV on extracted cells, and the PT latch is re-chosen
+       inside the window, or its row stays pending with the study's reason
+       (Section 8.2).
+     - ``make pt-study`` at commit 9488295 (24 points, 3,744 ngspice runs,
+       doc/pt.rst). No point under pt 1 meets every divider row and none
+       divides faster than pt 1 of its current and swing (best ratio 0.941
+       at tt at 2.5 mA and 0.964 at 1.25 mA), so sutrak_ptlatch_1 is not
+       re-chosen and ptlatch_divides stays pending with that reason
    * - 33
      - The slow edge points of the divider benches sit within a few
        millivolts of the half-swing floor. The latch passes 54 GHz by
