@@ -93,21 +93,22 @@ proc tests::levels::compare {got expected keys} {
 
 proc tests::levels::cases {} {
 
-    # Committed file against the generator
+    # Committed file against the generator. make rewrites the working
+    # copy, so the copy in the last commit is the one compared.
     tests::check levels_committed {
         lassign [tests::levels::attempt char::levels::generate $tests::root] code text
         set path [file join $tests::root $tests::levels::generated]
         if {$code != 0} {
             string cat "the generator failed: $text"
-        } elseif {![file readable $path]} {
-            string cat "no $path"
+        } elseif {[catch {exec git -C $tests::root show HEAD:$tests::levels::generated} head]} {
+            string cat "git has no committed $tests::levels::generated: $head"
         } else {
-            set committed [split [tests::read_file $path] "\n"]
+            set committed [split "$head\n" "\n"]
             set fresh [split $text "\n"]
             set number [lsearch [lmap old $committed new $fresh {expr {$old ne $new}}] 1]
             if {$number >= 0} {
-                string cat "line [expr {$number + 1}] of $path reads '[lindex $committed $number]', " \
-                    "where the generator writes '[lindex $fresh $number]' (run make)"
+                string cat "line [expr {$number + 1}] of the committed $path reads '[lindex $committed $number]', " \
+                    "where the generator writes '[lindex $fresh $number]' (run make and commit it)"
             }
         }
     }

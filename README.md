@@ -119,8 +119,9 @@ whenever a description, cells/library.tcl, the generator or the signoff
 files change, so the levels, benches and post scripts follow a re-chosen
 description with no other edit. The cell's schematic in xschem/ is drawn
 apart from the description and must be redrawn to the new resistor
-values, or lvs fails. The test levels_committed fails while the committed
-file differs from what the generator writes.
+values, or lvs fails. The test levels_committed fails while the file in
+the last commit differs from what the generator writes, so a regenerated
+file must be committed with the description that changed it.
 
 ## 5 Folders
 
