@@ -1164,7 +1164,7 @@ proc tests::char::efpair_cases {} {
     tests::check char_ef_range_first {tests::char::efpair_range ef_range_first 0.2e-15 20e-15}
     tests::check char_ef_range_last {tests::char::efpair_range ef_range_last 20e-15 0.2e-15}
 
-    tests::check char_ef_balanced {tests::char::balanced $tests::char::efpair va 4}
+    tests::check char_ef_balanced {tests::char::balanced $tests::char::efpair va 6}
     tests::check char_ef_drive_load {tests::char::drive_load}
 }
 
