@@ -524,9 +524,9 @@ listed below.
        250 ps (Section 8.1).
      - the drive tables of doc/cells_tables.rst. At tt the efpair's Y
        rises 16.9 % later and falls 40.8 % earlier than into 30 fF, and
-       the crossing comes 15.1 % earlier (A rising). sutrak_latch_1 into
-       its own D is 8.8 % above the 6 fF point on the rise and 3.3 % at the
-       crossing. drive_second_tt and drive_second_slow (tests/drive.tcl)
+       the crossing comes 15.1 % earlier (A rising). The D to Q of
+       sutrak_latch_1 into a transparent sutrak_latch_1 is 8.8 % above the
+       6 fF point on the rise and 3.3 % at the crossing. drive_second_tt and drive_second_slow (tests/drive.tcl)
        repeat the efpair's figures from a deck written apart within
        0.01 ps, and drive_doubled, drive_halved, drive_swapped,
        drive_missing_log and drive_garbled_log must fail
