@@ -3,10 +3,8 @@
 # pair.py   divider figures of an extracted latch pair
 # ----------------------------------------------------------------------
 
-import concurrent.futures
 import shutil
 import sys
-import time
 from pathlib import Path
 
 STUDIES = Path(__file__).resolve().parent
@@ -151,31 +149,10 @@ def measure(pairs, jobs, label):
     init = window.spiceinit()
     for pair in pairs:
         prepare(pair, init)
-    tasks = [(pair, run) for pair in pairs for run in RUNS]
-    results = {pair.name: {} for pair in pairs}
-    problems = []
-    started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        running = {pool.submit(simulate, pair, run): (pair, run) for pair, run in tasks}
-        for count, future in enumerate(concurrent.futures.as_completed(running), start=1):
-            pair, run = running[future]
-            try:
-                results[pair.name][run] = future.result()
-            except StudyError as problem:
-                problems.append(f"{pair.name} {run}: {problem}")
-            if count % 200 == 0 or count == len(tasks):
-                minutes = (time.monotonic() - started) / 60
-                print(f"{label}: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
-    if problems:
-        raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems[:20]))
-    for pair in pairs:
-        for run, result in sorted(results[pair.name].items()):
-            if result["attempt"]:
-                print(f"{label}: {pair.name} {run} found its operating point only with "
-                      f"'{window.SOLVER[result['attempt']]}'", file=sys.stderr)
+    results, seconds = window.run_all(pairs, list(RUNS), simulate, jobs, label, 200)
     measured = {}
     for pair in pairs:
         values = figures(results[pair.name])
         values["meets_rows"] = meets_rows(values)
         measured[pair.name] = values
-    return measured, len(tasks), time.monotonic() - started
+    return measured, len(pairs) * len(RUNS), seconds

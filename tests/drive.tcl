@@ -9,7 +9,6 @@ namespace eval tests::drive {
     variable corners    {tt slow}
     variable step_ps    0.05
     variable tolerance  0.03
-    variable tool       ""
     variable scratch    ""
 }
 
@@ -17,23 +16,16 @@ namespace eval tests::drive {
 # Characteriser and its figures
 # ----------------------------------------------------------------------
 
+# The characteriser's interpreter of tests/char.tcl, loaded here when the
+# char cases have not loaded it yet
 proc tests::drive::load {} {
-    variable tool
-    set tool [interp create]
-    $tool eval [list source [file join $tests::root char char.tcl]]
-    $tool eval char::config::load
+    if {$tests::char::tool eq ""} {
+        tests::char::load
+    }
 }
 
-proc tests::drive::call {args} {
-    variable tool
-    return [$tool eval $args]
-}
-
-proc tests::drive::attempt {args} {
-    variable tool
-    set code [catch {$tool eval $args} result]
-    return [list $code $result]
-}
+interp alias {} tests::drive::call {} tests::char::call
+interp alias {} tests::drive::attempt {} tests::char::attempt
 
 # A copy of the characteriser's folder of a cell at a corner
 proc tests::drive::copy {name corner cell} {

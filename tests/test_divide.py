@@ -15,6 +15,10 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import case_runner  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -754,34 +758,5 @@ for bench in ("latch_toggle", "ptlatch_toggle"):
                       lambda bench=bench, corner=corner: last_gated_at_half_step(bench, corner)))
 
 
-def main(arguments):
-    groups = {"rule": RULE, "cross": CROSS}
-    listing = arguments[:1] == ["--list"]
-    chosen = arguments[listing:] or ["rule", "cross"]
-    unknown = [name for name in chosen if name not in groups]
-    if unknown:
-        print(f"test_divide.py: no group {unknown[0]}; the groups are rule and cross", file=sys.stderr)
-        return 2
-    if listing:
-        print("\n".join(name for group in chosen for name, _ in groups[group]))
-        return 0
-
-    passed = failed = 0
-    for group in chosen:
-        for name, case in groups[group]:
-            try:
-                reason = case()
-            except Exception as problem:
-                reason = f"could not run: {problem}"
-            if reason:
-                print(f"FAIL {name}: {reason}", flush=True)
-                failed += 1
-            else:
-                print(f"pass {name}", flush=True)
-                passed += 1
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(case_runner.main(__file__, {"rule": RULE, "cross": CROSS}, sys.argv[1:]))

@@ -11,6 +11,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import case_runner  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT / "studies"))
@@ -609,29 +613,5 @@ CASES_RUN = [
 ]
 
 
-def main(arguments):
-    if arguments == ["--list"]:
-        print("\n".join(name for name, _ in CASES_RUN))
-        return 0
-    if arguments:
-        print("usage: test_pt.py [--list]", file=sys.stderr)
-        return 2
-
-    passed = failed = 0
-    for name, case in CASES_RUN:
-        try:
-            reason = case()
-        except Exception as problem:
-            reason = f"could not run: {problem}"
-        if reason:
-            print(f"FAIL {name}: {reason}", flush=True)
-            failed += 1
-        else:
-            print(f"pass {name}", flush=True)
-            passed += 1
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(case_runner.main(__file__, {"all": CASES_RUN}, sys.argv[1:]))

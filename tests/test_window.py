@@ -10,6 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import case_runner  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies" / "window"))
 
@@ -23,20 +27,11 @@ PLOT        = ROOT / "studies" / "window" / "plot.py"
 PLOT_PYTHON = "/usr/bin/python3"
 
 
-def scratch(name):
-    folder = SCRATCH / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
+scratch = case_runner.scratch
 
 
-# Why calling function(*arguments) did not raise a StudyError naming words
 def refused(words, function, *arguments):
-    try:
-        result = function(*arguments)
-    except window.StudyError as problem:
-        return "" if words in str(problem) else f"the message '{problem}' does not say '{words}'"
-    return f"no error, returned {str(result)[:80]}"
+    return case_runner.refused(window.StudyError, words, function, *arguments)
 
 
 # ----------------------------------------------------------------------
@@ -378,29 +373,5 @@ CASES_RUN = [
 ]
 
 
-def main(arguments):
-    if arguments == ["--list"]:
-        print("\n".join(name for name, _ in CASES_RUN))
-        return 0
-    if arguments:
-        print("usage: test_window.py [--list]", file=sys.stderr)
-        return 2
-
-    passed = failed = 0
-    for name, case in CASES_RUN:
-        try:
-            reason = case()
-        except Exception as problem:
-            reason = f"could not run: {problem}"
-        if reason:
-            print(f"FAIL {name}: {reason}", flush=True)
-            failed += 1
-        else:
-            print(f"pass {name}", flush=True)
-            passed += 1
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(case_runner.main(__file__, {"all": CASES_RUN}, sys.argv[1:]))

@@ -142,13 +142,6 @@ def rows(points, measured):
     return table
 
 
-def write_table(path, comment, table):
-    lines = [comment, ",".join(COLUMNS)]
-    lines += [",".join(str(values[column]) for column in COLUMNS) for values in table]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-
-
 # ----------------------------------------------------------------------
 # Half-step check of the fmax edges
 # ----------------------------------------------------------------------
@@ -273,7 +266,7 @@ def main(arguments):
         print(f"pt.py: {problem}", file=sys.stderr)
         return 1
 
-    write_table(table, comment, table_rows)
+    window.write_table(table, comment, table_rows, COLUMNS)
     print(f"pt.py: {len(points)} points drawn and extracted in {drawn[0] / 60:.1f} min "
           f"({drawn[1] / 60:.1f} CPU-min), {options.jobs} at once")
     print(f"pt.py: {count} ngspice runs in {simulated[0] / 60:.1f} min ({simulated[1] / 60:.1f} CPU-min), "

@@ -9,7 +9,6 @@ import math
 import os
 import re
 import resource
-import shlex
 import subprocess
 import sys
 import time
@@ -693,25 +692,6 @@ def measure(points, jobs):
 # Table
 # ----------------------------------------------------------------------
 
-def provenance(arguments, table):
-    command = "python3 studies/swing/swing.py" + "".join(f" {shlex.quote(word)}" for word in arguments)
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True)
-    if head.returncode != 0 or changes.returncode != 0:
-        raise StudyError("git cannot name the commit of this run")
-    changed = [line[3:] for line in changes.stdout.splitlines() if (ROOT / line[3:]) != table]
-    commit = head.stdout.strip() + (" with uncommitted changes" if changed else "")
-    return f"# made by: {command}, at commit {commit}"
-
-
-def write_table(path, comment, rows):
-    lines = [comment, ",".join(COLUMNS)]
-    lines += [",".join(str(values[column]) for column in COLUMNS) for values in rows]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-
-
 # Rows of a written table, refused when a column is missing or a row is short
 def read_table(path):
     path = Path(path)
@@ -753,7 +733,7 @@ def main(arguments):
         if unknown:
             raise StudyError(f"Vsw {unknown} mV is not a point of the sweep {list(SWINGS_MV)}")
         table = (options.table or (RUNS / "partial.csv" if options.swings else TABLE)).resolve()
-        comment = provenance(arguments, table)
+        comment = window.provenance(arguments, "studies/swing/swing.py", table)
         points = sweep_points(swings)
         draw(points, options.jobs)
         rows, own_count, pair_count = measure(points, options.jobs)
@@ -768,7 +748,7 @@ def main(arguments):
         print(f"swing.py: {problem}", file=sys.stderr)
         return 1
 
-    write_table(table, comment, rows)
+    window.write_table(table, comment, rows, COLUMNS)
     wall, cpu = time.monotonic() - started, children_seconds() - cpu
     print(f"swing.py: {len(points)} points, {len(points) * 2} cells drawn and extracted, "
           f"{own_count + pair_count} ngspice runs ({own_count} delay and hot half-step, {pair_count} latch pair), "

@@ -438,15 +438,14 @@ def provenance(arguments, script="studies/window/window.py", table=TABLE):
                              capture_output=True, text=True)
     if head.returncode != 0 or changes.returncode != 0:
         raise StudyError("git cannot name the commit of this run")
-    changed = [line[3:] for line in changes.stdout.splitlines()
-               if line[3:] != str(table.relative_to(ROOT))]
+    changed = [line[3:] for line in changes.stdout.splitlines() if (ROOT / line[3:]) != Path(table).resolve()]
     commit = head.stdout.strip() + (" with uncommitted changes" if changed else "")
     return f"# made by: {command}, at commit {commit}"
 
 
-def write_table(path, comment, rows):
-    lines = [comment, ",".join(COLUMNS)]
-    lines += [",".join(str(values[column]) for column in COLUMNS) for values in rows]
+def write_table(path, comment, rows, columns=COLUMNS):
+    lines = [comment, ",".join(columns)]
+    lines += [",".join(str(values[column]) for column in columns) for values in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -476,30 +475,36 @@ def run(points, jobs):
     init = spiceinit()
     for point in points:
         prepare(point, init)
+    figures, seconds = run_all(points, list(SIMULATIONS), simulate, jobs, "window.py", 40)
+    return [row(point, figures[point.name]) for point in points], seconds
 
-    tasks = [(point, simulation) for point in points for simulation in SIMULATIONS]
+
+# Every run of every point, each a task of the pool. The figures come back
+# by point name and run, and any failed run fails the whole sweep.
+def run_all(points, runs, simulate_one, jobs, label, every):
+    tasks = [(point, name) for point in points for name in runs]
     figures = {point.name: {} for point in points}
     problems = []
     started = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        running = {pool.submit(simulate, point, simulation): (point, simulation) for point, simulation in tasks}
+        running = {pool.submit(simulate_one, point, name): (point, name) for point, name in tasks}
         for count, future in enumerate(concurrent.futures.as_completed(running), start=1):
-            point, simulation = running[future]
+            point, name = running[future]
             try:
-                figures[point.name][simulation] = future.result()
+                figures[point.name][name] = future.result()
             except StudyError as problem:
-                problems.append(f"{point.name} {simulation}: {problem}")
-            if count % 40 == 0 or count == len(tasks):
+                problems.append(f"{point.name} {name}: {problem}")
+            if count % every == 0 or count == len(tasks):
                 minutes = (time.monotonic() - started) / 60
-                print(f"window.py: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
+                print(f"{label}: {count} of {len(tasks)} runs in {minutes:.1f} min", file=sys.stderr, flush=True)
     if problems:
-        raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems))
+        raise StudyError(f"{len(problems)} of {len(tasks)} runs failed:\n  " + "\n  ".join(problems[:20]))
     for point in points:
-        for simulation, result in figures[point.name].items():
+        for name, result in sorted(figures[point.name].items()):
             if result["attempt"]:
-                print(f"window.py: {point.name} {simulation} found its operating point only with "
+                print(f"{label}: {point.name} {name} found its operating point only with "
                       f"'{SOLVER[result['attempt']]}'", file=sys.stderr)
-    return [row(point, figures[point.name]) for point in points], time.monotonic() - started
+    return figures, time.monotonic() - started
 
 
 def main(arguments):
