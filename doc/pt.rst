@@ -160,7 +160,10 @@ solver setting of the hold and toggle window study (gmin 1e-9,
 pt_i2500_vsw250_pt060 at the hot 2 GHz point on typical models). The
 results are in studies/pt/pt.csv, whose first line names the command and
 commit, and ``make pt-plot`` draws fmax(pt)/fmax(1) against pt into
-build/studies/pt/pt.svg.
+build/studies/pt/pt.svg. ``make pt-study PT_JOBS=4`` was run again on a clean
+clone at commit 720c624, with no build folder, and wrote every row of the
+table unchanged (18.8 min of wall time and 74.7 CPU-minutes, four at once on
+8 cores).
 
 Two points carry the descriptions of library cells and check the study's
 benches against signoff. The extracted netlists of pt_i2500_vsw250_pt100 and

@@ -119,7 +119,9 @@ extracted 10 cells and took 830 ngspice runs, three at once on a machine
 with 8 cores, in 6.8 min of wall time and 16.5 CPU-minutes. The results are
 in studies/swing/swing.csv, whose first line names the command and commit.
 The two earlier full runs, at commits 1599998 and f46f0a1, gave the same
-value in every column that they share.
+value in every column that they share. ``make swing-study`` was run again on
+a clean clone at commit 720c624, with no build folder, and wrote every row
+of the table unchanged (5.0 min of wall time and 14.5 CPU-minutes).
 
 
 4 Results
