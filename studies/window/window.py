@@ -20,8 +20,10 @@ from pathlib import Path
 STUDY       = Path(__file__).resolve().parent
 ROOT        = STUDY.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(STUDY.parent))
 
 import divide  # noqa: E402
+import synth  # noqa: E402
 
 RUNS        = ROOT / "build" / "studies" / "window"
 TABLE       = STUDY / "window.csv"
@@ -110,26 +112,14 @@ def point_name(vsw_mv, pt, hold_nx, clock_nx):
 # Resistor sizes from the synthesiser
 # ----------------------------------------------------------------------
 
-def ohms_text(ohms):
-    return f"{ohms:.6g}"
+ohms_text = synth.ohms_text
 
 
 def rppd_sizes(resistances):
-    asked = sorted({ohms_text(ohms) for ohms in resistances}, key=float)
-    done = subprocess.run(["tclsh", str(STUDY / "sizes.tcl"), *asked], cwd=ROOT,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise StudyError(f"sizes.tcl failed: {done.stderr.strip()}")
-    sizes = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) != 4:
-            raise StudyError(f"sizes.tcl printed '{line}'")
-        sizes[words[0]] = (words[1], words[2])
-    missing = [ohms for ohms in asked if ohms not in sizes]
-    if missing:
-        raise StudyError(f"sizes.tcl gave no size for {', '.join(missing)} ohm")
-    return sizes
+    try:
+        return synth.rppd_sizes(resistances)
+    except synth.SynthError as problem:
+        raise StudyError(str(problem)) from None
 
 
 def resistances(vsw_mv, pt):
@@ -143,13 +133,8 @@ def resistances(vsw_mv, pt):
 # Latch netlists
 # ----------------------------------------------------------------------
 
-def rppd_line(name, first, second, ohms, sizes):
-    width, length = sizes[ohms_text(ohms)]
-    return f"{name:<7}{first:<7}{second:<7}VEE    rppd    w={width}e-6 l={length}e-6 b=0"
-
-
-def npn_line(name, collector, base, emitter, nx):
-    return f"{name:<7}{collector:<7}{base:<7}{emitter:<7}VEE    npn13G2 Nx={nx}"
+rppd_line = synth.rppd
+npn_line  = synth.npn
 
 
 # The PT latch's latching pair takes its collectors from the taps P and
