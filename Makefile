@@ -14,7 +14,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export PDK := ihp-sg13g2
 
 FILLS       := sutrak_fill_1 sutrak_fill_2 sutrak_fill_4 sutrak_fill_8
-CELLS       := sutrak_latch_1 sutrak_ptlatch_1 sutrak_mux2_1 sutrak_efpair_1 sutrak_ocdrv_1 $(FILLS)
+CELLS       := sutrak_latch_1 sutrak_ptlatch_1 sutrak_mux2_1 sutrak_mux4_1 sutrak_efpair_1 sutrak_ocdrv_1 $(FILLS)
 SITE        := sutrak_cml
 DESCRIPTIONS := $(CELLS:%=cells/%.tcl)
 SYNTHESISER := $(wildcard sutrak/*.tcl) cells/library.tcl

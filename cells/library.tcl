@@ -11,7 +11,7 @@ dict create \
     v_s_mv           700 \
     v_pd_mv          2300 \
     topologies       {latch mux mux4 efpair driver muxlatch div2 bias fill} \
-    built            {latch mux efpair driver fill} \
+    built            {latch mux mux4 efpair driver fill} \
     itail_ua         {250 25000} \
     swing_mv         {150 350} \
     pt_swing_min_mv  100 \
@@ -24,7 +24,7 @@ dict create \
     switch_share     0.04 \
     enable_ohm       2000 \
     nx               {1 10} \
-    nx_roles         {latch {track hold clock tail} mux {data select tail} driver {pair tail}} \
+    nx_roles         {latch {track hold clock tail} mux {data select tail} mux4 {data select tail} driver {pair tail}} \
     ef_nx            {1 10} \
     ef_sink          {source resistor} \
     followers        {efpair 2 driver 0 mux 0 mux4 0 latch 0 muxlatch 0 div2 0 bias 0 fill 0}

@@ -83,9 +83,16 @@ proc sutrak::draw::via1 {x y} {
     rect metal2 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
 }
 
-proc sutrak::draw::via2 {x y} {
+# A via2 whose pads run along y fits a vertical Metal2 stripe of the
+# minimum width, so it adds no Metal2 beside the stripe
+proc sutrak::draw::via2 {x y {along x}} {
     set cut [sutrak::rules::get Vn_a]
     lassign [pad $cut [sutrak::rules::get Vn_c] [sutrak::rules::get Vn_c1]] wide high
+    if {$along eq "y"} {
+        lassign [list $wide $high] high wide
+    } elseif {$along ne "x"} {
+        error "draw: a via2 runs along x or y, not '$along'"
+    }
     set half [expr {$cut / 2.0 + [sutrak::rules::grid]}]
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     rect metal2 [expr {$x - $wide}] [expr {$y - $high}] [expr {$x + $wide}] [expr {$y + $high}]
@@ -144,9 +151,18 @@ proc sutrak::draw::section {name left width map} {
     lappend sections [list $name $left $width $axis $map]
 }
 
-proc sutrak::draw::crossing {x1 y1 x2 y2 nets} {
+# A box covers every layer, or only the layers it names (Magic's names)
+proc sutrak::draw::crossing {x1 y1 x2 y2 nets {layers {}}} {
     variable crossings
-    lappend crossings [list [um $x1] [um $y1] [um $x2] [um $y2] $nets]
+    set box [list [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]] $nets]
+    if {[llength $layers] > 0} {
+        foreach layer $layers {
+            type $layer
+        }
+        lappend box $layers
+    }
+    lappend crossings $box
 }
 
 proc sutrak::draw::write_properties {} {

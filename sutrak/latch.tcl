@@ -44,13 +44,41 @@ proc sutrak::latch::resistors {description library} {
 
 proc sutrak::latch::draw {name description library figures} {
     variable pins
-    return [stack latch [devices $description $library] $description $figures $pins]
+    return [dict get [stack latch [devices $description $library] $description $figures $pins] width]
+}
+
+# A net of the section's own, with the section's suffix before any _N, so
+# that sections side by side in one cell keep their inner nets apart
+proc sutrak::latch::local {pins name} {
+    if {![dict exists $pins suffix]} {
+        return $name
+    }
+    set suffix [dict get $pins suffix]
+    if {[regexp {^(.*)_N$} $name - stem]} {
+        return ${stem}${suffix}_N
+    }
+    return $name$suffix
+}
+
+# A pin stripe is a port of the cell, or a label only where the pins name
+# it internal (a net between sections, or a second stripe of a port)
+proc sutrak::latch::pin {pins name layer x1 y1 x2 y2 class} {
+    upvar 1 stripes stripes
+    dict set stripes $name [list [expr {($x1 + $x2) / 2.0}] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    if {[dict exists $pins internal] && $name in [dict get $pins internal]} {
+        sutrak::draw::label $name $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    } else {
+        sutrak::draw::port $name $layer $x1 $y1 $x2 $y2 $class signal
+    }
 }
 
 # Three rows over the tail: the upper pair over its select device, the
 # lower pair beside the other select device, and the loads on top. A mux
-# gives the lower pair inputs of its own, a latch cross-couples it.
-proc sutrak::latch::stack {kind parts description figures pins} {
+# gives the lower pair inputs of its own, a latch cross-couples it. The
+# section starts at left. A cell of one section gets its frame here; a
+# cell of sections side by side draws its own frame afterwards. Returns
+# the width and each pin stripe as {x bottom top}.
+proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 1}} {
     lassign [dict get $pins upper] upper_true upper_complement
     lassign [dict get $pins select] select_upper select_lower
     lassign [dict get $pins out] out_true out_complement
@@ -93,12 +121,17 @@ proc sutrak::latch::stack {kind parts description figures pins} {
         lappend map $true $complement $complement $true
     }
     if {$pt < 1} {
-        lappend map P P_N P_N P
+        set tap [local $pins P]
+        set tap_n [local $pins P_N]
+        lappend map $tap $tap_n $tap_n $tap
     }
-    sutrak::draw::section $kind 0 $width $map
+    sutrak::draw::section $kind $left $width $map
     set axis $sutrak::draw::axis
+    set stripes [dict create]
 
-    sutrak::template::frame $figures $width
+    if {$framed} {
+        sutrak::template::frame $figures $width
+    }
 
     # ------------------------------------------------------------------
     # Devices
@@ -129,7 +162,7 @@ proc sutrak::latch::stack {kind parts description figures pins} {
     # Emitter to the top heads on Metal2, bottom heads down to VEE
     set emit_y [expr {$tail_y + $tail_e_bottom + $wire}]
     sutrak::draw::mirror metal2 $tail_e_half [expr {$emit_y - $wire}] [expr {$side_tail + $wire}] [expr {$emit_y + $wire}]
-    sutrak::draw::mirror_label EMIT EMIT metal2 [expr {($tail_e_half + $side_tail) / 2.0}] $emit_y
+    sutrak::draw::mirror_label [local $pins EMIT] [local $pins EMIT] metal2 [expr {($tail_e_half + $side_tail) / 2.0}] $emit_y
     sutrak::draw::mirror_via1 $side_tail $emit_y
     sutrak::draw::mirror metal1 [expr {$side_tail - $wire}] [expr {$r_bottom + $top_bottom}] [expr {$side_tail + $wire}] $emit_y
     sutrak::draw::mirror metal1 [expr {$side_tail - $wire}] 0 [expr {$side_tail + $wire}] [expr {$r_bottom + $low_top}]
@@ -149,7 +182,7 @@ proc sutrak::latch::stack {kind parts description figures pins} {
     set collector_y [expr {$tail_y + $tail_c_y}]
     sutrak::draw::mirror metal1 $tail_c_half [expr {$tail_y + $tail_c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $tail_c_top}]
     sutrak::draw::mirror_via1 $tail_trunk $collector_y
-    sutrak::draw::mirror_label TAIL TAIL metal1 [expr {($tail_c_half + $tail_trunk) / 2.0}] $collector_y
+    sutrak::draw::mirror_label [local $pins TAIL] [local $pins TAIL] metal1 [expr {($tail_c_half + $tail_trunk) / 2.0}] $collector_y
     sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $clock_e_top}]
     foreach y [list $hold_y $track_y] {
         sutrak::draw::mirror metal2 $clock_e_half [expr {$y + $clock_e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $clock_e_top}]
@@ -199,8 +232,8 @@ proc sutrak::latch::stack {kind parts description figures pins} {
         sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$upper - $wire}] [expr {$wire - $side_hold}] [expr {$upper + $wire}]
         sutrak::draw::mirror_via1 $data_x $upper
         sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $base_bottom [expr {$data_x + $wire}] $upper
-        sutrak::draw::port $lower_true metal2 [expr {$axis + $data_x - $wire}] $base_bottom [expr {$axis + $data_x + $wire}] $upper input signal
-        sutrak::draw::port $lower_complement metal2 [expr {$axis - $data_x - $wire}] $base_bottom [expr {$axis - $data_x + $wire}] $upper input signal
+        pin $pins $lower_true metal2 [expr {$axis + $data_x - $wire}] $base_bottom [expr {$axis + $data_x + $wire}] $upper input
+        pin $pins $lower_complement metal2 [expr {$axis - $data_x - $wire}] $base_bottom [expr {$axis - $data_x + $wire}] $upper input
         set select_floor $base_bottom
         set trunk_bottom [expr {$hold_collector - $wire}]
     } else {
@@ -252,11 +285,11 @@ proc sutrak::latch::stack {kind parts description figures pins} {
 
     sutrak::draw::via1 $axis $lower_via
     sutrak::draw::centred metal2 $wire $lower_bottom $lower_via
-    sutrak::draw::port $select_lower metal2 [expr {$axis - $wire}] $lower_bottom [expr {$axis + $wire}] $lower_via input signal
+    pin $pins $select_lower metal2 [expr {$axis - $wire}] $lower_bottom [expr {$axis + $wire}] $lower_via input
 
     sutrak::draw::via1 $axis $upper_via
     sutrak::draw::centred metal2 $wire $upper_bottom $upper_via
-    sutrak::draw::port $select_upper metal2 [expr {$axis - $wire}] $upper_bottom [expr {$axis + $wire}] $upper_via input signal
+    pin $pins $select_upper metal2 [expr {$axis - $wire}] $upper_bottom [expr {$axis + $wire}] $upper_via input
 
     # A Metal2 bar across the shorter stripe makes up the difference and
     # keeps the two pins' wire and capacitance equal. The bar covers its
@@ -282,8 +315,8 @@ proc sutrak::latch::stack {kind parts description figures pins} {
     sutrak::draw::mirror_via1 $data_x $data_y
     set data_bottom [expr {$hold_y + max($hold_c_top, $clock_c_top) + $m2_space + $pitch}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $data_bottom [expr {$data_x + $wire}] $data_y
-    sutrak::draw::port $upper_true metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input signal
-    sutrak::draw::port $upper_complement metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input signal
+    pin $pins $upper_true metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input
+    pin $pins $upper_complement metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input
 
     # ------------------------------------------------------------------
     # Loads above the top row
@@ -335,7 +368,7 @@ proc sutrak::latch::stack {kind parts description figures pins} {
     sutrak::draw::mirror metal2 [expr {-$trunk - $wire}] $trunk_bottom [expr {-$trunk + $wire}] [expr {$load_y + $output_head_top}]
     if {$pt < 1} {
         sutrak::draw::mirror metal2 [expr {-$tap_trunk - $wire}] [expr {$hold_collector - $wire}] [expr {-$tap_trunk + $wire}] [expr {$low_y + $wire}]
-        sutrak::draw::mirror_label P_N P metal2 -$tap_trunk [expr {($hold_collector + $low_y) / 2.0}]
+        sutrak::draw::mirror_label $tap_n $tap metal2 -$tap_trunk [expr {($hold_collector + $low_y) / 2.0}]
     }
 
     # ------------------------------------------------------------------
@@ -349,8 +382,8 @@ proc sutrak::latch::stack {kind parts description figures pins} {
     set out_bottom [expr {$track_y + $clock_e_top + $m2_space}]
     set out_top [expr {$out_y + $pitch * 2}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $out_bottom [expr {$data_x + $wire}] $out_top
-    sutrak::draw::port $out_complement metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output signal
-    sutrak::draw::port $out_true metal2 [expr {$axis - $data_x - $wire}] $out_bottom [expr {$axis - $data_x + $wire}] $out_top output signal
+    pin $pins $out_complement metal2 [expr {$axis + $data_x - $wire}] $out_bottom [expr {$axis + $data_x + $wire}] $out_top output
+    pin $pins $out_true metal2 [expr {$axis - $data_x - $wire}] $out_bottom [expr {$axis - $data_x + $wire}] $out_top output
 
-    return $width
+    return [dict create width $width stripes $stripes]
 }

@@ -26,5 +26,5 @@ proc sutrak::mux::devices {description library} {
 
 proc sutrak::mux::draw {name description library figures} {
     variable pins
-    return [sutrak::latch::stack mux [devices $description $library] $description $figures $pins]
+    return [dict get [sutrak::latch::stack mux [devices $description $library] $description $figures $pins] width]
 }

@@ -7,7 +7,7 @@
 # descriptions it works on.
 
 set sutrak_home [file dirname [file normalize [info script]]]
-foreach part {rules validate draw devices template lef latch mux efpair driver fill} {
+foreach part {rules validate draw devices template lef latch mux mux4 efpair driver fill} {
     source [file join $sutrak_home $part.tcl]
 }
 
