@@ -70,21 +70,27 @@ proc sutrak::mux4::middle {stripe} {
 # A Metal3 route from a via on one stripe to a via on another: along y1
 # to the jog at x, down or up at x to y2, and along y2 to the second via
 proc sutrak::mux4::route {x1 y1 jog y2 x2} {
-    set wire [expr {[sutrak::rules::get Mn_a] / 2.0}]
     sutrak::draw::via2 $x1 $y1 y
-    sutrak::draw::rect metal3 [expr {$x1 - $wire}] [expr {$y1 - $wire}] [expr {$jog + $wire}] [expr {$y1 + $wire}]
-    sutrak::draw::rect metal3 [expr {$jog - $wire}] [expr {$y1 - $wire}] [expr {$jog + $wire}] [expr {$y2 + $wire}]
-    sutrak::draw::rect metal3 [expr {$jog - $wire}] [expr {$y2 - $wire}] [expr {$x2 + $wire}] [expr {$y2 + $wire}]
+    segment $x1 $y1 $jog $y1
+    segment $jog $y1 $jog $y2
+    segment $jog $y2 $x2 $y2
     sutrak::draw::via2 $x2 $y2 y
+}
+
+# A Metal3 wire between two points, carried half its width past each end
+# so that every corner is filled whichever way the route turns
+proc sutrak::mux4::segment {x1 y1 x2 y2} {
+    set wire [expr {[sutrak::rules::get Mn_a] / 2.0}]
+    sutrak::draw::rect metal3 [expr {min($x1, $x2) - $wire}] [expr {min($y1, $y2) - $wire}] \
+        [expr {max($x1, $x2) + $wire}] [expr {max($y1, $y2) + $wire}]
 }
 
 # A self-mapped select line from the axis of one first-stage section to
 # the other's, across the second stage
 proc sutrak::mux4::line {x1 x2 y} {
-    set wire [expr {[sutrak::rules::get Mn_a] / 2.0}]
     sutrak::draw::via2 $x1 $y y
     sutrak::draw::via2 $x2 $y y
-    sutrak::draw::rect metal3 [expr {$x1 - $wire}] [expr {$y - $wire}] [expr {$x2 + $wire}] [expr {$y + $wire}]
+    segment $x1 $y $x2 $y
 }
 
 # Middle of the free interval, snapped, or an error that names the net

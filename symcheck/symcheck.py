@@ -38,10 +38,23 @@ class Section:
 
 
 class Crossing:
-    def __init__(self, index, box, nets):
+    """A box over every layer, or over the wire and cut layers it names."""
+
+    def __init__(self, index, box, nets, layers=None):
         self.index = index
         self.box = box
         self.nets = nets
+        self.layers = layers
+
+    def covers(self, role):
+        if self.layers is None:
+            return True
+        return role is not None and (role[1], role[2]) in self.layers
+
+    def covered(self):
+        if self.layers is None:
+            return "every layer"
+        return " and ".join(sorted(self.names))
 
 
 def to_dbu(text, dbu, what):
@@ -99,19 +112,40 @@ def read_sections(properties, dbu):
     return sections
 
 
+def read_layers(text, key):
+    """Wire and cut layers a box names, as (kind, level) with their names."""
+    try:
+        names = reader.tcl_words(text)
+    except ValueError as error:
+        raise Stop(f"layers of {key} are not a Tcl list: {error}")
+    if not names:
+        raise Stop(f"property {key} names an empty list of layers")
+    layers = set()
+    for name in names:
+        role = reader.MAGIC_LAYERS.get(name)
+        if role is None or role[0] not in ("wire", "cut"):
+            raise Stop(f"property {key} names layer {name}, which is no metal or via layer")
+        layers.add(role)
+    return layers, names
+
+
 def read_crossings(properties, dbu):
     crossings = []
     for index, value in enumerate(numbered(properties, "sutrak_crossing_")):
         key = f"sutrak_crossing_{index}"
         try:
             words = reader.tcl_words(value)
-            nets = reader.tcl_words(words[4]) if len(words) == 5 else None
+            nets = reader.tcl_words(words[4]) if len(words) in (5, 6) else None
         except ValueError as error:
             raise Stop(f"property {key} is not a Tcl list: {error}")
         if nets is None:
-            raise Stop(f"property {key} must hold four coordinates and a list of nets")
+            raise Stop(f"property {key} must hold four coordinates, a list of nets "
+                       f"and, if it covers only some layers, their list")
         corners = [to_dbu(word, dbu, f"corner of {key}") for word in words[:4]]
-        crossings.append(Crossing(index, db.Box(*corners), nets))
+        crossing = Crossing(index, db.Box(*corners), nets)
+        if len(words) == 6:
+            crossing.layers, crossing.names = read_layers(words[5], key)
+        crossings.append(crossing)
     return crossings
 
 
@@ -364,12 +398,14 @@ class Check:
             right = max(right, extent.right + 1)
         return db.Box(left, extent.bottom - 1, right, extent.top + 1)
 
-    def excluded(self, section):
+    def excluded(self, section, role):
+        """Boxes over a layer, with their images, where rule 1 does not look."""
         mirror = section.mirror()
         region = db.Region()
         for crossing in self.crossings:
-            region.insert(crossing.box)
-            region.insert(crossing.box.transformed(mirror))
+            if crossing.covers(role):
+                region.insert(crossing.box)
+                region.insert(crossing.box.transformed(mirror))
         return region.merged()
 
     def shape_layers(self):
@@ -377,9 +413,26 @@ class Check:
             role = self.roles[index]
             if role is None or role[1] in ("note", "text"):
                 continue
-            region = db.Region(self.top.shapes(index)).merged()
+            region = db.Region(self.top.shapes(index))
+            if role[1] == "wire":
+                region += self.residues(role[2])
+            region = region.merged()
             if not region.is_empty():
                 yield index, role, region
+
+    def residues(self, level):
+        """Cuts onto a metal level, which Magic's .mag keeps off the metal's own shapes.
+
+        A via in a .mag takes the place of the metal under and over it,
+        while the GDS draws the metal through, so the metal of a wire level
+        is taken with its cuts.
+        """
+        region = db.Region()
+        for index in self.layout.layer_indexes():
+            role = self.roles[index]
+            if role is not None and role[1] == "cut" and role[2] in (level - 1, level):
+                region += db.Region(self.top.shapes(index))
+        return region
 
     # Rule 1: shapes
     def nets_over(self, region, level):
@@ -391,9 +444,9 @@ class Check:
 
     def rule_one_shapes(self, section):
         mirror = section.mirror()
-        excluded = self.excluded(section)
-        inside = db.Region(self.section_box(section)) - excluded
         for index, role, region in self.shape_layers():
+            excluded = self.excluded(section, role)
+            inside = db.Region(self.section_box(section)) - excluded
             layer = reader.layer_text(self.layout.get_info(index))
             level = role[2] if role[1] != "base" else None
             rest = region - excluded
@@ -514,12 +567,24 @@ class Check:
                 name = self.nets.name(net)
                 if name in crossing.nets:
                     continue
-                for level in sorted(self.nets.conductors):
-                    inside = self.nets.region(net, level) & box
+                if crossing.layers is None:
+                    for level in sorted(self.nets.conductors):
+                        inside = self.nets.region(net, level) & box
+                        if not inside.is_empty():
+                            self.rule_two_finding(crossing, name, reader.METALS[level], inside)
+                    continue
+                for index, role, region in self.shape_layers():
+                    if not crossing.covers(role) or role[2] not in self.nets.conductors:
+                        continue
+                    inside = self.nets.region(net, role[2]) & region & box
                     if not inside.is_empty():
-                        self.add(f"rule 2: crossing box {crossing.index} {self.units.box(crossing.box)} "
-                                 f"holds {name or 'a device net'} on {reader.METALS[level]} at "
-                                 f"{self.units.box(inside.bbox())}, not only {' and '.join(crossing.nets)}")
+                        layer = reader.layer_text(self.layout.get_info(index))
+                        self.rule_two_finding(crossing, name, layer, inside)
+
+    def rule_two_finding(self, crossing, name, layer, inside):
+        self.add(f"rule 2: crossing box {crossing.index} {self.units.box(crossing.box)} over "
+                 f"{crossing.covered()} holds {name or 'a device net'} on {layer} at "
+                 f"{self.units.box(inside.bbox())}, not only {' and '.join(crossing.nets)}")
 
     # Rule 3
     def wire_length(self, region):

@@ -26,6 +26,14 @@ namespace eval tests::symcheck {
         symcheck_unknown_layer  symcheck_unknown_layer.mag  {"unknown layer metal4" "1 finding"}
         symcheck_unnamed        symcheck_unnamed.mag        {"a net it cannot name" "1 finding"}
         symcheck_even           symcheck_even.mag           {"not an odd number of 0.480 um sites" "1 finding"}
+        symcheck_pair_boxed     symcheck_pair_boxed.mag     {}
+        symcheck_pair_unboxed   symcheck_pair_unboxed.mag   {"rule 1: metal3 shape of P at (1.580, 2.400; 2.400, 2.600) has no mirror image" "rule 1: via2 shape of P_N at (3.020, 1.900; 3.220, 2.100) has no mirror image" "10 findings"}
+        symcheck_pair_pin_order symcheck_pair_pin_order.mag {"rule 3: P has 7.640 um of wire and P_N 9.560 um" "1 finding"}
+        symcheck_pair_box_metal2    symcheck_pair_box_metal2.mag    {"rule 1: metal2 shape of P at (1.780, 3.000; 2.100, 3.200) has no mirror image"}
+        symcheck_pair_box_other_net symcheck_pair_box_other_net.mag {"rule 2: crossing box 0 (0.620, 1.900; 2.400, 2.600) over metal3 and via2 holds Q on metal3" "1 finding"}
+        symcheck_pair_extra_via     symcheck_pair_extra_via.mag     {"rule 1: via2 shape of P at (1.580, 0.900; 1.780, 1.100) has no mirror image" "rule 3: P has 3 via2 cuts and P_N 2"}
+        symcheck_pair_box_poly      symcheck_pair_box_poly.mag      {"names layer poly, which is no metal or via layer" "1 finding"}
+        symcheck_pair_box_empty     symcheck_pair_box_empty.mag     {"names an empty list of layers" "1 finding"}
     }
 }
 
@@ -43,6 +51,30 @@ proc tests::symcheck::cases {} {
             [list tests::symcheck::judge $name $folder $texts]
     }
     gds_cases
+    unboxed_mux4
+}
+
+# The built mux4 without its crossing boxes: every route between its
+# sections must break rule 1
+proc tests::symcheck::unboxed_mux4 {} {
+    variable script
+    set name symcheck_mux4_unboxed
+    tests::declare $name
+    set built [file join $tests::root build mag sutrak_mux4_1.mag]
+    if {[catch {tests::scratch $name} folder]} {
+        tests::record $name "setup: $folder" 1
+        return
+    }
+    if {![file readable $built]} {
+        tests::record $name "no $built; run make cells first" 1
+        return
+    }
+    set lines [lsearch -all -inline -not -regexp [split [tests::read_file $built] "\n"] {^string sutrak_crossing_}]
+    tests::write_file [file join $folder sutrak_mux4_1.mag] [join $lines "\n"]
+    set command [list python3 $script --path [file dirname $built] \
+        --gds [file join $tests::root build gds sutrak_mux4_1.gds] [file join $folder sutrak_mux4_1.mag]]
+    tests::job $name $folder symcheck $command [list tests::symcheck::judge $name $folder \
+        {"rule 1: metal3 shape of Y0 at" "rule 1: metal3 shape of Y1" "rule 1: via2 shape of Y0_N at" "rule 1: metal3 shape of S0 at"}]
 }
 
 # Why a run's output does not match, or ""
