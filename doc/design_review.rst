@@ -616,3 +616,43 @@ The drive figures of row 34 come from ``make char`` and
 the fall is faster and the rise slower than into 30 fF at both corners, so
 the lumped figure is pessimistic at the crossing, on which the latch
 switches.
+
+
+6 Third round, the composite cells
+==================================
+
+The reviewer's reading of the plan for the cells of the second group found
+the case below. It is carried with the first composite cell, sutrak_mux4_1,
+and rows 39 to 41 wait for the mux-latch and the dividers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A pair that runs between two sections (the mux4's first-stage
+       outputs, the divider's master-to-slave pair, the mux-latch's latch
+       output) leaves its section on one side, so rule 1 fails in both
+       sections, and with the latch's pin order the two routes differ by
+       1.92 µm (rule 3). The plan boxed only cross-coupled pairs.
+     - serious
+     - Every pair between sections runs in a crossing box in each section
+       it touches, and a box may cover only the layers it names. The mux4's
+       routes are on Metal3 in boxes over Metal3 and Via2, its second stage
+       sits between the first-stage sections, and it takes each first-stage
+       output on the place of its own side, so both nets of a pair have
+       routes of one length (Sections 2.5 and 5, and the template datasheet,
+       Section 5).
+     - symcheck finds nothing on sutrak_mux4_1 (``make symcheck`` at commit
+       4cad730). The cases symcheck_pair_boxed, symcheck_pair_unboxed (an
+       unboxed pair between sections, which must fail rule 1),
+       symcheck_pair_pin_order (the 1.92 µm case, rule 3),
+       symcheck_pair_box_metal2, symcheck_pair_box_other_net,
+       symcheck_pair_extra_via, symcheck_pair_box_poly,
+       symcheck_pair_box_empty and symcheck_mux4_unboxed (the built mux4
+       with its boxes taken out) in tests/symcheck.tcl

@@ -525,12 +525,104 @@ one crossing box, written into the .mag as a property by ``make``.
 Inside the box Q_N crosses the axis on Metal1 and Q on Metal2. Q_N takes a
 short Metal2 bridge, so each net has two Via1 cuts in the box.
 
+A pair that runs between two sections leaves its section on one side, so it
+cannot be its own mirror image there. In sutrak_mux4_1 (three mux sections
+with their axes at a = 9.36, 28.08 and 46.80 µm) every such route is on
+Metal3, with upright Via2 cuts onto the Metal2 pin stripes, and runs in
+crossing boxes that cover only Metal3 and Via2. The devices, the Metal1 and
+the Metal2 under a box stay under rule 1. The boxes below are written into
+the .mag by ``make``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 12 12 22
+
+   * - Box
+     - Section
+     - Left
+     - Right
+     - Bottom
+     - Top
+     - Nets
+   * - 0
+     - 0
+     - 8.78
+     - 18.72
+     - 12.41
+     - 18.24
+     - Y0, Y0_N
+   * - 1
+     - 1
+     - 18.72
+     - 28.66
+     - 12.41
+     - 13.18
+     - Y0, Y0_N
+   * - 2, 3, 4
+     - 2
+     - 37.44
+     - 48.34
+     - 5.12
+     - 18.24
+     - Y1, Y1_N
+   * - 5
+     - 1
+     - 27.50
+     - 37.44
+     - 5.12
+     - 5.89
+     - Y1, Y1_N
+   * - 6, 7
+     - 0, 2
+     - a - 0.10
+     - a + 0.10 or the section's side
+     - 7.14
+     - 7.43
+     - S0
+   * - 8, 9
+     - 0, 2
+     - a - 0.10
+     - a + 0.10 or the section's side
+     - 11.34
+     - 11.63
+     - S0_N
+
+Boxes 2 to 4 are three rectangles, the top band, the turn right of the third
+axis and the return along the bottom, which together leave the third
+section's S0 and S0_N cuts outside. On the height of the template, the
+first-stage outputs leave their stripes at y = 17.62 and 18.10 µm, level with
+the top row's collectors, and reach the second stage's A places at 12.56
+and 13.04 µm, between the track and hold rows. Y1 and Y1_N reach the B places
+at 5.27 and 5.75 µm, and the S0 lines run at 7.29 and 11.49 µm. Every
+Metal3 route keeps more than 2.6 µm from the VBIAS track (2.25 to 2.45 µm).
+
+The first-stage outputs keep their side, because the second stage takes Y0_N
+on its A place left of its axis and Y0 on its A_N place. Y0_N's route is then
+Y0's moved two tracks left and 0.48 µm down, so the two routes have the same
+length and cuts. Y1 turns right of the third section's axis, clear of the S0
+lines, and Y1_N runs inside it one track and 0.48 µm in at each end, which
+again gives both the same length. Feeding Y0 to the A place and Y0_N to the
+A_N place instead would make the two routes of a pair differ by 1.92 µm,
+which rule 3 refuses (case symcheck_pair_pin_order).
+
+S0 and S0_N join the first and third sections on Metal3 across the second
+section, which is symmetric about its own axis. In the outer sections a
+mirrored dummy stub would have to end on the cell side, where the edge rule
+forbids a wire, so the lines there run in boxes of their own.
+
+In a .mag, Magic draws a via in place of the metal under and over it, while
+the GDS draws the metal through. symcheck therefore takes each metal level
+with the cuts that land on it, so two vias at different heights on mirrored
+stripes leave the Metal2 symmetric and only the cuts, here inside their boxes,
+differ.
+
 
 6 Cells
 =======
 
 The two latches, the mux, the emitter-follower pair and the driver of the
-first group are one section each. Widths are read
+first group are one section each, and sutrak_mux4_1 is three mux sections of
+39 sites side by side. Widths are read
 from the LEF that ``make`` writes, and areas are the area_um2 figure that the
 lvs check of ``signoff run signoff/sutrak.toml`` reports.
 
@@ -562,6 +654,12 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - 18.72 µm
      - 26.46 µm
      - 495.33 µm²
+   * - sutrak_mux4_1
+     - none
+     - 117
+     - 56.16 µm
+     - 26.46 µm
+     - 1,485.99 µm²
    * - sutrak_efpair_1
      - none
      - 37
