@@ -16,6 +16,7 @@ namespace eval char::levels {
     variable pins {
         latch   {D a D_N a CLK b CLK_N b Q out Q_N out}
         mux     {A a A_N a B a B_N a S b S_N b Y out Y_N out}
+        mux4    {A a A_N a B a B_N a C a C_N a D a D_N a S0 b S0_N b S1 b S1_N b Y out Y_N out}
         efpair  {A a A_N a Y shifted Y_N shifted}
         driver  {A a A_N a EN c Y out Y_N out}
     }
