@@ -620,3 +620,83 @@ within 0.3 %. A doubled, halved or sign-swapped figure and swapped edges
 fail. tests/char_driver.tcl repeats the enable and disable times from its
 own waveform deck on the extracted netlist, within 1 ps of the Liberty at
 both corners.
+
+
+8 4:1 mux
+=========
+
+sutrak_mux4_1 is a tree of three mux sections of sutrak_mux2_1's size side
+by side, each with its own 2.5 mA tail on VBIAS. The first-stage sections on
+the outside select A or B and C or D on S0, and the second stage between
+them selects on S1, so Y = S1 ? (S0 ? D : C) : (S0 ? B : A). No stack is
+more than three devices high. The cell is 117 sites (56.16 × 26.46 µm,
+1,485.99 µm²). The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - A, A_N, B, B_N, C, C_N, D, D_N
+     - input
+     - A (VCC - 250 mV to VCC)
+   * - S0, S0_N, S1, S1_N
+     - input
+     - B (VCC - 1.12 V to VCC - 0.87 V)
+   * - Y, Y_N
+     - output
+     - A
+   * - VBIAS, VCC, VEE
+     - supply
+     - as for every cell
+
+The second stage takes each first-stage output pair with its complement on
+the true data pin, so every route between sections keeps its side and both
+nets of a pair have the same length (the sutrak template, Section 5). Its
+output is therefore the complement of the selected pair, and Y sits left of
+its axis. S0 drives two select pairs and carries about twice a mux's select
+capacitance.
+
+The figures below come from ``signoff sim signoff/sutrak.toml`` with the
+benches mux4_dc and mux4_delay on the cell extracted at commit 2d060fd.
+mux4_dc takes the swing and the largest Vce in every state of the six input
+pairs, and mux4_delay drives each data pair with a 6 ps edge from a balanced
+operating point, with the selects set to pass it, into 6 fF on Y and Y_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+   * - A to Y, rise and fall
+     - 5.28 and 5.28 ps
+     - 6.44 and 6.44 ps
+   * - B to Y, rise and fall
+     - 5.29 and 5.28 ps
+     - 6.44 and 6.44 ps
+   * - C to Y, rise and fall
+     - 5.62 and 5.62 ps
+     - 6.80 and 6.80 ps
+   * - D to Y, rise and fall
+     - 5.62 and 5.62 ps
+     - 6.80 and 6.80 ps
+   * - Largest spread over the four inputs (mux4_mismatch, at most 0.5 ps)
+     - 0.34 ps
+     - 0.36 ps
+   * - Swing over 250 mV, 125 °C (swing_mux4)
+     - 
+     - 0.964 at 3.135 V, 0.974 at 3.465 V
+   * - Largest Vce, 125 °C (vce_mux4, at most 1.6 V)
+     - 
+     - 1.120 V at 3.135 V, 1.179 V at 3.465 V
+
+Each first-stage section is balanced within 0.01 ps (A against B and C
+against D). The spread comes from the second stage's two inputs. Y1 turns
+right of the C and D section's axis to pass the S0 lines and reaches the
+second stage's lower pair, so its Metal3 route is about 35 µm long against
+about 25 µm for Y0, and C and D reach Y 0.34 ps later at tt and 0.36 ps
+later at slow. The fan-out of S0 into two sections does not enter the data
+delays. A route of equal length for Y0 would bring the spread near zero at
+the cost of the same 0.34 ps on A and B, and is not drawn.
