@@ -1,14 +1,16 @@
 // ----------------------------------------------------------------------
-// demo.v   sutrak demo block, dividers, mux and line driver
+// demo.v   sutrak demo block, dividers, muxes and line driver
 // ----------------------------------------------------------------------
 
-module demo (CLK, CLK_N, SELA, SELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N, PICK, PICK_N,
-             LINE, LINE_N, VBIAS, VCC, VDD_CMOS, VEE);
+module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N,
+             PICK, PICK_N, CHOICE, CHOICE_N, LINE, LINE_N, VBIAS, VCC, VDD_CMOS, VEE);
 
     input  CLK;
     input  CLK_N;
     input  SELA;
     input  SELA_N;
+    input  PTSELA;
+    input  PTSELA_N;
     input  EN_IN;
     output OUT;
     output OUT_N;
@@ -16,6 +18,8 @@ module demo (CLK, CLK_N, SELA, SELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N, PICK, 
     output PTOUT_N;
     output PICK;
     output PICK_N;
+    output CHOICE;
+    output CHOICE_N;
     output LINE;
     output LINE_N;
     inout  VBIAS;
@@ -29,6 +33,8 @@ module demo (CLK, CLK_N, SELA, SELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N, PICK, 
     wire   PTMID_N;
     wire   SEL;
     wire   SEL_N;
+    wire   PTSEL;
+    wire   PTSEL_N;
     wire   EN;
 
     // Divider of conventional latches
@@ -83,13 +89,23 @@ module demo (CLK, CLK_N, SELA, SELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N, PICK, 
         .VEE   (VEE)
     );
 
-    // The select arrives at A level and is shifted to B level for the mux
+    // The selects arrive at A level and are shifted to B level for the muxes
 
     sutrak_efpair_1 shift (
         .A     (SELA),
         .A_N   (SELA_N),
         .Y     (SEL),
         .Y_N   (SEL_N),
+        .VBIAS (VBIAS),
+        .VCC   (VCC),
+        .VEE   (VEE)
+    );
+
+    sutrak_efpair_1 ptshift (
+        .A     (PTSELA),
+        .A_N   (PTSELA_N),
+        .Y     (PTSEL),
+        .Y_N   (PTSEL_N),
         .VBIAS (VBIAS),
         .VCC   (VCC),
         .VEE   (VEE)
@@ -106,6 +122,29 @@ module demo (CLK, CLK_N, SELA, SELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N, PICK, 
         .S_N   (SEL_N),
         .Y     (PICK),
         .Y_N   (PICK_N),
+        .VBIAS (VBIAS),
+        .VCC   (VCC),
+        .VEE   (VEE)
+    );
+
+    // CHOICE follows the PT divider while PTSELA is high, and the
+    // complement of the chosen divider while SELA is high
+
+    sutrak_mux4_1 choose (
+        .A     (OUT),
+        .A_N   (OUT_N),
+        .B     (OUT_N),
+        .B_N   (OUT),
+        .C     (PTOUT),
+        .C_N   (PTOUT_N),
+        .D     (PTOUT_N),
+        .D_N   (PTOUT),
+        .S0    (SEL),
+        .S0_N  (SEL_N),
+        .S1    (PTSEL),
+        .S1_N  (PTSEL_N),
+        .Y     (CHOICE),
+        .Y_N   (CHOICE_N),
         .VBIAS (VBIAS),
         .VCC   (VCC),
         .VEE   (VEE)

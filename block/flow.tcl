@@ -26,14 +26,16 @@ set seed      [setting BLOCK_SEED 1]
 # Floorplan values
 # ----------------------------------------------------------------------
 
-# The four latches take 268 sites, the mux 39, the follower pair 37 and the
-# driver 53, so 397 in all. Detailed placement could not fit the last
-# latch beside those that global placement left in the middle at 160 sites
-# a row without the driver, nor at 240 with it, so a row holds 250.
+# The four latches take 268 sites, the muxes 39 and 117, the two follower
+# pairs 74 and the driver 53, so 551 in all. Detailed placement could not
+# fit the last latch beside those that global placement left in the middle
+# at 160 sites a row without the driver, nor at 240 with it, so a row holds
+# 250. With the 4:1 mux, two rows of 300 failed the same way, so a third
+# row of 250 is added rather than widening the two.
 set site          sutrak_cml
 set site_width    0.48
 set row_height    26.46
-set rows          2
+set rows          3
 set row_sites     250
 set margin_x      4.80
 set margin_y      4.20
@@ -188,12 +190,14 @@ odb::dbRegion_destroy $kit_region
 
 global_placement -skip_io -density 0.70
 
-set_io_pin_constraint -pin_names {CLK CLK_N SELA SELA_N} -region left:*
-set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N PICK PICK_N LINE LINE_N} -region right:*
+set_io_pin_constraint -pin_names {CLK CLK_N SELA SELA_N PTSELA PTSELA_N} -region left:*
+set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N PICK PICK_N CHOICE CHOICE_N
+    LINE LINE_N} -region right:*
 set_io_pin_constraint -pin_names {EN_IN} -region bottom:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 \
-    -group_pins {CLK CLK_N} -group_pins {SELA SELA_N} -group_pins {OUT OUT_N} \
-    -group_pins {PTOUT PTOUT_N} -group_pins {PICK PICK_N} -group_pins {LINE LINE_N}
+    -group_pins {CLK CLK_N} -group_pins {SELA SELA_N} -group_pins {PTSELA PTSELA_N} \
+    -group_pins {OUT OUT_N} -group_pins {PTOUT PTOUT_N} -group_pins {PICK PICK_N} \
+    -group_pins {CHOICE CHOICE_N} -group_pins {LINE LINE_N}
 
 global_placement -density 0.70
 detailed_placement
