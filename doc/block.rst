@@ -5,22 +5,24 @@ sutrak demo block
 The demo block is the routed block that signoff's routed check judges. It
 holds two divide-by-2 stages, one of two sutrak_latch_1 cells and one of two
 sutrak_ptlatch_1 cells, a sutrak_mux2_1 that selects between their
-outputs, a sutrak_efpair_1 that shifts the select to B level, and a
-sutrak_ocdrv_1 that drives the mux output off the block on open collectors.
-The driver's enable comes from the kit's CMOS buffer sg13g2_buf_1. Two rows
-of the sutrak_cml site and one row of the kit's CoreSite share one core.
+outputs, a sutrak_mux4_1 that selects among their outputs and complements,
+two sutrak_efpair_1 cells that shift the selects to B level, and a
+sutrak_ocdrv_1 that drives the 2:1 mux output off the block on open
+collectors. The driver's enable comes from the kit's CMOS buffer
+sg13g2_buf_1. Three rows of the sutrak_cml site and one row of the kit's
+CoreSite share one core.
 OpenROAD places and routes block/demo.v with block/flow.tcl, KLayout writes
 its GDS from the DEF, the cells' own GDS and the kit's standard-cell GDS
 with block/def2gds.py, and block/lengths.tcl reports the routed length of
 every differential pair.
 
-The figures below come from ``make block`` with the default 4 threads on
-commit 926f293, after ``make`` had built every cell, followed by
-``signoff run signoff/sutrak.toml --only routed``. The target writes
-build/block/demo.odb, demo.def, demo.gds and lengths.txt. Runs of
-``make block`` with BLOCK_THREADS set to 1, 2 and 3 on the same commit
-wrote the same DEF. ``.ci/run`` on a clean clone of commit 6bf1ca7, which
-places the same netlist, passed the routed check too.
+The figures below come from ``taskset -c 6-7 make block`` with the
+default 4 threads on two cores, on commit 80d764d, after ``make`` had built
+every cell and schematic, followed by
+``signoff run signoff/sutrak.toml --only routed`` on the same commit. The
+target writes build/block/demo.odb, demo.def, demo.gds and lengths.txt.
+Runs of ``make block`` with BLOCK_THREADS set to 1, 2 and 3 on the same
+commit wrote the same DEF. ``.ci/run`` has not been run on this netlist.
 
 
 1 Circuit
@@ -76,10 +78,47 @@ VBIAS. The latches are listed below.
      - PTOUT
      - PTOUT_N
 
-The mux, pick, takes OUT on its A inputs and PTOUT on its B inputs, so its
-output PICK follows the PT stage while SELA is high. SELA and SELA_N are
-A-level block inputs, and the follower pair, shift, turns them into the
+The 2:1 mux, pick, takes OUT on its A inputs and PTOUT on its B inputs, so
+its output PICK follows the PT stage while SELA is high. SELA and SELA_N
+are A-level block inputs, and the follower pair, shift, turns them into the
 B-level SEL and SEL_N that the mux's select pair needs.
+
+The 4:1 mux, choose, takes both stages' outputs, each once as it is and
+once with its pair swapped. SEL drives its S0 pair, which picks the
+complement, and PTSEL drives its S1 pair, which picks the PT stage. Its
+output CHOICE is given by the selects as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - PTSELA
+     - SELA
+     - Input
+     - CHOICE
+   * - 0
+     - 0
+     - A = OUT, A_N = OUT_N
+     - OUT
+   * - 0
+     - 1
+     - B = OUT_N, B_N = OUT
+     - OUT_N
+   * - 1
+     - 0
+     - C = PTOUT, C_N = PTOUT_N
+     - PTOUT
+   * - 1
+     - 1
+     - D = PTOUT_N, D_N = PTOUT
+     - PTOUT_N
+
+PTSELA and PTSELA_N are A-level block inputs like SELA, and a second
+follower pair, ptshift, shifts them to the B-level PTSEL and PTSEL_N. A
+B-level input pair would have saved the 37 sites and the current of
+that follower pair, but the block's two selects would then need different
+levels. With both at A level, the two selects are driven alike, from any
+A-level output such as a latch's Q.
 
 The driver, drive, takes PICK and PICK_N on its A-level inputs and drives
 LINE and LINE_N, which must be returned to VCC through the line's
@@ -138,37 +177,47 @@ rail (Section 4).
      - input
      - Metal3
      - left
-     - y = 29.82 and 28.98
+     - y = 41.58 and 40.74
    * - SELA, SELA_N
      - input
      - Metal3
      - left
-     - y = 24.78 and 23.94
+     - y = 38.22 and 37.38
+   * - PTSELA, PTSELA_N
+     - input
+     - Metal3
+     - left
+     - y = 36.54 and 35.70
    * - EN_IN
      - input
      - Metal2
      - bottom
-     - x = 21.36
+     - x = 58.80
    * - OUT, OUT_N
      - output
      - Metal3
      - right
-     - y = 28.14 and 28.98
+     - y = 36.54 and 37.38
    * - PTOUT, PTOUT_N
      - output
      - Metal3
      - right
-     - y = 21.42 and 22.26
+     - y = 33.18 and 34.02
    * - PICK, PICK_N
      - output
      - Metal3
      - right
-     - y = 31.50 and 32.34
+     - y = 43.26 and 44.10
+   * - CHOICE, CHOICE_N
+     - output
+     - Metal3
+     - right
+     - y = 46.62 and 47.46
    * - LINE, LINE_N
      - output, open collector
      - Metal3
      - right
-     - y = 36.54 and 37.38
+     - y = 51.66 and 52.50
    * - VCC
      - inout
      - Metal4
@@ -194,11 +243,12 @@ rail (Section 4).
 3 Floorplan
 ===========
 
-The core holds a kit row of CoreSite (3.78 µm) at the bottom and two sutrak
-rows (26.46 µm, seven kit rows each) above it, all 250 sites of 0.48 µm
-wide. The kit row is flipped, so its VSS rail at y = 3.78 µm is the VEE
-rail of sutrak row 0. Sutrak row 1 is flipped, so the two sutrak rows share
-the VCC rail at y = 30.24 µm. The floorplan figures are listed below.
+The core holds a kit row of CoreSite (3.78 µm) at the bottom and three
+sutrak rows (26.46 µm, seven kit rows each) above it, all 250 sites of
+0.48 µm wide. The kit row is flipped, so its VSS rail at y = 3.78 µm is the
+VEE rail of sutrak row 0. Sutrak row 1 is flipped, so rows 0 and 1 share
+the VCC rail at y = 30.24 µm, and rows 1 and 2 share the VEE rail at
+y = 56.70 µm. The floorplan figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -208,11 +258,11 @@ the VCC rail at y = 30.24 µm. The floorplan figures are listed below.
      - Value
      - Note
    * - Die
-     - 129.60 × 65.10 µm
-     - 8437.0 µm²
+     - 129.60 × 91.56 µm
+     - 11866.2 µm²
    * - Core
-     - 120.00 × 56.70 µm
-     - 6804.0 µm², at the origin
+     - 120.00 × 83.16 µm
+     - 9979.2 µm², at the origin
    * - Margin
      - 4.80 µm left and right, 4.20 µm top and bottom
      - room for pins and strap ends
@@ -220,14 +270,17 @@ the VCC rail at y = 30.24 µm. The floorplan figures are listed below.
      - 250 CoreSite sites
      - MX at y = 0
    * - Sutrak rows
-     - 2 of 250 sutrak_cml sites
-     - R0 at y = 3.78, MX at y = 30.24
+     - 3 of 250 sutrak_cml sites
+     - R0 at y = 3.78, MX at y = 30.24, R0 at y = 56.70
    * - Cell area, sutrak rows
-     - 5042.2 µm²
-     - 397 of 500 sites, 79 % of the rows
+     - 6998.1 µm²
+     - 551 of 750 sites, 73 % of the rows
    * - Cell area, kit row
      - 7.3 µm²
      - 4 of 250 sites
+   * - Cell area, whole core
+     - 7005.4 µm²
+     - 70 % of the core
    * - Routing tracks
      - x pitch 0.48 µm, y pitch 0.42 µm
      - Metal1 to Metal5, x offset 0.24 µm
@@ -244,14 +297,23 @@ kit row. With the kit row first, every sutrak cell counts as a macro of more
 than six rows, and global placement left all of them stacked in the middle
 of the core.
 
-The four latches take 268 sites, the mux 39, the follower pair 37 and the
-driver 53, which leaves 103 of the 500 sutrak sites to fill cells. Detailed
-placement failed at 160 sites a row without the driver, and at 240 sites
-with it, because it could not fit the last latch beside those that global
-placement had left in the middle. The 240-site floorplan failed for the
-committed driver LEF and passed for a copy of the same file at another
-path, so the placement depends on more than the netlist and the floorplan,
-and the 250-site rows keep some margin.
+The four latches take 268 sites, the 2:1 mux 39, the 4:1 mux 117, the two
+follower pairs 74 and the driver 53, which leaves 199 of the 750 sutrak
+sites to fill cells. Before the 4:1 mux was added, detailed placement failed
+at 160 sites a row without the driver, and at 240 sites with it, because it
+could not fit the last latch beside those that global placement had left in
+the middle. The 240-site floorplan failed for the committed driver LEF and
+passed for a copy of the same file at another path, so the placement
+depends on more than the netlist and the floorplan, and the 250-site rows
+keep some margin.
+
+The 4:1 mux's 117 sites were placed by adding a row rather than by
+widening the two rows. The flow of commit 80d764d with two rows of 300
+sites (92 % full) failed detailed placement on slave and ptslave. With two
+rows of 350 sites (79 %) it placed and routed with 2247 µm of signal wire,
+against 2059 µm for three rows of 250, whose core of 120.00 × 83.16 µm is
+also closer to square than the 168.00 × 56.70 µm of two such rows. Only
+the two row values were changed in these trials.
 
 
 4 Supplies and bias
@@ -285,7 +347,8 @@ the kit row. The supply and bias shapes are listed below.
    * - VBIAS
      - Metal3
      - 0.20 µm
-     - over each sutrak row's track, 2.35 µm from the row's VEE edge
+     - over each sutrak row's track, 2.35 µm from the row's VEE edge, at
+       y = 6.13, 54.35 and 59.05
    * - VCC, VEE
      - Metal4
      - 1.20 µm
@@ -315,10 +378,10 @@ y = 1.44 µm and never touch the VDD_CMOS rail.
 5 Placement
 ===========
 
-Global and detailed placement put the follower pair, master, ptmaster and
-the mux in row 0 (210 sites) and slave, ptslave and the driver in row 1
-(187 sites). The two conventional latches are stacked one over the other.
-The buffer sits near the middle of the kit row.
+Global and detailed placement put master, ptslave and the driver in row 0
+(187 sites), slave and the 4:1 mux in row 1 (184 sites), and both follower
+pairs, ptmaster and the 2:1 mux in row 2 (180 sites). The buffer sits right
+of the middle of the kit row.
 filler_placement closes every gap with the fill cells of each row's own
 site, sutrak_fill cells in the sutrak rows and the kit's sg13g2_fill cells
 in the kit row, so the rails, the tap row and the VBIAS track run the full
@@ -334,25 +397,28 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - Placed
    * - sutrak_latch_1
      - 2
-     - master at x = 19.20 in row 0, slave at x = 19.20 in row 1
+     - master at x = 24.96 in row 0, slave at x = 16.32 in row 1
    * - sutrak_ptlatch_1
      - 2
-     - ptmaster at x = 63.36 in row 0, ptslave at x = 54.72 in row 1
+     - ptslave at x = 57.12 in row 0, ptmaster at x = 57.12 in row 2
    * - sutrak_mux2_1
      - 1
-     - pick at x = 95.52 in row 0
-   * - sutrak_efpair_1
+     - pick at x = 89.28 in row 2
+   * - sutrak_mux4_1
      - 1
-     - shift at x = 1.44 in row 0
+     - choose at x = 48.48 in row 1
+   * - sutrak_efpair_1
+     - 2
+     - ptshift at x = 15.84 and shift at x = 33.60 in row 2
    * - sutrak_ocdrv_1
      - 1
-     - drive at x = 86.88 in row 1
+     - drive at x = 89.28 in row 0
    * - sg13g2_buf_1
      - 1
-     - enable at x = 58.56 in the kit row
+     - enable at x = 67.20 in the kit row
    * - sutrak_fill_8
-     - 11
-     - both sutrak rows
+     - 23
+     - all three sutrak rows
    * - sutrak_fill_4
      - 2
      -
@@ -372,12 +438,12 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - 1
      -
    * - Total
-     - 58
+     - 72
      -
 
-Because row 1 is flipped, the driver's EN pin lies near the top of the core,
-and EN runs 91.68 µm from the buffer in the kit row. EN is a static enable,
-so its length is reported and not constrained.
+The driver sits in row 0, just above the kit row, and EN runs 35.88 µm from
+the buffer, as measured by lengths::routed of block/lengths.tcl on the same
+database. EN is a static enable, so its length is not constrained.
 
 
 6 Routing
@@ -402,27 +468,29 @@ The routing result is given below.
    * - Figure
      - Value
    * - Signal nets
-     - 20
+     - 26
    * - Wire length, Metal2
-     - 345 µm
+     - 433 µm
    * - Wire length, Metal3
-     - 940 µm
+     - 1125 µm
    * - Wire length, Metal4
-     - 71 µm
-   * - Wire length, Metal1 and Metal5
+     - 471 µm
+   * - Wire length, Metal5
+     - 29 µm
+   * - Wire length, Metal1
      - 0 µm
    * - Total wire length
-     - 1357 µm
+     - 2059 µm
    * - Vias
-     - 90, of which 2 Via1, 71 Via2 and 17 Via3
+     - 159, of which 2 Via1, 105 Via2, 46 Via3 and 6 Via4
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 4.7 s
+     - 9.7 s
    * - Whole ``make block``, wall time
-     - 8.5 s
+     - 12.0 s
 
 The pairs are routed as independent nets.
 
@@ -447,66 +515,87 @@ build/block/lengths.txt are listed below.
      - X_N (µm)
      - Difference (µm)
      - Ratio
+   * - CHOICE
+     - 71.58
+     - 55.02
+     - 16.56
+     - 1.301
    * - CLK
-     - 149.04
-     - 148.02
-     - 1.02
-     - 1.007
+     - 174.78
+     - 159.24
+     - 15.54
+     - 1.098
    * - LINE
-     - 24.00
-     - 24.96
-     - 0.96
-     - 1.040
+     - 50.70
+     - 51.54
+     - 0.84
+     - 1.017
    * - MID
-     - 22.08
-     - 22.08
-     - 0.00
-     - 1.000
+     - 29.76
+     - 25.08
+     - 4.68
+     - 1.187
    * - OUT
-     - 119.04
-     - 134.28
-     - 15.24
-     - 1.128
+     - 144.24
+     - 161.16
+     - 16.92
+     - 1.117
    * - PICK
-     - 48.84
-     - 46.44
-     - 2.40
-     - 1.052
-   * - PTMID
-     - 30.72
-     - 24.66
-     - 6.06
-     - 1.246
-   * - PTOUT
-     - 78.72
-     - 102.84
-     - 24.12
-     - 1.306
-   * - SEL
-     - 105.30
-     - 95.34
-     - 9.96
-     - 1.104
-   * - SELA
-     - 23.16
-     - 23.28
-     - 0.12
+     - 87.36
+     - 86.94
+     - 0.42
      - 1.005
+   * - PTMID
+     - 59.34
+     - 59.76
+     - 0.42
+     - 1.007
+   * - PTOUT
+     - 111.42
+     - 130.56
+     - 19.14
+     - 1.172
+   * - PTSEL
+     - 74.82
+     - 73.62
+     - 1.20
+     - 1.016
+   * - PTSELA
+     - 60.24
+     - 62.88
+     - 2.64
+     - 1.044
+   * - SEL
+     - 48.00
+     - 76.32
+     - 28.32
+     - 1.590
+   * - SELA
+     - 75.48
+     - 79.80
+     - 4.32
+     - 1.057
 
-The worst pair is PTOUT, whose two nets differ by 24.12 µm, and it also has
-the largest ratio, 1.306. OUT and PTOUT run to the mux as well as to their
-own latches and the block's pins. The driver's outputs LINE and LINE_N
-differ by 0.96 µm. The report's own tests are in block/test_lengths.tcl.
+The worst pair is SEL, whose two nets differ by 28.32 µm, and it also has
+the largest ratio, 1.590. SEL runs from shift in row 2 to the 2:1 mux in
+the same row and down to the 4:1 mux in row 1. OUT and PTOUT run to both
+muxes as well as to their own latches and the block's pins, and each of
+them enters the 4:1 mux twice, once on each net of a pair. The driver's
+outputs LINE and LINE_N differ by 0.84 µm. The report's own tests are in
+block/test_lengths.tcl.
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 58
-instances and passed all eleven of its items in 6 s. It found both latch
-cells, the mux, the follower pair, the driver and all four fill cells in use
-as now drawn, no violation in the kit's KLayout deck, and a layout that
+signoff's routed check reads the database and the GDS. It counted 72
+instances and passed all twelve of its items in 10 s. It found both latch
+cells, both muxes, the follower pair cell, the driver and all four fill cells in
+use as now drawn, no violation in the kit's KLayout deck, and a layout that
 matches the block's netlist over the cells' schematics and the kit's buffer
-(80 devices). The block's timing, antennas and density are not checked
+(121 devices). The LVS reference of sutrak_mux4_1 is its schematic
+xschem/sutrak_mux4_1.sch, three sutrak_mux2_1 sections. That cell has a
+``[[cell]]`` entry in signoff/sutrak.toml for this reason, ahead of its
+characterisation. The block's timing, antennas and density are not checked
 there, and neither are the voltages across the driver's output pair, which
 depend on the off-block termination.

@@ -34,11 +34,15 @@ description's nx key), chosen from the hold and toggle window study
 (studies/window/, doc/window.rst). The mux is drawn on the latch's stack with
 one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
-divide-by-2 stages and a mux that selects between them, its select shifted
-to B level by the follower pair, and the open-collector driver on the mux
-output, whose enable comes from the kit's sg13g2_buf_1 in a CoreSite row of
-the block) passes the routed check. Both latches, the mux, the follower
-pair and the driver are characterised at tt and slow (lib/, verilog/).
+divide-by-2 stages, a 2:1 mux that selects between them and a 4:1 mux over
+their outputs and complements, each select shifted to B level by a follower
+pair, and the open-collector driver on the 2:1 mux output, whose enable
+comes from the kit's sg13g2_buf_1 in a CoreSite row of the block) passes
+the routed check. Both latches, the 2:1 mux, the follower pair and the
+driver are characterised at tt and slow (lib/, verilog/). The 4:1 mux
+sutrak_mux4_1, three 2:1 mux sections side by side, is drawn and has a
+`[[cell]]` entry so that the routed block's LVS reads its schematic, but it
+is not in library.cells and has no Verilog model, Liberty or benches yet.
 Every row, cell and fault that is not met or not built yet is on
 signoff/pending with its reason, and doc/cells.rst gives the measured
 figures. `make check` also runs symcheck, the mirror check over the .mag, on
