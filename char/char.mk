@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 CHARACTERISER := $(wildcard char/*.tcl)
-CHARACTERISED := sutrak_latch_1 sutrak_ptlatch_1 sutrak_mux2_1 sutrak_efpair_1 sutrak_ocdrv_1
+CHARACTERISED := sutrak_latch_1 sutrak_ptlatch_1 sutrak_mux2_1 sutrak_mux4_1 sutrak_efpair_1 sutrak_ocdrv_1
 EXTRACTED     := $(CHARACTERISED:%=build/extracted/%.spice)
 CHAR_CORNERS  := tt slow
 LIBS          := $(CHAR_CORNERS:%=build/lib/sutrak_%.lib)

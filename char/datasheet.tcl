@@ -187,8 +187,10 @@ proc char::datasheet::latch {cell prefix} {
     return $rows
 }
 
-proc char::datasheet::mux {cell prefix} {
-    variable root
+# data and selects are the pins whose arcs to Y are given, and mismatch
+# labels the delay bench's spread over the data inputs
+proc char::datasheet::mux {cell prefix data selects mismatch} {
+    variable library
     set corners [char::config::corners]
     set values [rows]
     set rows [list [concat Figure $corners]]
@@ -196,33 +198,37 @@ proc char::datasheet::mux {cell prefix} {
     # Rows that signoff simulates
     set swing {"Swing (mV)"}
     set current {"Tail current (mA)"}
-    set mismatch {"A to Y against B to Y (ps)"}
+    set spread [list $mismatch]
     foreach corner $corners {
         lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * [stated_swing $cell]}]]
         lappend current [format %.2f [printed ${prefix}_dc $corner itail_ma]]
-        lappend mismatch [format %.4f [dict get $values ${prefix}_mismatch $corner]]
+        lappend spread [format %.4f [dict get $values ${prefix}_mismatch $corner]]
     }
     lappend rows $swing $current
 
-    # Rows from the Liberty, at the middle slew and load. The S arc is the
-    # one without a when, which holds the slower of the two states.
-    foreach {label related} {"A to Y, rise and fall (ps)" A "B to Y, rise and fall (ps)" B "S to Y, rise and fall (ps)" S} {
-        set when [expr {$related eq "S" ? "" : "*"}]
-        set row [list $label]
+    # Rows from the Liberty, at the middle slew and load. A select's arc is
+    # the one without a when, which holds the slowest of its states.
+    set bodies [dict create]
+    foreach corner $corners {
+        set body [cell [file join $library sutrak_$corner.lib] $cell]
+        if {$body eq ""} {
+            error "datasheet: [file tail $library]/sutrak_$corner.lib has no $cell"
+        }
+        dict set bodies $corner $body
+    }
+    foreach related [concat $data $selects] {
+        set when [expr {$related in $selects ? "" : "*"}]
+        set row [list "$related to Y, rise and fall (ps)"]
         foreach corner $corners {
-            set body [cell [file join $root lib sutrak_$corner.lib] $cell]
-            if {$body eq ""} {
-                error "datasheet: lib/sutrak_$corner.lib has no $cell"
-            }
+            set body [dict get $bodies $corner]
             lappend row "[format %.2f [entry $body Y $related cell_rise 1 1 $when]] and [format %.2f [entry $body Y $related cell_fall 1 1 $when]]"
         }
         lappend rows $row
     }
-    lappend rows $mismatch
+    lappend rows $spread
     set row {"Static power (mW)"}
     foreach corner $corners {
-        set body [cell [file join $root lib sutrak_$corner.lib] $cell]
-        lappend row [format %.2f [expr {[attribute $body cell_leakage_power] / 1e3}]]
+        lappend row [format %.2f [expr {[attribute [dict get $bodies $corner] cell_leakage_power] / 1e3}]]
     }
     lappend rows $row
     lappend rows [list "Area (µm²)" {*}[lrepeat [llength $corners] [format %.2f [char::liberty::area $cell]]]]
@@ -420,24 +426,25 @@ proc char::datasheet::constraint {body kind} {
 
 # A kit CMOS cell against a sutrak cell, each at its first grid point.
 # arcs holds a label, the sutrak output and input, the kit's output and
-# input, and the timing type (* for any) for each delay row.
+# input, the when ("" for the arc without one, * for any) and the timing
+# type (* for any) for each delay row.
 proc char::datasheet::kit {own_cell kit_cell arcs} {
-    variable root
+    variable library
     variable kit_library
     set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit_library]
     set kit [cell $path $kit_cell]
     if {$kit eq ""} {
         error "datasheet: $path has no $kit_cell"
     }
-    set own [cell [file join $root lib sutrak_tt.lib] $own_cell]
+    set own [cell [file join $library sutrak_tt.lib] $own_cell]
     if {$own eq ""} {
-        error "datasheet: lib/sutrak_tt.lib has no $own_cell"
+        error "datasheet: [file tail $library]/sutrak_tt.lib has no $own_cell"
     }
     set rows [list [list Figure "$own_cell (tt, 3.3 V, 27 °C)" "$kit_cell (typical, 1.20 V, 25 °C)"]]
     lappend rows [list "Grid point" "slew 3 ps, load 2 fF" "slew 18.6 ps, load 1 fF"]
-    foreach {label pin related kit_pin kit_related type} $arcs {
-        set mine "[format %.2f [entry $own $pin $related cell_rise 0 0 * $type]] and [format %.2f [entry $own $pin $related cell_fall 0 0 * $type]]"
-        set theirs "[format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_rise 0 0 * $type]}]] and [format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_fall 0 0 * $type]}]]"
+    foreach {label pin related kit_pin kit_related when type} $arcs {
+        set mine "[format %.2f [entry $own $pin $related cell_rise 0 0 $when $type]] and [format %.2f [entry $own $pin $related cell_fall 0 0 $when $type]]"
+        set theirs "[format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_rise 0 0 $when $type]}]] and [format %.1f [expr {1e3 * [entry $kit $kit_pin $kit_related cell_fall 0 0 $when $type]}]]"
         lappend rows [list $label $mine $theirs]
     }
     lappend rows [list "Static power" "[format %.2f [expr {[attribute $own cell_leakage_power] / 1e3}]] mW" \
@@ -466,7 +473,12 @@ proc char::datasheet::write {} {
     lappend lines {*}[table "The measured figures of sutrak_ptlatch_1 are given below." [latch sutrak_ptlatch_1 ptlatch]]
     lappend lines {*}[table "The table below gives the D to Q of sutrak_ptlatch_1 into the D pair of a transparent sutrak_ptlatch_1, beside the Liberty's middle point ($load fF), with the change in parentheses." \
         [drive sutrak_ptlatch_1 "$load fF" sutrak_ptlatch_1]]
-    lappend lines {*}[table "The measured figures of sutrak_mux2_1 are given below." [mux sutrak_mux2_1 mux2]]
+    lappend lines {*}[table "The measured figures of sutrak_mux2_1 are given below." \
+        [mux sutrak_mux2_1 mux2 {A B} {S} "A to Y against B to Y (ps)"]]
+    if {"sutrak_mux4_1" in [char::config::library cells]} {
+        lappend lines {*}[table "The measured figures of sutrak_mux4_1 are given below." \
+            [mux sutrak_mux4_1 mux4 {A B C D} {S0 S1} "Spread of A, B, C and D to Y (ps)"]]
+    }
     lappend lines {*}[table "The measured figures of sutrak_efpair_1 are given below." [efpair sutrak_efpair_1 efpair]]
     lappend lines {*}[table "The table below gives the drive of sutrak_efpair_1 into the clock pair of $receiver, beside its drive into $clock_load fF on each output, with the change in parentheses." \
         [drive sutrak_efpair_1 "$clock_load fF" $receiver]]
@@ -474,13 +486,18 @@ proc char::datasheet::write {} {
         lappend lines {*}[table "The measured figures of sutrak_ocdrv_1 are given below." [driver sutrak_ocdrv_1 ocdrv]]
     }
     lappend lines {*}[table "The table below sets sutrak_latch_1 beside the kit's CMOS latch." \
-        [kit sutrak_latch_1 sg13g2_dlhq_1 {"D to Q, rise and fall (ps)" Q D Q D * "Enable to Q, rise and fall (ps)" Q CLK Q GATE *}]]
+        [kit sutrak_latch_1 sg13g2_dlhq_1 {"D to Q, rise and fall (ps)" Q D Q D * * "Enable to Q, rise and fall (ps)" Q CLK Q GATE * *}]]
     lappend lines {*}[table "The table below sets sutrak_mux2_1 beside the kit's CMOS mux." \
-        [kit sutrak_mux2_1 sg13g2_mux2_1 {"A to Y, rise and fall (ps)" Y A X A0 * "B to Y, rise and fall (ps)" Y B X A1 *}]]
+        [kit sutrak_mux2_1 sg13g2_mux2_1 {"A to Y, rise and fall (ps)" Y A X A0 * * "B to Y, rise and fall (ps)" Y B X A1 * *}]]
+    if {"sutrak_mux4_1" in [char::config::library cells]} {
+        lappend lines {*}[table "The table below sets sutrak_mux4_1 beside the kit's CMOS 4:1 mux. The select rows take the arc without a when, which holds the slowest state in both libraries." \
+            [kit sutrak_mux4_1 sg13g2_mux4_1 {"A to Y, rise and fall (ps)" Y A X A0 * * \
+                "S0 to Y, rise and fall (ps)" Y S0 X S0 {} * "S1 to Y, rise and fall (ps)" Y S1 X S1 {} *}]]
+    }
     if {"sutrak_ocdrv_1" in [char::config::library cells]} {
         lappend lines {*}[table "The table below sets sutrak_ocdrv_1 beside the kit's three-state buffer." \
-            [kit sutrak_ocdrv_1 sg13g2_ebufn_2 {"A to Y, rise and fall (ps)" Y A Z A combinational \
-                "Enable to Y, rise and fall (ps)" Y EN Z TE_B three_state_enable}]]
+            [kit sutrak_ocdrv_1 sg13g2_ebufn_2 {"A to Y, rise and fall (ps)" Y A Z A * combinational \
+                "Enable to Y, rise and fall (ps)" Y EN Z TE_B * three_state_enable}]]
     }
     set path [file join $root doc cells_tables.rst]
     set handle [open $path w]

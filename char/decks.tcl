@@ -15,6 +15,26 @@ namespace eval char::decks {
     variable drive_load_ff  30
     variable clock_receiver sutrak_latch_1
 
+    # Mux4 data inputs: the selects that pass each, its partner in the
+    # first stage, the input beside it at the second stage, and the one
+    # left over on the unselected side of the other section
+    variable mux4_inputs {
+        A {selects {S0 0 S1 0} partner B beside C other D}
+        B {selects {S0 1 S1 0} partner A beside D other C}
+        C {selects {S0 0 S1 1} partner D beside A other B}
+        D {selects {S0 1 S1 1} partner C beside B other A}
+    }
+
+    # Mux4 select arcs, by the states that each when names. S0 also
+    # switches the other first-stage section, whose output sits beside the
+    # selected one at the second stage, so S0's free inputs take every
+    # state. S1's free inputs are on the unselected sides of two still
+    # sections, which leave its delay alone, so they are held low.
+    variable mux4_selects {
+        S0 {swept 1 whens {{A 0 B 1 S1 0} {C 0 D 1 S1 1} {A 1 B 0 S1 0} {C 1 D 0 S1 1}}}
+        S1 {swept 0 whens {{A 0 C 1 S0 0} {B 0 D 1 S0 1} {A 1 C 0 S0 0} {B 1 D 0 S0 1}}}
+    }
+
     # Driver enable: CMOS slews on EN, a long hold and a coarser step
     variable enable_slews_ps  {20 60 180}
     variable enable_on_ps     200
@@ -67,9 +87,10 @@ proc char::decks::outputs {cell} {
     switch -- [char::topology $cell] {
         latch   { return {Q Q_N} }
         mux     { return {Y Y_N} }
+        mux4    { return {Y Y_N} }
         efpair  { return {Y Y_N} }
         driver  { return {Y Y_N} }
-        default { error "decks: $cell is no latch, mux, efpair or driver" }
+        default { error "decks: $cell is no latch, mux, mux4, efpair or driver" }
     }
 }
 
@@ -536,12 +557,16 @@ proc char::decks::middle {levels pin} {
 
 # The moved pair steps from its middle, and every other pair is held at
 # its state of held. Every pair is balanced at the operating point, as in
-# the latch decks. extra holds more source lines.
-proc char::decks::pair_data {cell corner levels pin edge held title {extra {}}} {
+# the latch decks. extra holds more source lines. The true output moves
+# on the input's edge, or on output_edge where the arc inverts.
+proc char::decks::pair_data {cell corner levels pin edge held title {extra {}} {output_edge ""}} {
     variable slews_ps
     variable loads_ff
     variable edge_ps
     variable settle_ps
+    if {$output_edge eq ""} {
+        set output_edge $edge
+    }
     set start [expr {$edge eq "rise" ? 0 : 1}]
     set stop [expr {$edge_ps + $settle_ps}]
     set moving [list 0 0.5 20 0.5 30 $start]
@@ -559,7 +584,7 @@ proc char::decks::pair_data {cell corner levels pin edge held title {extra {}}} 
     lappend lines ".control"
     set input [string tolower $pin]
     set middle [middle $levels $pin]
-    set opposite [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set opposite [expr {$output_edge eq "rise" ? "fall" : "rise"}]
     lassign [string tolower [outputs $cell]] output output_n
     set index 0
     foreach slew $slews_ps {
@@ -568,7 +593,7 @@ proc char::decks::pair_data {cell corner levels pin edge held title {extra {}}} 
             lappend lines {*}[alter_pair $pin {*}[dict get $levels $pin] $moved]
             lappend lines {*}[load ${load}e-15]
             lappend lines [transient $stop]
-            lappend lines {*}[measure_edge y$index $input $middle $edge $output $edge $edge_ps $stop]
+            lappend lines {*}[measure_edge y$index $input $middle $edge $output $output_edge $edge_ps $stop]
             lappend lines {*}[measure_edge n$index $input $middle $edge $output_n $opposite $edge_ps $stop]
             incr index
         }
@@ -596,38 +621,12 @@ proc char::decks::mux_data {cell corner pin edge side} {
 # Y moves from the old selection's input to the new one's, so it rises
 # on S rising with A low and B high, and falls with A high and B low
 proc char::decks::mux_select {cell corner edge a b} {
-    variable slews_ps
-    variable loads_ff
-    variable edge_ps
-    variable settle_ps
     if {$a == $b} {
         error "decks: S moves Y only with A and B opposite"
     }
-    set levels [mux_levels $cell $corner]
-    set start [expr {$edge eq "rise" ? 0 : 1}]
-    set stop [expr {$edge_ps + $settle_ps}]
-    set held [list 0 0.5 20 0.5 30 $start]
-    set points [dict create A [list 0 0.5 20 0.5 30 $a] B [list 0 0.5 20 0.5 30 $b] S $held]
-    set lines [frame $cell $corner "S $edge to Y and Y_N, A at $a and B at $b" [sources $levels $points]]
-    lappend lines ".control"
-    set middle [middle $levels S]
-    set before [expr {$start ? $b : $a}]
-    set rising [expr {$before ? "fall" : "rise"}]
-    set falling [expr {$before ? "rise" : "fall"}]
-    set index 0
-    foreach slew $slews_ps {
-        foreach load $loads_ff {
-            set moved [concat $held [list $edge_ps $start [expr {$edge_ps + [ramp $slew]}] [expr {1 - $start}]]]
-            lappend lines {*}[alter_pair S {*}[dict get $levels S] $moved]
-            lappend lines {*}[load ${load}e-15]
-            lappend lines [transient $stop]
-            lappend lines {*}[measure_edge y$index s $middle $edge y $rising $edge_ps $stop]
-            lappend lines {*}[measure_edge n$index s $middle $edge y_n $falling $edge_ps $stop]
-            incr index
-        }
-    }
-    lappend lines ".endc" ".end"
-    return [dict create lines $lines runs $index]
+    set before [expr {$edge eq "rise" ? $a : $b}]
+    return [pair_data $cell $corner [mux_levels $cell $corner] S $edge [dict create A $a B $b] \
+        "S $edge to Y and Y_N, A at $a and B at $b" {} [expr {$before ? "fall" : "rise"}]]
 }
 
 # ----------------------------------------------------------------------
@@ -741,6 +740,108 @@ proc char::decks::mux_capacitance {cell corner} {
 
 proc char::decks::mux_leakage {cell corner} {
     return [pair_leakage $cell $corner [mux_levels $cell $corner]]
+}
+
+# ----------------------------------------------------------------------
+# Mux4: levels, function and arcs
+# ----------------------------------------------------------------------
+
+proc char::decks::mux4_levels {cell corner} {
+    return [pair_levels $cell $corner {A B C D S0 S1}]
+}
+
+# Y of the mux4 in one state of its inputs
+proc char::decks::mux4_y {state} {
+    set s0 [dict get $state S0]
+    set first [dict get $state [expr {$s0 ? "B" : "A"}]]
+    set second [dict get $state [expr {$s0 ? "D" : "C"}]]
+    return [expr {[dict get $state S1] ? $second : $first}]
+}
+
+# One pin to Y and Y_N with every other pair held as held gives. Y's edge
+# follows from the function, and a state in which the pin leaves Y
+# alone is refused.
+proc char::decks::mux4_arc {cell corner pin edge held} {
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    set before [mux4_y [dict merge $held [list $pin $start]]]
+    set after [mux4_y [dict merge $held [list $pin [expr {1 - $start}]]]]
+    set states [join [lmap {name state} $held {string cat "$name at $state"}] {, }]
+    if {$before == $after} {
+        error "decks: $pin does not move Y with $states"
+    }
+    return [pair_data $cell $corner [mux4_levels $cell $corner] $pin $edge $held \
+        "$pin $edge to Y and Y_N, $states" {} [expr {$after ? "rise" : "fall"}]]
+}
+
+# Held states of a data deck: the selects that pass the pin, its partner
+# in the first stage and the input beside it at the second stage in the
+# given states, and the input left over low
+proc char::decks::mux4_data_held {pin partner beside} {
+    variable mux4_inputs
+    set paths [dict get $mux4_inputs $pin]
+    return [dict merge [dict get $paths selects] [dict create \
+        [dict get $paths partner] $partner [dict get $paths beside] $beside [dict get $paths other] 0]]
+}
+
+# Free data inputs of a select arc, in the order A to D
+proc char::decks::mux4_free {named} {
+    set free {}
+    foreach pin {A B C D} {
+        if {![dict exists $named $pin]} {
+            lappend free $pin
+        }
+    }
+    return $free
+}
+
+# States of the free inputs of a select arc that are run
+proc char::decks::mux4_free_states {select named} {
+    variable mux4_selects
+    set free [mux4_free $named]
+    if {[dict get $mux4_selects $select swept]} {
+        return [pair_states $free]
+    }
+    return [list [lrepeat [llength $free] 0]]
+}
+
+# Whether Y follows a select in the state that its when names
+proc char::decks::mux4_positive {select named} {
+    set free [lrepeat [llength [mux4_free $named]] 0]
+    return [mux4_y [dict merge [mux4_select_held $named $free] [list $select 1]]]
+}
+
+# Held states of a select deck: the when's own and the free inputs'
+proc char::decks::mux4_select_held {named free_states} {
+    set held $named
+    foreach pin [mux4_free $named] state $free_states {
+        dict set held $pin $state
+    }
+    return $held
+}
+
+# Job name of a select deck, by the states of the when's pins in its
+# order and of the free inputs
+proc char::decks::mux4_select_job {select edge named free_states} {
+    return [string tolower $select]_${edge}_[join [dict values $named] ""]_[join $free_states ""]
+}
+
+# The data pairs are switched with the tail of their section steered to
+# them and away, each select with the inputs of the pairs it steers
+# opposite both ways, and every other pair low
+proc char::decks::mux4_capacitance {cell corner} {
+    set states {
+        A  {{S0 0 S1 0 B 0 C 0 D 0} {S0 1 S1 0 B 0 C 0 D 0}}
+        B  {{S0 1 S1 0 A 0 C 0 D 0} {S0 0 S1 0 A 0 C 0 D 0}}
+        C  {{S0 0 S1 1 A 0 B 0 D 0} {S0 1 S1 1 A 0 B 0 D 0}}
+        D  {{S0 1 S1 1 A 0 B 0 C 0} {S0 0 S1 1 A 0 B 0 C 0}}
+        S0 {{A 0 B 1 C 0 D 1 S1 0} {A 1 B 0 C 1 D 0 S1 0}}
+        S1 {{A 0 C 1 B 0 D 0 S0 0} {A 1 C 0 B 0 D 0 S0 0}}
+    }
+    return [pair_capacitance $cell $corner [mux4_levels $cell $corner] $states]
+}
+
+proc char::decks::mux4_leakage {cell corner} {
+    return [pair_leakage $cell $corner [mux4_levels $cell $corner]]
 }
 
 # ----------------------------------------------------------------------

@@ -254,6 +254,80 @@ proc char::liberty::mux {cell results} {
     return $lines
 }
 
+# ----------------------------------------------------------------------
+# Mux4
+# ----------------------------------------------------------------------
+
+# S0 moves Y only when the selected pair's inputs differ, and S1 only
+# when Y0 and Y1 differ. As on the mux, each select has one arc for each
+# such state, with its when, and one without a when that holds the
+# slowest of them.
+proc char::liberty::mux4 {cell results} {
+    set lines [list "  cell ($cell) {" "    area : [number [area $cell]];"]
+
+    # Static power by input state, in uW
+    set pins {A B C D S0 S1}
+    set states {}
+    foreach state [char::decks::pair_states $pins] {
+        set power [expr {[dict get $results leakage $state] * 1e6}]
+        lappend states $power
+        set when [lmap pin $pins level $state {expr {$level ? $pin : "!$pin"}}]
+        lappend lines "    leakage_power () {" "      when : \"[join $when { & }]\";" \
+            "      value : [number $power];" "    }"
+    }
+    lappend lines "    cell_leakage_power : [number [char::results::mean $states]];"
+    lappend lines {*}[supplies]
+
+    # Inputs
+    foreach pin {VBIAS A A_N B B_N C C_N D D_N S0 S0_N S1 S1_N} {
+        lappend lines "    pin ($pin) {" "      direction : input;" \
+            "      capacitance : [number [dict get $results capacitance $pin]];" "    }"
+    }
+
+    # Outputs, with the whens under which Y follows a select first
+    set function "(((A & !S0) | (B & S0)) & !S1) | (((C & !S0) | (D & S0)) & S1)"
+    foreach {pin function true} [list Y $function 1 Y_N "!($function)" 0] {
+        lappend lines "    pin ($pin) {" "      direction : output;" "      function : \"$function\";"
+        set unate [expr {$true ? "positive_unate" : "negative_unate"}]
+        foreach related {A B C D} {
+            lappend lines {*}[arc $results $related $pin $unate {}]
+        }
+        dict for {select arcs} $char::decks::mux4_selects {
+            set following {}
+            set against {}
+            foreach named [dict get $arcs whens] {
+                if {[char::decks::mux4_positive $select $named]} {
+                    lappend following $named
+                } else {
+                    lappend against $named
+                }
+            }
+            foreach named $following {
+                lappend lines {*}[arc $results $select $pin $unate [condition $named] $named]
+            }
+            lappend lines {*}[arc $results $select $pin non_unate {}]
+            set sense [expr {$true ? "negative_unate" : "positive_unate"}]
+            foreach named $against {
+                lappend lines {*}[arc $results $select $pin $sense [condition $named] $named]
+            }
+        }
+        lappend lines "    }"
+    }
+    lappend lines "  }"
+    return $lines
+}
+
+# when and sdf_cond of the pin states that an arc names
+proc char::liberty::condition {named} {
+    set when {}
+    set sdf {}
+    dict for {pin level} $named {
+        lappend when [expr {$level ? $pin : "!$pin"}]
+        lappend sdf "$pin == 1'b$level"
+    }
+    return [dict create when [join $when { & }] sdf_cond [join $sdf { && }]]
+}
+
 # One combinational arc, with its condition's attributes and the key
 # suffix of its tables
 proc char::liberty::arc {results related pin sense condition args} {

@@ -196,6 +196,103 @@ proc char::results::mux {folder} {
     return $result
 }
 
+# ----------------------------------------------------------------------
+# One mux4 at one corner
+# ----------------------------------------------------------------------
+
+# A data arc takes, entry by entry, the slowest of the states of its
+# partner and of the input beside it. A select arc with a when takes the
+# slowest of its free inputs' states, and the select's arc without a
+# when the slowest of its whens.
+proc char::results::mux4 {folder} {
+    set result [dict create]
+    set swings {}
+
+    # A to D, with Y_N's edge the opposite of Y's
+    foreach pin {A B C D} {
+        foreach edge {rise fall} other {fall rise} {
+            set tables {y {} n {}}
+            foreach partner {0 1} {
+                foreach beside {0 1} {
+                    lassign [job_tables $folder [string tolower $pin]_${edge}_$partner$beside] found seen
+                    lappend swings {*}$seen
+                    foreach tag {y n} {
+                        dict lappend tables $tag [dict get $found $tag]
+                    }
+                }
+            }
+            foreach tag {y n} output {Y Y_N} output_edge [list $edge $other] {
+                lassign [slowest [dict get $tables $tag]] delays slews
+                dict set result delay [list $pin $output $output_edge] $delays
+                dict set result slew [list $pin $output $output_edge] $slews
+            }
+        }
+    }
+
+    # S0 and S1, keyed by the states that each when names
+    dict for {select arcs} $char::decks::mux4_selects {
+        set whens [dict get $arcs whens]
+        foreach named $whens {
+            set positive [char::decks::mux4_positive $select $named]
+            foreach edge {rise fall} other {fall rise} {
+                set tables {y {} n {}}
+                foreach free_states [char::decks::mux4_free_states $select $named] {
+                    lassign [job_tables $folder [char::decks::mux4_select_job $select $edge $named $free_states]] found seen
+                    lappend swings {*}$seen
+                    foreach tag {y n} {
+                        dict lappend tables $tag [dict get $found $tag]
+                    }
+                }
+                set y_edge [expr {$positive ? $edge : $other}]
+                set n_edge [expr {$positive ? $other : $edge}]
+                foreach tag {y n} output {Y Y_N} output_edge [list $y_edge $n_edge] {
+                    lassign [slowest [dict get $tables $tag]] delays slews
+                    dict set result delay [list $select $output $output_edge $named] $delays
+                    dict set result slew [list $select $output $output_edge $named] $slews
+                }
+            }
+        }
+        foreach output {Y Y_N} {
+            foreach edge {rise fall} {
+                set tables {}
+                foreach named $whens {
+                    set key [list $select $output $edge $named]
+                    lappend tables [list [dict get $result delay $key] [dict get $result slew $key]]
+                }
+                lassign [slowest $tables] delays slews
+                dict set result delay [list $select $output $edge] $delays
+                dict set result slew [list $select $output $edge] $slews
+            }
+        }
+    }
+    dict set result swing [tcl::mathfunc::min {*}$swings]
+
+    set result [dict merge $result [capacitances $folder {A A_N B B_N C C_N D D_N S0 S0_N S1 S1_N} 2]]
+
+    # Static power in W by A, B, C, D, S0 and S1
+    set path [file join $folder leakage deck.log]
+    set values [read_log $path]
+    foreach state [char::decks::pair_states {A B C D S0 S1}] {
+        dict set result leakage $state [value $values p_[join $state _] $path]
+    }
+    return $result
+}
+
+# Delay and slew tables of both outputs of one delay deck, as y and n,
+# and the output swings seen
+proc char::results::job_tables {folder job} {
+    set path [file join $folder $job deck.log]
+    set values [read_log $path]
+    set tables [dict create]
+    set swings {}
+    foreach tag {y n} {
+        lassign [edge_tables $values $tag $path] delays slews seen
+        dict set tables $tag [list $delays $slews]
+        lappend swings {*}$seen
+    }
+    return [list $tables $swings]
+}
+
 # Pin capacitance in fF, mean over edges and held states, with each
 # pin's range of samples and VBIAS's step. job names the deck.
 proc char::results::capacitances {folder pins states {job capacitance}} {
@@ -332,6 +429,18 @@ proc char::results::slower {first second} {
         }
     }
     return [list $delays $slews]
+}
+
+# The slower of every table in turn, so a tie keeps the first
+proc char::results::slowest {tables} {
+    if {[llength $tables] == 0} {
+        error "results: slowest of no tables"
+    }
+    set found [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        set found [slower $found $table]
+    }
+    return $found
 }
 
 proc char::results::mean {values} {

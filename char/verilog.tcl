@@ -94,7 +94,7 @@ proc char::verilog::write {path cell library} {
         "`timescale 1ps / 1fs" "" "module $cell ([join $ports {, }]);"]
     if {[regexp {latch\s*\(} $body]} {
         lappend lines {*}[latch $body]
-    } elseif {[char::topology $cell] in {mux efpair driver}} {
+    } elseif {[char::topology $cell] in {mux mux4 efpair driver}} {
         lappend lines {*}[[char::topology $cell] $body]
     } else {
         lappend lines "  inout [join $ports {, }];"
@@ -167,6 +167,19 @@ proc char::verilog::mux {body} {
 }
 
 # ----------------------------------------------------------------------
+# Mux4
+# ----------------------------------------------------------------------
+
+proc char::verilog::mux4 {body} {
+    set lines [list "  input A, A_N, B, B_N, C, C_N, D, D_N, S0, S0_N, S1, S1_N;" "  output Y, Y_N;" \
+        "  inout VBIAS, VCC, VEE;" "" "  assign Y = S1 ? (S0 ? D : C) : (S0 ? B : A);" "  assign Y_N = ~Y;" "" \
+        "  specify"]
+    lappend lines {*}[paths $body {Y Y_N} {A B C D S0 S1}]
+    lappend lines "  endspecify"
+    return $lines
+}
+
+# ----------------------------------------------------------------------
 # Emitter-follower pair
 # ----------------------------------------------------------------------
 
@@ -229,7 +242,7 @@ proc char::verilog::driver {body} {
 # ----------------------------------------------------------------------
 
 # Each arc with a when is a state-dependent path. The arc without one
-# (for the mux's S, the non-unate arc that holds the slower state)
+# (for a mux's select, the non-unate arc that holds the slowest state)
 # becomes ifnone beside conditioned paths of the same pins, else a plain
 # path. Every input of inputs needs an arc without a when to every output.
 proc char::verilog::paths {body outputs inputs} {

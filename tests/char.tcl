@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
-# char.tcl   latch, mux and efpair characteriser cases
+# char.tcl   latch, mux, mux4 and efpair characteriser cases
 # ----------------------------------------------------------------------
 
 namespace eval tests::char {
     variable cell       sutrak_latch_1
     variable mux        sutrak_mux2_1
+    variable mux4       sutrak_mux4_1
     variable tail_ma    2.5
     variable leakage_tolerance 0.10
 
@@ -14,12 +15,21 @@ namespace eval tests::char {
         sutrak_latch_1   {prefix ""    pins {D CLK CLK_N}}
         sutrak_ptlatch_1 {prefix pt_   pins {D CLK CLK_N}}
         sutrak_mux2_1    {prefix mux_  pins {A A_N B B_N S S_N}}
+        sutrak_mux4_1    {prefix mux4_ pins {A A_N B B_N C C_N D D_N S0 S0_N S1 S1_N}}
         sutrak_efpair_1  {prefix ef_   pins {A A_N}}
     }
     variable ac_pairs {
         sutrak_latch_1   {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
         sutrak_ptlatch_1 {D {{CLK 0} {CLK 1}} CLK {{D 0} {D 1}}}
         sutrak_mux2_1    {A {{S 0 B 0} {S 1 B 0}} B {{S 1 A 0} {S 0 A 0}} S {{A 0 B 1} {A 1 B 0}}}
+        sutrak_mux4_1    {
+            A  {{S0 0 S1 0 B 0 C 0 D 0} {S0 1 S1 0 B 0 C 0 D 0}}
+            B  {{S0 1 S1 0 A 0 C 0 D 0} {S0 0 S1 0 A 0 C 0 D 0}}
+            C  {{S0 0 S1 1 A 0 B 0 D 0} {S0 1 S1 1 A 0 B 0 D 0}}
+            D  {{S0 1 S1 1 A 0 B 0 C 0} {S0 0 S1 1 A 0 B 0 C 0}}
+            S0 {{A 0 B 1 C 0 D 1 S1 0} {A 1 B 0 C 1 D 0 S1 0}}
+            S1 {{A 0 C 1 B 0 D 0 S0 0} {A 1 C 0 B 0 D 0 S0 0}}
+        }
         sutrak_efpair_1  {A {{}}}
     }
     variable corners    {tt slow}
@@ -188,6 +198,8 @@ proc tests::char::cases {} {
     config_cases
     mux_cases
     mux_view_cases
+    mux4_cases
+    mux4_view_cases
     efpair_cases
     efpair_view_cases
     datasheet_cases
@@ -228,6 +240,13 @@ proc tests::char::names {} {
         char_mux_verilog_arcs char_mux_verilog_no_plain char_mux_verilog_two_plain
         char_mux_verilog_garbled_when char_mux_verilog_not_combinational char_mux_verilog_no_pin
         char_mux_condition_name char_mux_condition_symbol
+        char_mux4_copy char_mux4_no_value char_mux4_no_log char_mux4_garbled char_mux4_not_finite
+        char_mux4_no_state char_mux4_side_first char_mux4_side_last char_mux4_free_first
+        char_mux4_free_last char_mux4_when_first char_mux4_when_last char_mux4_swing_first
+        char_mux4_swing_last char_mux4_range_first char_mux4_range_last char_mux4_still
+        char_mux4_no_held char_mux4_balanced char_mux4_liberty_whens char_mux4_liberty_select
+        char_mux4_liberty_leakage char_mux4_leakage_hand char_mux4_verilog_arcs
+        char_datasheet_mux4_kit
         char_ef_copy char_ef_no_value char_ef_no_log char_ef_garbled char_ef_zero_delay
         char_ef_tiny_delay char_ef_swing_first char_ef_swing_last char_ef_range_first
         char_ef_range_last char_ef_balanced char_ef_drive_load char_ef_edges char_ef_drive_edges
@@ -894,8 +913,8 @@ proc tests::char::balanced {cell pairs count} {
         }
         set starts [dict create]
         foreach line [dict get $deck lines] {
-            if {[regexp {^([Vv][abs](?:_n)?) \S+ 0 PWL\((\S+) ([^\s)]+)} $line -> source time value]
-                || [regexp {^alter @(v[abs](?:_n)?)\[pwl\] = \[ (\S+) (\S+)} $line -> source time value]} {
+            if {[regexp {^([Vv](?:[abcd]|s[01]?)(?:_n)?) \S+ 0 PWL\((\S+) ([^\s)]+)} $line -> source time value]
+                || [regexp {^alter @(v(?:[abcd]|s[01]?)(?:_n)?)\[pwl\] = \[ (\S+) (\S+)} $line -> source time value]} {
                 if {$time != 0} {
                     lappend problems "$job: $source starts at $time s"
                 }
@@ -1037,26 +1056,28 @@ proc tests::char::liberty_data {} {
     return [join $problems {; }]
 }
 
-# Static power by hand: the supply times the tail current, whose base
+# Static power by hand: the supply times the tail currents, whose base
 # currents and the input drivers' share add about 2 %
-proc tests::char::leakage_hand {} {
-    variable mux
+proc tests::char::leakage_hand {{cell ""} {tails 1} {states 8}} {
     variable corners
     variable tail_ma
     variable leakage_tolerance
+    if {$cell eq ""} {
+        set cell $tests::char::mux
+    }
     set problems {}
     foreach corner $corners {
         set settings [call char::config::corner $corner]
         set scale [dict get $settings params itail_scale]
-        set expected [expr {[dict get $settings vdd] * $tail_ma * $scale * 1e3}]
+        set expected [expr {[dict get $settings vdd] * $tails * $tail_ma * $scale * 1e3}]
         set path [file join $tests::root build lib sutrak_$corner.lib]
         if {![file readable $path]} {
             error "no $path, which make char writes"
         }
-        set body [lindex [call char::verilog::group [tests::read_file $path] "cell\\s*\\(\\s*$mux\\s*\\)"] 0]
+        set body [lindex [call char::verilog::group [tests::read_file $path] "cell\\s*\\(\\s*$cell\\s*\\)"] 0]
         set values [regexp -all -inline {leakage_power \(\) \{\s*when : "[^"]*";\s*value : ([^;]+);} $body]
-        if {[llength $values] != 16} {
-            error "$path gives [expr {[llength $values] / 2}] leakage states of $mux, expected 8"
+        if {[llength $values] != 2 * $states} {
+            error "$path gives [expr {[llength $values] / 2}] leakage states of $cell, expected $states"
         }
         foreach {- value} $values {
             if {![string is double -strict $value] || abs($value - $expected) > $leakage_tolerance * $expected} {
@@ -1064,7 +1085,7 @@ proc tests::char::leakage_hand {} {
             }
         }
     }
-    return [join $problems {; }]
+    return [join [lrange $problems 0 4] {; }]
 }
 
 proc tests::char::verilog_arcs {} {
@@ -1114,6 +1135,343 @@ proc tests::char::verilog_variant {cell snippet name from to expected} {
     set library [file join $folder sutrak_tt.lib]
     tests::write_file $library $text
     tests::refused [attempt char::verilog::write [file join $folder $cell.v] $cell $library] $expected
+}
+
+# ----------------------------------------------------------------------
+# One mux4 at one corner
+# ----------------------------------------------------------------------
+
+proc tests::char::mux4 {folder} {
+    return [attempt char::results::mux4 $folder]
+}
+
+proc tests::char::mux4_copy {name} {
+    return [copy $name $tests::char::mux4]
+}
+
+proc tests::char::mux4_cases {} {
+    tests::check char_mux4_copy {tests::char::mux4_untouched}
+
+    tests::check char_mux4_no_value {
+        set folder [tests::char::mux4_copy mux4_no_value]
+        tests::char::damage $folder s0_rise_010_01 {y4_d ""}
+        tests::refused [tests::char::mux4 $folder] s0_rise_010_01/deck.log "gives no y4_d"
+    }
+
+    tests::check char_mux4_no_log {
+        set folder [tests::char::mux4_copy mux4_no_log]
+        file delete [file join $folder d_fall_11 deck.log]
+        tests::refused [tests::char::mux4 $folder] "no log" d_fall_11/deck.log
+    }
+
+    tests::check char_mux4_garbled {
+        set folder [tests::char::mux4_copy mux4_garbled]
+        tests::char::damage $folder c_fall_10 {n2_s abc}
+        tests::refused [tests::char::mux4 $folder] c_fall_10/deck.log "n2_s is 'abc'"
+    }
+
+    tests::check char_mux4_not_finite {
+        set problems {}
+        foreach value {nan -inf} {
+            set folder [tests::char::mux4_copy mux4_not_finite_[string map {- minus_} $value]]
+            tests::char::damage $folder s1_fall_100_00 [list y3_d $value]
+            set problem [tests::refused [tests::char::mux4 $folder] s1_fall_100_00/deck.log "y3_d is '$value'"]
+            if {$problem ne ""} {
+                lappend problems "$value: $problem"
+            }
+        }
+        join $problems {; }
+    }
+
+    tests::check char_mux4_no_state {
+        set folder [tests::char::mux4_copy mux4_no_state]
+        tests::char::damage $folder leakage {p_1_0_1_1_0_1 ""}
+        tests::refused [tests::char::mux4 $folder] leakage/deck.log "gives no p_1_0_1_1_0_1"
+    }
+
+    # Both orders of two of A's four side states, the first and the last
+    # read, of two free states of an S0 arc, and of two of S0's whens
+    tests::check char_mux4_side_first {tests::char::mux4_slowest mux4_side_first a_rise_00 a_rise_11 {A Y rise} 9e-12 8e-12}
+    tests::check char_mux4_side_last {tests::char::mux4_slowest mux4_side_last a_rise_00 a_rise_11 {A Y rise} 8e-12 9e-12}
+    tests::check char_mux4_free_first {
+        tests::char::mux4_slowest mux4_free_first s0_fall_010_00 s0_fall_010_11 {S0 Y fall {A 0 B 1 S1 0}} 9e-12 8e-12
+    }
+    tests::check char_mux4_free_last {
+        tests::char::mux4_slowest mux4_free_last s0_fall_010_00 s0_fall_010_11 {S0 Y fall {A 0 B 1 S1 0}} 8e-12 9e-12
+    }
+    tests::check char_mux4_when_first {tests::char::mux4_when mux4_when_first 9e-12 8e-12}
+    tests::check char_mux4_when_last {tests::char::mux4_when mux4_when_last 8e-12 9e-12}
+
+    tests::check char_mux4_swing_first {tests::char::mux4_swing mux4_swing_first 0.20 0.21}
+    tests::check char_mux4_swing_last {tests::char::mux4_swing mux4_swing_last 0.21 0.20}
+    tests::check char_mux4_range_first {tests::char::mux4_range mux4_range_first 0.2e-15 40e-15}
+    tests::check char_mux4_range_last {tests::char::mux4_range mux4_range_last 40e-15 0.2e-15}
+
+    # A moving while S0 passes B, and S1 with Y0 and Y1 equal, leave Y alone
+    tests::check char_mux4_still {
+        set problems {}
+        foreach {pin held} {A {S0 1 S1 0 B 0 C 0 D 0} S1 {A 1 B 0 C 1 D 0 S0 0}} {
+            set problem [tests::refused [tests::char::attempt char::decks::mux4_arc $tests::char::mux4 tt $pin rise $held] \
+                "$pin does not move Y"]
+            if {$problem ne ""} {
+                lappend problems "$pin: $problem"
+            }
+        }
+        join $problems {; }
+    }
+
+    tests::check char_mux4_no_held {
+        tests::refused [tests::char::attempt char::decks::mux4_arc $tests::char::mux4 tt A rise {S0 0 S1 0 B 0 C 0}] D
+    }
+
+    tests::check char_mux4_balanced {tests::char::balanced $tests::char::mux4 {va vb vc vd vs0 vs1} 72}
+}
+
+# An untouched copy gives the Liberty's own pin capacitances
+proc tests::char::mux4_untouched {} {
+    variable mux4
+    set folder [mux4_copy mux4_copy]
+    lassign [mux4 $folder] code result
+    if {$code != 0} {
+        return "the untouched copy failed: $result"
+    }
+    set problems {}
+    foreach pin {A A_N B B_N C C_N D D_N S0 S0_N S1 S1_N} {
+        set read [format %.4f [dict get $result capacitance $pin]]
+        set expected [listed tt $pin $mux4]
+        if {$read != $expected} {
+            lappend problems "$pin reads $read fF, the Liberty gives $expected fF"
+        }
+    }
+    set states [dict size [dict get $result leakage]]
+    if {$states != 64} {
+        lappend problems "$states static power states, expected 64"
+    }
+    return [join $problems {; }]
+}
+
+# Entry 4 of an arc takes the slower of two jobs' Y delays, with that
+# job's slew
+proc tests::char::mux4_slowest {name first_job last_job key first last} {
+    set folder [mux4_copy $name]
+    damage $folder $first_job [list y4_d $first y4_s 5.000000e-12]
+    damage $folder $last_job [list y4_d $last y4_s 7.000000e-12]
+    lassign [mux4 $folder] code result
+    if {$code != 0} {
+        return "mux4 failed: $result"
+    }
+    set delay [lindex [dict get $result delay $key] 4]
+    set slew [lindex [dict get $result slew $key] 4]
+    set expected [expr {max($first, $last) * 1e12}]
+    set expected_slew [expr {$last > $first ? 7.0 : 5.0}]
+    if {![near $delay $expected 1e-9] || ![near $slew $expected_slew 1e-9]} {
+        return "$key reads $delay ps with a slew of $slew ps, expected $expected ps and $expected_slew ps"
+    }
+    return ""
+}
+
+# Y rises on S0 rising with A low and B high, and on S0 falling with A
+# high and B low; each when keeps its own, the arc without one the slower
+proc tests::char::mux4_when {name first second} {
+    set folder [mux4_copy $name]
+    damage $folder s0_rise_010_00 [list y4_d $first y4_s 5.000000e-12]
+    damage $folder s0_fall_100_00 [list y4_d $second y4_s 7.000000e-12]
+    lassign [mux4 $folder] code result
+    if {$code != 0} {
+        return "mux4 failed: $result"
+    }
+    set problems {}
+    foreach key {{S0 Y rise {A 0 B 1 S1 0}} {S0 Y rise {A 1 B 0 S1 0}} {S0 Y rise}} \
+        expected [list $first $second [expr {max($first, $second)}]] \
+        expected_slew [list 5.0 7.0 [expr {$second > $first ? 7.0 : 5.0}]] {
+        set delay [lindex [dict get $result delay $key] 4]
+        set slew [lindex [dict get $result slew $key] 4]
+        if {![near $delay [expr {$expected * 1e12}] 1e-9] || ![near $slew $expected_slew 1e-9]} {
+            lappend problems "$key reads $delay ps and $slew ps, expected [expr {$expected * 1e12}] ps and $expected_slew ps"
+        }
+    }
+    return [join $problems {; }]
+}
+
+# Smallest output swing, between the first log read and the last
+proc tests::char::mux4_swing {name first last} {
+    set folder [mux4_copy $name]
+    damage $folder a_rise_00 [list y0_w $first]
+    damage $folder s1_fall_101_00 [list n8_w $last]
+    lassign [mux4 $folder] code result
+    if {$code != 0} {
+        return "mux4 failed: $result"
+    }
+    set expected [expr {min($first, $last)}]
+    if {![near [dict get $result swing] $expected]} {
+        return "swing reads [dict get $result swing] V, expected $expected V"
+    }
+    return ""
+}
+
+# Range of S0's capacitance samples, between the first sample and the last
+proc tests::char::mux4_range {name first last} {
+    set folder [mux4_copy $name]
+    damage $folder capacitance [list c_s0_0_rise $first c_s0_1_fall $last]
+    lassign [mux4 $folder] code result
+    if {$code != 0} {
+        return "mux4 failed: $result"
+    }
+    lassign [dict get $result capacitance_range S0] low high
+    set expected_low [expr {min($first, $last) * 1e15}]
+    set expected_high [expr {max($first, $last) * 1e15}]
+    if {![near $low $expected_low] || ![near $high $expected_high]} {
+        return "S0 ranges from $low to $high fF, expected $expected_low to $expected_high fF"
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
+# Mux4 views
+# ----------------------------------------------------------------------
+
+proc tests::char::mux4_view_cases {} {
+    tests::check char_mux4_liberty_whens {tests::char::mux4_whens}
+    tests::check char_mux4_liberty_select {tests::char::mux4_liberty_select}
+    tests::check char_mux4_liberty_leakage {tests::char::mux4_liberty_leakage}
+    tests::check char_mux4_leakage_hand {tests::char::leakage_hand $tests::char::mux4 3 64}
+    tests::check char_mux4_verilog_arcs {tests::char::mux4_verilog_arcs}
+}
+
+# Every select arc of both outputs in order, as related pin, when,
+# sdf_cond and sense
+proc tests::char::mux4_whens {} {
+    variable mux4
+    set folder [mux4_copy mux4_whens]
+    set text [join [call char::liberty::mux4 $mux4 [call char::results::mux4 $folder]] "\n"]
+    set expected {
+        S0 "!A & B & !S1" "A == 1'b0 && B == 1'b1 && S1 == 1'b0" positive_unate
+        S0 "!C & D & S1"  "C == 1'b0 && D == 1'b1 && S1 == 1'b1" positive_unate
+        S0 ""             ""                                     non_unate
+        S0 "A & !B & !S1" "A == 1'b1 && B == 1'b0 && S1 == 1'b0" negative_unate
+        S0 "C & !D & S1"  "C == 1'b1 && D == 1'b0 && S1 == 1'b1" negative_unate
+        S1 "!A & C & !S0" "A == 1'b0 && C == 1'b1 && S0 == 1'b0" positive_unate
+        S1 "!B & D & S0"  "B == 1'b0 && D == 1'b1 && S0 == 1'b1" positive_unate
+        S1 ""             ""                                     non_unate
+        S1 "A & !C & !S0" "A == 1'b1 && C == 1'b0 && S0 == 1'b0" negative_unate
+        S1 "B & !D & S0"  "B == 1'b1 && D == 1'b0 && S0 == 1'b1" negative_unate
+    }
+    set problems {}
+    foreach pin {Y Y_N} {
+        set pin_body [lindex [call char::verilog::group $text "pin\\s*\\(\\s*$pin\\s*\\)"] 0]
+        set found {}
+        foreach timing [call char::verilog::groups $pin_body "timing\\s*\\(\\s*\\)"] {
+            set related [call char::verilog::attribute $timing related_pin]
+            set sense [call char::verilog::attribute $timing timing_sense]
+            if {$related in {A B C D}} {
+                set data [expr {$pin eq "Y" ? "positive_unate" : "negative_unate"}]
+                if {$sense ne $data || [call char::verilog::attribute $timing when] ne ""} {
+                    lappend problems "$related to $pin is $sense with the when '[call char::verilog::attribute $timing when]'"
+                }
+                continue
+            }
+            lappend found $related [call char::verilog::attribute $timing when] \
+                [call char::verilog::attribute $timing sdf_cond] $sense
+        }
+        set wanted $expected
+        if {$pin eq "Y_N"} {
+            set wanted [string map {positive_unate negative_unate negative_unate positive_unate} $expected]
+        }
+        foreach {related when sdf sense} $wanted {got_related got_when got_sdf got_sense} $found {
+            if {[list $related $when $sdf $sense] ne [list $got_related $got_when $got_sdf $got_sense]} {
+                lappend problems "$pin has {$got_related '$got_when' '$got_sdf' $got_sense}, expected {$related '$when' '$sdf' $sense}"
+            }
+        }
+    }
+    return [join [lrange $problems 0 5] {; }]
+}
+
+# S1 rising with A low and C high makes Y rise and Y_N fall. Its tables
+# go under that when and into the arc without one, never under another.
+proc tests::char::mux4_liberty_select {} {
+    variable mux4
+    set folder [mux4_copy mux4_liberty_select]
+    damage $folder s1_rise_010_00 {y4_d 2.000000e-11 n4_d 2.100000e-11}
+    set lines [call char::liberty::mux4 $mux4 [call char::results::mux4 $folder]]
+    set problems {}
+    foreach {pin table when expected} {
+        Y   cell_rise {!A & C & !S0} 20.0000   Y   cell_rise {} 20.0000
+        Y_N cell_fall {!A & C & !S0} 21.0000   Y_N cell_fall {} 21.0000
+    } {
+        set value [arc_middle $lines $pin S1 $when $table]
+        if {$value != $expected} {
+            lappend problems "$table of S1 to $pin with the when '$when' reads $value, expected $expected"
+        }
+    }
+    foreach when {{!B & D & S0} {A & !C & !S0} {B & !D & S0}} {
+        foreach {pin table} {Y cell_rise Y_N cell_fall Y cell_fall Y_N cell_rise} {
+            set value [arc_middle $lines $pin S1 $when $table]
+            if {$value >= 20} {
+                lappend problems "$table of S1 to $pin with the when '$when' reads $value, which belongs to '!A & C & !S0'"
+            }
+        }
+    }
+    return [join $problems {; }]
+}
+
+# One state's static power, made unlike the others, is written under its
+# own when only, and every state has one group
+proc tests::char::mux4_liberty_leakage {} {
+    variable mux4
+    set folder [mux4_copy mux4_liberty_leakage]
+    damage $folder leakage {p_1_1_0_0_1_0 5.000000e-02}
+    set text [join [call char::liberty::mux4 $mux4 [call char::results::mux4 $folder]] "\n"]
+    set values [regexp -all -inline {leakage_power \(\) \{\s*when : "([^"]*)";\s*value : ([^;]+);} $text]
+    set problems {}
+    set whens {}
+    foreach {- when value} $values {
+        lappend whens $when
+        if {$when eq "A & B & !C & !D & S0 & !S1"} {
+            if {$value != 50000} {
+                lappend problems "the when '$when' reads $value uW, expected 50000 uW"
+            }
+        } elseif {$value >= 50000} {
+            lappend problems "the when '$when' reads $value uW, which belongs to 'A & B & !C & !D & S0 & !S1'"
+        }
+    }
+    if {[llength [lsort -unique $whens]] != 64} {
+        lappend problems "[llength [lsort -unique $whens]] distinct whens, expected 64"
+    }
+    return [join [lrange $problems 0 4] {; }]
+}
+
+# Paths of the Verilog written from char's own Liberty lines: plain data
+# paths, four conditioned paths and ifnone for each select
+proc tests::char::mux4_verilog_arcs {} {
+    variable scratch
+    variable mux4
+    set folder [file join $scratch verilog_mux4_arcs]
+    file mkdir $folder
+    set lines [call char::liberty::mux4 $mux4 [call char::results::mux4 [mux4_copy mux4_verilog_arcs_char]]]
+    set library [file join $folder sutrak_tt.lib]
+    tests::write_file $library "library (sutrak_tt) {\n[join $lines "\n"]\n}\n"
+    set path [file join $folder $mux4.v]
+    call char::verilog::write $path $mux4 $library
+    set text [tests::read_file $path]
+    set missing {}
+    foreach pattern {
+        {^    \(A => Y\) = \([0-9.]+, [0-9.]+\);$}
+        {^    \(D => Y_N\) = \([0-9.]+, [0-9.]+\);$}
+        {^    if \(!C & D & S1\) \(S0 => Y\) = \([0-9.]+, [0-9.]+\);$}
+        {^    if \(B & !D & S0\) \(S1 => Y_N\) = \([0-9.]+, [0-9.]+\);$}
+        {^    ifnone \(S0 => Y\) = \([0-9.]+, [0-9.]+\);$}
+        {^    ifnone \(S1 => Y_N\) = \([0-9.]+, [0-9.]+\);$}
+        {^  assign Y = S1 \? \(S0 \? D : C\) : \(S0 \? B : A\);$}
+    } {
+        if {![regexp -line $pattern $text]} {
+            lappend missing $pattern
+        }
+    }
+    set count [regexp -all {=>} $text]
+    if {$count != 28} {
+        lappend missing "28 paths, not $count"
+    }
+    return [join $missing {; }]
 }
 
 # ----------------------------------------------------------------------
@@ -1609,7 +1967,8 @@ proc tests::char::datasheet_cases {} {
         tests::char::call char::config::load
     } reason]} {
         foreach name {char_datasheet_ef_table char_datasheet_ef_levels_swapped char_datasheet_ef_high_above
-            char_datasheet_ef_low_below char_datasheet_ef_missing char_datasheet_ef_garbled char_datasheet_ef_no_drive} {
+            char_datasheet_ef_low_below char_datasheet_ef_missing char_datasheet_ef_garbled char_datasheet_ef_no_drive
+            char_datasheet_mux4_kit} {
             tests::declare $name
             tests::record $name "setup: $reason" 1
         }
@@ -1617,6 +1976,7 @@ proc tests::char::datasheet_cases {} {
     }
 
     tests::check char_datasheet_ef_table {tests::char::datasheet_good}
+    tests::check char_datasheet_mux4_kit {tests::char::datasheet_mux4_kit}
 
     tests::check char_datasheet_ef_levels_swapped {
         tests::char::datasheet_run datasheet_levels_swapped {tt {y_high_v 2.110 y_low_v 2.360}}
@@ -1654,6 +2014,43 @@ proc tests::char::datasheet_cases {} {
         tests::char::call set char::datasheet::char_run [file join $tests::root build char]
         tests::refused $outcome "no log" drive_rise/deck.log
     }
+}
+
+# The select rows of the kit comparison take the arc without a when in
+# both libraries. Char's own is made the slowest at the first grid point,
+# and the kit's differs from its first conditioned S0 arc (113.6 and
+# 134.6 ps).
+proc tests::char::datasheet_mux4_kit {} {
+    variable scratch
+    variable mux4
+    set folder [mux4_copy datasheet_mux4_kit_char]
+    damage $folder s1_fall_010_00 {y0_d 5.000000e-11}
+    set library [file join $scratch datasheet_mux4_kit]
+    file mkdir $library
+    set lines [call char::liberty::mux4 $mux4 [call char::results::mux4 $folder]]
+    tests::write_file [file join $library sutrak_tt.lib] "library (sutrak_tt) {\n[join $lines "\n"]\n}\n"
+    call set char::datasheet::library $library
+    set outcome [attempt char::datasheet::kit $mux4 sg13g2_mux4_1 {"A to Y, rise and fall (ps)" Y A X A0 * * \
+        "S0 to Y, rise and fall (ps)" Y S0 X S0 {} * "S1 to Y, rise and fall (ps)" Y S1 X S1 {} *}]
+    call set char::datasheet::library [file join $tests::root lib]
+    lassign $outcome code rows
+    if {$code != 0} {
+        return "the table failed: $rows"
+    }
+    set problems {}
+    foreach row $rows {
+        lassign $row label own kit
+        if {$label eq "S1 to Y, rise and fall (ps)" && ![string match "* and 50.00" $own]} {
+            lappend problems "S1 to Y reads $own, expected its fall at 50.00 ps"
+        }
+        if {$label eq "S0 to Y, rise and fall (ps)" && $kit ne "120.5 and 147.8"} {
+            lappend problems "the kit's S0 to X reads $kit, expected 120.5 and 147.8"
+        }
+    }
+    if {[llength $problems] == 0 && [llength $rows] != 7} {
+        lappend problems "[llength $rows] rows, expected 7"
+    }
+    return [join $problems {; }]
 }
 
 # The table of the case files: levels below VCC, swing, follower current
