@@ -50,6 +50,11 @@ Vs1n   S1_N   0      {vdd - 0.87 - vsw_input * s1_state}
 * Figures
 * ----------------------------------------------------------------------
 
+* One of the 64 operating points at slow, 125 C and 3.465 V failed
+* (timestep too small) without a 1 TOhm shunt from every node to ground,
+* which carries at most 3.5 pA. The latch benches carry the same shunt.
+.option rshunt=1e12
+
 .csparam vsw = {vsw_sutrak_mux4_1}
 
 .control
