@@ -12,6 +12,7 @@ namespace eval tests {
     variable slots    8
     variable output
     variable tick     0
+    variable subset   0
 }
 
 cd $tests::root
@@ -264,6 +265,7 @@ proc tests::misses {} {
 proc tests::report {} {
     variable order
     variable results
+    variable subset
     set listed [misses]
     set passed 0
     set failed 0
@@ -292,7 +294,7 @@ proc tests::report {} {
         }
     }
     foreach name [dict keys $listed] {
-        if {$name ni $order} {
+        if {!$subset && $name ni $order} {
             puts "FAIL $name: listed in tests/misses.txt but no case has that name"
             incr failed
         }
@@ -316,30 +318,33 @@ source [file join $tests::home drive.tcl]
 source [file join $tests::home symcheck.tcl]
 source [file join $tests::home steer.tcl]
 source [file join $tests::home mux2.tcl]
+source [file join $tests::home mux4.tcl]
 source [file join $tests::home efpair.tcl]
 source [file join $tests::home ocdrv.tcl]
 
 # The npn case queues ahead of the waiting descriptions, because its
 # DRC run is the longest
-tests::validator::cases
-tests::magic_npn::cases
-tests::rules::cases
-tests::literals::cases
-tests::block_lengths::cases
-tests::char::cases
-tests::char_driver::cases
-tests::drive::cases
-tests::divide::cases
-tests::levels::cases
-tests::window::cases
-tests::wiring::cases
-tests::swing::cases
-tests::pt::cases
-tests::symcheck::cases
-tests::steer::cases
-tests::mux2::cases
-tests::efpair::cases
-tests::ocdrv::cases
+set parts {
+    validator magic_npn rules literals block_lengths char char_driver drive divide levels
+    window wiring swing pt symcheck steer mux2 mux4 efpair ocdrv
+}
+
+# Parts named on the command line run alone, for example
+# 'tclsh tests/run.tcl mux2 mux4'
+if {$argc > 0} {
+    foreach part $argv {
+        if {$part ni $parts} {
+            puts stderr "no test part $part; the parts are: [join $parts]"
+            exit 2
+        }
+    }
+    set tests::subset 1
+    set parts [lmap part $parts {if {$part ni $argv} continue; set part}]
+}
+
+foreach part $parts {
+    tests::${part}::cases
+}
 tests::wait
 
 exit [expr {[tests::report] > 0}]
