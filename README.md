@@ -25,8 +25,9 @@ Debian packages it needs and runs `make check`.
 
 ## 2 State
 
-Nine cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (a PT
-ratio below 1 and a swing of its own), the 2:1 mux sutrak_mux2_1, the
+Ten cells are built: sutrak_latch_1 (PT ratio 1), sutrak_ptlatch_1 (a PT
+ratio below 1 and a swing of its own), the 2:1 mux sutrak_mux2_1, the 4:1
+mux sutrak_mux4_1 (three 2:1 mux sections side by side, joined on Metal3), the
 emitter-follower pair sutrak_efpair_1, the open-collector driver
 sutrak_ocdrv_1 (three-state, enabled by a 1.2 V CMOS EN) and the fill cells
 sutrak_fill_1, _2, _4 and _8. Each latch role has its own emitter count (the
@@ -38,11 +39,8 @@ divide-by-2 stages, a 2:1 mux that selects between them and a 4:1 mux over
 their outputs and complements, each select shifted to B level by a follower
 pair, and the open-collector driver on the 2:1 mux output, whose enable
 comes from the kit's sg13g2_buf_1 in a CoreSite row of the block) passes
-the routed check. Both latches, the 2:1 mux, the follower pair and the
-driver are characterised at tt and slow (lib/, verilog/). The 4:1 mux
-sutrak_mux4_1, three 2:1 mux sections side by side, is drawn and has a
-`[[cell]]` entry so that the routed block's LVS reads its schematic, but it
-is not in library.cells and has no Verilog model, Liberty or benches yet.
+the routed check. Both latches, both muxes, the follower pair and the
+driver are characterised at tt and slow (lib/, verilog/).
 Every row, cell and fault that is not met or not built yet is on
 signoff/pending with its reason, and doc/cells.rst gives the measured
 figures. `make check` also runs symcheck, the mirror check over the .mag, on
