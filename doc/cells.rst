@@ -685,12 +685,17 @@ operating point, with the selects set to pass it, into 6 fF on Y and Y_N.
    * - Largest spread over the four inputs (mux4_mismatch, at most 0.5 ps)
      - 0.34 ps
      - 0.36 ps
-   * - Swing over 250 mV, 125 °C (swing_mux4)
-     - 
-     - 0.964 at 3.135 V, 0.974 at 3.465 V
-   * - Largest Vce, 125 °C (vce_mux4, at most 1.6 V)
-     - 
-     - 1.120 V at 3.135 V, 1.179 V at 3.465 V
+   * - Swing over 250 mV, 125 °C, 3.135 and 3.465 V (from signoff sim)
+     - not run
+     - 0.964 and 0.974
+   * - Largest Vce, 125 °C, 3.135 and 3.465 V (from signoff sim)
+     - not run
+     - 1.120 and 1.179 V
+
+In the signoff run of ``make check`` at commit 461675a, swing_mux4 was met
+at both corners with 0.966 to 0.990 (the smallest at tt), and vce_mux4 at
+all eight points with 0.868 to 1.240 V (the largest at tt, 125 °C and
+3.465 V).
 
 Each first-stage section is balanced within 0.01 ps (A against B and C
 against D). The spread comes from the second stage's two inputs. Y1 turns
