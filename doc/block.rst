@@ -17,7 +17,8 @@ with block/def2gds.py, and block/lengths.tcl reports the routed length of
 every differential pair.
 
 The figures below come from ``taskset -c 6-7 make block`` with the
-default 4 threads on two cores, on commit f1354c2, after ``make`` had built
+default 4 threads on two cores, on commit 80d764d of a working branch whose
+block files are those of f1354c2 on main, after ``make`` had built
 every cell and schematic, followed by
 ``signoff run signoff/sutrak.toml --only routed`` on the same commit. The
 target writes build/block/demo.odb, demo.def, demo.gds and lengths.txt.
@@ -308,7 +309,7 @@ depends on more than the netlist and the floorplan, and the 250-site rows
 keep some margin.
 
 The 4:1 mux's 117 sites were placed by adding a row rather than by
-widening the two rows. The flow of commit f1354c2 with two rows of 300
+widening the two rows. The flow of that commit with two rows of 300
 sites (92 % full) failed detailed placement on slave and ptslave. With two
 rows of 350 sites (79 %) it placed and routed with 2247 µm of signal wire,
 against 2059 µm for three rows of 250, whose core of 120.00 × 83.16 µm is
