@@ -67,11 +67,11 @@ XQloopdrop VCC        VCC        loop_help  VEE  npn13G2 Nx=1
 XQloophelp loop_help  loop_ref   LOOP_BIAS  VEE  npn13G2 Nx=1
 XRloophelp LOOP_BIAS  VEE        VEE        rppd w=0.5e-6 l=26e-6 b=0
 
-* 200 mV peak about the middle of the B levels, scaled by itail_scale,
-* starting at its peak with the slave holding a 1
+* Sine spanning the B levels, vsw_input / 2 peak about their middle and
+* scaled by itail_scale, starting at its peak with the slave holding a 1
 .param frequency       = 2e9
 .param clock_middle    = {vdd - (0.87 + vsw_input / 2)}
-.param clock_amplitude = {0.2 * itail_scale}
+.param clock_amplitude = {vsw_input / 2 * itail_scale}
 
 Vsine  SINE   0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 90)
 Vsinen SINE_N 0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
