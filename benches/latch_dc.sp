@@ -50,6 +50,11 @@ Vclkn  CLK_N  0      pwl(0 {clkn_first} 100p {clkn_first} 110p {clkn_second})
 * Figures
 * ----------------------------------------------------------------------
 
+* The held state's operating point at slow, -40 C and 3.465 V failed
+* (timestep too small) without a 1 TOhm shunt from every node to ground,
+* which carries at most 3.5 pA
+.option rshunt=1e12
+
 .csparam vsw = {vsw_sutrak_latch_1}
 
 .control

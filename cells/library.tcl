@@ -24,7 +24,7 @@ dict create \
     switch_share     0.04 \
     enable_ohm       2000 \
     nx               {1 10} \
-    nx_roles         {latch {track hold clock tail} mux {data select tail} mux4 {data select tail} driver {pair tail}} \
+    nx_roles         {latch {track hold clock hold_clock tail} mux {data select tail} mux4 {data select tail} driver {pair tail}} \
     ef_nx            {1 10} \
     ef_sink          {source resistor} \
     followers        {efpair 2 driver 0 mux 0 mux4 0 latch 0 muxlatch 0 div2 0 bias 0 fill 0}

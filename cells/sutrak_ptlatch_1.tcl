@@ -9,5 +9,5 @@ dict create \
     itail_ua  2500 \
     swing_mv  350 \
     pt        0.7 \
-    nx        {hold 3 clock 4} \
+    nx        {hold 2 clock 1 hold_clock 3} \
     drive     1

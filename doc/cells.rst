@@ -17,25 +17,29 @@ A-level pair off the chip into a 50 ohm termination at VCC, with a 250 mV
 swing from a 5 mA tail, and its outputs go to high impedance while its
 1.2 V CMOS enable EN is low.
 
-The emitter counts of each device role were chosen from the hold and toggle
-window study, which doc/window.rst reports, and are given below.
+The emitter counts of each device role are given below. The two clock
+devices differ, so that a latch holds through a slow clock crossing
+(Section 4).
 
 .. list-table::
    :header-rows: 1
 
-   * - Role
+   * - Role (nx key)
      - sutrak_latch_1
      - sutrak_ptlatch_1
-   * - Tracking pair
+   * - Tracking pair (track)
      - 1
      - 1
-   * - Latching pair
+   * - Latching pair (hold)
+     - 2
+     - 2
+   * - Clock device on CLK, under the tracking pair (clock)
+     - 1
+     - 1
+   * - Clock device on CLK_N, under the latching pair (hold_clock)
      - 3
      - 3
-   * - Clock pair
-     - 4
-     - 4
-   * - Tail
+   * - Tail (tail)
      - 1
      - 1
 
@@ -45,7 +49,8 @@ R_L = 100 Ω on the 2.5 mA unit tail, and B-level signals swing the same
 amount below VCC - 0.87 V. The value was re-chosen by the swing study
 (doc/swing.rst), which swept Vsw from 150 to 350 mV in 50 mV steps on
 latches and muxes that the synthesiser drew and signoff extracted at each
-point with the library's emitter counts. The study takes the lowest latch
+point with the emitter counts of that commit (three latching emitters and
+four in each clock device). The study takes the lowest latch
 D to Q at slow among the swings whose latch pair meets every divider and hot
 row, whose hot steers and swing ratios stay 0.05 inside their rows, and
 whose divide excursions all reach 0.6·Vsw. 250 mV is that swing, with a hot
@@ -205,7 +210,7 @@ A_N, one Vbe lower. A and A_N are moved together, and the Liberty gives A
 one positive-unate arc to Y and one negative-unate arc to Y_N. A falling
 output is pulled down by its 2.5 mA sink alone, so its fall is slower than
 its rise, and the two edges are kept apart everywhere. Because the pair is
-made to drive a latch's clock pair (about 30 fF on CLK), each corner also
+made to drive a latch's clock pair, each corner also
 has two decks that move A at the middle slew into 30 fF on each output.
 Their delay and slew are datasheet figures and are not in the Liberty.
 
@@ -337,17 +342,30 @@ self-heating of the npn13G2 would otherwise remember the state it started
 in. D is then set, the clock goes to hold at 250 ps and D flips at 450 ps.
 The figure steer, (Vq - Vqn)/(2 VCC - Vq - Vqn), is read at the pins 300 ps
 after the flip. A latch that holds reads close to 1, and one that loses its
-state reads negative. The divider is driven by a 2 GHz sine at B level
-(200 mV single-ended, 170 mV once scaled) for 40 input periods, and
-``benches/divide.py --points 2 --cell CELL`` judges the last 30 by the
-divide rule of the toggle benches. The output must cross zero exactly once
-per input cycle, and every excursion must reach half of the stated swing,
-which divide.py reads from the run's vsw_CELL parameter (250 mV for the
-conventional latch, 350 mV for the PT latch). The figure failures is 1 when
-the output is not fin/2, and excursion_2ghz_mv is the smallest excursion.
+state reads negative. The divider is driven by a 2 GHz differential sine
+that spans the stated B levels of CLK and CLK_N (VCC - 1.12 V to
+VCC - 0.87 V), vsw_input / 2 = 125 mV single-ended about their middle and
+106 mV once scaled, for 40 input periods. ``benches/divide.py --points 2
+--cell CELL`` judges the last 30 by the divide rule of the toggle benches.
+The output must cross zero exactly once per input cycle, and every
+excursion must reach half of the stated swing, which divide.py reads from
+the run's vsw_CELL parameter (250 mV for the conventional latch, 350 mV for
+the PT latch). The figure failures is 1 when the output is not fin/2, and
+excursion_2ghz_mv is the smallest excursion.
 
-The figures below come from ``signoff run signoff/sutrak.toml`` on the
-extracted cells with three latching and four clock emitters. Both latches
+A sine of this amplitude crosses the balanced clock slowly. With two equal
+clock devices both latches of a divider would be partly transparent at
+once near each crossing, and the slave's new output would run round the
+loop. The clock device under the latching pair therefore has three emitters
+and the one under the tracking pair one.
+By the emitter ratio the latching side takes about three quarters of the
+tail at a balanced clock, so a latch holds there and turns transparent only
+once its CLK leads CLK_N by an offset. The two latches of a divider, clocked
+the other way round, are then never transparent together near a crossing.
+
+The figures below come from ``signoff sim signoff/sutrak.toml latch_hot
+ptlatch_hot --corner tt,slow --at temp=125 --at vdd=3.135 --at
+itail_scale=0.85`` on the extracted cells at commit COMMIT. Both latches
 meet all four rows.
 
 .. list-table::
@@ -361,40 +379,40 @@ meet all four rows.
      - Smallest excursion
    * - sutrak_latch_1
      - tt
-     - 0.969
+     - 0.966
      - 0
      - 30
-     - 200.8 mV
+     - 198.4 mV
    * - sutrak_latch_1
      - slow
-     - 0.968
+     - 0.964
      - 0
      - 30
-     - 213.1 mV
+     - 211.4 mV
    * - sutrak_ptlatch_1
      - tt
-     - 0.961
+     - 0.958
      - 0
      - 30
-     - 274.0 mV
+     - 265.5 mV
    * - sutrak_ptlatch_1
      - slow
-     - 0.957
+     - 0.954
      - 0
      - 30
-     - 290.4 mV
+     - 280.2 mV
 
 signoff judges steer only as the bench prints it, so tests/steer.tcl runs the
 hold part of latch_hot on the schematic sutrak_latch_1 at slow and the hot point, and
 forms the same ratio from the currents through the two loads. Each load
 carries the collector currents of the latching and tracking devices on its
 output and the base current of the latching device whose base is on it. The pin
-figure of 0.96764 and the current figure of 0.96764 agree to 1e-6, against
-an allowed 0.002 (``tclsh tests/run.tcl``, with three latching and four clock
-emitters), and the test refuses the figure doubled and with its sign
-swapped. The latching pair's collector currents alone give 0.987, because
-the tracking pair keeps a small share of the tail while holding and the on
-device's base current is drawn through the other load.
+figure of 0.964355 and the current figure of 0.964353 agree to 2e-6, against
+an allowed 0.002 (``tclsh tests/run.tcl``), and the test refuses the figure
+doubled and with its sign swapped. The latching pair's collector currents
+alone give 0.981, because the tracking pair keeps a small share of the tail
+while holding and the on device's base current is drawn through the other
+load.
 
 
 5 Mux delay mismatch
@@ -454,8 +472,9 @@ and the 0.1 fF by which B's input capacitance exceeds A's (8.17 against
 Each follower carries 2.5 mA, the unit tail current, from a sink that is a
 unit tail source, so the sink shares the VBIAS rail and the 0.5 V emitter
 drop of every other tail, and one emitter keeps each device at the peak-fT
-density. The pair is sized for the heaviest load of the first release, the
-four-emitter clock pair of a latch (about 30 fF on CLK). A falling output is
+density. The pair is sized for 30 fF on each output, more than any input of
+the library that it drives (at tt the Liberty gives 23.4 fF on the 4:1
+mux's S0_N and 19.1 fF on a latch's CLK_N). A falling output is
 pulled down by the sink alone, and a 6 ps edge into 30 fF needs about
 0.75 mA, well inside the 2.5 mA, so the fall is not limited by the sink.
 Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and

@@ -622,8 +622,9 @@ switches.
 ==================================
 
 The reviewer's reading of the plan for the cells of the second group found
-the case below. It is carried with the first composite cell, sutrak_mux4_1,
-and rows 39 to 41 wait for the mux-latch and the dividers.
+the cases below. Row 38 is carried with the first composite cell,
+sutrak_mux4_1, row 41 with both latches, and rows 39 and 40 wait for the
+mux-latch and the dividers.
 
 .. list-table::
    :header-rows: 1
@@ -656,3 +657,10 @@ and rows 39 to 41 wait for the mux-latch and the dividers.
        symcheck_pair_extra_via, symcheck_pair_box_poly,
        symcheck_pair_box_empty and symcheck_mux4_unboxed (the built mux4
        with its boxes taken out) in tests/symcheck.tcl
+   * - 41
+     - A 2 GHz sine spanning the B levels (106 mV hot) gave both latch
+       pairs up to three zero crossings per input cycle.
+     - serious
+     - The latching-side clock device has three emitters, the tracking-side
+       one.
+     - divides_hot_latch, divides_hot_ptlatch

@@ -407,11 +407,14 @@ at slow.
 ========================
 
 No point under pt 1 meets every divider row, so sutrak_ptlatch_1 is not
-re-chosen. It keeps pt 0.7, Vsw 350 mV, a 2500 µA tail and three latching
-and four clock emitters, and ptlatch_divides stays on the pending list of the
-signoff configuration with the study's reason. At its own point the study
-gives 58 GHz at tt and 46 GHz at slow and fails 48 and 50 GHz at slow, as
-ptlatch_toggle does. The closest point, pt 0.9 at 250 mV and 2500 µA,
+re-chosen. It keeps pt 0.7, Vsw 350 mV and a 2500 µA tail, and
+ptlatch_divides stays on the pending list of the signoff configuration with
+the study's reason. The study ran with three latching emitters and four in
+each clock device. At that point it gave 58 GHz at tt and 46 GHz at slow and
+failed 48 and 50 GHz at slow, as ptlatch_toggle then did. The library's
+latches have since taken two latching emitters and unequal clock devices
+(the cells datasheet, Section 4), which this study does not sweep. The
+closest point, pt 0.9 at 250 mV and 2500 µA,
 divides at every gated point of both sweeps but fails the hot 2 GHz divide
 on typical models, so moving to it would trade ptlatch_divides for
 divides_hot_ptlatch.

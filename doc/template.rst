@@ -116,11 +116,11 @@ power pin, and the track joins its neighbour by abutment.
 Each latch is one section, wide enough for its widest device row and rounded
 up to an odd number of sites, so the axis lies in the middle of the centre
 site, as the section property of the .mag records. Both latches draw the
-same devices and are 67 sites (32.16 µm) wide with the axis at x = 16.08 µm.
+same devices and are 55 sites (26.40 µm) wide with the axis at x = 13.20 µm.
 They differ only in their loads.
 
 Every device role of a latch has its own emitter count, the description's
-nx key (tracking pair, latching pair, clock pair and tail). A wider npn13G2
+nx key (tracking pair, latching pair, each clock device and tail). A wider npn13G2
 only grows sideways, by 1.85 µm an emitter, so the rows and the height stay
 as they are at one emitter. In each row the pair sits one substrate ring
 beside the clock device, sharing the tie strip with it, so the pair's
@@ -137,7 +137,7 @@ x is the centre of each device.
 
    * - Row
      - Device origin y
-     - On the axis (x = 16.08)
+     - On the axis (x = 13.20)
      - Beside the axis
    * - Tail
      - 3.49
@@ -145,12 +145,12 @@ x is the centre of each device.
      - none
    * - Hold
      - 9.70
-     - clock device on CLK_N, 4 emitters
-     - latching pair, 3 emitters, at x = 5.655 and 26.505
+     - clock device on CLK_N, 3 emitters
+     - latching pair, 2 emitters, at x = 4.625 and 21.775
    * - Track
      - 15.91
-     - clock device on CLK, 4 emitters
-     - tracking pair, 1 emitter, at x = 7.505 and 24.655
+     - clock device on CLK, 1 emitter
+     - tracking pair, 1 emitter, at x = 7.40 and 19.00
    * - Loads
      - 20.18 (and 22.21 for R_L1 of sutrak_ptlatch_1)
      - none
@@ -214,7 +214,7 @@ from the row origin.
 
 The port rectangles below are the pin labels of the .mag that ``make``
 writes. They are the same in both latches. x is given from the axis a
-(16.08 µm) and W is the cell width (32.16 µm). Every Metal2 pin is 0.20 µm
+(13.20 µm) and W is the cell width (26.40 µm). Every Metal2 pin is 0.20 µm
 wide.
 
 .. list-table::
@@ -282,14 +282,14 @@ wide.
      - axis - 1
      - a - 0.58 to a - 0.38
      - 16.89
-     - 19.03
+     - 18.82
      - output
    * - Q
      - Metal2
      - axis + 1
      - a + 0.38 to a + 0.58
      - 16.89
-     - 19.03
+     - 18.82
      - output
 
 D and D_N map to each other under the latch's mirror map, as do Q and Q_N,
@@ -638,16 +638,16 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - Area
    * - sutrak_latch_1
      - 1
-     - 67
-     - 32.16 µm
+     - 55
+     - 26.40 µm
      - 26.46 µm
-     - 850.95 µm²
+     - 698.54 µm²
    * - sutrak_ptlatch_1
      - 0.7
-     - 67
-     - 32.16 µm
+     - 55
+     - 26.40 µm
      - 26.46 µm
-     - 850.95 µm²
+     - 698.54 µm²
    * - sutrak_mux2_1
      - none
      - 39

@@ -558,6 +558,11 @@ floor, while two latching emitters, fast enough there, toggle at the input
 frequency at the hot point on typical models. The hot divide and the 50 GHz
 point at slow therefore close the window for the PT latch.
 
+Both library latches have since taken two latching emitters, three in the
+clock device under the latching pair and one in that under the tracking
+pair, a pair of clock devices that this study does not sweep (the cells
+datasheet, Section 4).
+
 
 7 Checks and limits
 ===================

@@ -21,7 +21,7 @@ PORTS = {
     "mux":   "A A_N B B_N S S_N Y Y_N VBIAS VCC VEE",
 }
 ROLES = {
-    "latch": ("track", "hold", "clock", "tail"),
+    "latch": ("track", "hold", "clock", "hold_clock", "tail"),
     "mux":   ("data", "select", "tail"),
 }
 
@@ -63,6 +63,11 @@ def description(topology, itail_ua, swing_mv, pt=1, nx=None):
     i_pk_ua = library(("i_pk_ua",))["i_pk_ua"]
     counts = {role: default_nx(itail_ua, i_pk_ua) for role in ROLES[topology]}
     counts.update(nx or {})
+
+    # The clock device under the latching pair follows the clock role
+    # unless it is given, as in the synthesiser
+    if topology == "latch" and "hold_clock" not in (nx or {}):
+        counts["hold_clock"] = counts["clock"]
     unknown = sorted(set(counts) - set(ROLES[topology]))
     if unknown:
         raise SynthError(f"{topology} has no role {', '.join(unknown)}")
@@ -220,7 +225,7 @@ def schematic(name, values, sizes, v_re_mv):
             npn("XQL", taps[0], "Q", "HOLD", nx["hold"]),
             npn("XQLN", taps[1], "Q_N", "HOLD", nx["hold"]),
             npn("XQCLK", "TRACK", "CLK", "TAIL", nx["clock"]),
-            npn("XQCLKN", "HOLD", "CLK_N", "TAIL", nx["clock"])]
+            npn("XQCLKN", "HOLD", "CLK_N", "TAIL", nx["hold_clock"])]
     if pt < 1:
         body += [rppd("XRL1", "VCC", "P_N", loads[0], sizes),
                  rppd("XRL2", "P_N", "Q_N", loads[1], sizes),

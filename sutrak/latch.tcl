@@ -14,11 +14,18 @@ namespace eval sutrak::latch {
     }
 }
 
-# Devices the description asks for, sized from its current and swing
+# Devices the description asks for, sized from its current and swing.
+# The clock device under the latching pair takes the clock role's count
+# unless the description gives its own.
 proc sutrak::latch::devices {description library} {
     set result [resistors $description $library]
     foreach role {track hold clock tail} {
         dict set result $role [sutrak::devices::npn [sutrak::devices::role $description $role $library]]
+    }
+    if {[dict exists $description nx hold_clock]} {
+        dict set result hold_clock [sutrak::devices::npn [dict get $description nx hold_clock]]
+    } else {
+        dict set result hold_clock [dict get $result clock]
     }
     return $result
 }
@@ -73,7 +80,8 @@ proc sutrak::latch::pin {pins name layer x1 y1 x2 y2 class} {
 }
 
 # Three rows over the tail: the upper pair over its select device, the
-# lower pair beside the other select device, and the loads on top. A mux
+# lower pair beside the other select device (the hold_clock part), and
+# the loads on top. A mux
 # gives the lower pair inputs of its own, a latch cross-couples it. The
 # section starts at left. A cell of one section gets its frame here; a
 # cell of sections side by side draws its own frame afterwards. Returns
@@ -94,7 +102,7 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
     set wire [expr {$m2_width / 2.0}]
 
     # Device geometry per role, as role_key variables
-    foreach role {track hold clock tail} {
+    foreach role {track hold clock hold_clock tail} {
         foreach {key value} [sutrak::devices::shape [dict get $parts $role]] {
             set ${role}_$key $value
         }
@@ -105,7 +113,7 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
     set tail_y [dict get $figures first_row]
     set hold_y [expr {$tail_y + $clock_row}]
     set track_y [expr {$tail_y + 2 * $clock_row}]
-    set side_hold [expr {$clock_ring_in + $hold_ring_out}]
+    set side_hold [expr {$hold_clock_ring_in + $hold_ring_out}]
     set side_track [expr {$clock_ring_in + $track_ring_out}]
     set side_tail [expr {max($side_hold, $tail_ring_in + $hold_ring_out)}]
 
@@ -138,7 +146,7 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
     # ------------------------------------------------------------------
 
     sutrak::devices::place_centred [dict get $parts tail] $tail_y
-    sutrak::devices::place_centred [dict get $parts clock] $hold_y
+    sutrak::devices::place_centred [dict get $parts hold_clock] $hold_y
     sutrak::devices::place_centred [dict get $parts clock] $track_y
     sutrak::devices::place_pair [dict get $parts hold] [dict get $parts hold] $side_hold $hold_y
     sutrak::devices::place_pair [dict get $parts track] [dict get $parts track] $side_track $track_y
@@ -178,14 +186,15 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
     # Tail collector to the clock-pair emitters
     # ------------------------------------------------------------------
 
-    set tail_trunk [expr {$clock_e_half + $m2_space + $pitch * 2}]
+    set tail_trunk [expr {max($clock_e_half, $hold_clock_e_half) + $m2_space + $pitch * 2}]
     set collector_y [expr {$tail_y + $tail_c_y}]
     sutrak::draw::mirror metal1 $tail_c_half [expr {$tail_y + $tail_c_bottom}] [expr {$tail_trunk + $wire + $pitch / 2.0}] [expr {$tail_y + $tail_c_top}]
     sutrak::draw::mirror_via1 $tail_trunk $collector_y
     sutrak::draw::mirror_label [local $pins TAIL] [local $pins TAIL] metal1 [expr {($tail_c_half + $tail_trunk) / 2.0}] $collector_y
     sutrak::draw::mirror metal2 [expr {$tail_trunk - $wire}] [expr {$collector_y - $wire}] [expr {$tail_trunk + $wire}] [expr {$track_y + $clock_e_top}]
-    foreach y [list $hold_y $track_y] {
-        sutrak::draw::mirror metal2 $clock_e_half [expr {$y + $clock_e_bottom}] [expr {$tail_trunk + $wire}] [expr {$y + $clock_e_top}]
+    foreach y [list $hold_y $track_y] device {hold_clock clock} {
+        sutrak::draw::mirror metal2 [set ${device}_e_half] [expr {$y + [set ${device}_e_bottom]}] \
+            [expr {$tail_trunk + $wire}] [expr {$y + [set ${device}_e_top]}]
     }
 
     # ------------------------------------------------------------------
@@ -194,14 +203,17 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
 
     # Ends one Metal1 space short of the side device's collector strip
     lassign [sutrak::draw::pad [sutrak::rules::get V1_a] [sutrak::rules::get V1_c] [sutrak::rules::get V1_c1]] pad_x
-    foreach y [list $hold_y $track_y] net [list $lower_net $upper_net] role {hold track} side [list $side_hold $side_track] {
+    foreach y [list $hold_y $track_y] net [list $lower_net $upper_net] role {hold track} \
+        device {hold_clock clock} side [list $side_hold $side_track] {
         set reach [expr {$side - [set ${role}_c_half] - $m1_space}]
         set drop [expr {$reach - $pad_x}]
-        sutrak::draw::mirror metal1 $clock_c_half [expr {$y + $clock_c_bottom}] $reach [expr {$y + $clock_c_top}]
-        sutrak::draw::mirror_via1 $drop [expr {$y + $clock_c_y}]
-        sutrak::draw::mirror_label $net $net metal1 [expr {($clock_c_half + $drop) / 2.0}] [expr {$y + $clock_c_y}]
+        set c_half [set ${device}_c_half]
+        set c_y [set ${device}_c_y]
+        sutrak::draw::mirror metal1 $c_half [expr {$y + [set ${device}_c_bottom]}] $reach [expr {$y + [set ${device}_c_top]}]
+        sutrak::draw::mirror_via1 $drop [expr {$y + $c_y}]
+        sutrak::draw::mirror_label $net $net metal1 [expr {($c_half + $drop) / 2.0}] [expr {$y + $c_y}]
         sutrak::draw::mirror metal2 [expr {$drop - $pad_x}] [expr {$y + [set ${role}_e_top] - $m2_width}] \
-            [expr {$side - [set ${role}_e_half] + $m2_width}] [expr {$y + $clock_c_y + $wire}]
+            [expr {$side - [set ${role}_e_half] + $m2_width}] [expr {$y + $c_y + $wire}]
     }
 
     # ------------------------------------------------------------------
@@ -279,8 +291,8 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
 
     # The lower stripe starts as low as the upper stripe's length allows
     set upper_via [expr {$track_y + $clock_b_y}]
-    set upper_bottom [expr {$hold_y + $clock_e_top + $m2_space}]
-    set lower_via [expr {$hold_y + $clock_b_y}]
+    set upper_bottom [expr {$hold_y + $hold_clock_e_top + $m2_space}]
+    set lower_via [expr {$hold_y + $hold_clock_b_y}]
     set lower_bottom [expr {max($select_floor, $lower_via - ($upper_via - $upper_bottom))}]
 
     sutrak::draw::via1 $axis $lower_via
@@ -313,7 +325,7 @@ proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 
     sutrak::draw::mirror metal1 [expr {$data_x + $pad_x}] [expr {$data_y - $wire}] [expr {-$side_track - $wire}] [expr {$data_y + $wire}]
     sutrak::draw::mirror metal1 [expr {-$side_track - $wire}] [expr {$data_y - $wire}] [expr {-$side_track + $wire}] [expr {$track_y + $track_b_top}]
     sutrak::draw::mirror_via1 $data_x $data_y
-    set data_bottom [expr {$hold_y + max($hold_c_top, $clock_c_top) + $m2_space + $pitch}]
+    set data_bottom [expr {$hold_y + max($hold_c_top, $hold_clock_c_top) + $m2_space + $pitch}]
     sutrak::draw::mirror metal2 [expr {$data_x - $wire}] $data_bottom [expr {$data_x + $wire}] $data_y
     pin $pins $upper_true metal2 [expr {$axis + $data_x - $wire}] $data_bottom [expr {$axis + $data_x + $wire}] $data_y input
     pin $pins $upper_complement metal2 [expr {$axis - $data_x - $wire}] $data_bottom [expr {$axis - $data_x + $wire}] $data_y input

@@ -20,6 +20,7 @@ proc sutrak::mux::devices {description library} {
     dict set result track $data
     dict set result hold $data
     dict set result clock [sutrak::devices::npn [sutrak::devices::role $description select $library]]
+    dict set result hold_clock [dict get $result clock]
     dict set result tail [sutrak::devices::npn [sutrak::devices::role $description tail $library]]
     return $result
 }

@@ -80,7 +80,7 @@ def default_counts():
 def described_latch():
     values = synth.description("latch", 1250, 350, 0.6, {"hold": 2, "clock": 2})
     want = {"topology": "latch", "itail_ua": 1250, "swing_mv": 350, "pt": 0.6,
-            "nx": {"track": 1, "hold": 2, "clock": 2, "tail": 1}, "drive": 1}
+            "nx": {"track": 1, "hold": 2, "clock": 2, "hold_clock": 2, "tail": 1}, "drive": 1}
     return differences(values, want)
 
 
@@ -97,7 +97,7 @@ def tcl_round_trip():
         return f"tclsh could not read it: {done.stderr.strip()}"
     got = dict(line.split() for line in done.stdout.splitlines())
     want = {"topology": "latch", "itail_ua": "1250", "swing_mv": "250", "pt": "0.7", "drive": "1",
-            "nx_track": "1", "nx_hold": "2", "nx_clock": "2", "nx_tail": "1"}
+            "nx_track": "1", "nx_hold": "2", "nx_clock": "2", "nx_hold_clock": "2", "nx_tail": "1"}
     return differences(got, want)
 
 
@@ -155,8 +155,18 @@ def no_taps():
 
 def emitter_counts():
     _, found = latch_schematic(0.7)
-    got = {name: found[name][-1] for name in ("XQD", "XQL", "XQCLK", "XQTAIL")}
-    return differences(got, {"XQD": "Nx=1", "XQL": "Nx=3", "XQCLK": "Nx=4", "XQTAIL": "Nx=1"})
+    got = {name: found[name][-1] for name in ("XQD", "XQL", "XQCLK", "XQCLKN", "XQTAIL")}
+    return differences(got, {"XQD": "Nx=1", "XQL": "Nx=3", "XQCLK": "Nx=4", "XQCLKN": "Nx=4", "XQTAIL": "Nx=1"})
+
+
+# A clock device under the latching pair of its own count
+def unequal_clocks():
+    values = synth.description("latch", 2500, 250, 1, {"hold": 2, "clock": 1, "hold_clock": 3})
+    v_re_mv = synth.library(("v_re_mv",))["v_re_mv"]
+    ohms = synth.resistances(values, v_re_mv)
+    found = devices(synth.schematic("pt_cell", values, synth.rppd_sizes(ohms), v_re_mv))
+    got = {name: (found[name][1], found[name][-1]) for name in ("XQCLK", "XQCLKN")}
+    return differences(got, {"XQCLK": ("CLK", "Nx=1"), "XQCLKN": ("CLK_N", "Nx=3")})
 
 
 # ----------------------------------------------------------------------
@@ -181,7 +191,7 @@ def library_latch():
     reference = EXTRACTED / "sutrak_latch_1.spice"
     if not reference.is_file():
         raise RuntimeError(f"no {reference}, which make char writes")
-    values = synth.description("latch", 2500, 250, 1, {"hold": 3, "clock": 4})
+    values = synth.description("latch", 2500, 250, 1, {"hold": 2, "clock": 1, "hold_clock": 3})
     netlists = synth.build(scratch("pt_synth_latch"), {"sutrak_latch_1": values}, 1)
     same = netlists["sutrak_latch_1"].read_bytes() == reference.read_bytes()
     return "" if same else f"{netlists['sutrak_latch_1']} differs from {reference}"
@@ -435,7 +445,7 @@ def study_descriptions():
     points = pt.sweep_points(["pt_i1250_vsw250_pt060"], LIBRARY)
     values = pt.descriptions(points)["pt_i1250_vsw250_pt060"]
     return differences(values, {"itail_ua": 1250, "swing_mv": 250, "pt": 0.6,
-                                "nx": {"track": 1, "hold": 2, "clock": 2, "tail": 1}})
+                                "nx": {"track": 1, "hold": 2, "clock": 2, "hold_clock": 2, "tail": 1}})
 
 
 def group(conventional, other, reference=True):
@@ -547,6 +557,7 @@ CASES_RUN = [
     ("synth_taps_pt_099", lambda: taps(0.99)),
     ("synth_no_taps_pt_1", no_taps),
     ("synth_emitter_counts", emitter_counts),
+    ("synth_unequal_clocks", unequal_clocks),
     ("synth_extract_no_layout", extract_without_layout),
     ("synth_library_latch", library_latch),
     ("pair_run_list", run_list),
@@ -588,6 +599,8 @@ CASES_RUN = [
     ("pt_pair_counts", counts),
     ("pt_library_sizes", library_sizes),
     ("pt_library_no_clock", lambda: refused("cannot read", pt.library_pairs, CASES / "pt_latch_no_clock.tcl")),
+    ("pt_library_unequal_clocks", lambda: refused("draws both clock devices alike", pt.library_pairs,
+                                                  CASES / "pt_latch_unequal_clocks.tcl")),
     ("pt_sweep", sweep),
     ("pt_subset", subset),
     ("pt_subset_none", lambda: refused("no point matches", pt.sweep_points, ["pt_i1000_*"], LIBRARY)),

@@ -168,19 +168,19 @@ def described(cell):
 
 
 # The generated latch must equal the xschem netlist at the description's
-# swing and PT ratio and the schematic's latching and clock Nx, but for the
-# m=1 that xschem writes
+# swing and PT ratio and the schematic's latching and clock Nx (each clock
+# device its own), but for the m=1 that xschem writes
 def same_as_schematic(cell):
     path = SCHEMATIC / f"{cell}.spice"
     if not path.is_file():
         return f"no {path}, which make schematics writes"
     vsw_mv, pt = described(cell)
     theirs = devices(path.read_text(), cell)
-    if "XQL" not in theirs or "XQCLK" not in theirs:
-        return f"{path} has no XQL or XQCLK"
-    hold_nx, clock_nx = int(theirs["XQL"][1].get("nx", 0)), int(theirs["XQCLK"][1].get("nx", 0))
+    if any(name not in theirs for name in ("XQL", "XQCLK", "XQCLKN")):
+        return f"{path} has no XQL, XQCLK or XQCLKN"
+    hold_nx, clock_nx, hold_clock_nx = (int(theirs[name][1].get("nx", 0)) for name in ("XQL", "XQCLK", "XQCLKN"))
     sizes = window.rppd_sizes(window.resistances(vsw_mv, pt))
-    ours = devices(window.latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes), "window_latch")
+    ours = devices(window.latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes, hold_clock_nx), "window_latch")
     if sorted(ours) != sorted(theirs):
         return f"devices {sorted(ours)} against {sorted(theirs)}"
     wrong = []

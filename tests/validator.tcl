@@ -35,9 +35,12 @@ namespace eval tests::validator {
         latch_nx_odd        {reject nx        {is not a list of roles and emitter counts}}
         latch_nx_twice      {reject nx        {names a role twice}}
         latch_nx_1_10       {accept}
+        latch_hold_clock_0  {reject nx        {hold_clock '0' is not a whole number from 1 to 10}}
+        latch_hold_clock_11 {reject nx        {hold_clock '11' is not a whole number from 1 to 10}}
         latch_nx_roles      {drawn}
         mux_pt              {reject pt        {only latches take a PT ratio}}
         mux_nx_hold         {reject nx        {topology mux has no hold devices}}
+        mux_nx_hold_clock   {reject nx        {topology mux has no hold_clock devices}}
         mux_nx_roles        {drawn}
         efpair_nx_0         {reject ef_nx     {'0' is outside 1 to 10}}
         efpair_nx_11        {reject ef_nx     {'11' is outside 1 to 10}}

@@ -16,10 +16,10 @@ module sutrak_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (4.8744, 4.3970);
-    (posedge CLK => (Q +: D)) = (5.8146, 5.9976);
-    (D => Q_N) = (4.8788, 4.4006);
-    (posedge CLK => (Q_N -: D)) = (5.8182, 6.0010);
-    $setuphold(negedge CLK, D, 1.0, -0.5);
+    (D => Q) = (4.0206, 3.8459);
+    (posedge CLK => (Q +: D)) = (6.0101, 6.1206);
+    (D => Q_N) = (4.0246, 3.8499);
+    (posedge CLK => (Q_N -: D)) = (6.0136, 6.1239);
+    $setuphold(negedge CLK, D, 2.0, -1.5);
   endspecify
 endmodule

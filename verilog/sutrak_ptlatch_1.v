@@ -16,10 +16,10 @@ module sutrak_ptlatch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (5.5164, 4.9808);
-    (posedge CLK => (Q +: D)) = (7.9477, 6.4203);
-    (D => Q_N) = (5.5223, 4.9857);
-    (posedge CLK => (Q_N -: D)) = (7.9516, 6.4247);
-    $setuphold(negedge CLK, D, 2.0, -1.5);
+    (D => Q) = (4.6375, 4.4247);
+    (posedge CLK => (Q +: D)) = (7.4213, 6.5333);
+    (D => Q_N) = (4.6428, 4.4301);
+    (posedge CLK => (Q_N -: D)) = (7.4259, 6.5376);
+    $setuphold(negedge CLK, D, 3.0, -2.5);
   endspecify
 endmodule

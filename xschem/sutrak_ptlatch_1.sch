@@ -77,22 +77,22 @@ Nx=1
 C {sg13g2_pr/npn13G2.sym} 200 -240 0 0 {name=QL
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} 440 -240 0 1 {name=QLN
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} -200 -100 0 0 {name=QCLK
 model=npn13G2
 spiceprefix=X
-Nx=4
+Nx=1
 }
 C {sg13g2_pr/npn13G2.sym} 340 -100 0 1 {name=QCLKN
 model=npn13G2
 spiceprefix=X
-Nx=4
+Nx=3
 }
 C {sg13g2_pr/npn13G2.sym} 50 20 0 0 {name=QTAIL
 model=npn13G2

@@ -59,20 +59,27 @@ def point_name(itail_ua, vsw_mv, pt):
 # Latching and clock pair sizes
 # ----------------------------------------------------------------------
 
-# Tail current and latching and clock Nx of the library's conventional latch
+# Tail current and latching and clock Nx of the library's conventional
+# latch. The study draws both clock devices alike, so a latch whose
+# hold_clock differs from its clock cannot serve as its reference.
 def library_pairs(path=LIBRARY_LATCH):
     script = (f"set entries [source {{{path}}}]\n"
               "puts [dict get $entries itail_ua]\n"
               "puts [dict get $entries nx hold]\n"
-              "puts [dict get $entries nx clock]\n")
+              "puts [dict get $entries nx clock]\n"
+              "if {[dict exists $entries nx hold_clock]} {puts [dict get $entries nx hold_clock]} "
+              "else {puts [dict get $entries nx clock]}\n")
     done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     words = done.stdout.split()
-    if done.returncode != 0 or len(words) != 3 or not all(word.isdigit() for word in words):
+    if done.returncode != 0 or len(words) != 4 or not all(word.isdigit() for word in words):
         raise StudyError(f"cannot read itail_ua and the hold and clock nx of {path}: "
                          f"{done.stderr.strip() or ' '.join(words)}")
-    itail_ua, hold_nx, clock_nx = (int(word) for word in words)
+    itail_ua, hold_nx, clock_nx, hold_clock_nx = (int(word) for word in words)
     if itail_ua < 1 or hold_nx < 1 or clock_nx < 1:
         raise StudyError(f"{path} gives itail_ua {itail_ua}, hold {hold_nx}, clock {clock_nx}")
+    if hold_clock_nx != clock_nx:
+        raise StudyError(f"{path} gives clock {clock_nx} and hold_clock {hold_clock_nx}, "
+                         f"and the study draws both clock devices alike")
     return itail_ua, hold_nx, clock_nx
 
 

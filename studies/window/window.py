@@ -138,19 +138,22 @@ npn_line  = synth.npn
 
 
 # The PT latch's latching pair takes its collectors from the taps P and
-# P_N between R_L1 and R_L2. At pt = 1 the taps are the outputs.
-def latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes):
+# P_N between R_L1 and R_L2. At pt = 1 the taps are the outputs. The
+# sweep draws both clock devices alike.
+def latch_netlist(vsw_mv, pt, hold_nx, clock_nx, sizes, hold_clock_nx=None):
     emitter_half, *loads = resistances(vsw_mv, pt)
     taps = ("P_N", "P") if pt < 1 else ("Q_N", "Q")
+    hold_clock_nx = clock_nx if hold_clock_nx is None else hold_clock_nx
     lines = [
-        f"* schematic latch, Vsw {vsw_mv} mV, pt {pt:g}, latching Nx {hold_nx}, clock Nx {clock_nx}",
+        f"* schematic latch, Vsw {vsw_mv} mV, pt {pt:g}, latching Nx {hold_nx}, clock Nx {clock_nx}"
+        + ("" if hold_clock_nx == clock_nx else f" and {hold_clock_nx}"),
         ".subckt window_latch D D_N CLK CLK_N Q Q_N VBIAS VCC VEE",
         npn_line("XQD", "Q_N", "D", "TRACK", 1),
         npn_line("XQDN", "Q", "D_N", "TRACK", 1),
         npn_line("XQL", taps[0], "Q", "HOLD", hold_nx),
         npn_line("XQLN", taps[1], "Q_N", "HOLD", hold_nx),
         npn_line("XQCLK", "TRACK", "CLK", "TAIL", clock_nx),
-        npn_line("XQCLKN", "HOLD", "CLK_N", "TAIL", clock_nx),
+        npn_line("XQCLKN", "HOLD", "CLK_N", "TAIL", hold_clock_nx),
         npn_line("XQTAIL", "TAIL", "VBIAS", "EMIT", 1),
         rppd_line("XRE", "EMIT", "VEE", emitter_half, sizes),
         rppd_line("XREN", "EMIT", "VEE", emitter_half, sizes),

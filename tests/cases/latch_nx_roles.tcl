@@ -7,5 +7,5 @@ dict create \
     itail_ua  2500 \
     swing_mv  250 \
     pt        1 \
-    nx        {track 1 hold 3 clock 4 tail 1} \
+    nx        {track 1 hold 2 clock 1 hold_clock 3 tail 1} \
     drive     1

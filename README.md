@@ -31,9 +31,10 @@ mux sutrak_mux4_1 (three 2:1 mux sections side by side, joined on Metal3), the
 emitter-follower pair sutrak_efpair_1, the open-collector driver
 sutrak_ocdrv_1 (three-state, enabled by a 1.2 V CMOS EN) and the fill cells
 sutrak_fill_1, _2, _4 and _8. Each latch role has its own emitter count (the
-description's nx key), chosen from the hold and toggle window study
-(studies/window/, doc/window.rst). The mux is drawn on the latch's stack with
-one emitter in every device. All cells pass signoff's drc, abutment, lvs,
+description's nx key). The clock device under the latching pair (hold_clock)
+has three emitters and the one under the tracking pair one, so that a latch
+holds through a slow clock crossing (doc/cells.rst, Section 4). The mux is
+drawn on the latch's stack with one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
 divide-by-2 stages, a 2:1 mux that selects between them and a 4:1 mux over
 their outputs and complements, each select shifted to B level by a follower
@@ -79,8 +80,11 @@ missing. `make swing-study` runs the swing study over Vsw from 150 to
 devices and wiring and runs their divider on the schematic and the
 extraction (about 630 runs). None of the studies is part of `make check`.
 The PT ratio study found no point under pt 1 that meets every divider row
-(doc/pt.rst), so sutrak_ptlatch_1 keeps its window-study point, and the
-swing study kept Vsw at 250 mV (doc/swing.rst).
+(doc/pt.rst), so sutrak_ptlatch_1 keeps pt 0.7 and Vsw 350 mV, and the
+swing study kept Vsw at 250 mV (doc/swing.rst). Both studies ran on latches
+whose two clock devices were alike. The PT-ratio study draws them alike,
+so `make pt-study` refuses the library's conventional latch as its
+reference now that its clock devices differ.
 
 ## 4 Stated swing and levels
 
