@@ -26,12 +26,13 @@ set seed      [setting BLOCK_SEED 1]
 # Floorplan values
 # ----------------------------------------------------------------------
 
-# The four latches take 268 sites, the muxes 39 and 117, the two follower
-# pairs 74 and the driver 53, so 551 in all. Detailed placement could not
-# fit the last latch beside those that global placement left in the middle
-# at 160 sites a row without the driver, nor at 240 with it, so a row holds
-# 250. With the 4:1 mux, two rows of 300 failed the same way, so a third
-# row of 250 is added rather than widening the two.
+# The four latches take 220 sites, the muxes 39 and 117, the two follower
+# pairs 74 and the driver 53, so 503 in all. With latches of 67 sites,
+# detailed placement could not fit the last latch beside those that global
+# placement left in the middle at 160 sites a row without the driver, nor
+# at 240 with it, so a row holds 250. With the 4:1 mux, two rows of 300
+# failed the same way, so a third row of 250 is added rather than widening
+# the two.
 set site          sutrak_cml
 set site_width    0.48
 set row_height    26.46

@@ -16,14 +16,17 @@ its GDS from the DEF, the cells' own GDS and the kit's standard-cell GDS
 with block/def2gds.py, and block/lengths.tcl reports the routed length of
 every differential pair.
 
-The figures below come from ``taskset -c 6-7 make block`` with the
-default 4 threads on two cores, on commit 80d764d of a working branch whose
-block files are those of f1354c2 on main, after ``make`` had built
-every cell and schematic, followed by
-``signoff run signoff/sutrak.toml --only routed`` on the same commit. The
-target writes build/block/demo.odb, demo.def, demo.gds and lengths.txt.
-Runs of ``make block`` with BLOCK_THREADS set to 1, 2 and 3 on the same
-commit wrote the same DEF. ``.ci/run`` has not been run on this netlist.
+The figures below come from one run on commit ce7de76, in a separate
+clone and held to four of the machine's eight cores by ``taskset -c 0-3``.
+``make -j4 all`` built every cell and schematic, ``make block`` placed and
+routed the block with the default 4 threads, and
+``signoff run signoff/sutrak.toml --only routed`` then passed the routed
+check. Other jobs kept the machine busy during the run, so the times in
+Section 6 are those of a loaded machine. The target writes
+build/block/demo.odb, demo.def, demo.gds and lengths.txt. Runs of
+``make block`` with BLOCK_THREADS set to 1, 2 and 3 on the same commit and
+cores wrote the same DEF byte for byte. ``.ci/run`` has not been run on
+this netlist.
 
 
 1 Circuit
@@ -183,12 +186,12 @@ rail (Section 4).
      - input
      - Metal3
      - left
-     - y = 38.22 and 37.38
+     - y = 39.90 and 39.06
    * - PTSELA, PTSELA_N
      - input
      - Metal3
      - left
-     - y = 36.54 and 35.70
+     - y = 38.22 and 37.38
    * - EN_IN
      - input
      - Metal2
@@ -274,14 +277,14 @@ y = 56.70 µm. The floorplan figures are listed below.
      - 3 of 250 sutrak_cml sites
      - R0 at y = 3.78, MX at y = 30.24, R0 at y = 56.70
    * - Cell area, sutrak rows
-     - 6998.1 µm²
-     - 551 of 750 sites, 73 % of the rows
+     - 6388.5 µm²
+     - 503 of 750 sites, 67 % of the rows
    * - Cell area, kit row
      - 7.3 µm²
      - 4 of 250 sites
    * - Cell area, whole core
-     - 7005.4 µm²
-     - 70 % of the core
+     - 6395.8 µm²
+     - 64 % of the core
    * - Routing tracks
      - x pitch 0.48 µm, y pitch 0.42 µm
      - Metal1 to Metal5, x offset 0.24 µm
@@ -298,23 +301,28 @@ kit row. With the kit row first, every sutrak cell counts as a macro of more
 than six rows, and global placement left all of them stacked in the middle
 of the core.
 
-The four latches take 268 sites, the 2:1 mux 39, the 4:1 mux 117, the two
-follower pairs 74 and the driver 53, which leaves 199 of the 750 sutrak
-sites to fill cells. Before the 4:1 mux was added, detailed placement failed
-at 160 sites a row without the driver, and at 240 sites with it, because it
-could not fit the last latch beside those that global placement had left in
-the middle. The 240-site floorplan failed for the committed driver LEF and
-passed for a copy of the same file at another path, so the placement
+The four latches take 220 sites, the 2:1 mux 39, the 4:1 mux 117, the two
+follower pairs 74 and the driver 53, which leaves 247 of the 750 sutrak
+sites to fill cells.
+
+The row width and count were chosen in trials at earlier commits, when
+each latch was 67 sites wide, and none of them has been repeated with the
+55-site latches. In the two-row block, detailed placement failed at 160
+sites a row before the driver was added, and at 240 sites with it. Both
+times it could not fit the last latch beside those that global placement
+had left in the middle. The 240-site floorplan failed for the committed
+driver LEF and passed for a copy of the same file at another path, so the placement
 depends on more than the netlist and the floorplan, and the 250-site rows
-keep some margin.
+were chosen to keep some margin.
 
 The 4:1 mux's 117 sites were placed by adding a row rather than by
-widening the two rows. The flow of that commit with two rows of 300
-sites (92 % full) failed detailed placement on slave and ptslave. With two
-rows of 350 sites (79 %) it placed and routed with 2247 µm of signal wire,
-against 2059 µm for three rows of 250, whose core of 120.00 × 83.16 µm is
-also closer to square than the 168.00 × 56.70 µm of two such rows. Only
-the two row values were changed in these trials.
+widening the two rows. At commit 80d764d of a working branch, two rows of
+300 sites (92 % full with the 67-site latches) failed detailed placement
+on slave and ptslave. With two rows of 350 sites (79 %) that commit placed
+and routed with 2247 µm of signal wire, against 2059 µm for its three rows
+of 250, whose core of 120.00 × 83.16 µm is also closer to square than the
+168.00 × 56.70 µm of two such rows. Only the two row values were changed
+in these trials.
 
 
 4 Supplies and bias
@@ -379,10 +387,10 @@ y = 1.44 µm and never touch the VDD_CMOS rail.
 5 Placement
 ===========
 
-Global and detailed placement put master, ptslave and the driver in row 0
-(187 sites), slave and the 4:1 mux in row 1 (184 sites), and both follower
-pairs, ptmaster and the 2:1 mux in row 2 (180 sites). The buffer sits right
-of the middle of the kit row.
+Global and detailed placement put the 2:1 mux, master and ptslave in row 0
+(149 sites), ptshift, ptmaster and the 4:1 mux in row 1 (209 sites), and
+shift, slave and the driver in row 2 (145 sites). The buffer sits just
+right of the middle of the kit row.
 filler_placement closes every gap with the fill cells of each row's own
 site, sutrak_fill cells in the sutrak rows and the kit's sg13g2_fill cells
 in the kit row, so the rails, the tap row and the VBIAS track run the full
@@ -398,33 +406,33 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - Placed
    * - sutrak_latch_1
      - 2
-     - master at x = 24.96 in row 0, slave at x = 16.32 in row 1
+     - master at x = 62.40 in row 0, slave at x = 62.40 in row 2
    * - sutrak_ptlatch_1
      - 2
-     - ptslave at x = 57.12 in row 0, ptmaster at x = 57.12 in row 2
+     - ptslave at x = 88.80 in row 0, ptmaster at x = 23.04 in row 1
    * - sutrak_mux2_1
      - 1
-     - pick at x = 89.28 in row 2
+     - pick at x = 43.68 in row 0
    * - sutrak_mux4_1
      - 1
-     - choose at x = 48.48 in row 1
+     - choose at x = 49.44 in row 1
    * - sutrak_efpair_1
      - 2
-     - ptshift at x = 15.84 and shift at x = 33.60 in row 2
+     - ptshift at x = 5.28 in row 1, shift at x = 44.64 in row 2
    * - sutrak_ocdrv_1
      - 1
-     - drive at x = 89.28 in row 0
+     - drive at x = 88.80 in row 2
    * - sg13g2_buf_1
      - 1
-     - enable at x = 67.20 in the kit row
+     - enable at x = 63.36 in the kit row
    * - sutrak_fill_8
-     - 23
+     - 28
      - all three sutrak rows
    * - sutrak_fill_4
-     - 2
+     - 3
      -
    * - sutrak_fill_2
-     - 2
+     - 4
      -
    * - sutrak_fill_1
      - 3
@@ -439,12 +447,13 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - 1
      -
    * - Total
-     - 72
+     - 80
      -
 
-The driver sits in row 0, just above the kit row, and EN runs 35.88 µm from
-the buffer, as measured by lengths::routed of block/lengths.tcl on the same
-database. EN is a static enable, so its length is not constrained.
+The driver sits in row 2, at the top of the core, so EN climbs past both
+lower rows and runs 98.40 µm from the buffer, as measured by
+lengths::routed of block/lengths.tcl on the same database. EN is a static
+enable, so its length is not constrained.
 
 
 6 Routing
@@ -460,7 +469,8 @@ wiring is an obstruction, so pin access lands on Metal2. The buffer's pins
 are on Metal1. The DEF names the same cells, whose GDS is taken whole from
 build/gds/ and from the kit's standard-cell GDS.
 
-The routing result is given below.
+The routing result is given below. Wire lengths and via counts are
+those of the detailed router's final summary in build/block/flow.log.
 
 .. list-table::
    :header-rows: 1
@@ -471,27 +481,27 @@ The routing result is given below.
    * - Signal nets
      - 26
    * - Wire length, Metal2
-     - 433 µm
+     - 702 µm
    * - Wire length, Metal3
-     - 1125 µm
+     - 1323 µm
    * - Wire length, Metal4
-     - 471 µm
+     - 267 µm
    * - Wire length, Metal5
-     - 29 µm
+     - 44 µm
    * - Wire length, Metal1
      - 0 µm
    * - Total wire length
-     - 2059 µm
+     - 2337 µm
    * - Vias
-     - 159, of which 2 Via1, 105 Via2, 46 Via3 and 6 Via4
+     - 157, of which 2 Via1, 123 Via2, 28 Via3 and 4 Via4
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 9.7 s
-   * - Whole ``make block``, wall time
      - 12.0 s
+   * - Whole ``make block``, wall time
+     - 15.9 s
 
 The pairs are routed as independent nets.
 
@@ -517,79 +527,80 @@ build/block/lengths.txt are listed below.
      - Difference (µm)
      - Ratio
    * - CHOICE
-     - 71.58
-     - 55.02
-     - 16.56
-     - 1.301
+     - 72.54
+     - 54.06
+     - 18.48
+     - 1.342
    * - CLK
-     - 174.78
-     - 159.24
-     - 15.54
-     - 1.098
+     - 158.82
+     - 174.48
+     - 15.66
+     - 1.099
    * - LINE
-     - 50.70
-     - 51.54
-     - 0.84
-     - 1.017
+     - 44.34
+     - 44.46
+     - 0.12
+     - 1.003
    * - MID
-     - 29.76
-     - 25.08
-     - 4.68
-     - 1.187
+     - 68.04
+     - 66.66
+     - 1.38
+     - 1.021
    * - OUT
-     - 144.24
-     - 161.16
-     - 16.92
-     - 1.117
+     - 162.78
+     - 155.22
+     - 7.56
+     - 1.049
    * - PICK
-     - 87.36
-     - 86.94
-     - 0.42
-     - 1.005
+     - 118.62
+     - 117.30
+     - 1.32
+     - 1.011
    * - PTMID
-     - 59.34
-     - 59.76
-     - 0.42
-     - 1.007
+     - 85.38
+     - 87.30
+     - 1.92
+     - 1.022
    * - PTOUT
-     - 111.42
-     - 130.56
-     - 19.14
-     - 1.172
+     - 164.40
+     - 168.66
+     - 4.26
+     - 1.026
    * - PTSEL
-     - 74.82
-     - 73.62
-     - 1.20
-     - 1.016
+     - 70.38
+     - 63.48
+     - 6.90
+     - 1.109
    * - PTSELA
-     - 60.24
-     - 62.88
-     - 2.64
-     - 1.044
+     - 25.44
+     - 26.28
+     - 0.84
+     - 1.033
    * - SEL
-     - 48.00
-     - 76.32
-     - 28.32
-     - 1.590
+     - 67.68
+     - 60.96
+     - 6.72
+     - 1.110
    * - SELA
-     - 75.48
-     - 79.80
-     - 4.32
-     - 1.057
+     - 84.84
+     - 86.64
+     - 1.80
+     - 1.021
 
-The worst pair is SEL, whose two nets differ by 28.32 µm, and it also has
-the largest ratio, 1.590. SEL runs from shift in row 2 to the 2:1 mux in
-the same row and down to the 4:1 mux in row 1. OUT and PTOUT run to both
-muxes as well as to their own latches and the block's pins, and each of
-them enters the 4:1 mux twice, once on each net of a pair. The driver's
-outputs LINE and LINE_N differ by 0.84 µm. The report's own tests are in
-block/test_lengths.tcl.
+The worst pair is CHOICE, whose two nets differ by 18.48 µm, and it also
+has the largest ratio, 1.342. CHOICE runs only from choose in row 1 to its
+pin on the right edge. Its wire climbs on Metal2 to y = 52.92 µm and comes
+back down to the pin at y = 46.62 µm, which is 12.60 µm of vertical wire
+more than the direct path, while CHOICE_N runs straight up to its pin at
+y = 47.46 µm. CLK, which reaches all four latches across the three rows,
+follows with 15.66 µm. The driver's outputs LINE and LINE_N differ by
+0.12 µm. The report's own tests are in block/test_lengths.tcl.
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 72
+signoff's routed check reads the database and the GDS. It counted 80
 instances and passed all twelve of its items in 10 s. It found both latch
 cells, both muxes, the follower pair cell, the driver and all four fill cells in
 use as now drawn, no violation in the kit's KLayout deck, and a layout that

@@ -298,13 +298,16 @@ tests/drive.tcl (drive_second_tt and drive_second_slow) from a deck written
 apart, with the efpair and the latch instantiated by hand, at a tenth of the
 maximum step, and Y's delay and the crossing read from the waveforms.
 Every figure agrees within 0.01 ps against an allowed 0.03 ps (figures.txt
-in build/tests/drive/second_tt and second_slow). The comparison refuses a
-doubled or halved figure, rise and fall swapped, a figure moved by 1.1
-times the allowance and a log that is missing, garbled or lacks the
-crossing (cases drive_doubled to drive_no_crossing). The crossing comes
-almost as early on either edge, so only Y's single-ended figures can show
-swapped edges, and they lie 0.8 ps apart at tt. drive_lumped_liberty holds
-the latches' lumped decks to the Liberty's middle point within 0.001 ps.
+in build/tests/drive/second_tt and second_slow). The comparison also
+requires Y's rise and fall to lie more than twice the allowance apart, so
+that swapped edges can fail. The characteriser puts them only 0.059 ps apart at tt, so
+the cases that compare a copy of char's folder with char's own figures are
+all refused for that reason. drive_same and drive_just_under are therefore
+listed misses (tests/misses.txt), and drive_doubled, drive_halved,
+drive_swapped and drive_just_over pass without showing a refusal by the
+allowance alone. drive_missing_log to drive_no_crossing refuse a log that
+is missing, garbled or lacks the crossing. drive_lumped_liberty holds the
+latches' lumped decks to the Liberty's middle point within 0.001 ps.
 
 
 3 Measured figures
@@ -318,9 +321,9 @@ follower current are those that the bench efpair_dc prints, and its drive
 into 30 fF comes from the characteriser's drive decks of the same commit,
 as does every cell's drive into the cell that it drives.
 
-Into a transparent latch of its own kind, a latch's Q rises 8.8 %
-(sutrak_latch_1) and 10.8 % (sutrak_ptlatch_1) later than into 6 fF at tt,
-its fall moves by less than 2 %, and the crossing of Q and Q_N comes 3 to
+Into a transparent latch of its own kind, a latch's Q rises 8.1 %
+(sutrak_latch_1) and 10.1 % (sutrak_ptlatch_1) later than into 6 fF at tt,
+its fall moves by at most 2.2 %, and the crossing of Q and Q_N comes 3 to
 5 % later at both corners. The D pins draw their base current on one side
 of the edge only, which a lumped capacitor leaves out.
 
@@ -365,7 +368,7 @@ the other way round, are then never transparent together near a crossing.
 
 The figures below come from ``signoff sim signoff/sutrak.toml latch_hot
 ptlatch_hot --corner tt,slow --at temp=125 --at vdd=3.135 --at
-itail_scale=0.85`` on the extracted cells at commit COMMIT. Both latches
+itail_scale=0.85`` on the extracted cells at commit ce7de76. Both latches
 meet all four rows.
 
 .. list-table::
@@ -481,13 +484,16 @@ Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and
 1.93 and 2.11 ps at slow, with output slews near 6.2 ps, which is no slower
 than the input edge (``make char``, the efpair's drive decks).
 
-Into the clock pair of an extracted sutrak_latch_1 the same edges differ
-from the 30 fF figures. At tt Y rises in 1.84 ps (+16.9 %) and falls in
-1.03 ps (-40.8 %), and Y and Y_N cross 1.41 and 1.38 ps after A, 15 to 17 %
-earlier than into 30 fF. At slow the rise is 21.9 % slower, the fall
-31.8 % faster and the crossing 9 to 10 % earlier. The 30 fF figure is
-therefore pessimistic for the crossing, on which the latch switches, and
-optimistic for Y's rise alone. The tables of section 3 give every figure.
+Into the clock pins of an extracted sutrak_latch_1 (Y on CLK and Y_N on
+CLK_N, 11.4 and 19.1 fF in the Liberty at tt) the same edges are faster than
+into 30 fF. At tt Y rises in 0.77 ps (-50.8 %) and falls in 0.83 ps
+(-52.3 %), and Y and Y_N cross 0.79 ps after a rising A and 1.17 ps after a
+falling A. At slow Y is 47 to 49 % faster and the crossings come 1.04 and
+1.47 ps after A. The two clock pins differ, so the crossing after a falling
+A comes about 0.4 ps later than after a rising one, which a latch driven
+alone by the pair sees as a shift of its clock's duty cycle. The 30 fF
+figure is pessimistic for every edge. The tables of section 3 give every
+figure.
 
 The sink sits under a stack of two devices only, so its collector carries a
 series rppd that drops V_S = 0.7 V at the stated current (library value
