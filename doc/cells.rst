@@ -360,11 +360,11 @@ A sine of this amplitude crosses the balanced clock slowly. With two equal
 clock devices both latches of a divider would be partly transparent at
 once near each crossing, and the slave's new output would run round the
 loop. The clock device under the latching pair therefore has three emitters
-and the one under the tracking pair one.
-By the emitter ratio the latching side takes about three quarters of the
-tail at a balanced clock, so a latch holds there and turns transparent only
-once its CLK leads CLK_N by an offset. The two latches of a divider, clocked
-the other way round, are then never transparent together near a crossing.
+and the one under the tracking pair one. By the emitter ratio the latching
+side takes about three quarters of the tail at a balanced clock, so a latch
+holds there and turns transparent only once its CLK leads CLK_N by an
+offset. The two latches of a divider, clocked the other way round, are then
+not transparent together near a crossing.
 
 The figures below come from ``signoff sim signoff/sutrak.toml latch_hot
 ptlatch_hot --corner tt,slow --at temp=125 --at vdd=3.135 --at
