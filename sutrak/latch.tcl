@@ -80,12 +80,11 @@ proc sutrak::latch::pin {pins name layer x1 y1 x2 y2 class} {
 }
 
 # Three rows over the tail: the upper pair over its select device, the
-# lower pair beside the other select device (the hold_clock part), and
-# the loads on top. A mux
-# gives the lower pair inputs of its own, a latch cross-couples it. The
-# section starts at left. A cell of one section gets its frame here; a
-# cell of sections side by side draws its own frame afterwards. Returns
-# the width and each pin stripe as {x bottom top}.
+# lower pair beside the other select device (the hold_clock part), and the
+# loads on top. A mux gives the lower pair inputs of its own, a latch
+# cross-couples it. The section starts at left. A cell of one section gets
+# its frame here; a cell of sections side by side draws its own frame
+# afterwards. Returns the width and each pin stripe as {x bottom top}.
 proc sutrak::latch::stack {kind parts description figures pins {left 0} {framed 1}} {
     lassign [dict get $pins upper] upper_true upper_complement
     lassign [dict get $pins select] select_upper select_lower
