@@ -15,6 +15,23 @@ Cqmn   QM_N   VEE    5f
 Cqs    QS     VEE    5f
 Cqsn   QS_N   VEE    5f
 
+* ----------------------------------------------------------------------
+* Fan-out of the demo block
+* ----------------------------------------------------------------------
+
+* The slave drives what OUT drives in the demo block: the A pair of pick
+* and the A and B pairs of choose, B swapped, beside the master's D pair.
+* The other divider's pairs rest. SEL is held so that both muxes take A,
+* with which two of the three added pairs conduct and the divider is
+* slowest.
+Xpick   QS     QS_N   REST   REST_N SEL    SEL_N  PICK   PICK_N VBIAS  VCC    VEE    sutrak_mux2_1
+Xchoose QS     QS_N   QS_N   QS     REST   REST_N REST_N REST   SEL    SEL_N  SEL    SEL_N  CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+
+Vrest  REST   0      {vdd}
+Vrestn REST_N 0      {vdd - vsw_input}
+Vsel   SEL    0      {vdd - 0.87 - vsw_input}
+Vseln  SEL_N  0      {vdd - 0.87}
+
 Vcc    VCC    0      {vdd}
 Vee    VEE    0      0
 

@@ -15,6 +15,23 @@ Cqmn   QM_N   VEE    5f
 Cqs    QS     VEE    5f
 Cqsn   QS_N   VEE    5f
 
+* ----------------------------------------------------------------------
+* Fan-out of the demo block
+* ----------------------------------------------------------------------
+
+* The slave drives what PTOUT drives in the demo block: the B pair of
+* pick and the C and D pairs of choose, D swapped, beside the master's D
+* pair. The other divider's pairs rest. SEL is held so that both muxes
+* take PTOUT, with which two of the three added pairs conduct and the
+* divider is slowest.
+Xpick   REST   REST_N QS     QS_N   SEL    SEL_N  PICK   PICK_N VBIAS  VCC    VEE    sutrak_mux2_1
+Xchoose REST   REST_N REST_N REST   QS     QS_N   QS_N   QS     SEL    SEL_N  SEL    SEL_N  CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+
+Vrest  REST   0      {vdd}
+Vrestn REST_N 0      {vdd - vsw_input}
+Vsel   SEL    0      {vdd - 0.87}
+Vseln  SEL_N  0      {vdd - 0.87 - vsw_input}
+
 Vcc    VCC    0      {vdd}
 Vee    VEE    0      0
 
