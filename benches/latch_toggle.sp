@@ -10,27 +10,31 @@
 Xmaster QS_N   QS     CLK    CLK_N  QM     QM_N   VBIAS  VCC    VEE    sutrak_latch_1
 Xslave  QM     QM_N   CLK_N  CLK    QS     QS_N   VBIAS  VCC    VEE    sutrak_latch_1
 
-Cqm    QM     VEE    5f
-Cqmn   QM_N   VEE    5f
-Cqs    QS     VEE    5f
-Cqsn   QS_N   VEE    5f
-
 * ----------------------------------------------------------------------
-* Fan-out of the demo block
+* Load of the demo block
 * ----------------------------------------------------------------------
 
-* The slave drives what OUT drives in the demo block: the A pair of pick
-* and the A and B pairs of choose, B swapped, beside the master's D pair.
-* The other divider's pairs rest. SEL is held so that both muxes take A,
-* with which two of the three added pairs conduct and the divider is
-* slowest.
-Xpick   QS     QS_N   REST   REST_N SEL    SEL_N  PICK   PICK_N VBIAS  VCC    VEE    sutrak_mux2_1
-Xchoose QS     QS_N   QS_N   QS     REST   REST_N REST_N REST   SEL    SEL_N  SEL    SEL_N  CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+* As OUT in the demo block, the slave drives the follower pair shift
+* beside the master's D pair, and shift's outputs drive the S0 pair of
+* choose. The data pairs rest and S1 is held.
+Xshift  QS     QS_N   SEL    SEL_N  VBIAS  VCC    VEE    sutrak_efpair_1
+Xchoose REST   REST_N REST_N REST   REST   REST_N REST_N REST   SEL    SEL_N  HOLD   HOLD_N CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+
+* Each net carries the wire of the longer net of its pair in the demo
+* block, at the 0.183 fF/um that the flow's RC table gives Metal3, rounded
+* up (MID 30.72 um, OUT 49.68 um and SEL 39.90 um in the demo block
+* datasheet, Section 7).
+Cqm    QM     VEE    6f
+Cqmn   QM_N   VEE    6f
+Cqs    QS     VEE    10f
+Cqsn   QS_N   VEE    10f
+Csel   SEL    VEE    8f
+Cseln  SEL_N  VEE    8f
 
 Vrest  REST   0      {vdd}
 Vrestn REST_N 0      {vdd - vsw_input}
-Vsel   SEL    0      {vdd - 0.87 - vsw_input}
-Vseln  SEL_N  0      {vdd - 0.87}
+Vhold  HOLD   0      {vdd - 0.87 - vsw_input}
+Vholdn HOLD_N 0      {vdd - 0.87}
 
 Vcc    VCC    0      {vdd}
 Vee    VEE    0      0

@@ -10,27 +10,32 @@
 Xmaster QS_N   QS     CLK    CLK_N  QM     QM_N   VBIAS  VCC    VEE    sutrak_ptlatch_1
 Xslave  QM     QM_N   CLK_N  CLK    QS     QS_N   VBIAS  VCC    VEE    sutrak_ptlatch_1
 
-Cqm    QM     VEE    5f
-Cqmn   QM_N   VEE    5f
-Cqs    QS     VEE    5f
-Cqsn   QS_N   VEE    5f
-
 * ----------------------------------------------------------------------
-* Fan-out of the demo block
+* Load of the demo block
 * ----------------------------------------------------------------------
 
-* The slave drives what PTOUT drives in the demo block: the B pair of
-* pick and the C and D pairs of choose, D swapped, beside the master's D
-* pair. The other divider's pairs rest. SEL is held so that both muxes
-* take PTOUT, with which two of the three added pairs conduct and the
-* divider is slowest.
-Xpick   REST   REST_N QS     QS_N   SEL    SEL_N  PICK   PICK_N VBIAS  VCC    VEE    sutrak_mux2_1
-Xchoose REST   REST_N REST_N REST   QS     QS_N   QS_N   QS     SEL    SEL_N  SEL    SEL_N  CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+* As PTOUT in the demo block, the slave drives the follower pair ptshift
+* beside the master's D pair, and ptshift's outputs drive the S pair of
+* pick and the S1 pair of choose. The data pairs rest and S0 is held.
+Xptshift QS    QS_N   SEL    SEL_N  VBIAS  VCC    VEE    sutrak_efpair_1
+Xpick   REST   REST_N REST   REST_N SEL    SEL_N  PICK   PICK_N VBIAS  VCC    VEE    sutrak_mux2_1
+Xchoose REST   REST_N REST_N REST   REST   REST_N REST_N REST   HOLD   HOLD_N SEL    SEL_N  CHOICE CHOICE_N VBIAS VCC VEE sutrak_mux4_1
+
+* Each net carries the wire of the longer net of its pair in the demo
+* block, at the 0.183 fF/um that the flow's RC table gives Metal3, rounded
+* up (PTMID 30.72 um, PTOUT 60.06 um and PTSEL 76.56 um in the demo block
+* datasheet, Section 7).
+Cqm    QM     VEE    6f
+Cqmn   QM_N   VEE    6f
+Cqs    QS     VEE    11f
+Cqsn   QS_N   VEE    11f
+Csel   SEL    VEE    15f
+Cseln  SEL_N  VEE    15f
 
 Vrest  REST   0      {vdd}
 Vrestn REST_N 0      {vdd - vsw_input}
-Vsel   SEL    0      {vdd - 0.87}
-Vseln  SEL_N  0      {vdd - 0.87 - vsw_input}
+Vhold  HOLD   0      {vdd - 0.87 - vsw_input}
+Vholdn HOLD_N 0      {vdd - 0.87}
 
 Vcc    VCC    0      {vdd}
 Vee    VEE    0      0

@@ -2,20 +2,16 @@
 // demo.v   sutrak demo block, dividers, muxes and line driver
 // ----------------------------------------------------------------------
 
-module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOUT, PTOUT_N,
-             PICK, PICK_N, CHOICE, CHOICE_N, LINE, LINE_N, VBIAS, VCC, VDD_CMOS, VEE);
+module demo (CLK, CLK_N, DA, DA_N, DB, DB_N, EN_IN, PICK, PICK_N, CHOICE, CHOICE_N,
+             LINE, LINE_N, VBIAS, VCC, VDD_CMOS, VEE);
 
     input  CLK;
     input  CLK_N;
-    input  SELA;
-    input  SELA_N;
-    input  PTSELA;
-    input  PTSELA_N;
+    input  DA;
+    input  DA_N;
+    input  DB;
+    input  DB_N;
     input  EN_IN;
-    output OUT;
-    output OUT_N;
-    output PTOUT;
-    output PTOUT_N;
     output PICK;
     output PICK_N;
     output CHOICE;
@@ -27,8 +23,12 @@ module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOU
     inout  VDD_CMOS;
     inout  VEE;
 
+    wire   OUT;
+    wire   OUT_N;
     wire   MID;
     wire   MID_N;
+    wire   PTOUT;
+    wire   PTOUT_N;
     wire   PTMID;
     wire   PTMID_N;
     wire   SEL;
@@ -89,11 +89,13 @@ module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOU
         .VEE   (VEE)
     );
 
-    // The selects arrive at A level and are shifted to B level for the muxes
+    // Each divider drives only a follower pair, whose B-level outputs are
+    // the mux selects. A divider's loop cannot drive the data pairs of
+    // both muxes beside its own master at 50 GHz.
 
     sutrak_efpair_1 shift (
-        .A     (SELA),
-        .A_N   (SELA_N),
+        .A     (OUT),
+        .A_N   (OUT_N),
         .Y     (SEL),
         .Y_N   (SEL_N),
         .VBIAS (VBIAS),
@@ -102,8 +104,8 @@ module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOU
     );
 
     sutrak_efpair_1 ptshift (
-        .A     (PTSELA),
-        .A_N   (PTSELA_N),
+        .A     (PTOUT),
+        .A_N   (PTOUT_N),
         .Y     (PTSEL),
         .Y_N   (PTSEL_N),
         .VBIAS (VBIAS),
@@ -111,15 +113,15 @@ module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOU
         .VEE   (VEE)
     );
 
-    // PICK follows the PT divider while SELA is high
+    // PICK takes DB while PTSEL is high and DA while it is low
 
     sutrak_mux2_1 pick (
-        .A     (OUT),
-        .A_N   (OUT_N),
-        .B     (PTOUT),
-        .B_N   (PTOUT_N),
-        .S     (SEL),
-        .S_N   (SEL_N),
+        .A     (DA),
+        .A_N   (DA_N),
+        .B     (DB),
+        .B_N   (DB_N),
+        .S     (PTSEL),
+        .S_N   (PTSEL_N),
         .Y     (PICK),
         .Y_N   (PICK_N),
         .VBIAS (VBIAS),
@@ -127,18 +129,17 @@ module demo (CLK, CLK_N, SELA, SELA_N, PTSELA, PTSELA_N, EN_IN, OUT, OUT_N, PTOU
         .VEE   (VEE)
     );
 
-    // CHOICE follows the PT divider while PTSELA is high, and the
-    // complement of the chosen divider while SELA is high
+    // CHOICE takes DB or DA as PICK does, inverted while SEL is high
 
     sutrak_mux4_1 choose (
-        .A     (OUT),
-        .A_N   (OUT_N),
-        .B     (OUT_N),
-        .B_N   (OUT),
-        .C     (PTOUT),
-        .C_N   (PTOUT_N),
-        .D     (PTOUT_N),
-        .D_N   (PTOUT),
+        .A     (DA),
+        .A_N   (DA_N),
+        .B     (DA_N),
+        .B_N   (DA),
+        .C     (DB),
+        .C_N   (DB_N),
+        .D     (DB_N),
+        .D_N   (DB),
         .S0    (SEL),
         .S0_N  (SEL_N),
         .S1    (PTSEL),

@@ -27,12 +27,8 @@ set seed      [setting BLOCK_SEED 1]
 # ----------------------------------------------------------------------
 
 # The four latches take 220 sites, the muxes 39 and 117, the two follower
-# pairs 74 and the driver 53, so 503 in all. With latches of 67 sites,
-# detailed placement could not fit the last latch beside those that global
-# placement left in the middle at 160 sites a row without the driver, nor
-# at 240 with it, so a row holds 250. With the 4:1 mux, two rows of 300
-# failed the same way, so a third row of 250 is added rather than widening
-# the two.
+# pairs 74 and the driver 53, so 503 in all. Row 0 holds a divider and the
+# driver in 238 sites, so a row holds 250.
 set site          sutrak_cml
 set site_width    0.48
 set row_height    26.46
@@ -189,18 +185,42 @@ odb::dbRegion_destroy $kit_region
 # Pins and placement
 # ----------------------------------------------------------------------
 
-global_placement -skip_io -density 0.70
+# Every cell is placed by hand. Each divider's latches and follower pair
+# abut, so that its loop nets carry no more wire than the divider benches
+# allow for. Global placement spread the latches over all three rows and
+# left up to 102 um on a loop net, and with the dividers fixed it
+# diverged. The driver sits in row 0, over the buffer that drives its EN.
+set row_y(kit) 0.0
+for {set row 0} {$row < $rows} {incr row} {
+    set row_y($row) [expr {$kit_height + $row * $row_height}]
+}
+set placement {
+    ptmaster 0      0.00
+    ptslave  0      26.40
+    ptshift  0      52.80
+    drive    0      88.80
+    pick     1      14.40
+    choose   1      40.32
+    master   2      0.00
+    slave    2      26.40
+    shift    2      52.80
+    enable   kit    100.80
+}
+foreach {name row x} $placement {
+    if {[$block findInst $name] eq "NULL"} {
+        error "the netlist has no instance $name"
+    }
+    set orientation [expr {$row eq "kit" || $row % 2 ? "MX" : "R0"}]
+    place_inst -name $name -location [list $x $row_y($row)] -orientation $orientation -status FIRM
+}
 
-set_io_pin_constraint -pin_names {CLK CLK_N SELA SELA_N PTSELA PTSELA_N} -region left:*
-set_io_pin_constraint -pin_names {OUT OUT_N PTOUT PTOUT_N PICK PICK_N CHOICE CHOICE_N
-    LINE LINE_N} -region right:*
+set_io_pin_constraint -pin_names {CLK CLK_N DA DA_N DB DB_N} -region left:*
+set_io_pin_constraint -pin_names {PICK PICK_N CHOICE CHOICE_N LINE LINE_N} -region right:*
 set_io_pin_constraint -pin_names {EN_IN} -region bottom:*
 place_pins -hor_layers Metal3 -ver_layers Metal2 \
-    -group_pins {CLK CLK_N} -group_pins {SELA SELA_N} -group_pins {PTSELA PTSELA_N} \
-    -group_pins {OUT OUT_N} -group_pins {PTOUT PTOUT_N} -group_pins {PICK PICK_N} \
-    -group_pins {CHOICE CHOICE_N} -group_pins {LINE LINE_N}
+    -group_pins {CLK CLK_N} -group_pins {DA DA_N} -group_pins {DB DB_N} \
+    -group_pins {PICK PICK_N} -group_pins {CHOICE CHOICE_N} -group_pins {LINE LINE_N}
 
-global_placement -density 0.70
 detailed_placement
 filler_placement [concat $fills $kit_fills]
 check_placement
