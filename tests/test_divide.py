@@ -13,6 +13,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -512,6 +513,15 @@ def within(name, measured, expected, low, high):
 
 
 # Stated swing of a cell in V, from the swing_mv line of its description
+# The toggle runs take minutes each with the demo block's load, so they
+# start together ahead of the cases that read them
+def simulate_together(runs):
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for future in [pool.submit(simulate, bench, corner) for bench, corner in runs]:
+            future.result()
+    return ""
+
+
 def stated_swing(cell):
     path = ROOT / "cells" / f"{cell}.tcl"
     found = re.findall(r"(?m)^\s*swing_mv\s+(\d+)", path.read_text()) if path.is_file() else []
@@ -746,6 +756,10 @@ RULE = [
 ]
 
 CROSS = [
+    ("toggle_runs", lambda: simulate_together([(bench, corner) for bench in ("latch_toggle", "ptlatch_toggle")
+                                               for corner in ("tt", "slow")])),
+    ("toggle_runs_no_bench", lambda: expect_cannot_run(lambda: simulate_together([("no_such_bench", "tt")]),
+                                                       "no_such_bench")),
     ("latch_swing_by_hand", lambda: swing_by_hand("latch_dc", "sutrak_latch_1")),
     ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc", "sutrak_ptlatch_1")),
     ("latch_tail_by_hand", lambda: tail_by_hand("latch_dc")),
