@@ -4,29 +4,24 @@ sutrak demo block
 
 The demo block is the routed block that signoff's routed check judges. It
 holds two divide-by-2 stages, one of two sutrak_latch_1 cells and one of two
-sutrak_ptlatch_1 cells, a sutrak_mux2_1 that selects between their
-outputs, a sutrak_mux4_1 that selects among their outputs and complements,
-two sutrak_efpair_1 cells that shift the selects to B level, and a
-sutrak_ocdrv_1 that drives the 2:1 mux output off the block on open
-collectors. The driver's enable comes from the kit's CMOS buffer
-sg13g2_buf_1. Three rows of the sutrak_cml site and one row of the kit's
-CoreSite share one core.
-OpenROAD places and routes block/demo.v with block/flow.tcl, KLayout writes
-its GDS from the DEF, the cells' own GDS and the kit's standard-cell GDS
-with block/def2gds.py, and block/lengths.tcl reports the routed length of
-every differential pair.
+sutrak_ptlatch_1 cells, two sutrak_efpair_1 cells that take each stage's
+output to B level, a sutrak_mux2_1 and a sutrak_mux4_1 whose selects those
+follower pairs drive, and a sutrak_ocdrv_1 that drives the 2:1 mux output
+off the block on open collectors. The driver's enable comes from the kit's
+CMOS buffer sg13g2_buf_1. Three rows of the sutrak_cml site and one row of
+the kit's CoreSite share one core.
 
-The figures below come from one run on commit ce7de76, in a separate
-clone and held to four of the machine's eight cores by ``taskset -c 0-3``.
-``make -j4 all`` built every cell and schematic, ``make block`` placed and
-routed the block with the default 4 threads, and
-``signoff run signoff/sutrak.toml --only routed`` then passed the routed
-check. Other jobs kept the machine busy during the run, so the times in
-Section 6 are those of a loaded machine. The target writes
-build/block/demo.odb, demo.def, demo.gds and lengths.txt. Runs of
-``make block`` with BLOCK_THREADS set to 1, 2 and 3 on the same commit and
-cores wrote the same DEF byte for byte. ``.ci/run`` has not been run on
-this netlist.
+block/flow.tcl places the cells of block/demo.v and OpenROAD routes them.
+KLayout writes its GDS from the DEF, the cells' own GDS and the kit's
+standard-cell GDS with block/def2gds.py, and block/lengths.tcl reports the
+routed length of every differential pair.
+
+The figures below come from ``make block`` and
+``signoff run signoff/sutrak.toml --only routed`` at commit b2c9023, run in
+the project's working tree on the cells that ``make check`` had built
+there. The target writes build/block/demo.odb, demo.def, demo.gds and
+lengths.txt. Runs of block/flow.tcl with BLOCK_THREADS set to 1, 2 and 3 on
+the same commit wrote the same DEF byte for byte as ``make block``.
 
 
 1 Circuit
@@ -82,47 +77,51 @@ VBIAS. The latches are listed below.
      - PTOUT
      - PTOUT_N
 
-The 2:1 mux, pick, takes OUT on its A inputs and PTOUT on its B inputs, so
-its output PICK follows the PT stage while SELA is high. SELA and SELA_N
-are A-level block inputs, and the follower pair, shift, turns them into the
-B-level SEL and SEL_N that the mux's select pair needs.
+Each slave drives only its master's D pair and a follower pair, shift or
+ptshift, which takes OUT and PTOUT to the B-level SEL and PTSEL. A
+divider's loop cannot drive data pairs of the muxes beside its master at
+50 GHz at slow, while a follower pair's input (2.42 fF at tt) is the
+lightest in the library. The divided clocks therefore reach the muxes as
+selects, and the muxes take their data from the A-level block inputs DA
+and DB.
 
-The 4:1 mux, choose, takes both stages' outputs, each once as it is and
-once with its pair swapped. SEL drives its S0 pair, which picks the
-complement, and PTSEL drives its S1 pair, which picks the PT stage. Its
-output CHOICE is given by the selects as listed below.
+The 2:1 mux, pick, takes DA on its A inputs and DB on its B inputs, and
+PTSEL drives its select pair, so PICK follows DB while PTOUT is high and
+DA while it is low. With DA low and DB high, PICK is the PT stage's
+divided clock.
+
+The 4:1 mux, choose, takes DA and DB, each once as it is and once with its
+pair swapped. SEL drives its S0 pair, which picks the complement, and
+PTSEL drives its S1 pair, which picks DB. Its output CHOICE is given by
+the two stages' outputs as listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 20 30 30
 
-   * - PTSELA
-     - SELA
+   * - PTOUT
+     - OUT
      - Input
      - CHOICE
    * - 0
      - 0
-     - A = OUT, A_N = OUT_N
-     - OUT
+     - A = DA, A_N = DA_N
+     - DA
    * - 0
      - 1
-     - B = OUT_N, B_N = OUT
-     - OUT_N
+     - B = DA_N, B_N = DA
+     - DA_N
    * - 1
      - 0
-     - C = PTOUT, C_N = PTOUT_N
-     - PTOUT
+     - C = DB, C_N = DB_N
+     - DB
    * - 1
      - 1
-     - D = PTOUT_N, D_N = PTOUT
-     - PTOUT_N
+     - D = DB_N, D_N = DB
+     - DB_N
 
-PTSELA and PTSELA_N are A-level block inputs like SELA, and a second
-follower pair, ptshift, shifts them to the B-level PTSEL and PTSEL_N. A
-B-level input pair would have saved the 37 sites and the current of
-that follower pair, but the block's two selects would then need different
-levels. With both at A level, the two selects are driven alike, from any
-A-level output such as a latch's Q.
+SEL carries the S0 pair of choose (23.0 fF at tt, from the Liberty), and
+PTSEL the select pair of pick and the S1 pair of choose (10.1 fF each).
 
 The driver, drive, takes PICK and PICK_N on its A-level inputs and drives
 LINE and LINE_N, which must be returned to VCC through the line's
@@ -181,47 +180,37 @@ rail (Section 4).
      - input
      - Metal3
      - left
-     - y = 41.58 and 40.74
-   * - SELA, SELA_N
+     - y = 70.14 and 69.30
+   * - DA, DA_N
      - input
      - Metal3
      - left
-     - y = 39.90 and 39.06
-   * - PTSELA, PTSELA_N
+     - y = 49.98 and 49.14
+   * - DB, DB_N
      - input
      - Metal3
      - left
-     - y = 38.22 and 37.38
+     - y = 48.30 and 47.46
    * - EN_IN
      - input
      - Metal2
      - bottom
-     - x = 58.80
-   * - OUT, OUT_N
-     - output
-     - Metal3
-     - right
-     - y = 36.54 and 37.38
-   * - PTOUT, PTOUT_N
-     - output
-     - Metal3
-     - right
-     - y = 33.18 and 34.02
+     - x = 101.04
    * - PICK, PICK_N
      - output
      - Metal3
      - right
-     - y = 43.26 and 44.10
+     - y = 18.06 and 18.90
    * - CHOICE, CHOICE_N
      - output
      - Metal3
      - right
-     - y = 46.62 and 47.46
+     - y = 39.90 and 40.74
    * - LINE, LINE_N
      - output, open collector
      - Metal3
      - right
-     - y = 51.66 and 52.50
+     - y = 21.42 and 22.26
    * - VCC
      - inout
      - Metal4
@@ -295,34 +284,12 @@ a pitch, which puts every pin on a track.
 
 The rows are made by the flow itself and not by initialize_floorplan, which
 requires every site in use to be a multiple of the site it is given, and
-3.78 µm is no multiple of 26.46 µm. Global placement takes its site height
-from the first row in the database, so the sutrak rows are made before the
-kit row. With the kit row first, every sutrak cell counts as a macro of more
-than six rows, and global placement left all of them stacked in the middle
-of the core.
+3.78 µm is no multiple of 26.46 µm.
 
 The four latches take 220 sites, the 2:1 mux 39, the 4:1 mux 117, the two
 follower pairs 74 and the driver 53, which leaves 247 of the 750 sutrak
-sites to fill cells.
-
-The row width and count were chosen in trials at earlier commits, when
-each latch was 67 sites wide, and none of them has been repeated with the
-55-site latches. In the two-row block, detailed placement failed at 160
-sites a row before the driver was added, and at 240 sites with it. Both
-times it could not fit the last latch beside those that global placement
-had left in the middle. The 240-site floorplan failed for the committed
-driver LEF and passed for a copy of the same file at another path, so the placement
-depends on more than the netlist and the floorplan, and the 250-site rows
-were chosen to keep some margin.
-
-The 4:1 mux's 117 sites were placed by adding a row rather than by
-widening the two rows. At commit 80d764d of a working branch, two rows of
-300 sites (92 % full with the 67-site latches) failed detailed placement
-on slave and ptslave. With two rows of 350 sites (79 %) that commit placed
-and routed with 2247 µm of signal wire, against 2059 µm for its three rows
-of 250, whose core of 120.00 × 83.16 µm is also closer to square than the
-168.00 × 56.70 µm of two such rows. Only the two row values were changed
-in these trials.
+sites to fill cells. Row 0 is the fullest, with the PT stage, its follower
+pair and the driver in 238 of its 250 sites.
 
 
 4 Supplies and bias
@@ -387,10 +354,14 @@ y = 1.44 µm and never touch the VDD_CMOS rail.
 5 Placement
 ===========
 
-Global and detailed placement put the 2:1 mux, master and ptslave in row 0
-(149 sites), ptshift, ptmaster and the 4:1 mux in row 1 (209 sites), and
-shift, slave and the driver in row 2 (145 sites). The buffer sits just
-right of the middle of the kit row.
+Every cell of the netlist is placed by block/flow.tcl at a fixed place.
+Each stage's master, slave and follower pair abut in one row, master at
+the left, so that the stage's loop nets run only between neighbouring
+cells and carry about the wire that the divider benches allow for
+(Section 7). Global placement, which placed the cells at earlier commits,
+spread the four latches over all three rows and left up to 102 µm on a
+loop net. With the stages fixed it diverged, so it is not run.
+detailed_placement then checks the placement and moves no cell.
 filler_placement closes every gap with the fill cells of each row's own
 site, sutrak_fill cells in the sutrak rows and the kit's sg13g2_fill cells
 in the kit row, so the rails, the tap row and the VBIAS track run the full
@@ -406,30 +377,30 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - Placed
    * - sutrak_latch_1
      - 2
-     - master at x = 62.40 in row 0, slave at x = 62.40 in row 2
+     - master at x = 0.00 and slave at x = 26.40 in row 2
    * - sutrak_ptlatch_1
      - 2
-     - ptslave at x = 88.80 in row 0, ptmaster at x = 23.04 in row 1
-   * - sutrak_mux2_1
-     - 1
-     - pick at x = 43.68 in row 0
-   * - sutrak_mux4_1
-     - 1
-     - choose at x = 49.44 in row 1
+     - ptmaster at x = 0.00 and ptslave at x = 26.40 in row 0
    * - sutrak_efpair_1
      - 2
-     - ptshift at x = 5.28 in row 1, shift at x = 44.64 in row 2
+     - ptshift at x = 52.80 in row 0, shift at x = 52.80 in row 2
+   * - sutrak_mux2_1
+     - 1
+     - pick at x = 14.40 in row 1
+   * - sutrak_mux4_1
+     - 1
+     - choose at x = 40.32 in row 1
    * - sutrak_ocdrv_1
      - 1
-     - drive at x = 88.80 in row 2
+     - drive at x = 88.80 in row 0
    * - sg13g2_buf_1
      - 1
-     - enable at x = 63.36 in the kit row
+     - enable at x = 100.80 in the kit row
    * - sutrak_fill_8
-     - 28
+     - 27
      - all three sutrak rows
    * - sutrak_fill_4
-     - 3
+     - 5
      -
    * - sutrak_fill_2
      - 4
@@ -447,13 +418,11 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - 1
      -
    * - Total
-     - 80
+     - 81
      -
 
-The driver sits in row 2, at the top of the core, so EN climbs past both
-lower rows and runs 98.40 µm from the buffer, as measured by
-lengths::routed of block/lengths.tcl on the same database. EN is a static
-enable, so its length is not constrained.
+The driver sits in row 0 over the buffer, so EN runs 2.82 µm, as measured
+by lengths::routed of block/lengths.tcl on the same database.
 
 
 6 Routing
@@ -481,27 +450,27 @@ those of the detailed router's final summary in build/block/flow.log.
    * - Signal nets
      - 26
    * - Wire length, Metal2
-     - 702 µm
+     - 181 µm
    * - Wire length, Metal3
-     - 1323 µm
+     - 1009 µm
    * - Wire length, Metal4
-     - 267 µm
+     - 158 µm
    * - Wire length, Metal5
-     - 44 µm
+     - 207 µm
    * - Wire length, Metal1
      - 0 µm
    * - Total wire length
-     - 2337 µm
+     - 1557 µm
    * - Vias
-     - 157, of which 2 Via1, 123 Via2, 28 Via3 and 4 Via4
+     - 116, of which 2 Via1, 86 Via2, 20 Via3 and 8 Via4
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 12.0 s
+     - 11.8 s
    * - Whole ``make block``, wall time
-     - 15.9 s
+     - 15.8 s
 
 The pairs are routed as independent nets.
 
@@ -527,87 +496,105 @@ build/block/lengths.txt are listed below.
      - Difference (µm)
      - Ratio
    * - CHOICE
-     - 72.54
-     - 54.06
-     - 18.48
-     - 1.342
+     - 58.50
+     - 56.46
+     - 2.04
+     - 1.036
    * - CLK
-     - 158.82
-     - 174.48
-     - 15.66
-     - 1.099
-   * - LINE
-     - 44.34
-     - 44.46
+     - 125.22
+     - 130.80
+     - 5.58
+     - 1.045
+   * - DA
+     - 68.76
+     - 69.48
+     - 0.72
+     - 1.010
+   * - DB
+     - 104.10
+     - 103.98
      - 0.12
-     - 1.003
+     - 1.001
+   * - LINE
+     - 22.08
+     - 23.04
+     - 0.96
+     - 1.043
    * - MID
-     - 68.04
-     - 66.66
-     - 1.38
-     - 1.021
+     - 16.14
+     - 30.72
+     - 14.58
+     - 1.903
    * - OUT
-     - 162.78
-     - 155.22
-     - 7.56
-     - 1.049
+     - 49.68
+     - 46.56
+     - 3.12
+     - 1.067
    * - PICK
-     - 118.62
-     - 117.30
-     - 1.32
-     - 1.011
+     - 123.36
+     - 122.64
+     - 0.72
+     - 1.006
    * - PTMID
-     - 85.38
-     - 87.30
+     - 28.80
+     - 30.72
      - 1.92
-     - 1.022
+     - 1.067
    * - PTOUT
-     - 164.40
-     - 168.66
-     - 4.26
-     - 1.026
+     - 57.30
+     - 60.06
+     - 2.76
+     - 1.048
    * - PTSEL
-     - 70.38
-     - 63.48
-     - 6.90
-     - 1.109
-   * - PTSELA
-     - 25.44
-     - 26.28
-     - 0.84
-     - 1.033
+     - 76.56
+     - 73.62
+     - 2.94
+     - 1.040
    * - SEL
-     - 67.68
-     - 60.96
-     - 6.72
-     - 1.110
-   * - SELA
-     - 84.84
-     - 86.64
-     - 1.80
-     - 1.021
+     - 30.30
+     - 39.90
+     - 9.60
+     - 1.317
 
-The worst pair is CHOICE, whose two nets differ by 18.48 µm, and it also
-has the largest ratio, 1.342. CHOICE runs only from choose in row 1 to its
-pin on the right edge. Its wire climbs on Metal2 to y = 52.92 µm and comes
-back down to the pin at y = 46.62 µm, which is 12.60 µm of vertical wire
-more than the direct path, while CHOICE_N runs straight up to its pin at
-y = 47.46 µm. CLK, which reaches all four latches across the three rows,
-follows with 15.66 µm. The driver's outputs LINE and LINE_N differ by
-0.12 µm. The report's own tests are in block/test_lengths.tcl.
+The worst pair is MID, whose two nets differ by 14.58 µm, and it also has
+the largest ratio, 1.903. Both run between the abutted master and slave,
+MID over 16.14 µm and MID_N over 30.72 µm. SEL follows with 9.60 µm. The driver's outputs LINE and LINE_N differ by 0.96 µm. The
+report's own tests are in block/test_lengths.tcl.
+
+The divider benches load each stage's nets with the wire of the longer net
+of each pair, at the 0.183 fF/µm that the flow's RC table
+(platforms/ihp-sg13g2/setRC.tcl) gives Metal3, rounded up to a whole fF.
+This is an estimate from the routed length, not an extraction of the
+block. The loads are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - Master's outputs
+     - Slave's outputs
+     - Follower pair's outputs
+   * - latch_toggle
+     - 6 fF (MID, 30.72 µm)
+     - 10 fF (OUT, 49.68 µm)
+     - 8 fF (SEL, 39.90 µm)
+   * - ptlatch_toggle
+     - 6 fF (PTMID, 30.72 µm)
+     - 11 fF (PTOUT, 60.06 µm)
+     - 15 fF (PTSEL, 76.56 µm)
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 80
-instances and passed all twelve of its items in 10 s. It found both latch
+signoff's routed check reads the database and the GDS. It counted 81
+instances and passed all twelve of its items in 12 s. It found both latch
 cells, both muxes, the follower pair cell, the driver and all four fill cells in
 use as now drawn, no violation in the kit's KLayout deck, and a layout that
 matches the block's netlist over the cells' schematics and the kit's buffer
 (121 devices). The LVS reference of sutrak_mux4_1 is its schematic
 xschem/sutrak_mux4_1.sch, three sutrak_mux2_1 sections. That cell has a
-``[[cell]]`` entry in signoff/sutrak.toml for this reason, ahead of its
-characterisation. The block's timing, antennas and density are not checked
+``[[cell]]`` entry in signoff/sutrak.toml for this reason. The block's timing, antennas and density are not checked
 there, and neither are the voltages across the driver's output pair, which
 depend on the off-block termination.

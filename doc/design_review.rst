@@ -624,7 +624,7 @@ switches.
 The reviewer's reading of the plan for the cells of the second group found
 the cases below. Row 38 is carried with the first composite cell,
 sutrak_mux4_1, row 41 with both latches, and rows 39 and 40 wait for the
-mux-latch and the dividers.
+mux-latch and the dividers. Row 42 was found later, on the demo block.
 
 .. list-table::
    :header-rows: 1
@@ -664,3 +664,10 @@ mux-latch and the dividers.
      - The latching-side clock device has three emitters, the tracking-side
        one.
      - divides_hot_latch, divides_hot_ptlatch
+   * - 42
+     - Three mux data pairs and long wires on each demo-block divider
+       failed latch_divides at slow and ptlatch_divides at tt.
+     - serious
+     - Dividers drive only abutted follower pairs, and the toggle benches
+       carry the block's cells and wire.
+     - latch_divides, ptlatch_divides

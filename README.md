@@ -36,11 +36,11 @@ has three emitters and the one under the tracking pair one, so that a latch
 holds through a slow clock crossing (doc/cells.rst, Section 4). The mux is
 drawn on the latch's stack with one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
-divide-by-2 stages, a 2:1 mux that selects between them and a 4:1 mux over
-their outputs and complements, each select shifted to B level by a follower
-pair, and the open-collector driver on the 2:1 mux output, whose enable
-comes from the kit's sg13g2_buf_1 in a CoreSite row of the block) passes
-the routed check. Both latches, both muxes, the follower pair and the
+divide-by-2 stages, each taken to B level by a follower pair whose outputs
+are the selects of a 2:1 mux and a 4:1 mux over the block's data inputs,
+and the open-collector driver on the 2:1 mux output, whose enable comes
+from the kit's sg13g2_buf_1 in a CoreSite row of the block) passes the
+routed check. Both latches, both muxes, the follower pair and the
 driver are characterised at tt and slow (lib/, verilog/).
 Every row, cell and fault that is not met or not built yet is on
 signoff/pending with its reason, and doc/cells.rst gives the measured
