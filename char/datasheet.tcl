@@ -131,7 +131,7 @@ proc char::datasheet::latch {cell prefix} {
     # Rows that signoff simulates
     set swing {"Swing, transparent (mV)"}
     set current {"Tail current (mA)"}
-    set toggle {"Highest divided clock (GHz)"}
+    set toggle {"Highest divided clock, demo block's load (GHz)"}
     foreach corner $corners {
         lappend swing [format %.0f [expr {[dict get $values swing_$prefix $corner] * [stated_swing $cell]}]]
         lappend current [format %.2f [printed ${prefix}_dc $corner itail_ma]]

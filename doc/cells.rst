@@ -321,6 +321,14 @@ follower current are those that the bench efpair_dc prints, and its drive
 into 30 fF comes from the characteriser's drive decks of the same commit,
 as does every cell's drive into the cell that it drives.
 
+The highest divided clock holds with the demo block's load on the divider,
+which the toggle benches carry. The slave's outputs drive a follower pair,
+and the follower pair drives the select pairs of the muxes. Each net also
+carries the wire of its routed length in the block, as the demo block
+datasheet lists in Section 7. A divider whose slave also drives mux data
+pairs divides to a lower clock. With three such pairs and 5 fF of wire, the
+latch pair divided only to 44 GHz at slow (latch_toggle at commit beaba57).
+
 Into a transparent latch of its own kind, a latch's Q rises 8.1 %
 (sutrak_latch_1) and 10.1 % (sutrak_ptlatch_1) later than into 6 fF at tt,
 its fall moves by at most 2.2 %, and the crossing of Q and Q_N comes 3 to
@@ -582,7 +590,11 @@ time constant near 0.6 ns. With 20 ps EN edges and 16 unit tails on the
 rail, the fixture's bare reference branch keeps the neighbouring tail within
 0.35 % at tt, where the design review's schematic of the first topology
 moved it by 13 % (row 29 of the sutrak design review). The cost is an
-enable and disable time of 0.4 to 0.5 ns.
+enable and disable time of 0.4 to 0.5 ns with 20 ps EN edges. A kit CMOS
+cell on EN, such as the sg13g2_buf_1 of the demo block, gives a slower edge
+and longer enable and disable times than the table below. The Liberty
+covers EN slews of 20 to 180 ps, over which its enable time at tt grows
+from 420 to 432 ps into the smallest load.
 
 The figures below come from ``signoff run`` in ``make check`` at commit
 37ff27b on the extracted cell (benches ocdrv_dc, ocdrv_off and ocdrv_en).
@@ -617,7 +629,7 @@ same extracted cell.
    * - Neighbouring tail, EN rising and falling (ocdrv_en_disturb)
      - 0.35 % and 0.06 %
      - 0.29 % and 0.06 %
-   * - Enable and disable time
+   * - Enable and disable time, 20 ps EN edges
      - 417 and 493 ps
      - 487 and 507 ps
    * - Largest Vce during 20 ps EN edges and slow ones (ocdrv_en_vce)
