@@ -444,6 +444,15 @@ def simulate(bench, corner="tt"):
     return folder, done
 
 
+# The toggle runs take minutes each with the demo block's load, so they
+# start together ahead of the cases that read them
+def simulate_together(runs):
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for future in [pool.submit(simulate, bench, corner) for bench, corner in runs]:
+            future.result()
+    return ""
+
+
 def figures_of(log):
     found = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text()):
@@ -513,15 +522,6 @@ def within(name, measured, expected, low, high):
 
 
 # Stated swing of a cell in V, from the swing_mv line of its description
-# The toggle runs take minutes each with the demo block's load, so they
-# start together ahead of the cases that read them
-def simulate_together(runs):
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        for future in [pool.submit(simulate, bench, corner) for bench, corner in runs]:
-            future.result()
-    return ""
-
-
 def stated_swing(cell):
     path = ROOT / "cells" / f"{cell}.tcl"
     found = re.findall(r"(?m)^\s*swing_mv\s+(\d+)", path.read_text()) if path.is_file() else []
