@@ -15,7 +15,7 @@ POINTS_GHZ    = range(2, 151, 2)
 SETTLE        = 10
 COUNTED       = 30
 LAST_GATED    = 50
-PATTERN       = re.compile(r"toggle_(\d+)ghz\.txt")
+PATTERN       = re.compile(r"toggle_(\d+)ghz(?:_(\d+)deg)?\.txt")
 CELL          = re.compile(r"[a-z][a-z0-9_]*")
 
 
@@ -34,11 +34,18 @@ class Verdict:
     crossings: int
     smallest: float | None
     reason: str
+    phase: int | None = None
 
 
 # ----------------------------------------------------------------------
 # Waveform files
 # ----------------------------------------------------------------------
+
+# A bench that runs each point from several start phases of the clock
+# names each waveform by its phase in degrees as well
+def waveform_name(ghz, phase=None):
+    return f"toggle_{ghz}ghz.txt" if phase is None else f"toggle_{ghz}ghz_{phase}deg.txt"
+
 
 def read_waveform(path):
     path = Path(path)
@@ -157,6 +164,25 @@ def judge(times, outs, clocks, ghz, swing):
     return Verdict(ghz, not reason, len(counted), smallest, reason)
 
 
+# A point run from several start phases divides only if it divides from
+# every one. It reports the first failing phase in the bench's order, or
+# where all divide the phase of the smallest excursion, and the smallest
+# excursion over all phases, none where a phase has none.
+def worst_of(verdicts):
+    if not verdicts or len({verdict.ghz for verdict in verdicts}) != 1:
+        raise WaveformError("a point's start phases must be judged at one frequency")
+    failing = [verdict for verdict in verdicts if not verdict.divides]
+    excursions = [verdict.smallest for verdict in verdicts]
+    smallest = None if None in excursions else min(excursions)
+    if failing:
+        shown = failing[0]
+        reason = "; ".join(f"from {verdict.phase} deg, {verdict.reason}" for verdict in failing)
+    else:
+        shown = min(verdicts, key=lambda verdict: verdict.smallest)
+        reason = ""
+    return Verdict(shown.ghz, not failing, shown.crossings, smallest, reason, shown.phase)
+
+
 # ----------------------------------------------------------------------
 # Sweep figures
 # ----------------------------------------------------------------------
@@ -174,26 +200,35 @@ def fmax_ghz(verdicts):
     return highest
 
 
-def judge_folder(folder, swing, points=POINTS_GHZ):
+def judge_folder(folder, swing, points=POINTS_GHZ, phases=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise WaveformError(f"no run folder {folder}")
-    present = {int(match[1]) for path in folder.iterdir() if (match := PATTERN.fullmatch(path.name))}
-    unexpected = sorted(present - set(points))
+    expected = {waveform_name(ghz, phase) for ghz in points for phase in (phases or [None])}
+    unexpected = sorted(path.name for path in folder.iterdir()
+                        if PATTERN.fullmatch(path.name) and path.name not in expected)
     if unexpected:
-        raise WaveformError(f"waveforms at {unexpected} GHz, outside the sweep")
-    verdicts = []
-    for ghz in points:
-        times, outs, clocks = read_waveform(folder / f"toggle_{ghz}ghz.txt")
-        verdicts.append(judge(times, outs, clocks, ghz, swing))
-    return verdicts
+        raise WaveformError(f"waveforms outside the sweep or its start phases: {' '.join(unexpected)}")
+    return [judge_point(folder, swing, ghz, phases) for ghz in points]
+
+
+def judge_point(folder, swing, ghz, phases=None):
+    judged = []
+    for phase in phases or [None]:
+        times, outs, clocks = read_waveform(Path(folder) / waveform_name(ghz, phase))
+        verdict = judge(times, outs, clocks, ghz, swing)
+        verdict.phase = phase
+        judged.append(verdict)
+    return judged[0] if phases is None else worst_of(judged)
 
 
 def write_table(folder, verdicts):
-    lines = ["ghz,divides,crossings,smallest_excursion_mv,reason"]
+    lines = ["ghz,divides,crossings,smallest_excursion_mv,phase_deg,reason"]
     for verdict in verdicts:
         smallest = "" if verdict.smallest is None else f"{verdict.smallest * 1e3:.2f}"
-        lines.append(f"{verdict.ghz},{int(verdict.divides)},{verdict.crossings},{smallest},\"{verdict.reason}\"")
+        phase = "" if verdict.phase is None else verdict.phase
+        lines.append(f"{verdict.ghz},{int(verdict.divides)},{verdict.crossings},{smallest},{phase},"
+                     f"\"{verdict.reason}\"")
     (Path(folder) / "divide.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -207,6 +242,17 @@ def point_list(text):
     return points
 
 
+# Start phases in whole degrees, in the order the bench runs them
+def phase_list(text):
+    try:
+        phases = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole degrees") from None
+    if len(set(phases)) != len(phases) or not all(0 <= phase < 360 for phase in phases):
+        raise argparse.ArgumentTypeError(f"'{text}' repeats a phase or holds one outside 0 to 359 degrees")
+    return phases
+
+
 # An excursion needs two crossings, so a stuck output has none to print
 def print_excursion(verdict):
     if verdict.smallest is None:
@@ -215,12 +261,37 @@ def print_excursion(verdict):
         print(f"excursion_{verdict.ghz}ghz_mv = {verdict.smallest * 1e3:.2f}")
 
 
+# Named points are all gated, and a sweep of a few has no fmax. A sweep
+# reads fmax only where it reaches past the highest gated point.
+def report(cell, swing, phases, verdicts, named=False, reads_fmax=True):
+    print(f"stated swing of {cell}: {swing * 1e3:g} mV")
+    if phases:
+        print(f"start phases of the clock: {' '.join(str(phase) for phase in phases)} deg")
+    for verdict in verdicts:
+        said = "divides" if verdict.divides else f"does not divide: {verdict.reason}"
+        print(f"{verdict.ghz:3d} GHz {said}")
+
+    if named:
+        print(f"failures = {sum(1 for verdict in verdicts if not verdict.divides)}")
+        for verdict in verdicts:
+            print_excursion(verdict)
+        return
+
+    print(f"failures = {failures(verdicts)}")
+    if reads_fmax:
+        print(f"fmax_ghz = {fmax_ghz(verdicts)}")
+    print_excursion(next(verdict for verdict in verdicts if verdict.ghz == LAST_GATED))
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Judge the toggle waveforms of one run folder.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--cell", required=True, help="cell whose stated swing the run gives")
     parser.add_argument("--points", type=point_list,
                         help="judge only these GHz, with commas between them, and count every one")
+    parser.add_argument("--phases", type=phase_list,
+                        help="start phases of the clock in degrees, with commas between them; "
+                             "a point divides only if it divides from each")
     options = parser.parse_args(arguments)
     if not options.folder:
         print("divide.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
@@ -228,27 +299,12 @@ def main(arguments=None):
 
     try:
         swing = stated_swing(options.cell)
-        verdicts = judge_folder(options.folder, swing, options.points or POINTS_GHZ)
+        verdicts = judge_folder(options.folder, swing, options.points or POINTS_GHZ, options.phases)
     except (SwingError, WaveformError) as problem:
         print(f"divide.py: {problem}", file=sys.stderr)
         return 1
     write_table(options.folder, verdicts)
-
-    print(f"stated swing of {options.cell}: {swing * 1e3:g} mV")
-    for verdict in verdicts:
-        said = "divides" if verdict.divides else f"does not divide: {verdict.reason}"
-        print(f"{verdict.ghz:3d} GHz {said}")
-
-    # Named points are all gated, and a sweep of a few has no fmax
-    if options.points:
-        print(f"failures = {sum(1 for verdict in verdicts if not verdict.divides)}")
-        for verdict in verdicts:
-            print_excursion(verdict)
-        return 0
-
-    print(f"failures = {failures(verdicts)}")
-    print(f"fmax_ghz = {fmax_ghz(verdicts)}")
-    print_excursion(next(verdict for verdict in verdicts if verdict.ghz == LAST_GATED))
+    report(options.cell, swing, options.phases, verdicts, named=bool(options.points))
     return 0
 
 

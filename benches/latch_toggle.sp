@@ -1,4 +1,4 @@
-* latch_toggle.sp   divide-by-2 of two sutrak_latch_1 on a swept sine clock
+* latch_toggle.sp   divide-by-2 of two sutrak_latch_1 on a sine clock, one point
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -53,50 +53,49 @@ XRhelp VBIAS  VEE    VEE    rppd   w=0.5e-6 l=26e-6 b=0
 * Clock and start state
 * ----------------------------------------------------------------------
 
-* CLK and CLK_N swing 200 mV peak in opposite phase about the middle of
-* the B levels. The clock starts at its peak, with the master transparent
-* and the slave holding a 1, so the loop never starts balanced. A library
-* clock comes from a stage on the same bias, so the amplitude follows
-* itail_scale.
-.param frequency       = 2e9
+* CLK and CLK_N swing in opposite phase between the stated B levels of
+* the clock pins, VCC - 1.12 V and VCC - 0.87 V, so each has an amplitude
+* of vsw_input / 2. A library clock comes from a stage on the same bias,
+* so the amplitude follows itail_scale, as in the hot benches. The loop
+* starts preset, with the master transparent and the slave holding a 1,
+* at the clock's start phase in degrees.
+.param frequency       = 50e9
+.param phase           = 90
 .param clock_middle    = {vdd - (0.87 + vsw_input / 2)}
-.param clock_amplitude = {0.2 * itail_scale}
+.param clock_amplitude = {vsw_input / 2 * itail_scale}
 
-Vclk   CLK    0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 90)
-Vclkn  CLK_N  0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 270)
+Vclk   CLK    0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 {phase})
+Vclkn  CLK_N  0      sin({clock_middle} {clock_amplitude} {frequency} 0 0 {phase + 180})
 
 .ic v(QS)={vdd} v(QS_N)={vdd - vsw_sutrak_latch_1} v(QM)={vdd - vsw_sutrak_latch_1} v(QM_N)={vdd}
 
 * ----------------------------------------------------------------------
-* Frequency sweep
+* One point
 * ----------------------------------------------------------------------
 
-* One transient per point, 10 settling and 30 counted input cycles at
-* 100 steps per period. Each point's waveform goes to toggle_<GHz>ghz.txt
-* in the run folder, where benches/divide.py judges it.
+* 10 settling and 30 counted input cycles at 100 steps per period, as
+* benches/divide.py counts them. benches/toggle.py runs this deck at each
+* frequency and start phase of the sweep, with its own .param lines for
+* both and its own name for the waveform.
+* At the default reltol of 1e-3 the slow 2 GHz point from a 270 degree
+* start stopped 6.4 ps in with a time step too small, so the tolerance is
+* tightened to 1e-4.
+.option reltol=1e-4
+.csparam frequency = {frequency}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(qs) v(qs_n) v(clk) v(clk_n)
 
-let ghz = 2
-while ghz le 150
-  alterparam frequency = {$&ghz * 1e9}
-  reset
+let period = 1 / frequency
+let step   = period / 100
+let stop   = 40 * period
+tran $&step $&stop 0 $&step
 
-  let period = 1e-9 / ghz
-  let step   = period / 100
-  let stop   = 40 * period
-  tran $&step $&stop 0 $&step
-
-  set gigahertz = "$&ghz"
-  let out   = v(qs) - v(qs_n)
-  let clock = v(clk) - v(clk_n)
-  wrdata toggle_{$gigahertz}ghz.txt out clock
-  destroy all
-
-  let ghz = ghz + 2
-end
+let out   = v(qs) - v(qs_n)
+let clock = v(clk) - v(clk_n)
+wrdata toggle.txt out clock
 .endc
 
 .end

@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divide  # noqa: E402
+import toggle  # noqa: E402
 
 SCRATCH   = ROOT / "build" / "tests"
 CASES     = ROOT / "tests" / "cases"
@@ -330,6 +331,104 @@ def point_list_garbled_fails():
 
 
 # ----------------------------------------------------------------------
+# Start phases of the clock
+# ----------------------------------------------------------------------
+
+PHASES = (0, 90, 180, 270)
+
+
+# One 10 GHz point from every phase; shapes maps a phase to its bend and
+# amplitudes a phase to its lobe amplitudes
+def phase_files(folder, ghz=10, shapes=None, amplitudes=None, phases=PHASES):
+    for phase in phases:
+        rows = synthetic(ghz, amplitudes=(amplitudes or {}).get(phase), shape=(shapes or {}).get(phase))
+        write_waveform(folder / divide.waveform_name(ghz, phase), rows)
+
+
+def phase_list_text(phases=PHASES):
+    return ",".join(str(phase) for phase in phases)
+
+
+def judged_phases(name, ghz=10, **files):
+    folder = scratch(name)
+    phase_files(folder, ghz, **files)
+    code, figures, message = run_divide(folder, "--points", str(ghz), "--phases", phase_list_text())
+    table = list(csv.DictReader((folder / "divide.csv").read_text().splitlines())) if code == 0 else []
+    return code, figures, message, table
+
+
+def phases_clean_divide():
+    code, figures, message, table = judged_phases("divide_phases_clean")
+    want = {"failures": "0", "excursion_10ghz_mv": "250.00"}
+    if code != 0 or figures != want:
+        return f"exit {code}, printed {figures} {message}, not {want}"
+    return "" if table[0]["phase_deg"] in ("0", "90", "180", "270") else f"divide.csv gives {table}"
+
+
+# A runt from one phase fails the point, whether that phase is the first
+# or the last to be judged
+def phases_one_fails():
+    period = 1e-9 / 10
+    wrong = []
+    for failing in (0, 270):
+        code, figures, message, table = judged_phases(
+            f"divide_phases_fails_{failing}", shapes={failing: runt(22 * period, 0.02 * period, 0.3)})
+        if code != 0 or figures.get("failures") != "1":
+            wrong.append(f"a runt from {failing} deg gave exit {code} and {figures} {message}")
+        elif table[0]["phase_deg"] != str(failing) or f"from {failing} deg" not in table[0]["reason"]:
+            wrong.append(f"a runt from {failing} deg was reported as {table[0]}")
+    return "; ".join(wrong)
+
+
+# The smallest excursion over the phases, with the smaller lobe in the
+# first phase and then in the last
+def phases_smallest_taken():
+    wrong = []
+    for small, large in ((0, 270), (270, 0)):
+        amplitudes = {small: {lobe: 0.15 for lobe in range(41)}, large: {lobe: 0.2 for lobe in range(41)}}
+        code, figures, message, table = judged_phases(f"divide_phases_smallest_{small}", amplitudes=amplitudes)
+        if code != 0 or figures.get("excursion_10ghz_mv") != "150.00" or table[0]["phase_deg"] != str(small):
+            wrong.append(f"150 mV from {small} deg and 200 mV from {large} deg gave exit {code}, "
+                         f"{figures} {message} {table}")
+    return "; ".join(wrong)
+
+
+def phases_missing_file_fails():
+    folder = scratch("divide_phases_missing")
+    phase_files(folder, phases=(0, 90, 270))
+    return expect_refusal(folder, "missing", "--points", "10", "--phases", phase_list_text())
+
+
+def phases_outside_list_fails():
+    folder = scratch("divide_phases_outside")
+    phase_files(folder, phases=(*PHASES, 45))
+    return expect_refusal(folder, "toggle_10ghz_45deg.txt", "--points", "10", "--phases", phase_list_text())
+
+
+def phases_unphased_file_fails():
+    folder = scratch("divide_phases_unphased")
+    phase_files(folder)
+    write_waveform(folder / "toggle_10ghz.txt", synthetic(10))
+    return expect_refusal(folder, "toggle_10ghz.txt", "--points", "10", "--phases", phase_list_text())
+
+
+def phase_list_garbled_fails():
+    folder = scratch("divide_phases_list")
+    phase_files(folder)
+    wrong = []
+    for text, words in (("0,x", "whole degrees"), ("0,0", "repeats"), ("0,360", "outside"), ("-90", "outside")):
+        reason = expect_refusal(folder, words, "--points", "10", "--phases", text)
+        if reason:
+            wrong.append(f"'{text}': {reason}")
+    return "; ".join(wrong)
+
+
+def phases_of_two_points_refused():
+    verdicts = [divide.Verdict(10, True, 30, 0.2, "", 0), divide.Verdict(12, True, 30, 0.2, "", 90)]
+    return case_runner.refused(divide.WaveformError, "one frequency", divide.worst_of, verdicts)
+
+
+# ----------------------------------------------------------------------
 # Stated swing from the run
 # ----------------------------------------------------------------------
 
@@ -374,18 +473,180 @@ def swing_without_cell_fails():
 
 
 # ----------------------------------------------------------------------
-# Half-step verdicts, judged by each bench's own post command
+# Sweep runner
 # ----------------------------------------------------------------------
 
-# Two folders of one 50 GHz waveform each, where the 20th lobe of the
-# first and the second run has the given amplitude in V (None: clean)
+# Points that toggle.sweep runs one at a time above the gated ones, and
+# its figures, for a fake point verdict that fails at the given GHz
+def fake_sweep(failing, points=tuple(divide.POINTS_GHZ)):
+    one_at_a_time = []
+
+    def verdict(ghz):
+        return divide.Verdict(ghz, ghz not in failing, 30, 0.2, "")
+
+    def judge_point(ghz):
+        one_at_a_time.append(ghz)
+        return verdict(ghz)
+
+    verdicts = toggle.sweep(list(points), lambda ghzs: [verdict(ghz) for ghz in ghzs], judge_point)
+    return one_at_a_time, [verdict.ghz for verdict in verdicts], divide.failures(verdicts), divide.fmax_ghz(verdicts)
+
+
+def sweep_stops_after_first_failure():
+    expected = {
+        ():        ([*range(52, 151, 2)], 150, 0, 150),
+        (56,):     ([52, 54, 56], 56, 0, 54),
+        (56, 52):  ([52], 52, 0, 50),
+        (20,):     ([], 50, 1, 18),
+        (50,):     ([], 50, 1, 48),
+        (150,):    ([*range(52, 151, 2)], 150, 0, 148),
+    }
+    wrong = []
+    for failing, (above, last, failures, fmax) in expected.items():
+        one_at_a_time, swept, *figures = fake_sweep(failing)
+        got = (one_at_a_time, swept[-1], *figures)
+        if got != (above, last, failures, fmax) or swept != [*range(2, last + 1, 2)]:
+            wrong.append(f"failing {failing}: ran {one_at_a_time} above 50 GHz, swept to {swept[-1]}, "
+                         f"figures {figures}")
+    return "; ".join(wrong)
+
+
+def sweep_to_last_gated_runs_no_more():
+    one_at_a_time, swept, failures, _ = fake_sweep((), points=range(2, divide.LAST_GATED + 1, 2))
+    return "" if not one_at_a_time and swept[-1] == divide.LAST_GATED and failures == 0 else \
+        f"ran {one_at_a_time} above {divide.LAST_GATED} GHz and swept to {swept[-1]}"
+
+
+BENCH_DECKS = ("latch_toggle", "ptlatch_toggle", "latch_toggle_efclock")
+
+
+# Each bench's deck takes the run's frequency, phase, step and waveform name
+def decks_take_settings():
+    wrong = []
+    for bench in BENCH_DECKS:
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        try:
+            deck = toggle.point_deck(text, "/h/header.spice", "/h/cells.spice", 46, 270, steps=200)
+        except toggle.RunError as problem:
+            wrong.append(f"{bench}: {problem}")
+            continue
+        for line in (".include /h/header.spice", ".include /h/cells.spice", ".param frequency = 46e9",
+                     ".param phase = 270", "let step   = period / 200", "wrdata toggle_46ghz_270deg.txt out clock"):
+            if not re.search(rf"(?m)^{re.escape(line)}$", deck):
+                wrong.append(f"{bench}: no line '{line}'")
+    return "; ".join(wrong)
+
+
+def deck_without_setting_refused():
+    text = (ROOT / "benches" / "latch_toggle.sp").read_text()
+    wrong = []
+    cases = {
+        "phase":     re.sub(r"(?m)^\.param phase .*$", "", text),
+        "frequency": text.replace(".param frequency", ".param frequency = 1e9\n.param frequency"),
+        "waveform":  text.replace("wrdata toggle.txt", "wrdata other.txt"),
+        "title":     "\n" + text,
+    }
+    for name, broken in cases.items():
+        reason = case_runner.refused(toggle.RunError, name, toggle.point_deck, broken, "h", "n", 2, 0)
+        if reason:
+            wrong.append(f"{name}: {reason}")
+    return "; ".join(wrong)
+
+
+# toggle.py run as signoff runs it, with the fake ngspice first on PATH
+def run_toggle(name, *options, deck="benches/latch_toggle.sp", header=True, fake=None):
+    folder = scratch(name)
+    tools = scratch(f"{name}_tools")
+    ngspice = tools / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    ngspice.chmod(0o755)
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith(("SIGNOFF_", "FAKE_"))}
+    environment |= {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(folder),
+                    "SIGNOFF_NETLIST": str(folder / "cells.spice"), divide.swing_variable(CELL): str(SWING)}
+    if header:
+        environment["SIGNOFF_HEADER"] = str(folder / "header.spice")
+    environment |= fake or {}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "toggle.py"), deck, "--cell", CELL, *options],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600, env=environment)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return done.returncode, figures, done.stderr.strip(), folder
+
+
+def toggle_sweep_figures():
+    wrong = []
+    for stuck, want, last in (("56", {"failures": "0", "fmax_ghz": "54", "excursion_50ghz_mv": "250.00"}, 56),
+                              ("20", {"failures": "1", "fmax_ghz": "18", "excursion_50ghz_mv": "250.00"}, 50)):
+        code, figures, message, folder = run_toggle(f"toggle_sweep_{stuck}", "--jobs", "8",
+                                                    fake={"FAKE_STUCK_GHZ": stuck, "FAKE_STUCK_PHASES": "180"})
+        waveforms = sorted(path.name for path in folder.glob("toggle_*.txt"))
+        expected = sorted(divide.waveform_name(ghz, phase) for ghz in range(2, last + 1, 2) for phase in PHASES)
+        if code != 0 or figures != want or waveforms != expected:
+            wrong.append(f"stuck at {stuck} GHz from 180 deg: exit {code}, {figures} {message}, "
+                         f"{len(waveforms)} waveforms up to {waveforms[-1] if waveforms else 'none'}")
+    return "; ".join(wrong)
+
+
+def toggle_named_points():
+    code, figures, message, _ = run_toggle("toggle_named", "--points", "50", "--steps", "200",
+                                           fake={"FAKE_STUCK_GHZ": "50", "FAKE_STUCK_PHASES": "0"})
+    want = {"failures": "1"}
+    return "" if code == 0 and figures == want else f"exit {code}, printed {figures} {message}, not {want}"
+
+
+def expect_toggle_refusal(name, words, *options, **settings):
+    code, figures, message, _ = run_toggle(name, *options, **settings)
+    if code == 0 or figures:
+        return f"toggle.py exited {code} and printed {sorted(figures)}"
+    return "" if words in message else f"the message '{message}' does not say '{words}'"
+
+
+ENDED_RUNS = [
+    ("toggle_ngspice_exit", {"FAKE_EXIT": "1"}, "exit 1"),
+    ("toggle_ngspice_timestep", {"FAKE_SAY": "doAnalyses: TRAN:  Timestep too small; time = 6.4e-12"},
+     "Timestep too small"),
+    ("toggle_ngspice_aborted", {"FAKE_SAY": "tran simulation(s) aborted"}, "aborted"),
+    ("toggle_ngspice_error", {"FAKE_SAY": "Error: unknown subckt: sutrak_latch_1"}, "Error"),
+]
+
+
+def toggle_failed_runs_refused():
+    wrong = []
+    for name, fake, words in ENDED_RUNS:
+        reason = expect_toggle_refusal(name, words, "--points", "2", fake=fake)
+        if reason:
+            wrong.append(f"{name}: {reason}")
+    return "; ".join(wrong)
+
+
+def toggle_inputs_refused():
+    wrong = []
+    for name, words, options, settings in (
+            ("toggle_no_header", "SIGNOFF_HEADER", ("--points", "2"), {"header": False}),
+            ("toggle_no_deck", "no deck", ("--points", "2"), {"deck": "benches/no_such_deck.sp"}),
+            ("toggle_highest_49", "--highest", ("--highest", "49"), {}),
+            ("toggle_jobs_0", "--jobs", ("--jobs", "0"), {}),
+            ("toggle_phases_garbled", "whole degrees", ("--phases", "0,x"), {})):
+        reason = expect_toggle_refusal(name, words, *options, **settings)
+        if reason:
+            wrong.append(f"{name}: {reason}")
+    return "; ".join(wrong)
+
+
+# ----------------------------------------------------------------------
+# Half-step verdicts, judged as each divider bench judges its runs
+# ----------------------------------------------------------------------
+
+# Four files of one 50 GHz point in each of two folders, where the 20th
+# lobe from 90 deg has the given amplitude in V in the first and the
+# second run (None: clean)
 def steps_of(name, bench, coarse_lobe, fine_lobe):
     ghz = divide.LAST_GATED
     folders = []
     for step, lobe in (("coarse", coarse_lobe), ("fine", fine_lobe)):
         folder = scratch(f"divide_steps_{name}_{step}")
-        amplitudes = None if lobe is None else {20: lobe}
-        write_waveform(folder / f"toggle_{ghz}ghz.txt", synthetic(ghz, amplitudes=amplitudes))
+        phase_files(folder, ghz, amplitudes=None if lobe is None else {90: {20: lobe}})
         folders.append(folder)
     return steps_agree(bench, *folders, ghz)
 
@@ -407,51 +668,210 @@ def expect_cannot_run(action, words):
 
 def steps_missing_waveform():
     folders = [scratch(f"divide_steps_missing_{step}") for step in ("coarse", "fine")]
-    write_waveform(folders[0] / f"toggle_{divide.LAST_GATED}ghz.txt", synthetic(divide.LAST_GATED))
+    phase_files(folders[0], divide.LAST_GATED)
     return expect_cannot_run(lambda: steps_agree("latch_toggle", *folders, divide.LAST_GATED), "failed on")
 
 
 def steps_garbled_waveform():
     folders = [scratch(f"divide_steps_garbled_{step}") for step in ("coarse", "fine")]
-    write_waveform(folders[0] / f"toggle_{divide.LAST_GATED}ghz.txt", synthetic(divide.LAST_GATED))
-    shutil.copy(CASES / "divide_garbled.txt", folders[1] / f"toggle_{divide.LAST_GATED}ghz.txt")
+    for folder in folders:
+        phase_files(folder, divide.LAST_GATED)
+    shutil.copy(CASES / "divide_garbled.txt", folders[1] / divide.waveform_name(divide.LAST_GATED, 180))
     return expect_cannot_run(lambda: steps_agree("latch_toggle", *folders, divide.LAST_GATED), "failed on")
+
+
+# The command and cells of a divider bench in the signoff configuration
+def bench_entry(bench):
+    with open(ROOT / CONFIG, "rb") as handle:
+        benches = [entry for entry in tomllib.load(handle).get("bench", []) if entry.get("name") == bench]
+    if len(benches) != 1 or "command" not in benches[0] or "cell" not in benches[0]:
+        raise CannotRun(f"{CONFIG} has {len(benches)} benches named {bench}, or no command and cells for it")
+    return benches[0]
+
+
+def option_of(command, option, default=None):
+    if option in command[:-1]:
+        return command[command.index(option) + 1]
+    if default is None:
+        raise CannotRun(f"the command {' '.join(command)} names no {option}")
+    return default
+
+
+# Verdict, smallest excursion in mV (None without one) and printed reason
+# of one point, judged by divide.py with the cell and phases of the bench
+def judged_by_bench(bench, folder, ghz):
+    command = shlex.split(bench_entry(bench)["command"])
+    cell = option_of(command, "--cell")
+    phases = option_of(command, "--phases", ",".join(str(phase) for phase in toggle.PHASES))
+    environment = os.environ | {divide.swing_variable(cell): str(stated_swing(cell))}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "divide.py"), str(folder), "--cell", cell,
+                           "--points", str(ghz), "--phases", phases],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300, env=environment)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    if done.returncode != 0 or figures.get("failures") not in ("0", "1"):
+        raise CannotRun(f"divide.py failed on {folder}: {done.stderr.strip()}")
+    said = re.search(rf"(?m)^\s*{ghz} GHz (.*)$", done.stdout)
+    excursion = figures.get(f"excursion_{ghz}ghz_mv")
+    return figures["failures"] == "0", None if excursion is None else float(excursion), said and said[1]
+
+
+# The verdict of one point at 1/100 and 1/200 of a period must be the
+# same, and the point must divide at both. The smallest excursions of
+# both runs go side by side into excursions.txt of the second folder.
+def steps_agree(bench, coarse_folder, fine_folder, ghz):
+    coarse = judged_by_bench(bench, coarse_folder, ghz)
+    fine = judged_by_bench(bench, fine_folder, ghz)
+    lines = ["step,divides,smallest_excursion_mv"]
+    for share, (divides, excursion, _) in (("1/100", coarse), ("1/200", fine)):
+        lines.append(f"{share},{int(divides)},{'' if excursion is None else f'{excursion:.2f}'}")
+    (Path(fine_folder) / "excursions.txt").write_text("\n".join(lines) + "\n")
+
+    def shown(excursion):
+        return "none" if excursion is None else f"{excursion:.2f} mV"
+    side_by_side = (f"smallest excursion {shown(coarse[1])} at 1/100 and {shown(fine[1])} at 1/200 "
+                    f"of a period")
+    print(f"{bench}, {ghz} GHz in {Path(fine_folder).name}: {side_by_side}", flush=True)
+    if coarse[0] != fine[0]:
+        return f"the verdicts at {ghz} GHz differ ({side_by_side}; {coarse[2] or fine[2]})"
+    if not coarse[0]:
+        return f"{ghz} GHz does not divide at either step ({side_by_side}; {coarse[2]})"
+    return ""
 
 
 # ----------------------------------------------------------------------
 # Cross-checks against the kit and a second run
 # ----------------------------------------------------------------------
 
+DIVIDERS   = ("latch_toggle", "ptlatch_toggle", "latch_toggle_efclock")
+POINT_RUNS = SCRATCH / "divide_points.toml"
+FINE_STEPS = 200
+
+
+def point_bench(bench, ghz, steps=toggle.STEPS):
+    return f"{bench}_at_{ghz}" + ("" if steps == toggle.STEPS else f"_step_{steps}")
+
+
+# Each divider bench's own command at one point and step, as benches of a
+# configuration that includes the project's, so that signoff gives each
+# run its corner and extracted cells
+def write_point_runs():
+    lines = ["# divide_points.toml   divider benches at single points, written by tests/test_divide.py",
+             f'include = ["{CONFIG}"]', ""]
+    for bench in DIVIDERS:
+        entry = bench_entry(bench)
+        cells = ", ".join(f'"{cell}"' for cell in entry["cell"])
+        for ghz in divide.POINTS_GHZ:
+            for steps in (toggle.STEPS, FINE_STEPS):
+                extra = f" --points {ghz}" + ("" if steps == toggle.STEPS else f" --steps {steps}")
+                lines += ["[[bench]]", f'name    = "{point_bench(bench, ghz, steps)}"',
+                          f'command = "{entry["command"]}{extra}"', f"cell    = [{cells}]", ""]
+    POINT_RUNS.parent.mkdir(parents=True, exist_ok=True)
+    POINT_RUNS.write_text("\n".join(lines))
+
+
 # Each bench and corner is simulated once, into a folder of its own,
 # since signoff sim empties its folder first
 SIMULATED = {}
 
 
-def simulate(bench, corner="tt"):
+def simulate(bench, corner="tt", config=CONFIG):
     if (bench, corner) in SIMULATED:
         return SIMULATED[bench, corner]
+    if config == POINT_RUNS and not POINT_RUNS.is_file():
+        write_point_runs()
     started = time.time()
     out = ROOT / "build" / "signoff" / f"sutrak.sim.{bench}.{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=1800,
+    done = subprocess.run(["signoff", "sim", str(Path(config).relative_to(ROOT) if Path(config).is_absolute()
+                                                 else config), bench, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1800,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     folder = out / "spec" / bench / corner
-    log = folder / "run.log"
-    if not log.is_file() or log.stat().st_mtime < started:
-        raise CannotRun(f"signoff sim {bench} at {corner} wrote no run.log: "
+    logs = [folder / name for name in ("run.log", "command.log")]
+    if not any(log.is_file() and log.stat().st_mtime >= started for log in logs):
+        raise CannotRun(f"signoff sim {bench} at {corner} wrote no log: "
                         f"{done.stdout.strip()} {done.stderr.strip()}")
     SIMULATED[bench, corner] = folder, done
     return folder, done
 
 
-# The toggle runs take minutes each with the demo block's load, so they
-# start together ahead of the cases that read them
+def simulate_point(bench, ghz, corner, steps=toggle.STEPS):
+    folder, done = simulate(point_bench(bench, ghz, steps), corner, POINT_RUNS)
+    if not (folder / "divide.csv").is_file():
+        raise CannotRun(f"{bench} at {ghz} GHz, {corner}, 1/{steps} of a period, judged nothing: "
+                        f"{done.stdout.strip()[-300:]} {done.stderr.strip()[-300:]}")
+    return folder
+
+
+# The single-point runs take a minute or more each, so they start
+# together ahead of the cases that read them
 def simulate_together(runs):
+    write_point_runs()
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        for future in [pool.submit(simulate, bench, corner) for bench, corner in runs]:
+        for future in [pool.submit(simulate_point, *run) for run in runs]:
             future.result()
     return ""
 
+
+LAST_GATED_RUNS = [(bench, divide.LAST_GATED, corner, steps) for bench in DIVIDERS for corner in ("tt", "slow")
+                   for steps in (toggle.STEPS, FINE_STEPS)]
+
+
+# The highest gated point of a divider bench at 1/100 and 1/200 of a period
+def last_gated_at_half_step(bench, corner):
+    ghz = divide.LAST_GATED
+    return steps_agree(bench, simulate_point(bench, ghz, corner),
+                       simulate_point(bench, ghz, corner, FINE_STEPS), ghz)
+
+
+# The top of the latch pair's dividing band at tt, found upwards from the
+# highest gated point, again at half the step. The excursion there moved
+# by 3 to 5 % between 1/100, 1/200 and 1/400 of a period (latch, tt), so
+# 10 % is allowed.
+def toggle_at_half_step(bench, corner="tt"):
+    edge = None
+    for ghz in [ghz for ghz in divide.POINTS_GHZ if ghz >= divide.LAST_GATED]:
+        if not judged_by_bench(bench, simulate_point(bench, ghz, corner), ghz)[0]:
+            break
+        edge = ghz
+    if edge is None:
+        return f"{bench} does not divide at {divide.LAST_GATED} GHz at {corner}, so there is no edge above it"
+    coarse_folder = simulate_point(bench, edge, corner)
+    fine_folder = simulate_point(bench, edge, corner, FINE_STEPS)
+    coarse = judged_by_bench(bench, coarse_folder, edge)
+    fine = judged_by_bench(bench, fine_folder, edge)
+    print(f"{bench}, top of the dividing band at {corner}: {edge} GHz, smallest excursion {coarse[1]} mV "
+          f"at 1/100 and {fine[1]} mV at 1/200 of a period", flush=True)
+    if not fine[0]:
+        return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine[2]}"
+    if abs(fine[1] / coarse[1] - 1) > 0.10:
+        return f"{edge} GHz smallest excursion {coarse[1]:.1f} mV at 1/100 and {fine[1]:.1f} mV at 1/200 of a period"
+    shift = phase_shift(coarse_folder, fine_folder, edge)
+    if shift > 0.02:
+        return f"{edge} GHz output edges moved by {shift:.3f} of an input period"
+    return ""
+
+
+# Largest difference of the output's crossing times between two runs,
+# over the start phases
+def phase_shift(first, second, ghz):
+    period = 1e-9 / ghz
+    largest = 0.0
+    for phase in toggle.PHASES:
+        found = []
+        for folder in (first, second):
+            times, outs, _ = divide.read_waveform(folder / divide.waveform_name(ghz, phase))
+            start = divide.SETTLE * period
+            found.append([time for _, time in divide.crossings(times, outs) if time >= start])
+        pairs = list(zip(*found))
+        if not pairs or len(found[0]) != len(found[1]):
+            return math.inf
+        largest = max(largest, max(abs(one - other) for one, other in pairs) / period)
+    return largest
+
+
+# ----------------------------------------------------------------------
+# Kit cross-checks of the DC benches
+# ----------------------------------------------------------------------
 
 def figures_of(log):
     found = {}
@@ -557,160 +977,6 @@ def tail_by_hand(bench):
     return within("tail current", figures["itail_ma"] * 1e-3, emitter_current, 0.95, 1.01)
 
 
-# Rerun the top of the lowest dividing band at half the step, from
-# signoff's own deck. The excursion there moved by 3 to 5 % between 1/100,
-# 1/200 and 1/400 of a period (latch, tt), so 10 % is allowed.
-def toggle_at_half_step(bench, cell):
-    folder, _ = simulate(bench)
-    table = folder / "divide.csv"
-    if not table.is_file():
-        raise CannotRun(f"{bench} wrote no divide.csv")
-    verdicts = {}
-    for line in table.read_text().split("\n")[1:]:
-        if line:
-            ghz, divides = line.split(",")[:2]
-            verdicts[int(ghz)] = divides == "1"
-    dividing = [ghz for ghz in sorted(verdicts) if verdicts[ghz]]
-    if not dividing:
-        return f"{bench} divides at no point, so there is no edge to check"
-    edge = dividing[0]
-    while verdicts.get(edge + 2):
-        edge += 2
-
-    rerun = at_half_step(folder, bench, edge, f"divide_half_step_{bench}")
-    coarse = divide.judge(*divide.read_waveform(folder / f"toggle_{edge}ghz.txt"), edge, stated_swing(cell))
-    fine = divide.judge(*divide.read_waveform(rerun / f"toggle_{edge}ghz.txt"), edge, stated_swing(cell))
-    if not fine.divides:
-        return f"{edge} GHz divides at 1/100 of a period and fails at 1/200: {fine.reason}"
-    if abs(fine.smallest / coarse.smallest - 1) > 0.10:
-        return (f"{edge} GHz smallest excursion {coarse.smallest * 1e3:.1f} mV at 1/100 and "
-                f"{fine.smallest * 1e3:.1f} mV at 1/200 of a period")
-    shift = phase_shift(folder, rerun, edge)
-    if shift > 0.02:
-        return f"{edge} GHz output edges moved by {shift:.3f} of an input period"
-    return ""
-
-
-# One point of signoff's deck of a bench again, at 1/200 of a period
-def at_half_step(folder, bench, ghz, name):
-    rerun = scratch(name)
-    deck = (folder / "run.sp").read_text()
-    changes = [(r"(?m)^let ghz = 2$", f"let ghz = {ghz}"),
-               (r"(?m)^while ghz le 150$", f"while ghz le {ghz}"),
-               (r"(?m)^let step   = period / 100$", "let step   = period / 200")]
-    for pattern, replacement in changes:
-        deck, count = re.subn(pattern, replacement, deck)
-        if count != 1:
-            raise CannotRun(f"the deck of {bench} has {count} lines like '{pattern}'")
-    (rerun / "run.sp").write_text(deck)
-    shutil.copy(folder / "cells.spice", rerun / "cells.spice")
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2",
-                                "SPICE_USERINIT_DIR": str(folder.parents[2] / "spice")}
-    with open(rerun / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rerun, stdout=log, stderr=subprocess.STDOUT,
-                              env=environment, timeout=1800)
-    text = (rerun / "run.log").read_text()
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|Timestep too small|aborted", text):
-        raise CannotRun(f"ngspice failed in {rerun}")
-    return rerun
-
-
-# The post command of a bench in the signoff configuration, which carries
-# the bench's stated swing
-def post_command(bench):
-    with open(ROOT / CONFIG, "rb") as handle:
-        benches = [entry for entry in tomllib.load(handle).get("bench", []) if entry.get("name") == bench]
-    if len(benches) != 1 or "post" not in benches[0]:
-        raise CannotRun(f"{CONFIG} has {len(benches)} benches named {bench}, or no post command for it")
-    return shlex.split(benches[0]["post"])
-
-
-# Verdict, smallest excursion in mV (None without one) and printed
-# reason of one point, judged by the bench's own post command in a folder
-# that holds that point's waveform alone
-def judged_by_post(bench, folder, ghz):
-    command = post_command(bench)
-    if "--cell" not in command[:-1]:
-        raise CannotRun(f"the post command of {bench} names no --cell")
-    cell = command[command.index("--cell") + 1]
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), divide.swing_variable(cell): str(stated_swing(cell))}
-    done = subprocess.run([*command, str(folder), "--points", str(ghz)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300, env=environment)
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    if done.returncode != 0 or figures.get("failures") not in ("0", "1"):
-        raise CannotRun(f"the post command of {bench} failed on {folder}: {done.stderr.strip()}")
-    said = re.search(rf"(?m)^\s*{ghz} GHz (.*)$", done.stdout)
-    excursion = figures.get(f"excursion_{ghz}ghz_mv")
-    return figures["failures"] == "0", None if excursion is None else float(excursion), said and said[1]
-
-
-# The highest gated point of a bench again at half the step, from
-# signoff's own deck
-def last_gated_at_half_step(bench, corner):
-    ghz = divide.LAST_GATED
-    folder, _ = simulate(bench, corner)
-    waveform = folder / f"toggle_{ghz}ghz.txt"
-    if not waveform.is_file():
-        raise CannotRun(f"signoff sim {bench} at {corner} wrote no {waveform.name}")
-    coarse_folder = scratch(f"divide_{bench}_{ghz}ghz_{corner}_coarse")
-    shutil.copy(waveform, coarse_folder)
-    coarse = judged_by_post(bench, coarse_folder, ghz)
-    signoff_own = signoff_verdict(folder, ghz)
-    if signoff_own[0] != coarse[0] or (coarse[1] is not None and abs(signoff_own[1] - coarse[1]) > 0.01):
-        return f"signoff's divide.csv gives {signoff_own} at {ghz} GHz, the post command {coarse[:2]}"
-    rerun = at_half_step(folder, bench, ghz, f"divide_{bench}_{ghz}ghz_{corner}_fine")
-    return steps_agree(bench, coarse_folder, rerun, ghz)
-
-
-# The verdict of one point at 1/100 and 1/200 of a period must be the
-# same, and the point must divide at both. The smallest excursions of
-# both runs go side by side into excursions.txt of the second folder.
-def steps_agree(bench, coarse_folder, fine_folder, ghz):
-    coarse = judged_by_post(bench, coarse_folder, ghz)
-    fine = judged_by_post(bench, fine_folder, ghz)
-    lines = ["step,divides,smallest_excursion_mv"]
-    for share, (divides, excursion, _) in (("1/100", coarse), ("1/200", fine)):
-        lines.append(f"{share},{int(divides)},{'' if excursion is None else f'{excursion:.2f}'}")
-    (Path(fine_folder) / "excursions.txt").write_text("\n".join(lines) + "\n")
-
-    def shown(excursion):
-        return "none" if excursion is None else f"{excursion:.2f} mV"
-    side_by_side = (f"smallest excursion {shown(coarse[1])} at 1/100 and {shown(fine[1])} at 1/200 "
-                    f"of a period")
-    print(f"{bench}, {ghz} GHz in {Path(fine_folder).name}: {side_by_side}", flush=True)
-    if coarse[0] != fine[0]:
-        return f"the verdicts at {ghz} GHz differ ({side_by_side}; {coarse[2] or fine[2]})"
-    if not coarse[0]:
-        return f"{ghz} GHz does not divide at either step ({side_by_side}; {coarse[2]})"
-    return ""
-
-
-# Verdict and smallest excursion in mV of one point in signoff's divide.csv
-def signoff_verdict(folder, ghz):
-    table = folder / "divide.csv"
-    if not table.is_file():
-        raise CannotRun(f"signoff wrote no {table}")
-    for row in csv.DictReader(table.read_text().splitlines()):
-        if row["ghz"] == str(ghz):
-            excursion = row["smallest_excursion_mv"]
-            return row["divides"] == "1", float(excursion) if excursion else None
-    raise CannotRun(f"{table} has no row for {ghz} GHz")
-
-
-# Largest difference of the output's crossing times between two runs
-def phase_shift(first, second, ghz):
-    period = 1e-9 / ghz
-    found = []
-    for folder in (first, second):
-        times, outs, _ = divide.read_waveform(folder / f"toggle_{ghz}ghz.txt")
-        start = divide.SETTLE * period
-        found.append([time for _, time in divide.crossings(times, outs) if time >= start])
-    pairs = list(zip(*found))
-    if not pairs or len(found[0]) != len(found[1]):
-        return math.inf
-    return max(abs(one - other) for one, other in pairs) / period
-
-
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
@@ -740,6 +1006,14 @@ RULE = [
     ("divide_point_garbled_file", point_garbled_file_fails),
     ("divide_point_outside", point_outside_list_fails),
     ("divide_point_garbled_list", point_list_garbled_fails),
+    ("divide_phases_clean", phases_clean_divide),
+    ("divide_phases_one_fails", phases_one_fails),
+    ("divide_phases_smallest", phases_smallest_taken),
+    ("divide_phases_missing_file", phases_missing_file_fails),
+    ("divide_phases_outside", phases_outside_list_fails),
+    ("divide_phases_unphased_file", phases_unphased_file_fails),
+    ("divide_phases_garbled_list", phase_list_garbled_fails),
+    ("divide_phases_two_points", phases_of_two_points_refused),
     ("divide_swing_missing", swing_missing_fails),
     ("divide_swing_garbled", swing_garbled_fails),
     ("divide_swing_two", swings_give_verdicts),
@@ -752,21 +1026,28 @@ RULE = [
     ("divide_steps_pt_over", lambda: steps_of("pt_over", "ptlatch_toggle", 0.1755, 0.1755)),
     ("divide_steps_missing", steps_missing_waveform),
     ("divide_steps_garbled", steps_garbled_waveform),
-    ("divide_steps_no_bench", lambda: expect_cannot_run(lambda: post_command("no_such_bench"), "no_such_bench")),
+    ("divide_steps_no_bench", lambda: expect_cannot_run(lambda: bench_entry("no_such_bench"), "no_such_bench")),
+    ("toggle_sweep_stops", sweep_stops_after_first_failure),
+    ("toggle_sweep_to_50", sweep_to_last_gated_runs_no_more),
+    ("toggle_decks", decks_take_settings),
+    ("toggle_deck_settings_refused", deck_without_setting_refused),
+    ("toggle_sweep_figures", toggle_sweep_figures),
+    ("toggle_named_points", toggle_named_points),
+    ("toggle_failed_runs", toggle_failed_runs_refused),
+    ("toggle_inputs_refused", toggle_inputs_refused),
 ]
 
 CROSS = [
-    ("toggle_runs", lambda: simulate_together([(bench, corner) for bench in ("latch_toggle", "ptlatch_toggle")
-                                               for corner in ("tt", "slow")])),
-    ("toggle_runs_no_bench", lambda: expect_cannot_run(lambda: simulate_together([("no_such_bench", "tt")]),
-                                                       "no_such_bench")),
+    ("toggle_runs", lambda: simulate_together(LAST_GATED_RUNS)),
+    ("toggle_runs_no_bench", lambda: expect_cannot_run(
+        lambda: simulate_together([("no_such_bench", divide.LAST_GATED, "tt")]), "no_such_bench")),
     ("latch_swing_by_hand", lambda: swing_by_hand("latch_dc", "sutrak_latch_1")),
     ("ptlatch_swing_by_hand", lambda: swing_by_hand("ptlatch_dc", "sutrak_ptlatch_1")),
     ("latch_tail_by_hand", lambda: tail_by_hand("latch_dc")),
     ("ptlatch_tail_by_hand", lambda: tail_by_hand("ptlatch_dc")),
-    ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle", "sutrak_latch_1")),
+    ("latch_toggle_half_step", lambda: toggle_at_half_step("latch_toggle")),
 ]
-for bench in ("latch_toggle", "ptlatch_toggle"):
+for bench in DIVIDERS:
     for corner in ("tt", "slow"):
         CROSS.append((f"{bench}_{divide.LAST_GATED}ghz_half_step_{corner}",
                       lambda bench=bench, corner=corner: last_gated_at_half_step(bench, corner)))
