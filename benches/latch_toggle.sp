@@ -22,14 +22,14 @@ Xchoose REST   REST_N REST_N REST   REST   REST_N REST_N REST   SEL    SEL_N  HO
 
 * Each net carries the wire of the longer net of its pair in the demo
 * block, at the 0.183 fF/um that the flow's RC table gives Metal3, rounded
-* up (MID 30.72 um, OUT 49.68 um and SEL 39.90 um in the demo block
+* up (MID 29.22 um, OUT 57.06 um and SEL 35.10 um in the demo block
 * datasheet, Section 7).
 Cqm    QM     VEE    6f
 Cqmn   QM_N   VEE    6f
-Cqs    QS     VEE    10f
-Cqsn   QS_N   VEE    10f
-Csel   SEL    VEE    8f
-Cseln  SEL_N  VEE    8f
+Cqs    QS     VEE    11f
+Cqsn   QS_N   VEE    11f
+Csel   SEL    VEE    7f
+Cseln  SEL_N  VEE    7f
 
 Vrest  REST   0      {vdd}
 Vrestn REST_N 0      {vdd - vsw_input}

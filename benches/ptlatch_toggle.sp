@@ -23,7 +23,7 @@ Xchoose REST   REST_N REST_N REST   REST   REST_N REST_N REST   HOLD   HOLD_N SE
 
 * Each net carries the wire of the longer net of its pair in the demo
 * block, at the 0.183 fF/um that the flow's RC table gives Metal3, rounded
-* up (PTMID 30.72 um, PTOUT 60.06 um and PTSEL 76.56 um in the demo block
+* up (PTMID 30.72 um, PTOUT 59.10 um and PTSEL 76.56 um in the demo block
 * datasheet, Section 7).
 Cqm    QM     VEE    6f
 Cqmn   QM_N   VEE    6f

@@ -202,8 +202,8 @@ set placement {
     pick     1      14.40
     choose   1      40.32
     master   2      0.00
-    slave    2      26.40
-    shift    2      52.80
+    slave    2      24.48
+    shift    2      48.96
     enable   kit    100.80
 }
 foreach {name row x} $placement {

@@ -16,10 +16,10 @@ module sutrak_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VBIAS, VCC, VEE);
   assign Q_N = ~state;
 
   specify
-    (D => Q) = (4.0206, 3.8459);
-    (posedge CLK => (Q +: D)) = (6.0101, 6.1206);
-    (D => Q_N) = (4.0246, 3.8499);
-    (posedge CLK => (Q_N -: D)) = (6.0136, 6.1239);
+    (D => Q) = (3.9941, 3.8161);
+    (posedge CLK => (Q +: D)) = (5.4274, 5.8112);
+    (D => Q_N) = (3.9984, 3.8204);
+    (posedge CLK => (Q_N -: D)) = (5.4311, 5.8152);
     $setuphold(negedge CLK, D, 2.0, -1.5);
   endspecify
 endmodule

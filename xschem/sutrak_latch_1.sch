@@ -86,7 +86,7 @@ Nx=1
 C {sg13g2_pr/npn13G2.sym} 340 -100 0 1 {name=QCLKN
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} 50 20 0 0 {name=QTAIL
 model=npn13G2
