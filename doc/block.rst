@@ -17,7 +17,7 @@ standard-cell GDS with block/def2gds.py, and block/lengths.tcl reports the
 routed length of every differential pair.
 
 The figures below come from ``make block`` and
-``signoff run signoff/sutrak.toml --only routed`` at commit b2c9023, run in
+``signoff run signoff/sutrak.toml --only routed`` at commit 9d5f0db, run in
 the project's working tree on the cells that ``make check`` had built
 there. The target writes build/block/demo.odb, demo.def, demo.gds and
 lengths.txt. Runs of block/flow.tcl with BLOCK_THREADS set to 1, 2 and 3 on
@@ -377,13 +377,13 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - Placed
    * - sutrak_latch_1
      - 2
-     - master at x = 0.00 and slave at x = 26.40 in row 2
+     - master at x = 0.00 and slave at x = 24.48 in row 2
    * - sutrak_ptlatch_1
      - 2
      - ptmaster at x = 0.00 and ptslave at x = 26.40 in row 0
    * - sutrak_efpair_1
      - 2
-     - ptshift at x = 52.80 in row 0, shift at x = 52.80 in row 2
+     - ptshift at x = 52.80 in row 0, shift at x = 48.96 in row 2
    * - sutrak_mux2_1
      - 1
      - pick at x = 14.40 in row 1
@@ -397,7 +397,7 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - 1
      - enable at x = 100.80 in the kit row
    * - sutrak_fill_8
-     - 27
+     - 28
      - all three sutrak rows
    * - sutrak_fill_4
      - 5
@@ -418,7 +418,7 @@ so the kit row needs no tap cell. The instances are counted by cell below.
      - 1
      -
    * - Total
-     - 81
+     - 82
      -
 
 The driver sits in row 0 over the buffer, so EN runs 2.82 µm, as measured
@@ -450,27 +450,27 @@ those of the detailed router's final summary in build/block/flow.log.
    * - Signal nets
      - 26
    * - Wire length, Metal2
-     - 181 µm
+     - 183 µm
    * - Wire length, Metal3
-     - 1009 µm
+     - 1003 µm
    * - Wire length, Metal4
-     - 158 µm
+     - 172 µm
    * - Wire length, Metal5
      - 207 µm
    * - Wire length, Metal1
      - 0 µm
    * - Total wire length
-     - 1557 µm
+     - 1568 µm
    * - Vias
-     - 116, of which 2 Via1, 86 Via2, 20 Via3 and 8 Via4
+     - 126, of which 2 Via1, 97 Via2, 19 Via3 and 8 Via4
    * - Violations after detailed routing
      - 0
    * - Global routing time
      - 0.1 s
    * - Detailed routing time
-     - 11.8 s
+     - 17.2 s
    * - Whole ``make block``, wall time
-     - 15.8 s
+     - 21.3 s
 
 The pairs are routed as independent nets.
 
@@ -501,10 +501,10 @@ build/block/lengths.txt are listed below.
      - 2.04
      - 1.036
    * - CLK
-     - 125.22
-     - 130.80
-     - 5.58
-     - 1.045
+     - 121.98
+     - 128.58
+     - 6.60
+     - 1.054
    * - DA
      - 68.76
      - 69.48
@@ -521,14 +521,14 @@ build/block/lengths.txt are listed below.
      - 0.96
      - 1.043
    * - MID
-     - 16.14
-     - 30.72
-     - 14.58
-     - 1.903
+     - 26.88
+     - 29.22
+     - 2.34
+     - 1.087
    * - OUT
-     - 49.68
-     - 46.56
-     - 3.12
+     - 53.46
+     - 57.06
+     - 3.60
      - 1.067
    * - PICK
      - 123.36
@@ -536,29 +536,30 @@ build/block/lengths.txt are listed below.
      - 0.72
      - 1.006
    * - PTMID
-     - 28.80
+     - 29.22
      - 30.72
-     - 1.92
-     - 1.067
+     - 1.50
+     - 1.051
    * - PTOUT
      - 57.30
-     - 60.06
-     - 2.76
-     - 1.048
+     - 59.10
+     - 1.80
+     - 1.031
    * - PTSEL
      - 76.56
-     - 73.62
-     - 2.94
-     - 1.040
+     - 74.88
+     - 1.68
+     - 1.022
    * - SEL
-     - 30.30
-     - 39.90
-     - 9.60
-     - 1.317
+     - 27.42
+     - 35.10
+     - 7.68
+     - 1.280
 
-The worst pair is MID, whose two nets differ by 14.58 µm, and it also has
-the largest ratio, 1.903. Both run between the abutted master and slave,
-MID over 16.14 µm and MID_N over 30.72 µm. SEL follows with 9.60 µm. The driver's outputs LINE and LINE_N differ by 0.96 µm. The
+The worst pair is SEL, whose two nets differ by 7.68 µm, and it also has
+the largest ratio, 1.280. Both run from the latch stage's follower pair to
+choose, SEL over 27.42 µm and SEL_N over 35.10 µm. CLK follows with
+6.60 µm. The driver's outputs LINE and LINE_N differ by 0.96 µm. The
 report's own tests are in block/test_lengths.tcl.
 
 The divider benches load each stage's nets with the wire of the longer net
@@ -575,21 +576,21 @@ block. The loads are listed below.
      - Master's outputs
      - Slave's outputs
      - Follower pair's outputs
-   * - latch_toggle
-     - 6 fF (MID, 30.72 µm)
-     - 10 fF (OUT, 49.68 µm)
-     - 8 fF (SEL, 39.90 µm)
+   * - latch_toggle, latch_toggle_efclock
+     - 6 fF (MID, 29.22 µm)
+     - 11 fF (OUT, 57.06 µm)
+     - 7 fF (SEL, 35.10 µm)
    * - ptlatch_toggle
      - 6 fF (PTMID, 30.72 µm)
-     - 11 fF (PTOUT, 60.06 µm)
+     - 11 fF (PTOUT, 59.10 µm)
      - 15 fF (PTSEL, 76.56 µm)
 
 
 8 Sign-off
 ==========
 
-signoff's routed check reads the database and the GDS. It counted 81
-instances and passed all twelve of its items in 12 s. It found both latch
+signoff's routed check reads the database and the GDS. It counted 82
+instances and passed all twelve of its items in 11 s. It found both latch
 cells, both muxes, the follower pair cell, the driver and all four fill cells in
 use as now drawn, no violation in the kit's KLayout deck, and a layout that
 matches the block's netlist over the cells' schematics and the kit's buffer

@@ -37,7 +37,7 @@ devices differ, so that a latch holds through a slow clock crossing
      - 1
      - 1
    * - Clock device on CLK_N, under the latching pair (hold_clock)
-     - 3
+     - 2
      - 3
    * - Tail (tail)
      - 1
@@ -297,16 +297,18 @@ The drive into the latch's clock pair is simulated a second time by
 tests/drive.tcl (drive_second_tt and drive_second_slow) from a deck written
 apart, with the efpair and the latch instantiated by hand, at a tenth of the
 maximum step, and Y's delay and the crossing read from the waveforms.
-Every figure agrees within 0.01 ps against an allowed 0.03 ps (figures.txt
+Every figure agrees within 0.0053 ps against an allowed 0.03 ps (figures.txt
 in build/tests/drive/second_tt and second_slow). The comparison also
 requires Y's rise and fall to lie more than twice the allowance apart, so
-that swapped edges can fail. The characteriser puts them only 0.059 ps apart at tt, so
-the cases that compare a copy of char's folder with char's own figures are
-all refused for that reason. drive_same and drive_just_under are therefore
-listed misses (tests/misses.txt), and drive_doubled, drive_halved,
-drive_swapped and drive_just_over pass without showing a refusal by the
-allowance alone. drive_missing_log to drive_no_crossing refuse a log that
-is missing, garbled or lacks the crossing. drive_lumped_liberty holds the
+that swapped edges can fail. Into sutrak_latch_1's clock pair the
+characteriser puts them only 0.0024 ps apart at tt and 0.0176 ps at slow,
+so the comparison refuses the second simulation as well as the cases that
+compare a copy of char's folder with char's own figures. drive_second_tt,
+drive_second_slow, drive_same and drive_just_under are therefore listed
+misses (tests/misses.txt), and drive_doubled, drive_halved, drive_swapped
+and drive_just_over pass without showing a refusal by the allowance alone.
+drive_missing_log to drive_no_crossing refuse a log that is missing,
+garbled or lacks the crossing. drive_lumped_liberty holds the
 latches' lumped decks to the Liberty's middle point within 0.001 ps.
 
 
@@ -321,15 +323,27 @@ follower current are those that the bench efpair_dc prints, and its drive
 into 30 fF comes from the characteriser's drive decks of the same commit,
 as does every cell's drive into the cell that it drives.
 
+The toggle benches clock the divider with a sine at the stated B levels of
+CLK and CLK_N, VCC - 1.12 V to VCC - 0.87 V, so 125 mV a pin in opposite
+phase, and run each frequency from clock start phases of 0, 90, 180 and
+270 degrees with the loop preset; a frequency divides only if it divides
+from every phase. benches/toggle.py runs each frequency and phase as an
+ngspice run of its own, four at a time, and goes on above 50 GHz only while
+every point divides. latch_toggle_efclock clocks the conventional latch pair
+through an extracted sutrak_efpair_1 from an A-level sine of the same
+amplitude through 50 Ω, as a library user would, and its row
+latch_divides_efclock allows no failure from 2 to 50 GHz.
+
 The highest divided clock holds with the demo block's load on the divider,
 which the toggle benches carry. The slave's outputs drive a follower pair,
 and the follower pair drives the select pairs of the muxes. Each net also
 carries the wire of its routed length in the block, as the demo block
 datasheet lists in Section 7. A divider whose slave also drives mux data
-pairs divides to a lower clock. With three such pairs and 5 fF of wire, the
-latch pair divided only to 44 GHz at slow (latch_toggle at commit beaba57).
+pairs divides to a lower clock. With three such pairs, 5 fF of wire and a
+200 mV clock, the latch pair divided only to 44 GHz at slow (latch_toggle at
+commit beaba57).
 
-Into a transparent latch of its own kind, a latch's Q rises 8.1 %
+Into a transparent latch of its own kind, a latch's Q rises 8.2 %
 (sutrak_latch_1) and 10.1 % (sutrak_ptlatch_1) later than into 6 fF at tt,
 its fall moves by at most 2.2 %, and the crossing of Q and Q_N comes 3 to
 5 % later at both corners. The D pins draw their base current on one side
@@ -367,16 +381,23 @@ excursion_2ghz_mv is the smallest excursion.
 A sine of this amplitude crosses the balanced clock slowly. With two equal
 clock devices both latches of a divider would be partly transparent at
 once near each crossing, and the slave's new output would run round the
-loop. The clock device under the latching pair therefore has three emitters
-and the one under the tracking pair one. By the emitter ratio the latching
-side takes about three quarters of the tail at a balanced clock, so a latch
-holds there and turns transparent only once its CLK leads CLK_N by an
-offset. The two latches of a divider, clocked the other way round, are then
-not transparent together near a crossing.
+loop. The clock device under the latching pair therefore has more emitters
+than the one under the tracking pair, which has one: two in sutrak_latch_1
+and three in sutrak_ptlatch_1. By the emitter ratio the latching side takes
+about two thirds of the tail (three quarters in the PT latch) at a balanced
+clock, so a latch holds there and turns transparent only once its CLK leads
+CLK_N by an offset. The two latches of a divider, clocked the other way
+round, are then not transparent together near a crossing.
+
+The larger device also loads CLK_N and slows the divider at the top of
+the gated band. sutrak_latch_1 therefore has two, one more than the device
+under its tracking pair, with which it holds and divides at the hot point
+(table below) and divides up to 50 GHz at slow (Section 3).
 
 The figures below come from ``signoff sim signoff/sutrak.toml latch_hot
 ptlatch_hot --corner tt,slow --at temp=125 --at vdd=3.135 --at
-itail_scale=0.85`` on the extracted cells at commit ce7de76. Both latches
+itail_scale=0.85`` on the extracted cells, for sutrak_latch_1 on the cell
+of commit 9d5f0db and for sutrak_ptlatch_1 at commit ce7de76. Both latches
 meet all four rows.
 
 .. list-table::
@@ -390,16 +411,16 @@ meet all four rows.
      - Smallest excursion
    * - sutrak_latch_1
      - tt
-     - 0.966
+     - 0.959
      - 0
      - 30
-     - 198.4 mV
+     - 195.2 mV
    * - sutrak_latch_1
      - slow
-     - 0.964
+     - 0.955
      - 0
      - 30
-     - 211.4 mV
+     - 207.2 mV
    * - sutrak_ptlatch_1
      - tt
      - 0.958
@@ -418,12 +439,12 @@ hold part of latch_hot on the schematic sutrak_latch_1 at slow and the hot point
 forms the same ratio from the currents through the two loads. Each load
 carries the collector currents of the latching and tracking devices on its
 output and the base current of the latching device whose base is on it. The pin
-figure of 0.964355 and the current figure of 0.964353 agree to 2e-6, against
-an allowed 0.002 (``tclsh tests/run.tcl``), and the test refuses the figure
-doubled and with its sign swapped. The latching pair's collector currents
-alone give 0.981, because the tracking pair keeps a small share of the tail
-while holding and the on device's base current is drawn through the other
-load.
+figure and the current figure both read 0.955057, equal to the six places
+printed, against an allowed 0.002 (``tclsh tests/run.tcl`` at commit
+9d5f0db), and the test refuses the figure doubled and with its sign
+swapped. The latching pair's collector currents alone give 0.980, because
+the tracking pair keeps a small share of the tail while holding and the on
+device's base current is drawn through the other load.
 
 
 5 Mux delay mismatch
@@ -485,7 +506,7 @@ unit tail source, so the sink shares the VBIAS rail and the 0.5 V emitter
 drop of every other tail, and one emitter keeps each device at the peak-fT
 density. The pair is sized for 30 fF on each output, more than any input of
 the library that it drives (at tt the Liberty gives 23.4 fF on the 4:1
-mux's S0_N and 19.1 fF on a latch's CLK_N). A falling output is
+mux's S0_N and 14.4 fF on a latch's CLK_N). A falling output is
 pulled down by the sink alone, and a 6 ps edge into 30 fF needs about
 0.75 mA, well inside the 2.5 mA, so the fall is not limited by the sink.
 Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and
@@ -493,12 +514,12 @@ Into 30 fF the pair delays A by 1.57 and 1.75 ps (rise and fall) at tt and
 than the input edge (``make char``, the efpair's drive decks).
 
 Into the clock pins of an extracted sutrak_latch_1 (Y on CLK and Y_N on
-CLK_N, 11.4 and 19.1 fF in the Liberty at tt) the same edges are faster than
-into 30 fF. At tt Y rises in 0.77 ps (-50.8 %) and falls in 0.83 ps
-(-52.3 %), and Y and Y_N cross 0.79 ps after a rising A and 1.17 ps after a
-falling A. At slow Y is 47 to 49 % faster and the crossings come 1.04 and
-1.47 ps after A. The two clock pins differ, so the crossing after a falling
-A comes about 0.4 ps later than after a rising one, which a latch driven
+CLK_N, 11.0 and 14.4 fF in the Liberty at tt) the same edges are faster than
+into 30 fF. At tt Y rises in 0.82 ps (-47.8 %) and falls in 0.82 ps
+(-53.3 %), and Y and Y_N cross 0.79 ps after a rising A and 1.00 ps after a
+falling A. At slow Y is 44 to 50 % faster and the crossings come 1.03 and
+1.28 ps after A. The two clock pins differ, so the crossing after a falling
+A comes about 0.2 ps later than after a rising one, which a latch driven
 alone by the pair sees as a shift of its clock's duty cycle. The 30 fF
 figure is pessimistic for every edge. The tables of section 3 give every
 figure.

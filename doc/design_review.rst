@@ -671,3 +671,9 @@ mux-latch and the dividers. Row 42 was found later, on the demo block.
      - Dividers drive only abutted follower pairs, and the toggle benches
        carry the block's cells and wire.
      - latch_divides, ptlatch_divides
+   * - 43
+     - At the stated 125 mV clock from four start phases, the latch pair
+       failed 50 GHz at slow, and 48 GHz through sutrak_efpair_1.
+     - serious
+     - The latch's CLK_N device has two emitters.
+     - latch_divides, latch_divides_efclock

@@ -115,9 +115,11 @@ power pin, and the track joins its neighbour by abutment.
 
 Each latch is one section, wide enough for its widest device row and rounded
 up to an odd number of sites, so the axis lies in the middle of the centre
-site, as the section property of the .mag records. Both latches draw the
-same devices and are 55 sites (26.40 µm) wide with the axis at x = 13.20 µm.
-They differ only in their loads.
+site, as the section property of the .mag records. The two latches draw the
+same rows. The clock device on CLK_N has two emitters in sutrak_latch_1,
+which is 51 sites (24.48 µm) wide with the axis at x = 12.24 µm, and three
+in sutrak_ptlatch_1, which is 55 sites (26.40 µm) wide with the axis at
+x = 13.20 µm. Apart from that the latches differ only in their loads.
 
 Every device role of a latch has its own emitter count, the description's
 nx key (tracking pair, latching pair, each clock device and tail). A wider npn13G2
@@ -137,7 +139,7 @@ x is the centre of each device.
 
    * - Row
      - Device origin y
-     - On the axis (x = 13.20)
+     - On the axis (x = a)
      - Beside the axis
    * - Tail
      - 3.49
@@ -145,12 +147,12 @@ x is the centre of each device.
      - none
    * - Hold
      - 9.70
-     - clock device on CLK_N, 3 emitters
-     - latching pair, 2 emitters, at x = 4.625 and 21.775
+     - clock device on CLK_N, 2 emitters (sutrak_latch_1) or 3 (sutrak_ptlatch_1)
+     - latching pair, 2 emitters, at x = 4.59 and 19.89 (sutrak_latch_1) or 4.625 and 21.775 (sutrak_ptlatch_1)
    * - Track
      - 15.91
      - clock device on CLK, 1 emitter
-     - tracking pair, 1 emitter, at x = 7.40 and 19.00
+     - tracking pair, 1 emitter, at x = a - 5.80 and a + 5.80
    * - Loads
      - 20.18 (and 22.21 for R_L1 of sutrak_ptlatch_1)
      - none
@@ -213,8 +215,9 @@ from the row origin.
 ======
 
 The port rectangles below are the pin labels of the .mag that ``make``
-writes. They are the same in both latches. x is given from the axis a
-(13.20 µm) and W is the cell width (26.40 µm). Every Metal2 pin is 0.20 µm
+writes. They are the same in both latches about the axis. x is given from
+the axis a, 12.24 µm in sutrak_latch_1 and 13.20 µm in sutrak_ptlatch_1, and
+W is the cell width, 24.48 and 26.40 µm. Every Metal2 pin is 0.20 µm
 wide.
 
 .. list-table::
@@ -638,10 +641,10 @@ lvs check of ``signoff run signoff/sutrak.toml`` reports.
      - Area
    * - sutrak_latch_1
      - 1
-     - 55
-     - 26.40 µm
+     - 51
+     - 24.48 µm
      - 26.46 µm
-     - 698.54 µm²
+     - 647.74 µm²
    * - sutrak_ptlatch_1
      - 0.7
      - 55

@@ -558,10 +558,11 @@ floor, while two latching emitters, fast enough there, toggle at the input
 frequency at the hot point on typical models. The hot divide and the 50 GHz
 point at slow therefore close the window for the PT latch.
 
-Both library latches have since taken two latching emitters, three in the
-clock device under the latching pair and one in that under the tracking
-pair, a pair of clock devices that this study does not sweep (the cells
-datasheet, Section 4).
+Both library latches have since taken two latching emitters and one emitter
+in the clock device under the tracking pair. The clock device under the
+latching pair has two emitters in sutrak_latch_1 and three in
+sutrak_ptlatch_1, unequal clock devices that this study does not sweep
+(the cells datasheet, Section 4).
 
 
 7 Checks and limits

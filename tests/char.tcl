@@ -567,8 +567,10 @@ proc tests::char::ac_deck {corner cell} {
     set lines [call char::decks::frame $cell $corner "input capacitance, small signal" $sources]
 
     # Some operating points of the sized latch at slow failed without a
-    # 1 TOhm shunt from every node to ground
-    lappend lines ".option rshunt=1e12"
+    # 1 TOhm shunt from every node to ground, and one of the latch with two
+    # emitters in its CLK_N device failed at slow with the shunt until gmin
+    # was lowered from the default 1e-12 S to 1e-15 S
+    lappend lines ".option rshunt=1e12 gmin=1e-15"
     lappend lines ".control" "alter cload = 2e-15" "alter cload_n = 2e-15"
 
     set half [expr {$amplitude / 2}]

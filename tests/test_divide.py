@@ -588,6 +588,16 @@ def toggle_sweep_figures():
     return "; ".join(wrong)
 
 
+# A sweep that ends at the highest gated point reads no fmax
+def toggle_highest_50():
+    code, figures, message, folder = run_toggle("toggle_highest_50", "--highest", "50", "--jobs", "8")
+    want = {"failures": "0", "excursion_50ghz_mv": "250.00"}
+    waveforms = len(list(folder.glob("toggle_*.txt")))
+    if code != 0 or figures != want or waveforms != 25 * len(PHASES):
+        return f"exit {code}, printed {figures} {message} with {waveforms} waveforms, not {want}"
+    return ""
+
+
 def toggle_named_points():
     code, figures, message, _ = run_toggle("toggle_named", "--points", "50", "--steps", "200",
                                            fake={"FAKE_STUCK_GHZ": "50", "FAKE_STUCK_PHASES": "0"})
@@ -824,15 +834,24 @@ def last_gated_at_half_step(bench, corner):
 
 
 # The top of the latch pair's dividing band at tt, found upwards from the
-# highest gated point, again at half the step. The excursion there moved
-# by 3 to 5 % between 1/100, 1/200 and 1/400 of a period (latch, tt), so
-# 10 % is allowed.
-def toggle_at_half_step(bench, corner="tt"):
-    edge = None
-    for ghz in [ghz for ghz in divide.POINTS_GHZ if ghz >= divide.LAST_GATED]:
-        if not judged_by_bench(bench, simulate_point(bench, ghz, corner), ghz)[0]:
+# highest gated point four points at a time, again at half the step. The
+# excursion there moved by 3 to 5 % between 1/100, 1/200 and 1/400 of a
+# period (latch, tt), so 10 % is allowed.
+def toggle_at_half_step(bench, corner="tt", together=4):
+    write_point_runs()
+    edge, above = None, [ghz for ghz in divide.POINTS_GHZ if ghz >= divide.LAST_GATED]
+    for first in range(0, len(above), together):
+        chunk = above[first:first + together]
+        with ThreadPoolExecutor(max_workers=len(chunk)) as pool:
+            folders = list(pool.map(lambda ghz: simulate_point(bench, ghz, corner), chunk))
+        failed = False
+        for ghz, folder in zip(chunk, folders):
+            if not judged_by_bench(bench, folder, ghz)[0]:
+                failed = True
+                break
+            edge = ghz
+        if failed:
             break
-        edge = ghz
     if edge is None:
         return f"{bench} does not divide at {divide.LAST_GATED} GHz at {corner}, so there is no edge above it"
     coarse_folder = simulate_point(bench, edge, corner)
@@ -1032,6 +1051,7 @@ RULE = [
     ("toggle_decks", decks_take_settings),
     ("toggle_deck_settings_refused", deck_without_setting_refused),
     ("toggle_sweep_figures", toggle_sweep_figures),
+    ("toggle_highest_50", toggle_highest_50),
     ("toggle_named_points", toggle_named_points),
     ("toggle_failed_runs", toggle_failed_runs_refused),
     ("toggle_inputs_refused", toggle_inputs_refused),

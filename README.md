@@ -32,7 +32,8 @@ emitter-follower pair sutrak_efpair_1, the open-collector driver
 sutrak_ocdrv_1 (three-state, enabled by a 1.2 V CMOS EN) and the fill cells
 sutrak_fill_1, _2, _4 and _8. Each latch role has its own emitter count (the
 description's nx key). The clock device under the latching pair (hold_clock)
-has three emitters and the one under the tracking pair one, so that a latch
+has more emitters than the one under the tracking pair, two against one in
+sutrak_latch_1 and three against one in sutrak_ptlatch_1, so that a latch
 holds through a slow clock crossing (doc/cells.rst, Section 4). The mux is
 drawn on the latch's stack with one emitter in every device. All cells pass signoff's drc, abutment, lvs,
 pex, lef, original and rebuilt checks, and the demo block (block/demo.v, two
@@ -118,7 +119,11 @@ c_high_mv and output_margin.
 
 The benches take every swing, half swing and PT ratio from these
 parameters, and benches/divide.py reads the stated swing of the cell named
-by its --cell option from the run (SIGNOFF_VSW_CELL). The benches still
+by its --cell option from the run (SIGNOFF_VSW_CELL). The divider benches
+latch_toggle, ptlatch_toggle and latch_toggle_efclock are signoff commands:
+benches/toggle.py runs each bench's one-point deck at every frequency and
+at clock start phases of 0, 90, 180 and 270 degrees, one ngspice thread a
+run and four runs at a time, and judges the waveforms with divide.py. The benches still
 write the B-level offset and the EN level as numbers, so a change of
 b_offset_mv or c_high_mv must be carried into benches/ as well. make rewrites signoff/levels.toml
 whenever a description, cells/library.tcl, the generator or the signoff
