@@ -301,9 +301,10 @@ Every figure agrees within 0.0053 ps against an allowed 0.03 ps (figures.txt
 in build/tests/drive/second_tt and second_slow). The comparison also
 requires Y's rise and fall to lie more than twice the allowance apart, so
 that swapped edges can fail. Into sutrak_latch_1's clock pair the
-characteriser puts them only 0.0024 ps apart at tt and 0.0176 ps at slow,
-so the comparison refuses the second simulation as well as the cases that
-compare a copy of char's folder with char's own figures. drive_second_tt,
+characteriser puts them only 0.0045 ps apart at tt and 0.0275 ps at slow,
+and the second simulation 0.0024 and 0.0176 ps, so the comparison refuses
+the second simulation as well as the cases that compare a copy of char's
+folder with char's own figures. drive_second_tt,
 drive_second_slow, drive_same and drive_just_under are therefore listed
 misses (tests/misses.txt), and drive_doubled, drive_halved, drive_swapped
 and drive_just_over pass without showing a refusal by the allowance alone.
