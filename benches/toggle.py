@@ -99,7 +99,9 @@ def sweep(points, run_gated, judge_point):
     return verdicts
 
 
-def run_sweep(folder, deck_text, header, netlist, swing, points, phases, jobs, steps=STEPS):
+# Named points are all run; a sweep stops above the gated points as
+# sweep() does
+def run_sweep(folder, deck_text, header, netlist, swing, points, phases, jobs, steps=STEPS, named=False):
     def run_many(ghzs):
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = [pool.submit(run_point, folder, deck_text, header, netlist, ghz, phase, steps)
@@ -110,7 +112,7 @@ def run_sweep(folder, deck_text, header, netlist, swing, points, phases, jobs, s
 
     # Judged once more from the folder, which must hold the runs' waveforms
     # and no others
-    swept = sweep(points, run_many, lambda ghz: run_many([ghz])[0])
+    swept = run_many(points) if named else sweep(points, run_many, lambda ghz: run_many([ghz])[0])
     return divide.judge_folder(folder, swing, [verdict.ghz for verdict in swept], phases)
 
 
@@ -157,7 +159,7 @@ def main(arguments=None):
         swing = divide.stated_swing(options.cell)
         points = options.points or [ghz for ghz in divide.POINTS_GHZ if ghz <= options.highest]
         verdicts = run_sweep(folder, deck.read_text(), header, netlist, swing, points, options.phases,
-                             options.jobs, options.steps)
+                             options.jobs, options.steps, named=bool(options.points))
     except (RunError, divide.SwingError, divide.WaveformError) as problem:
         print(f"toggle.py: {problem}", file=sys.stderr)
         return 1

@@ -605,6 +605,18 @@ def toggle_named_points():
     return "" if code == 0 and figures == want else f"exit {code}, printed {figures} {message}, not {want}"
 
 
+# Named points above the gated ones are all run and counted, even past a
+# failing one
+def toggle_named_points_all_run():
+    code, figures, message, folder = run_toggle("toggle_named_all", "--points", "52,54,56",
+                                                fake={"FAKE_STUCK_GHZ": "52,56"})
+    want = {"failures": "2", "excursion_54ghz_mv": "250.00"}
+    waveforms = len(list(folder.glob("toggle_*.txt")))
+    if code != 0 or figures != want or waveforms != 3 * len(PHASES):
+        return f"exit {code}, printed {figures} {message} with {waveforms} waveforms, not {want}"
+    return ""
+
+
 def expect_toggle_refusal(name, words, *options, **settings):
     code, figures, message, _ = run_toggle(name, *options, **settings)
     if code == 0 or figures:
@@ -1053,6 +1065,7 @@ RULE = [
     ("toggle_sweep_figures", toggle_sweep_figures),
     ("toggle_highest_50", toggle_highest_50),
     ("toggle_named_points", toggle_named_points),
+    ("toggle_named_points_all_run", toggle_named_points_all_run),
     ("toggle_failed_runs", toggle_failed_runs_refused),
     ("toggle_inputs_refused", toggle_inputs_refused),
 ]
