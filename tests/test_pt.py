@@ -19,9 +19,11 @@ ROOT = Path(__file__).resolve().parent.parent
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT / "studies"))
 sys.path.insert(0, str(ROOT / "studies" / "pt"))
+sys.path.insert(0, str(ROOT / "studies" / "swing"))
 
 import pair  # noqa: E402
 import pt  # noqa: E402
+import swing  # noqa: E402
 import synth  # noqa: E402
 import window  # noqa: E402
 from window import StudyError  # noqa: E402
@@ -185,27 +187,15 @@ def extract_without_layout():
     return "an extracted netlist was left" if (folder / "extracted" / "pt_no_layout.spice").exists() else ""
 
 
-# Current, swing, PT ratio and emitter counts of a cell description
-def described(path):
-    script = (f"set entries [source {{{path}}}]\n"
-              "foreach key {itail_ua swing_mv pt} {puts [dict get $entries $key]}\n"
-              "puts [dict get $entries nx]\n")
-    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    lines = done.stdout.splitlines()
-    if done.returncode != 0 or len(lines) != 4:
-        raise RuntimeError(f"cannot read {path}: {done.stderr.strip()}")
-    words = lines[3].split()
-    return int(lines[0]), int(lines[1]), float(lines[2]), {role: int(count) for role, count in zip(words[::2], words[1::2])}
-
-
 # The library latch's own description, drawn and extracted as a study
 # cell, must give the library's extracted netlist byte for byte
 def library_latch():
     reference = EXTRACTED / "sutrak_latch_1.spice"
     if not reference.is_file():
         raise RuntimeError(f"no {reference}, which make char writes")
-    itail_ua, swing_mv, pt, nx = described(ROOT / "cells" / "sutrak_latch_1.tcl")
-    values = synth.description("latch", itail_ua, swing_mv, pt, nx)
+    entries = swing.described(ROOT / "cells" / "sutrak_latch_1.tcl")
+    values = synth.description(entries["topology"], entries["itail_ua"], entries["swing_mv"], entries["pt"],
+                               entries["nx"])
     netlists = synth.build(scratch("pt_synth_latch"), {"sutrak_latch_1": values}, 1)
     same = netlists["sutrak_latch_1"].read_bytes() == reference.read_bytes()
     return "" if same else f"{netlists['sutrak_latch_1']} differs from {reference}"
